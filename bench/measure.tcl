@@ -1,0 +1,274 @@
+# ==============================================================================
+# measure.tcl  --  Figures of the macro benches from waveform tables
+# ==============================================================================
+# Usage: tclsh bench/measure.tcl sequence|regulate|powerdown TABLE
+# TABLE is written by the deck's wrdata with wr_singlescale and wr_vecnames:
+# a header line of names, then one row of numbers a time point.
+
+namespace eval measure {
+    variable band_low   1.88
+    variable band_high  2.12
+    variable off_level  0.1
+    variable load       2e-6
+    variable settle     0.5e-6
+    variable window     2e-6
+}
+
+proc measure::fail {message} {
+    error "measure: $message" {} MEASURE
+}
+
+# ------------------------------------------------------------------------------
+# Table
+# ------------------------------------------------------------------------------
+
+proc measure::read_table {path wanted} {
+    if {![file readable $path]} { fail "no table $path" }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[lindex $names 0] ne "time"} { fail "$path has no header starting with time" }
+    foreach name $wanted {
+        if {$name ni $names} { fail "$path has no column $name" }
+    }
+    set columns [dict create]
+    foreach name $names { dict set columns $name {} }
+    set count [llength $names]
+    set previous -inf
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != $count} { fail "$path line $number has [llength $words] values, not $count" }
+        foreach name $names word $words {
+            if {![string is double -strict $word] || $word eq "nan" || [string match -nocase *inf* $word]} {
+                fail "$path line $number: '$word' is not a number"
+            }
+            dict lappend columns $name $word
+        }
+        set time [lindex $words 0]
+        if {$time < $previous} { fail "$path line $number: time runs backwards" }
+        set previous $time
+    }
+    if {[llength [dict get $columns time]] < 2} { fail "$path holds fewer than two time points" }
+    return $columns
+}
+
+# ------------------------------------------------------------------------------
+# Waveform primitives
+# ------------------------------------------------------------------------------
+
+# Times at which values cross level, rising, falling or either
+proc measure::crossings {times values level {direction either}} {
+    set found {}
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        set rising  [expr {$v0 < $level && $v1 >= $level}]
+        set falling [expr {$v0 >= $level && $v1 < $level}]
+        if {($rising && $direction ne "falling") || ($falling && $direction ne "rising")} {
+            lappend found [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $found
+}
+
+# Value at time, linearly interpolated
+proc measure::at {times values time} {
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    if {$time <= $t0} { return $v0 }
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        if {$time <= $t1} {
+            if {$t1 == $t0} { return $v1 }
+            return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $v0
+}
+
+# Points inside a window, with interpolated end points
+proc measure::clip {times values from to} {
+    if {$from < [lindex $times 0] || $to > [lindex $times end] || $to <= $from} {
+        fail "window $from to $to lies outside the run"
+    }
+    set clipped_times [list $from]
+    set clipped_values [list [at $times $values $from]]
+    foreach t $times v $values {
+        if {$t > $from && $t < $to} {
+            lappend clipped_times $t
+            lappend clipped_values $v
+        }
+    }
+    lappend clipped_times $to
+    lappend clipped_values [at $times $values $to]
+    return [list $clipped_times $clipped_values]
+}
+
+# Time average by the trapezoid rule
+proc measure::mean {times values from to} {
+    lassign [clip $times $values $from $to] window_times window_values
+    set area 0.0
+    set t0 [lindex $window_times 0]
+    set v0 [lindex $window_values 0]
+    foreach t1 [lrange $window_times 1 end] v1 [lrange $window_values 1 end] {
+        set area [expr {$area + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+        set t0 $t1
+        set v0 $v1
+    }
+    return [expr {$area / ($to - $from)}]
+}
+
+proc measure::extremes {times values from to} {
+    lassign [clip $times $values $from $to] - window_values
+    return [list [tcl::mathfunc::min {*}$window_values] [tcl::mathfunc::max {*}$window_values]]
+}
+
+# First rising or falling edge of a logic signal after a time, or ""
+proc measure::edge_after {times values level direction after} {
+    foreach time [crossings $times $values $level $direction] {
+        if {$time > $after} { return $time }
+    }
+    return ""
+}
+
+# Time at which values last entered [low, high] before a time, or "" if they
+# are outside the band then
+proc measure::band_entry {times values low high from to} {
+    set inside [expr {[at $times $values $to] >= $low && [at $times $values $to] <= $high}]
+    if {!$inside} { return "" }
+    set entry $from
+    foreach time [concat [crossings $times $values $low] [crossings $times $values $high]] {
+        if {$time > $entry && $time <= $to} { set entry $time }
+    }
+    return $entry
+}
+
+# ------------------------------------------------------------------------------
+# Bench figures
+# ------------------------------------------------------------------------------
+
+# Enable and disable edges from the EN column, at half its high level
+proc measure::enable_edges {table} {
+    set times [dict get $table time]
+    set enable [dict get $table en]
+    set level [expr {0.5 * [tcl::mathfunc::max {*}$enable]}]
+    if {$level < 0.3} { fail "EN never rises" }
+    set rise [edge_after $times $enable $level rising [lindex $times 0]]
+    if {$rise eq ""} { fail "EN never rises" }
+    set fall [edge_after $times $enable $level falling $rise]
+    return [list $level $rise $fall]
+}
+
+proc measure::sequence {table} {
+    variable band_low
+    variable band_high
+    variable off_level
+    variable load
+    variable window
+    set times [dict get $table time]
+    set vout  [dict get $table vout]
+    set pgood [dict get $table pgood]
+    lassign [enable_edges $table] level en_rise en_fall
+    if {$en_fall eq ""} { fail "EN never falls" }
+    set from [expr {$en_fall - $window}]
+    set to $en_fall
+
+    # Wake-up
+    set pg_rise [edge_after $times $pgood $level rising $en_rise]
+    set entry [band_entry $times $vout $band_low $band_high $en_rise $to]
+    set figures [dict create]
+    if {$pg_rise ne "" && $pg_rise < $to && $entry ne ""} {
+        dict set figures wake_us [expr {1e6 * (max($pg_rise, $entry) - $en_rise)}]
+    }
+
+    # Regulation window
+    lassign [extremes $times $vout $from $to] low high
+    set mean [mean $times $vout $from $to]
+    set idd [mean $times [dict get $table idd] $from $to]
+    set supply [mean $times [dict get $table vdd] $from $to]
+    dict set figures vout_mean_v $mean
+    dict set figures ripple_mv [expr {1e3 * ($high - $low)}]
+    dict set figures idd_avg_ua [expr {1e6 * $idd}]
+    if {$idd > 0} {
+        dict set figures efficiency_pct [expr {100.0 * $mean * $load / ($supply * $idd)}]
+    }
+
+    # Power-down
+    set off [crossings $times $vout $off_level falling]
+    set last [lindex $off end]
+    if {$last ne "" && $last > $en_fall && [lindex $vout end] < $off_level} {
+        dict set figures toff_us [expr {1e6 * ($last - $en_fall)}]
+    }
+    dict set figures vstress_max_v [tcl::mathfunc::max {*}[dict get $table stress]]
+
+    # Function: discharged and not good before EN, good through the window,
+    # in band, not good and discharged after EN falls
+    set pg_levels_window [extremes $times $pgood $from $to]
+    set ok [expr {
+        [at $times $vout $en_rise] < $off_level
+        && [tcl::mathfunc::max {*}[lindex [clip $times $pgood [lindex $times 0] $en_rise] 1]] < $level
+        && [dict exists $figures wake_us]
+        && [lindex $pg_levels_window 0] > $level
+        && $low >= $band_low && $high <= $band_high
+        && [dict exists $figures toff_us]
+        && [lindex $pgood end] < $level
+        && [edge_after $times $pgood $level falling $en_fall] ne ""
+        && [edge_after $times $pgood $level falling $en_fall] - $en_fall < 50e-9
+    }]
+    dict set figures function_ok $ok
+    return $figures
+}
+
+proc measure::regulate {table} {
+    variable settle
+    variable window
+    set times [dict get $table time]
+    lassign [enable_edges $table] level en_rise
+    set pg_rise [edge_after $times [dict get $table pgood] $level rising $en_rise]
+    if {$pg_rise eq ""} { fail "PGOOD never rises, so there is no regulation window" }
+    set from [expr {$pg_rise + $settle}]
+    set to [expr {$from + $window}]
+    return [dict create vout_mean_v [mean $times [dict get $table vout] $from $to] \
+                pgood_us [expr {1e6 * ($pg_rise - $en_rise)}]]
+}
+
+# Mean supply current over the last microsecond, EN low
+proc measure::powerdown {table} {
+    set times [dict get $table time]
+    set end [lindex $times end]
+    set figures [dict create]
+    foreach name [dict keys $table] {
+        if {[string match idd* $name]} {
+            dict set figures ${name}_pd_na [expr {1e9 * [mean $times [dict get $table $name] [expr {$end - 1e-6}] $end]}]
+        }
+    }
+    if {![dict exists $figures idd_pd_na]} { fail "no idd column" }
+    return $figures
+}
+
+proc measure::main {arguments} {
+    if {[llength $arguments] != 2} { fail "usage: measure.tcl sequence|regulate|powerdown TABLE" }
+    lassign $arguments kind path
+    set wanted [dict get {
+        sequence  {vout pgood en vdd idd stress}
+        regulate  {vout pgood en}
+        powerdown {idd}
+    } $kind]
+    set figures [$kind [read_table $path $wanted]]
+    dict for {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "measure.tcl"} {
+    if {[catch {measure::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,49 @@
+* ==============================================================================
+* regulate.sp  --  Mean output in regulation, mismatch samples
+* ==============================================================================
+
+.include ../ip/milbo_top.spice
+.include ../ip/milbo_pump_cell.spice
+.include ../ip/milbo_pump_branch.spice
+.include ../ip/milbo_clkgen.spice
+.include ../ip/milbo_divider.spice
+.include ../ip/milbo_comparator.spice
+.include ../ip/milbo_discharge.spice
+.include ../build/rtl/milbo_sequencer.spice
+
+* ------------------------------------------------------------------------------
+* Stimulus: EN at 0.1 us, window from 0.5 us after PGOOD rises, 2 us long
+* ------------------------------------------------------------------------------
+vvdd   vdd      0  {vdd}
+vclk   clk_src  0  pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+rclk   clk_src  clk  50
+ven    en_src   0  pwl(0 0 0.1u 0 0.1001u {vdd})
+ren    en_src   en   50
+vref   ref_src  0  0.6
+rref   ref_src  vref 1k
+
+xdut   vdd 0 clk en vref vout pgood  milbo_top
+
+* ------------------------------------------------------------------------------
+* Load: 10 pF and 2 uA at VOUT, one gate input at PGOOD
+* ------------------------------------------------------------------------------
+cload  vout  0  10p
+iload  vout  0  2u
+cpgood pgood 0  5f
+
+
+.control
+save v(vout) v(pgood) v(en)
+tran 1n 4.5u uic
+
+* Figures from the table: bench/measure.tcl regulate
+let vout  = v(vout)
+let pgood = v(pgood)
+let en    = v(en)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata regulate.dat vout pgood en
+.endc
+
+.end

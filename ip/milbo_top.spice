@@ -1,0 +1,69 @@
+* ==============================================================================
+* milbo_top.spice  --  Milbo charge-pump macro, 2.0 V gate rail
+* ==============================================================================
+* Blocks are included by the benches: milbo_pump_cell, milbo_pump_branch,
+* milbo_clkgen, milbo_divider, milbo_comparator, milbo_discharge and the
+* synthesised milbo_sequencer.
+
+.subckt milbo_top VDD VSS CLK EN VREF VOUT PGOOD
+
+* ------------------------------------------------------------------------------
+* Always-on gates on VDD
+* ------------------------------------------------------------------------------
+* The NAND2 stops the pin clock ahead of every other gate, so nothing toggles
+* while EN is low.
+xpin_gate   clk_n CLK EN        VDD VSS  sg13g2_nand2_1
+* inv_4: header gate and both drivers' park inputs, a few pF
+xenable_inv enb   EN            VDD VSS  sg13g2_inv_4
+* reset held until the switched rail is past the gate threshold
+xrail_ok    rst_n EN VDDS       VDD VSS  sg13g2_and2_1
+* DIS high while EN is low or the sequencer is in reset
+xdis_gate   dis   EN run        VDD VSS  sg13g2_nand2_1
+* PGOOD low at once on EN low
+xpg_gate    PGOOD EN pgood      VDD VSS  sg13g2_and2_1
+
+* ------------------------------------------------------------------------------
+* Switched rail VDDS for the thin-oxide logic
+* ------------------------------------------------------------------------------
+* Thick-oxide header and clamp leak picoamperes at ff_hot. The clamp holds the
+* rail at VSS while disabled, so no thin-oxide input floats mid-rail.
+* 200 um: about 25 mV drop at 100 uA average
+xheader     VDDS soft VDD  VDD    sg13_hv_pmos  w=200u l=0.5u ng=20
+* 100 kohm with the header gate: the rail ramps over about 100 ns, which
+* limits the inrush into the rail decoupling
+xsoft       enb soft VSS         rhigh         w=0.5u l=36u
+* 2 um: rail discharged within 100 ns
+xclamp      VDDS enb VSS  VSS    sg13_hv_nmos  w=2u   l=0.6u
+* 20 units, about 7 pF: predriver peaks
+xrail_decap VDDS VSS             cap_cmim      w=15u  l=15u  m=20
+* estimated rail wiring
+cpar_vdds   VDDS VSS 200f
+
+* ------------------------------------------------------------------------------
+* Sequencer and comparators on VDDS
+* ------------------------------------------------------------------------------
+* inv_2: clock for ten flip-flops and two clock gates
+xclk_inv    clk clk_n VDDS VSS  sg13g2_inv_2
+xsequencer  clk rst_n cmp_reg cmp_pg gclk_reg gclk_boost cmp_clk pgood run VDDS VSS  milbo_sequencer
+xcmp_reg    tap_reg VREF cmp_clk cmp_reg VDDS VSS  milbo_comparator
+xcmp_pg     tap_pg  VREF cmp_clk cmp_pg  VDDS VSS  milbo_comparator
+xdivider    VOUT tap_pg tap_reg VSS                 milbo_divider
+
+* ------------------------------------------------------------------------------
+* Pump: regulation and boost branches
+* ------------------------------------------------------------------------------
+xclk_reg    gclk_reg   enb ph1_reg   ph2_reg   VDD VDDS VSS  milbo_clkgen  drive=1
+xclk_boost  gclk_boost enb ph1_boost ph2_boost VDD VDDS VSS  milbo_clkgen  drive=5
+xpump_reg   VDD VOUT ph1_reg   ph2_reg   VSS  milbo_pump_branch  units=2
+xpump_boost VDD VOUT ph1_boost ph2_boost VSS  milbo_pump_branch  units=10
+
+* ------------------------------------------------------------------------------
+* Output
+* ------------------------------------------------------------------------------
+* 30 units, about 10 pF reservoir: ripple at ff_hot
+xreservoir  VOUT VSS             cap_cmim      w=15u  l=15u  m=30
+xdischarge  VOUT dis VSS         milbo_discharge
+* estimated output wiring
+cpar_vout   VOUT VSS 100f
+
+.ends milbo_top

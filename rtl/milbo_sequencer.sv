@@ -1,0 +1,86 @@
+// ==============================================================================
+// milbo_sequencer.sv  --  Enable, pulse-skip clock gating and power-good
+// ==============================================================================
+
+module milbo_sequencer (
+    input  logic clk,         // pin clock gated by EN
+    input  logic rst_n,       // EN and switched rail up, asynchronous
+    input  logic cmp_reg,     // regulation decision, high above 1.986 V
+    input  logic cmp_pg,      // power-good decision, high above 1.920 V
+    output logic gclk_reg,
+    output logic gclk_boost,
+    output logic cmp_clk,
+    output logic pgood,
+    output logic run
+);
+
+    logic [1:0] sync;
+    logic       regulate;
+    logic [1:0] streak;
+    logic [1:0] pg_count;
+    logic       request;
+    logic       enable_reg;
+    logic       enable_boost;
+
+    // Enable synchroniser
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) sync <= 2'b00;
+        else        sync <= {sync[0], 1'b1};
+    end
+
+    assign run = sync[1];
+
+    // Comparators evaluate while clk is low
+    assign cmp_clk = ~(clk | ~run);
+
+    // Clock-gate enables, combinational from the latched decisions
+    assign request      = run & ~cmp_reg;
+    assign enable_reg   = request;
+    assign enable_boost = request & (~cmp_pg | (regulate & (streak == 2'd3)));
+
+    // Consecutive regulation requests
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)        streak <= 2'd0;
+        else if (!run)     streak <= 2'd0;
+        else if (cmp_reg)  streak <= 2'd0;
+        else if (streak != 2'd3) streak <= streak + 2'd1;
+    end
+
+    // Wake to regulate at the first high power-good decision
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)             regulate <= 1'b0;
+        else if (run && cmp_pg) regulate <= 1'b1;
+    end
+
+    // Power good: four consecutive decisions against the present state flip it
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            pg_count <= 2'd0;
+            pgood    <= 1'b0;
+        end else if (!run) begin
+            pg_count <= 2'd0;
+            pgood    <= 1'b0;
+        end else if (cmp_pg == pgood) begin
+            pg_count <= 2'd0;
+        end else if (pg_count == 2'd3) begin
+            pg_count <= 2'd0;
+            pgood    <= cmp_pg;
+        end else begin
+            pg_count <= pg_count + 2'd1;
+        end
+    end
+
+    // Clock gates, kit cells: enable latched while clk is low
+    sg13g2_lgcp_1 gate_reg (
+        .GCLK (gclk_reg),
+        .CLK  (clk),
+        .GATE (enable_reg)
+    );
+
+    sg13g2_lgcp_1 gate_boost (
+        .GCLK (gclk_boost),
+        .CLK  (clk),
+        .GATE (enable_boost)
+    );
+
+endmodule

@@ -1,0 +1,5 @@
+* two cells with the port order of a kit netlist
+.subckt sg13g2_inv_1 Y A VDD VSS
+.ends
+.subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS
+.ends

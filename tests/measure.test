@@ -1,0 +1,199 @@
+# ==============================================================================
+# measure.test  --  Known-answer tests of the bench measurements
+# ==============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. bench measure.tcl]
+
+# ------------------------------------------------------------------------------
+# Synthetic waveforms
+# ------------------------------------------------------------------------------
+
+# Piecewise-linear signal sampled every step
+proc pwl {points times} {
+    set values {}
+    foreach time $times {
+        set t0 [lindex $points 0]
+        set v0 [lindex $points 1]
+        set value $v0
+        foreach {t1 v1} [lrange $points 2 end] {
+            if {$time >= $t0 && $time <= $t1} {
+                set value [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+                break
+            }
+            set t0 $t1
+            set v0 $v1
+            set value $v1
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+# A whole sequence run: EN at 1 us, output ramp, 40 mV square ripple, EN low at 9 us
+proc sequence_table {{pg_rise 3.5e-6} {pg_fall 9.01e-6}} {
+    set times {}
+    for {set i 0} {$i <= 10000} {incr i} { lappend times [expr {$i * 1e-9}] }
+    set vout {}
+    foreach time $times {
+        if {$time < 1e-6} {
+            set value 0.0
+        } elseif {$time < 3e-6} {
+            set value [expr {2.0 * ($time - 1e-6) / 2e-6}]
+        } elseif {$time < 9e-6} {
+            set value [expr {(int(round($time * 1e9)) / 10) % 2 ? 2.02 : 1.98}]
+        } elseif {$time < 9.4e-6} {
+            set value [expr {2.0 * (9.4e-6 - $time) / 0.4e-6}]
+        } else {
+            set value 0.0
+        }
+        lappend vout $value
+    }
+    set table [dict create time $times vout $vout]
+    dict set table en    [pwl {0 0 1e-6 0 1.001e-6 1.2 9e-6 1.2 9.001e-6 0 10e-6 0} $times]
+    dict set table pgood [pwl [list 0 0 $pg_rise 0 [expr {$pg_rise + 1e-9}] 1.2 $pg_fall 1.2 [expr {$pg_fall + 1e-9}] 0 10e-6 0] $times]
+    dict set table vdd   [lrepeat [llength $times] 1.2]
+    dict set table idd   [lrepeat [llength $times] 50e-6]
+    dict set table stress [pwl {0 0 5e-6 2.5 6e-6 2.0 10e-6 2.0} $times]
+    return $table
+}
+
+proc write_table {path table} {
+    set channel [open $path w]
+    puts $channel [dict keys $table]
+    set columns [dict values $table]
+    for {set i 0} {$i < [llength [lindex $columns 0]]} {incr i} {
+        puts $channel [lmap column $columns { lindex $column $i }]
+    }
+    close $channel
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# ------------------------------------------------------------------------------
+# Primitives
+# ------------------------------------------------------------------------------
+
+test crossing-rising {a ramp crosses at its known time} -body {
+    lindex [measure::crossings {0 1 2} {0 1 2} 0.25 rising] 0
+} -result 0.25
+
+test crossing-direction {a falling edge is not a rising one} -body {
+    list [measure::crossings {0 1 2} {2 1 0} 0.5 rising] [measure::crossings {0 1 2} {2 1 0} 0.5 falling]
+} -result {{} 1.5}
+
+test mean-trapezoid {the mean of a ramp over part of it} -body {
+    near [measure::mean {0 1 2 3 4} {0 1 2 3 4} 1 3] 2.0 1e-12
+} -result 1
+
+test mean-uneven-steps {uneven steps are weighted by time, not by count} -body {
+    near [measure::mean {0 0.1 0.2 0.3 10} {1 1 1 1 1} 0 10] 1.0 1e-12
+} -result 1
+
+test window-outside {a window beyond the run fails} -body {
+    measure::mean {0 1} {0 1} 0.5 2
+} -returnCodes error -match glob -result {*outside the run*}
+
+# ------------------------------------------------------------------------------
+# Sequence figures
+# ------------------------------------------------------------------------------
+
+test sequence-figures {every figure of a known run} -body {
+    set figures [measure::sequence [sequence_table]]
+    list [near [dict get $figures wake_us] 2.5 0.01] \
+         [near [dict get $figures vout_mean_v] 2.0 0.002] \
+         [near [dict get $figures ripple_mv] 40.0 0.5] \
+         [near [dict get $figures idd_avg_ua] 50.0 0.01] \
+         [near [dict get $figures efficiency_pct] 6.667 0.01] \
+         [near [dict get $figures toff_us] 0.38 0.002] \
+         [near [dict get $figures vstress_max_v] 2.5 1e-9] \
+         [dict get $figures function_ok]
+} -result {1 1 1 1 1 1 1 1}
+
+test wake-later-of-two {wake-up takes the later of band entry and PGOOD, in either order} -body {
+    set early [dict get [measure::sequence [sequence_table 2.0e-6]] wake_us]
+    set late  [dict get [measure::sequence [sequence_table 3.5e-6]] wake_us]
+    list [near $early 1.88 0.01] [near $late 2.5 0.01]
+} -result {1 1}
+
+test pgood-never {PGOOD that never rises gives no wake-up and no function} -body {
+    set figures [measure::sequence [sequence_table 20e-6 21e-6]]
+    list [dict exists $figures wake_us] [dict get $figures function_ok]
+} -result {0 0}
+
+test pgood-held {PGOOD still high after EN falls fails the function} -body {
+    dict get [measure::sequence [sequence_table 3.5e-6 9.5e-6]] function_ok
+} -result 0
+
+test enable-swapped {an EN that falls and never rises fails} -body {
+    set table [sequence_table]
+    dict set table en [lreverse [dict get $table en]]
+    set times [dict get $table time]
+    dict set table en [pwl {0 1.2 1e-6 1.2 1.001e-6 0 10e-6 0} $times]
+    measure::sequence $table
+} -returnCodes error -match glob -result {*EN never*}
+
+# ------------------------------------------------------------------------------
+# Regulate and power-down figures
+# ------------------------------------------------------------------------------
+
+test regulate-window {the window opens 0.5 us after PGOOD and lasts 2 us} -body {
+    set table [sequence_table]
+    set times [dict get $table time]
+    dict set table vout [pwl {0 0 4e-6 1.9 4.00001e-6 2.1 10e-6 2.1} $times]
+    set figures [measure::regulate $table]
+    list [near [dict get $figures vout_mean_v] [expr {(0.00001 * 1.9 + 1.99999 * 2.1) / 2}] 0.005] \
+         [near [dict get $figures pgood_us] 2.5 0.01]
+} -result {1 1}
+
+test regulate-no-pgood {no window without PGOOD} -body {
+    measure::regulate [sequence_table 20e-6 21e-6]
+} -returnCodes error -match glob -result {*PGOOD never rises*}
+
+test powerdown-rails {the mean current of each rail over the last microsecond} -body {
+    set times {0 1e-6 2e-6 3e-6}
+    set figures [measure::powerdown [dict create time $times idd {1e-6 1e-6 2e-7 4e-7} idd_rail {0 0 1e-8 1e-8}]]
+    list [near [dict get $figures idd_pd_na] 300.0 1e-6] [near [dict get $figures idd_rail_pd_na] 10.0 1e-6]
+} -result {1 1}
+
+# ------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------
+
+test table-round-trip {a written table reads back} -setup {
+    set path [makeFile {} measure_round.dat]
+} -body {
+    write_table $path [dict create time {0 1 2} idd {1e-6 2e-6 3e-6}]
+    dict get [measure::read_table $path idd] idd
+} -result {1e-6 2e-6 3e-6}
+
+test table-missing {a missing table fails} -body {
+    measure::read_table /nonexistent/milbo.dat idd
+} -returnCodes error -match glob -result {*no table*}
+
+test table-garbled {a garbled line fails} -setup {
+    set path [makeFile "time idd\n0 1e-6\n1 x2\n" measure_garbled.dat]
+} -body {
+    measure::read_table $path idd
+} -returnCodes error -match glob -result {*not a number*}
+
+test table-short-line {a line with a missing value fails} -setup {
+    set path [makeFile "time idd\n0 1e-6\n1\n" measure_short.dat]
+} -body {
+    measure::read_table $path idd
+} -returnCodes error -match glob -result {*values, not*}
+
+test table-no-column {a missing column fails} -setup {
+    set path [makeFile "time idd\n0 1e-6\n1 2e-6\n" measure_column.dat]
+} -body {
+    measure::read_table $path {idd vout}
+} -returnCodes error -match glob -result {*no column vout*}
+
+test command-fails {the command exits non-zero on a missing table} -body {
+    exec tclsh [file join [file dirname [info script]] .. bench measure.tcl] sequence /nonexistent/milbo.dat
+} -returnCodes error -match glob -result {*no table*}
+
+cleanupTests
