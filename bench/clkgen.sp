@@ -63,7 +63,9 @@ cload2_off_reg    ph2_off_reg    0  2p
 cload1_off_boost  ph1_off_boost  0  10p
 cload2_off_boost  ph2_off_boost  0  10p
 
-.option method=gear reltol=1e-4
+* vntol 10 uV: at 1 uV the kit models stall while VDDS and the branch input
+* ramp up from 0 V
+.option method=gear reltol=1e-4 vntol=1e-5
 
 .control
 save v(ph1_reg) v(ph2_reg) v(ph1_boost) v(ph2_boost)
@@ -81,6 +83,9 @@ let high   = 0.9*supply
 * ------------------------------------------------------------------------------
 * Edges and gaps: GCLK rises at 1.01 us and 1.03 us, falls at 1.02 us
 * ------------------------------------------------------------------------------
+* overlap is the highest level both phases share. It is set less by the edges
+* than by the low phase's bump while the other phase's pump transfer returns
+* through its pull-down. wake_overlap covers the enable ramp before the clock.
 foreach inst reg boost
   meas tran r1 trig v(ph1_$inst) val=$&low  rise=1 td=1.005u targ v(ph1_$inst) val=$&high rise=1 td=1.005u > /dev/null
   meas tran f1 trig v(ph1_$inst) val=$&high fall=1 td=1.015u targ v(ph1_$inst) val=$&low  fall=1 td=1.015u > /dev/null

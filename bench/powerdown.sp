@@ -15,10 +15,11 @@
 * Stimulus: regulate from 0.1 us, EN low at 1.5 us, current over 3 to 4 us
 * ------------------------------------------------------------------------------
 vvdd   vdd      0  {vdd}
+* clock and enable reach the pins from kit buffers, as on chip
 vclk   clk_src  0  pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
-rclk   clk_src  clk  50
+xclk   clk clk_src vdd 0  sg13g2_buf_4
 ven    en_src   0  pwl(0 0 0.1u 0 0.1001u {vdd} 1.5u {vdd} 1.5001u 0)
-ren    en_src   en   50
+xen    en  en_src  vdd 0  sg13g2_buf_2
 vref   ref_src  0  0.6
 rref   ref_src  vref 1k
 

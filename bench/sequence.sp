@@ -15,10 +15,11 @@
 * Stimulus: EN at 0.2 us, regulation window 7 to 9 us, EN low at 9 us
 * ------------------------------------------------------------------------------
 vvdd   vdd      0  {vdd}
+* clock and enable reach the pins from kit buffers, as on chip
 vclk   clk_src  0  pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
-rclk   clk_src  clk  50
+xclk   clk clk_src vdd 0  sg13g2_buf_4
 ven    en_src   0  pwl(0 0 0.2u 0 0.2001u {vdd} 9u {vdd} 9.0001u 0)
-ren    en_src   en   50
+xen    en  en_src  vdd 0  sg13g2_buf_2
 vref   ref_src  0  0.6
 rref   ref_src  vref 1k
 
@@ -33,7 +34,7 @@ cpgood pgood 0  5f
 
 
 .control
-save v(vout) v(pgood) v(en) v(vdd) i(vvdd)
+save v(vout) v(pgood) v(en) v(vdd) i(vvdd) v(clk)
 + v(xdut.ph1_reg) v(xdut.ph2_reg) v(xdut.xpump_reg.n1) v(xdut.xpump_reg.n2) v(xdut.xpump_reg.n3) v(xdut.xpump_reg.n4) v(xdut.xpump_reg.n5) v(xdut.xpump_reg.n6) v(xdut.xpump_reg.n7) v(xdut.xpump_reg.n8) v(xdut.xpump_reg.n9) v(xdut.xpump_reg.n10) v(xdut.xpump_reg.n11) v(xdut.xpump_reg.n12) v(xdut.xpump_reg.n13)
 + v(xdut.ph1_boost) v(xdut.ph2_boost) v(xdut.xpump_boost.n1) v(xdut.xpump_boost.n2) v(xdut.xpump_boost.n3) v(xdut.xpump_boost.n4) v(xdut.xpump_boost.n5) v(xdut.xpump_boost.n6) v(xdut.xpump_boost.n7) v(xdut.xpump_boost.n8) v(xdut.xpump_boost.n9) v(xdut.xpump_boost.n10) v(xdut.xpump_boost.n11) v(xdut.xpump_boost.n12) v(xdut.xpump_boost.n13)
 tran 1n 10.5u uic
@@ -156,6 +157,13 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata sequence.dat vout pgood en vdd idd stress
+
+* Output transfer for the plot of doc/transfer_tt.png
+let clk      = v(clk)
+let ph1_reg  = v(xdut.ph1_reg)
+let ph2_reg  = v(xdut.ph2_reg)
+let n13_reg  = v(xdut.xpump_reg.n13)
+wrdata transfer.dat vout clk ph1_reg ph2_reg n13_reg
 .endc
 
 .end

@@ -110,11 +110,13 @@ The table lists every finding that held for the plan.
      - Final driver stages fed from a collapsed rail can park both phases
        high and then take a pump node and its n-well below VSS on wake-up.
      - high
-     - The final stages are thick-oxide NOR2 gates of ENB and the predriver,
-       so both phases park low; the switched rail is clamped to VSS; the
-       n-well to substrate junction is in the transfer cell; the powerdown
-       bench starts from regulation.
-     - powerdown at ff_hot, starting from regulation.
+     - The final stages are thick-oxide NOR2 gates of a park signal and the
+       predriver, so both phases park low, and they stay parked until VDDS is
+       up; the switched rail is clamped to VSS; the powerdown bench starts
+       from regulation. The n-well to substrate junction of the cell is not
+       in the schematic yet (signoff/pending, well_diode).
+     - powerdown at ff_hot, starting from regulation; bench/clkgen.sp with
+       the phases parked.
    * - S3
      - The mismatch samples run at the typical corner only, and a 4.5 us
        bench is too short for a slow wake-up.

@@ -20,7 +20,7 @@ xclk_p_n    clk_p    clk_n    VSS  VSS   sg13_lv_nmos  w={0.5u*drive}     l=0.13
 * the phase, and the thick-oxide NMOS holds the request low until the other
 * phase's delay node falls below the thick-oxide threshold. Sensing at that
 * threshold starts the gap earlier at slow corners, so it offsets the slower
-* logic. The two devices fight only during the gap, about 0.1 pC a cycle.
+* logic. The two devices fight only during the gap, below 0.1 pC a cycle.
 * 0.6 um pull-up: fight charge against request rise time
 xon1_up     on1      clk_n    VDDS VDDS  sg13_lv_pmos  w={0.6u*drive}     l=0.13u  ng={drive}
 xon1_clk    on1      clk_n    VSS  VSS   sg13_lv_nmos  w={1u*drive}       l=0.13u  ng={drive}
@@ -71,8 +71,8 @@ xgate2_n    gate2    mid2     VSS  VSS   sg13_lv_nmos  w={8u*drive}       l=0.13
 * and the last pump node would lose charge into VOUT and then fall below VSS.
 xenable_p   enable   ENB      VDD  VDD   sg13_hv_pmos  w=1u               l=0.5u   ng=1
 xenable_n   enable   ENB      VSS  VSS   sg13_hv_nmos  w=1u               l=0.6u   ng=1
-* park = nand(enable, VDDS); 10 um pull-ups turn the header off within
-* about 20 ns, well before the VDDS clamp has pulled the predrivers down
+* park = nand(enable, VDDS); 10 um pull-ups park both phases within 40 ns
+* of ENB rising at ss_cold
 xpark_en_p  park     enable   VDD  VDD   sg13_hv_pmos  w={10u*(drive+1)/2}   l=0.5u  ng={drive+1}
 xpark_rl_p  park     VDDS     VDD  VDD   sg13_hv_pmos  w={10u*(drive+1)/2}   l=0.5u  ng={drive+1}
 xpark_en_n  park     enable   park_mid VSS  sg13_hv_nmos  w={4u*(drive+1)/2}  l=0.6u  ng={drive+1}

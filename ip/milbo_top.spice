@@ -8,19 +8,26 @@
 .subckt milbo_top VDD VSS CLK EN VREF VOUT PGOOD
 
 * ------------------------------------------------------------------------------
+* Estimated pin wiring
+* ------------------------------------------------------------------------------
+cpar_clk    CLK   VSS  50f
+cpar_en     EN    VSS  50f
+cpar_ref    VREF  VSS  50f
+
+* ------------------------------------------------------------------------------
 * Always-on gates on VDD
 * ------------------------------------------------------------------------------
 * The NAND2 stops the pin clock ahead of every other gate, so nothing toggles
 * while EN is low.
 xpin_gate   clk_n CLK EN        VDD VSS  sg13g2_nand2_1
-* inv_4: header gate and both drivers' park inputs, a few pF
-xenable_inv enb   EN            VDD VSS  sg13g2_inv_4
+* header gate through the soft-start resistor, and the rail clamp
+xenable_inv enb   EN            VDD VSS  sg13g2_inv_1
 * reset held until the switched rail is past the gate threshold
 xrail_ok    rst_n EN VDDS       VDD VSS  sg13g2_and2_1
 * DIS high while EN is low or the sequencer is in reset
 xdis_gate   dis   EN run        VDD VSS  sg13g2_nand2_1
 * PGOOD low at once on EN low
-xpg_gate    PGOOD EN pgood      VDD VSS  sg13g2_and2_1
+xpg_gate    PGOOD EN pgood_seq  VDD VSS  sg13g2_and2_1
 
 * ------------------------------------------------------------------------------
 * Switched rail VDDS for the thin-oxide logic
@@ -43,8 +50,8 @@ cpar_vdds   VDDS VSS 200f
 * Sequencer and comparators on VDDS
 * ------------------------------------------------------------------------------
 * inv_2: clock for ten flip-flops and two clock gates
-xclk_inv    clk clk_n VDDS VSS  sg13g2_inv_2
-xsequencer  clk rst_n cmp_reg cmp_pg gclk_reg gclk_boost cmp_clk pgood run VDDS VSS  milbo_sequencer
+xclk_inv    clk_seq clk_n VDDS VSS  sg13g2_inv_2
+xsequencer  clk_seq rst_n cmp_reg cmp_pg gclk_reg gclk_boost cmp_clk pgood_seq run VDDS VSS  milbo_sequencer
 xcmp_reg    tap_reg VREF cmp_clk cmp_reg VDDS VSS  milbo_comparator
 xcmp_pg     tap_pg  VREF cmp_clk cmp_pg  VDDS VSS  milbo_comparator
 xdivider    VOUT tap_pg tap_reg VSS                 milbo_divider

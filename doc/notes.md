@@ -1,0 +1,32 @@
+# Milbo design notes
+
+## 1 Design failures
+
+Each failure met while building the first cut is listed with its cause and fix.
+The runs named here are plain ngspice runs of the committed decks with the
+kit's corner models, made while designing.
+
+| No. | Block | Failure | Cause | Fix |
+|---|---|---|---|---|
+| 1 | milbo_sequencer | Nine clock inverters after synthesis, one for each flip-flop | The RTL inverted the pin clock, and ABC duplicated the inverter for each register | The sequencer takes the gated clock itself; one kit inverter on VDDS sits after the pin NAND2 in milbo_top |
+| 2 | scripts/verilog_to_spice.tcl | Crash on an assign to an output port | A regular expression was built from a net name | Port aliases are renamed word by word; the case is in tests/verilog_to_spice.test |
+| 3 | benches | Operating point failed through gmin and source stepping, with NaN on every node | The idle chain of diode cells and the floating pump nodes have no operating point that ngspice finds | The macro benches start from all nodes at 0 V (uic), a discharged macro with EN low; pump_load ramps its supplies |
+| 4 | benches | 0.4 us of the macro took 147 s of CPU | A print step of 50 ps also capped the internal time step at 50 ps | Print step 1 ns; edges still get small steps from the error control |
+| 5 | benches | Gear integration at reltol 1e-4 cost three times trapezoidal at 1e-3 for a 0.6 mV difference; gear at 1e-3 stopped with "timestep too small" at enable | Stiff nodes at the enable edge | The macro benches use ngspice's default trapezoidal integration at reltol 1e-3 |
+| 6 | milbo_pump_cell | "Timestep too small" at 2.04 us in the first cell with the kit's ddnwpsub well diode; the kit's n-diffusion diodes in its place ran five times slower and added 75 fF a node; a plain diode with ddnwpsub's area terms stopped at enable | The well node floats between the selectors, and a stiff junction on it stalls the step; the sign-off netlist reader also does not take the ddnwpsub subcircuit | The well-to-substrate junction is left out of the schematic and listed in signoff/pending (well_diode); the PSP junctions of the three devices stay |
+| 7 | milbo_top | "Timestep too small" at the enable edge | The header switched the rail and its decoupling on within a nanosecond | A 100 kohm rhigh in the header gate ramps VDDS over about 100 ns, which also limits the inrush |
+| 8 | milbo_top | "Timestep too small" at node CLK after enable and again near the power-good threshold, at every corner | The gated clock inside milbo_top was named clk and the sequencer's power-good output pgood: SPICE names are not case-sensitive, so both were shorted to the pins CLK and PGOOD, and the clock inverter fought the 50 ohm source | Internal nets renamed clk_seq and pgood_seq; estimated pin wiring of 50 fF added on CLK, EN and VREF |
+| 9 | milbo_comparator | A parameter named ln stopped the parser | ln is an ngspice function | Renamed |
+| 10 | milbo_comparator | 6 mV of state-dependent hysteresis | A NAND latch loaded the StrongARM nodes unequally | Two inverters and a NOR latch |
+| 11 | milbo_comparator | More than 20 mV of offset | Kickback on a capacitive tap against VREF behind 1 kohm | VREF is filtered by 130 kohm and 0.9 pF, so both inputs dip alike |
+| 12 | milbo_comparator | 4.4 mV of offset from the latch NMOS | A fast tail left the pair at low gm/Id | Starved tail, larger latch devices |
+| 13 | milbo_comparator | Tap mean 10 mV low for 2 us after clocking starts | Net kickback charge drained through the slow divider | Dummy input devices on the buffered clock cancel the channel charge |
+| 14 | milbo_divider | Taps lagged a step by up to 18 % | rhigh body capacitance along the string | Grading capacitors from VOUT to every eighth node |
+| 15 | bench/pump_load.sp | Operating point failed; the 2 uA sink pulled VOUT below VSS at DC | As in 3 | Supplies ramp from 0 V in 0.2 us, the clock starts at 0.3 us, the sink ramps in from 0.3 to 1 us |
+| 16 | bench/cell.sp | A DC measure of v(in,out) found no vector | meas does not take a difference | The difference is taken with let first |
+| 17 | milbo_clkgen | A gap set by an rhigh RC or a gate delay varied 2.1 to 2.5 times over the corners | Delay and logic speed track each other poorly | A long-channel NMOS discharges a delay node that the other phase senses with a thick-oxide NMOS, so the gap starts earlier where logic is slow |
+| 18 | milbo_clkgen | Boost gap fell to 0.55 ns at ss_cold and ff_cold | Five times the pull-up made the boost rise much faster than its fall | Pull-ups scale as (drive+1)/2 |
+| 19 | milbo_clkgen | Operating point failed at ss_cold and ff_cold with the branch between 1.08 and 2 V; with VDD ramping from 0 V, ff_hot stopped with "timestep too small" | As in 3 | The bench starts disabled with the branch at 0 V and ramps VDDS, VIN and VOUT; vntol 1e-5 |
+| 20 | milbo_clkgen | Disabled-current figure too high | It read a node still settling from the supply ramp | The disabled instances start from their own operating point |
+| 21 | milbo_clkgen | Both phases went high while VDDS ramped at enable | The final stages were released by ENB alone, before the predrivers had a supply | The park signal is NAND(EN, VDDS) on VDD, so the phases stay parked until VDDS is up |
+| 22 | benches | "Timestep too small" with "trouble with node clk" between clock edges, at 0.28 to 1.7 us depending on the corner, with trapezoidal or gear integration at reltol 1e-3 | Not found; the run is sensitive to the clock edge, and the same deck with 200 ps edges passes the same instant | The macro benches drive CLK through 50 ohm with 200 ps edges in place of the plan's 100 ps, still sharp against the 10 ns half period |
