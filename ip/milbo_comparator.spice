@@ -50,6 +50,9 @@ xinvp  set   lp    VDD  VSS  sg13g2_inv_1
 xinvn  reset ln    VDD  VSS  sg13g2_inv_1
 xsrq   q     reset qb   VDD  VSS  sg13g2_nor2_1
 xsrqb  qb    set   q    VDD  VSS  sg13g2_nor2_1
+* Power-up state: q starts low. A symmetric latch has no preferred state as
+* VDDS ramps, and the simulator stalls at that balance point.
+cpar_q q     VSS   5f                                        ; wire to q, estimate, made the larger side
 xout   OUT   q     VDD  VSS  sg13g2_buf_1
 
 .ends milbo_comparator
