@@ -56,12 +56,14 @@ enables, wakes and asserts PGOOD, and the regulation branch then skips pulses
 around 1.95 to 1.99 V. No run of the whole macro reaches its regulation window
 yet: ngspice stops each sequence, regulate and powerdown run with "timestep
 too small", at power-up or at a comparator decision (doc/notes.md, failure
-23). Every row of the specification is therefore open in signoff/pending, and
-nothing here is signed off.
+23). Every row but headroom is therefore open in signoff/pending, and nothing
+here is signed off.
 
 The figures below come from the runs of `make test` (`signoff run
-signoff/milbo.toml`) in a fresh clone on 2026-12-23, read up to the point where
-each run stopped. They are schematic figures with estimated parasitics.
+signoff/milbo.toml`) in a fresh clone on 2026-12-23. Each was read from the
+run's waveform table, up to the point where the run stopped, with the
+procedures of bench/measure.tcl. They are schematic figures with estimated
+parasitics.
 
 | Row | Limit | tt | ss_cold | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
