@@ -49,7 +49,7 @@ cpar_vdds   VDDS VSS 200f
 * ------------------------------------------------------------------------------
 * Sequencer and comparators on VDDS
 * ------------------------------------------------------------------------------
-* inv_2: clock for ten flip-flops and two clock gates
+* inv_2: clock for eight flip-flops and two clock gates
 xclk_inv    clk_seq clk_n VDDS VSS  sg13g2_inv_2
 xsequencer  clk_seq rst_n cmp_reg cmp_pg gclk_reg gclk_boost cmp_clk pgood_seq run VDDS VSS  milbo_sequencer
 xcmp_reg    tap_reg VREF cmp_clk cmp_reg VDDS VSS  milbo_comparator

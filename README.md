@@ -103,7 +103,8 @@ edge at ss_cold is 1.36 ns, and with the macro disabled at ff_hot it draws
 (regulation) and 1.9176 and 1.9216 V (power good) over the corners, decide
 within 2.2 ns, and draw 16 to 29 uA together while clocked.
 
-doc/transfer_tt.png, from the sequence run at tt of the same clone, shows a
+doc/transfer_tt.png, drawn by scripts/plot_transfer.gp from the sequence run
+at tt of the same clone, shows a
 regulation-branch pulse: the last pumped node n13 rises with PH1 and the
 output transfer to VOUT falls in PH1, as planned.
 

@@ -29,5 +29,5 @@ kit's corner models, made while designing.
 | 19 | milbo_clkgen | Operating point failed at ss_cold and ff_cold with the branch between 1.08 and 2 V; with VDD ramping from 0 V, ff_hot stopped with "timestep too small" | As in 3 | The bench starts disabled with the branch at 0 V and ramps VDDS, VIN and VOUT; vntol 1e-5 |
 | 20 | milbo_clkgen | Disabled-current figure too high | It read a node still settling from the supply ramp | The disabled instances start from their own operating point |
 | 21 | milbo_clkgen | Both phases went high while VDDS ramped at enable | The final stages were released by ENB alone, before the predrivers had a supply | The park signal is NAND(EN, VDDS) on VDD, so the phases stay parked until VDDS is up |
-| 22 | benches | "Timestep too small" with "trouble with node clk" between clock edges, at 0.28 to 1.7 us depending on the corner, with trapezoidal or gear integration at reltol 1e-3 | Not found; the run is sensitive to the clock edge, and the same deck with 200 ps edges passes the same instant | The macro benches drive CLK through 50 ohm with 200 ps edges in place of the plan's 100 ps, still sharp against the 10 ns half period |
+| 22 | benches | "Timestep too small" with "trouble with node clk" between clock edges, at 0.28 to 1.7 us depending on the corner, with trapezoidal or gear integration at reltol 1e-3 | Not found at first; the run was sensitive to the clock edge, and the same deck with 200 ps edges passed that instant but stopped later. Failure 23 gives the cause found since | The macro benches drive CLK and EN from kit buffers (sg13g2_buf_4, sg13g2_buf_2) fed by ideal 100 ps edges, as on chip, in place of the plan's 50 ohm source; the runs still stop (failure 23) |
 | 23 | benches | "Timestep too small" during the VDDS ramp after enable, at 0.15 to 0.3 us, and at comparator decisions in regulation, with trouble reported at the first node behind the ideal clock source | At ss_cold the soft-started VDDS is still near 0.6 V when the AND2 rail check releases reset, so flip-flops and latches leave reset at a sub-threshold supply in mid-level states (a saved run shows rst_n, run and cmp_clk between 0.2 and 0.4 V at the stop). A latch with no reset, such as the comparator's output latch, is also balanced when its supply ramps in a noiseless simulation | The comparator's output latch carries 5 fF more on q, so it powers up low. Still open: reset must be held until VDDS is well up, by a rail detector with a threshold near 0.9 V, and the sequencer clock kept low until then; runs at every corner still stop (signoff/pending) |
