@@ -10,7 +10,8 @@ namespace eval measure {
     variable band_high  2.12
     variable off_level  0.1
     variable load       2e-6
-    variable settle     0.5e-6
+    variable settle     0.2e-6
+    variable window_min 0.4e-6
     variable window     2e-6
 }
 
@@ -225,17 +226,29 @@ proc measure::sequence {table} {
     return $figures
 }
 
+# Regulation from a preset state near the end of wake-up: EN is high through
+# the run, PGOOD must rise within it, and the window runs from settle after
+# PGOOD to the end of the run, at least window_min long
 proc measure::regulate {table} {
     variable settle
-    variable window
+    variable window_min
     set times [dict get $table time]
-    lassign [enable_edges $table] level en_rise
-    set pg_rise [edge_after $times [dict get $table pgood] $level rising $en_rise]
+    set enable [dict get $table en]
+    set level [expr {0.5 * [tcl::mathfunc::max {*}$enable]}]
+    if {$level < 0.3} { fail "EN is never high" }
+    if {[tcl::mathfunc::min {*}$enable] < $level} { fail "EN is not high through the run" }
+    set start [lindex $times 0]
+    set pg_rise [edge_after $times [dict get $table pgood] $level rising $start]
     if {$pg_rise eq ""} { fail "PGOOD never rises, so there is no regulation window" }
     set from [expr {$pg_rise + $settle}]
-    set to [expr {$from + $window}]
+    set to [lindex $times end]
+    if {$to - $from < $window_min} {
+        fail [format "the window after PGOOD is %.3g us, shorter than %.3g us" \
+                  [expr {1e6 * ($to - $from)}] [expr {1e6 * $window_min}]]
+    }
     return [dict create vout_mean_v [mean $times [dict get $table vout] $from $to] \
-                pgood_us [expr {1e6 * ($pg_rise - $en_rise)}]]
+                pgood_us [expr {1e6 * ($pg_rise - $start)}] \
+                window_us [expr {1e6 * ($to - $from)}]]
 }
 
 # Mean supply current over the last microsecond, EN low

@@ -12,14 +12,19 @@
 .include ../build/rtl/milbo_sequencer.spice
 
 * ------------------------------------------------------------------------------
-* Stimulus: regulate from 0.1 us, EN low at 1.5 us, current over 3 to 4 us
+* Stimulus: EN low, CLK running, current over the second microsecond
 * ------------------------------------------------------------------------------
+* The run starts from the disabled operating point, so the pump chain is
+* settled: after a disable from regulation the chain recharges from VDD through
+* the transfer cells for microseconds (doc/notes.md), which is not standby.
 vvdd   vdd      0  {vdd}
-* clock and enable reach the pins from kit buffers, as on chip
+* Clock and enable reach the pins from kit buffers, as on chip. The buffers
+* have a supply of their own, so the macro's supply current leaves them out.
+vbuf   vbuf     0  {vdd}
 vclk   clk_src  0  pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
-xclk   clk clk_src vdd 0  sg13g2_buf_4
-ven    en_src   0  pwl(0 0 0.1u 0 0.1001u {vdd} 1.5u {vdd} 1.5001u 0)
-xen    en  en_src  vdd 0  sg13g2_buf_2
+xclk   clk clk_src vbuf 0  sg13g2_buf_4
+ven    en_src   0  0
+xen    en  en_src  vbuf 0  sg13g2_buf_2
 vref   ref_src  0  0.6
 rref   ref_src  vref 1k
 
@@ -34,18 +39,23 @@ cpgood pgood 0  5f
 
 
 .control
-save v(en) i(vvdd) @n.xdut.xheader.nsg13_hv_pmos[ids]
-tran 1n 4u uic
+save v(en) i(vvdd) i(vbuf) @n.xdut.xheader.nsg13_hv_pmos[ids]
+* The internal step is capped at 50 ps: an uncapped step can span a whole latch
+* decision, and Newton does not recover from the diverged point.
+tran 1n 2u 0 50p
 
 * Figures from the table: bench/measure.tcl powerdown
 let en        = v(en)
 let idd       = -i(vvdd)
-* switched rail: the header's channel current
-let idd_vdds  = -@n.xdut.xheader.nsg13_hv_pmos[ids]
+* switched rail: the magnitude of the header's channel current, whose sign
+* follows the model's drain convention
+let idd_vdds  = abs(@n.xdut.xheader.nsg13_hv_pmos[ids])
+* the bench's CLK and EN buffers, outside the macro
+let idd_buffers = -i(vbuf)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata powerdown.dat en idd idd_vdds
+wrdata powerdown.dat en idd idd_vdds idd_buffers
 .endc
 
 .end

@@ -15,11 +15,13 @@
 * Stimulus: EN at 0.2 us, regulation window 7 to 9 us, EN low at 9 us
 * ------------------------------------------------------------------------------
 vvdd   vdd      0  {vdd}
-* clock and enable reach the pins from kit buffers, as on chip
+* Clock and enable reach the pins from kit buffers, as on chip. The buffers
+* have a supply of their own, so the macro's supply current leaves them out.
+vbuf   vbuf     0  {vdd}
 vclk   clk_src  0  pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
-xclk   clk clk_src vdd 0  sg13g2_buf_4
+xclk   clk clk_src vbuf 0  sg13g2_buf_4
 ven    en_src   0  pwl(0 0 0.2u 0 0.2001u {vdd} 9u {vdd} 9.0001u 0)
-xen    en  en_src  vdd 0  sg13g2_buf_2
+xen    en  en_src  vbuf 0  sg13g2_buf_2
 vref   ref_src  0  0.6
 rref   ref_src  vref 1k
 
@@ -37,7 +39,9 @@ cpgood pgood 0  5f
 save v(vout) v(pgood) v(en) v(vdd) i(vvdd) v(clk)
 + v(xdut.ph1_reg) v(xdut.ph2_reg) v(xdut.xpump_reg.n1) v(xdut.xpump_reg.n2) v(xdut.xpump_reg.n3) v(xdut.xpump_reg.n4) v(xdut.xpump_reg.n5) v(xdut.xpump_reg.n6) v(xdut.xpump_reg.n7) v(xdut.xpump_reg.n8) v(xdut.xpump_reg.n9) v(xdut.xpump_reg.n10) v(xdut.xpump_reg.n11) v(xdut.xpump_reg.n12) v(xdut.xpump_reg.n13)
 + v(xdut.ph1_boost) v(xdut.ph2_boost) v(xdut.xpump_boost.n1) v(xdut.xpump_boost.n2) v(xdut.xpump_boost.n3) v(xdut.xpump_boost.n4) v(xdut.xpump_boost.n5) v(xdut.xpump_boost.n6) v(xdut.xpump_boost.n7) v(xdut.xpump_boost.n8) v(xdut.xpump_boost.n9) v(xdut.xpump_boost.n10) v(xdut.xpump_boost.n11) v(xdut.xpump_boost.n12) v(xdut.xpump_boost.n13)
-tran 1n 10.5u uic
+* The internal step is capped at 50 ps: an uncapped step can span a whole latch
+* decision, and Newton does not recover from the diverged point.
+tran 1n 10.5u 0 50p uic
 
 * Figures from the table: bench/measure.tcl sequence
 let vout  = v(vout)

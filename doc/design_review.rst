@@ -8,9 +8,10 @@ Milbo design review
 The plan of the macro was reviewed against the specification before circuit
 work, by working concrete cases through it: headroom, range, stability and
 start-up at the worst corner, the sequences of the logic and the CPU time of
-the longest run. A second review of the plan added the cases S1 to S3. Each
-finding below gives the failing case, its severity, the fix or the reason for
-none, and the test or run that covers it. The figures of those runs are in
+the longest run. A second review of the plan added the cases S1 to S3, and the
+review of the first circuit the cases C1 to C7. Each finding below gives the
+failing case, its severity, the fix or the reason for none, and the test or
+run that covers it. The figures of those runs are in
 section 3 of the README and in doc/notes.md.
 
 2 Findings
@@ -75,8 +76,9 @@ The table lists every finding that held for the plan.
    * - R8
      - A fixed regulation window averages the end of a slow wake-up.
      - medium
-     - The window opens 0.5 us after PGOOD rises; no value without PGOOD.
-     - regulate at ss_cold, once outside CI.
+     - The window opens 0.2 us after PGOOD rises and runs to the end of the
+       run, at least 0.4 us; no value without PGOOD.
+     - regulate at every corner in CI; tests/measure.test.
    * - R9
      - A short pump_load reads the output before it has settled.
      - medium
@@ -112,16 +114,76 @@ The table lists every finding that held for the plan.
      - high
      - The final stages are thick-oxide NOR2 gates of a park signal and the
        predriver, so both phases park low, and they stay parked until VDDS is
-       up; the switched rail is clamped to VSS; the powerdown bench starts
-       from regulation. The n-well to substrate junction of the cell is not
-       in the schematic yet (signoff/pending, well_diode).
-     - powerdown at ff_hot, starting from regulation; bench/clkgen.sp with
-       the phases parked.
+       up; the switched rail is clamped to VSS. The n-well to substrate
+       junction of the cell is not in the schematic yet (signoff/pending,
+       well_diode).
+     - bench/clkgen.sp with the phases parked; the sequence runs enable from a
+       discharged macro and disable from regulation at every corner, with no
+       figure yet for the lowest pump-node voltage.
    * - S3
-     - The mismatch samples run at the typical corner only, and a 4.5 us
-       bench is too short for a slow wake-up.
+     - The mismatch samples of a 4.5 us regulate bench from a discharged
+       output are too long for CI, and too short for a slow wake-up.
      - medium
-     - The sign-off command runs the samples of this row at the typical corner
-       alone; the window follows PGOOD, and regulate at ss_cold is run once
-       outside CI with a longer stop time.
-     - regulate at tt with 8 samples in CI; regulate at ss_cold outside CI.
+     - Superseded by C5: regulate starts from a preset state near the end of
+       wake-up, and the sign-off command draws the samples at the row's four
+       corners.
+     - regulate, 8 samples at each of the four corners, in CI.
+   * - C1
+     - Whole-macro runs stop with "timestep too small" after a Newton
+       divergence at a latch decision, or while VDDS ramps through about
+       0.67 V with the flip-flops already out of reset.
+     - high
+     - Every macro bench caps its internal step at 50 ps (0.1 ns still
+       stopped sequence at ff_cold); a rail detector near 0.9 V holds reset
+       and the sequencer clock until VDDS is up (doc/notes.md, failures 24
+       and 25).
+     - sequence at every corner in CI; CPU of each bench in the README.
+   * - C2
+     - The powerdown figure included the bench's clock buffer and a pump chain
+       still recharging after a disable.
+     - high
+     - The bench's CLK and EN buffers have their own source, whose current is
+       printed apart; powerdown starts from the disabled operating point and
+       prints the VDD pin, the switched rail and the buffers.
+     - powerdown at ff_hot in CI.
+   * - C3
+     - The boost rule's count of low decisions carries over from wake-up, so
+       the boost branch runs from the first high power-good decision until the
+       regulation comparator reads high (last boost node 3.08 to 3.19 V at
+       ff).
+     - high
+     - Not fixed yet: the rule is to arm only after the first high regulation
+       decision.
+     - Open in signoff/pending (boost_rule); sequence at ff_cold gives the
+       stress figure meanwhile.
+   * - C4
+     - The divider taps lag a fast wake-up ramp and settle over microseconds,
+       so a window soon after PGOOD reads 10 to 30 mV low.
+     - medium
+     - regulate starts from an operating point, where the taps hold their
+       resistive ratio; the capacitive ratio is not yet matched at every cap
+       corner.
+     - regulate at every corner in CI; the fast-ramp divider case is open in
+       signoff/pending (tap_ramp).
+   * - C5
+     - 32 regulate runs of 4.5 us would take CI past its limit.
+     - medium
+     - regulate starts from an operating point with VOUT at 1.90 V and the
+       pump nodes held near their wake-up values, runs 1.1 us, and opens a
+       window of at least 0.4 us 0.2 us after PGOOD; DIS now follows EN alone,
+       so the preset output is not discharged while the sequencer leaves
+       reset.
+     - regulate, 8 samples at each of the four corners, in CI.
+   * - C6
+     - Two pending rows stated more than was seen.
+     - medium
+     - The rows were rewritten to what was run; a row that blames a tool
+       starts with "tool:" and names its case.
+     - signoff/pending read against the runs of this review.
+   * - C7
+     - Headroom is twice the row, at a cost in input current, area and
+       open-loop stress.
+     - medium
+     - Not changed yet: N is to be chosen again from the cell bench and
+       pump_load at ss_cold before the core is drawn.
+     - pump_load at ss_cold in CI; open in signoff/pending (stage_count).

@@ -22,10 +22,10 @@ cpar_ref    VREF  VSS  50f
 xpin_gate   clk_n CLK EN        VDD VSS  sg13g2_nand2_1
 * header gate through the soft-start resistor, and the rail clamp
 xenable_inv enb   EN            VDD VSS  sg13g2_inv_1
-* reset held until the switched rail is past the gate threshold
-xrail_ok    rst_n EN VDDS       VDD VSS  sg13g2_and2_1
-* DIS high while EN is low or the sequencer is in reset
-xdis_gate   dis   EN run        VDD VSS  sg13g2_nand2_1
+* reset held while EN is low or the switched rail is not up
+xreset_gate rst_n enb rail_low  VDD VSS  sg13g2_nor2_1
+* DIS high while EN is low; a re-enable keeps the charge left on VOUT
+xdis_gate   dis   EN            VDD VSS  sg13g2_inv_1
 * PGOOD low at once on EN low
 xpg_gate    PGOOD EN pgood_seq  VDD VSS  sg13g2_and2_1
 
@@ -47,10 +47,22 @@ xrail_decap VDDS VSS             cap_cmim      w=15u  l=15u  m=20
 cpar_vdds   VDDS VSS 200f
 
 * ------------------------------------------------------------------------------
+* Rail detector
+* ------------------------------------------------------------------------------
+* rail_low stays high until VDDS passes 0.86 to 0.98 V (0.78 V at ff, 105 C,
+* 1.08 V), so no flip-flop leaves reset and no clock edge arrives while the kit
+* cells are below their working supply. The thick-oxide threshold tracks the
+* thin-oxide one over the corners. Both devices are off while disabled.
+* 1/16 um against 1/16 um: trip near 0.9 V, 0.26 uA at tt when up
+xrail_sense rail_low VDDS VSS  VSS  sg13_hv_nmos  w=1u  l=16u
+xrail_load  rail_low VSS  VDD  VDD  sg13_hv_pmos  w=1u  l=16u
+
+* ------------------------------------------------------------------------------
 * Sequencer and comparators on VDDS
 * ------------------------------------------------------------------------------
-* inv_2: clock for eight flip-flops and two clock gates
-xclk_inv    clk_seq clk_n VDDS VSS  sg13g2_inv_2
+* nor2_2: clock for eight flip-flops and two clock gates, held low until
+* the rail is up
+xclk_gate   clk_seq clk_n rail_low VDDS VSS  sg13g2_nor2_2
 xsequencer  clk_seq rst_n cmp_reg cmp_pg gclk_reg gclk_boost cmp_clk pgood_seq run VDDS VSS  milbo_sequencer
 xcmp_reg    tap_reg VREF cmp_clk cmp_reg VDDS VSS  milbo_comparator
 xcmp_pg     tap_pg  VREF cmp_clk cmp_pg  VDDS VSS  milbo_comparator

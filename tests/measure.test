@@ -140,18 +140,39 @@ test enable-swapped {an EN that falls and never rises fails} -body {
 # Regulate and power-down figures
 # ------------------------------------------------------------------------------
 
-test regulate-window {the window opens 0.5 us after PGOOD and lasts 2 us} -body {
-    set table [sequence_table]
-    set times [dict get $table time]
-    dict set table vout [pwl {0 0 4e-6 1.9 4.00001e-6 2.1 10e-6 2.1} $times]
-    set figures [measure::regulate $table]
-    list [near [dict get $figures vout_mean_v] [expr {(0.00001 * 1.9 + 1.99999 * 2.1) / 2}] 0.005] \
-         [near [dict get $figures pgood_us] 2.5 0.01]
-} -result {1 1}
+# A regulate run from its preset state: EN high throughout, 1.2 us long
+proc regulate_table {pg_points en_points} {
+    set times {}
+    for {set i 0} {$i <= 1200} {incr i} { lappend times [expr {$i * 1e-9}] }
+    set table [dict create time $times]
+    dict set table vout  [pwl {0 1.9 0.6e-6 1.9 0.60001e-6 2.1 1.2e-6 2.1} $times]
+    dict set table pgood [pwl $pg_points $times]
+    dict set table en    [pwl $en_points $times]
+    return $table
+}
+
+test regulate-window {the window opens 0.2 us after PGOOD and runs to the end} -body {
+    set figures [measure::regulate [regulate_table {0 0 0.3e-6 0 0.301e-6 1.2 1.2e-6 1.2} {0 1.2 1.2e-6 1.2}]]
+    list [near [dict get $figures vout_mean_v] [expr {(0.1 * 1.9 + 0.6 * 2.1) / 0.7}] 0.002] \
+         [near [dict get $figures pgood_us] 0.3005 0.002] \
+         [near [dict get $figures window_us] 0.6995 0.002]
+} -result {1 1 1}
 
 test regulate-no-pgood {no window without PGOOD} -body {
-    measure::regulate [sequence_table 20e-6 21e-6]
+    measure::regulate [regulate_table {0 0 1.2e-6 0} {0 1.2 1.2e-6 1.2}]
 } -returnCodes error -match glob -result {*PGOOD never rises*}
+
+test regulate-pgood-preset {PGOOD high from the start is no rise} -body {
+    measure::regulate [regulate_table {0 1.2 1.2e-6 1.2} {0 1.2 1.2e-6 1.2}]
+} -returnCodes error -match glob -result {*PGOOD never rises*}
+
+test regulate-short-window {a window shorter than 0.4 us fails} -body {
+    measure::regulate [regulate_table {0 0 0.7e-6 0 0.701e-6 1.2 1.2e-6 1.2} {0 1.2 1.2e-6 1.2}]
+} -returnCodes error -match glob -result {*shorter than 0.4 us*}
+
+test regulate-enable-low {EN falling inside the run fails} -body {
+    measure::regulate [regulate_table {0 0 0.3e-6 0 0.301e-6 1.2 1.2e-6 1.2} {0 1.2 1e-6 1.2 1.001e-6 0 1.2e-6 0}]
+} -returnCodes error -match glob -result {*EN is not high*}
 
 test powerdown-rails {the mean current of each rail over the last microsecond} -body {
     set times {0 1e-6 2e-6 3e-6}
