@@ -31,8 +31,10 @@ consecutive requests.
                   +------------+    +-------------+                                                                   |
                         ^ gclk_reg       ^ gclk_boost                                                                 |
   CLK --NAND2(EN)--> milbo_sequencer (kit cells on switched rail VDDS) <------------- decisions ------------------------+
-                        |
-                        +--> pgood, run --> always-on AND2/NAND2 --> PGOOD, DIS
+                        ^               |
+                        |               +--> pgood --> always-on AND2 (EN) --> PGOOD
+  VDDS rail detector ---+ reset and sequencer clock held until VDDS is up
+  EN --> always-on inverter --> DIS
 ```
 
 ## 2 Pins
@@ -51,38 +53,67 @@ The macro has the following pins.
 
 ## 3 Results
 
-The first cut runs every block on transistors. At each corner the whole macro
-enables, wakes and asserts PGOOD, and the regulation branch then skips pulses
-around 1.95 to 1.99 V. No run of the whole macro reaches its regulation window
-yet: ngspice stops each sequence, regulate and powerdown run with "timestep
-too small", at power-up or at a comparator decision (doc/notes.md, failure
-23). Every row but headroom is therefore open in signoff/pending, and nothing
-here is signed off.
+The whole macro runs on transistors: every analog block as a hand-written
+subcircuit of kit devices with estimated wiring and bottom-plate capacitance,
+and the sequencer as the kit's standard cells. It enables, wakes, regulates
+and disables at all four corners, and every binding transistor row of the
+specification is met on the schematic. The pump core is not drawn yet, so no
+row stands on an extracted core, and the model, logic and flow rows have no
+bench yet: the verdict is SIGNOFF OPEN, and nothing here is signed off
+(signoff/pending lists every open item).
 
-The figures below come from the runs of `make test` (`signoff run
-signoff/milbo.toml`) in a fresh clone on 2026-12-23. Each was read from the
-run's waveform table, up to the point where the run stopped, with the
-procedures of bench/measure.tcl. They are schematic figures with estimated
-parasitics.
+The figures below come from one CI run, `HOME=$(mktemp -d) CI=true bash
+.ci/run` in a fresh clone of commit 53e1293 on 2026-12-23, which ran `make
+test` and so `signoff run signoff/milbo.toml` whole; they are read from its
+report (build/signoff/milbo/spec/table.md) and its run folders. They are
+schematic figures with estimated parasitics.
 
 | Row | Limit | tt | ss_cold | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| wake (us), up to the stop | at most 6 | 1.41 | 3.11 | 0.89 | 0.83 | no value: runs stop before EN falls |
-| VOUT where the run stopped (V) | 1.88 to 2.12 | 1.955 | 1.989 | 1.958 | 1.935 | no regulation window reached |
-| VOUT peak after enable (V) | at most 2.12 | 1.966 | 1.993 | 1.973 | 1.948 | up to the stop |
-| pump stress, up to the stop (V) | at most 3.3 | 2.95 | 2.97 | 2.98 | 2.91 | oxide_stress is judged at ff_cold |
-| run stopped at (us) | | 2.06 | 3.70 | 3.08 | 1.40 | ngspice "timestep too small" |
+| function_tt, function (1 = done) | at least 1 | 1 | 1 | 1 | 1 | met |
+| wake (us) | at most 6 | 1.446 | 3.166 | 0.905 | 0.845 | met |
+| vout_mean (V) | 1.88 to 2.12 | 1.9851 | 1.9858 | 1.9876 | 1.9889 | met |
+| vout_mean_mismatch, 8 samples (V) | 1.88 to 2.12 | 1.9766 to 2.0025 | 1.9760 to 2.0024 | 1.9798 to 2.0040 | 1.9778 to 2.0044 | met |
+| ripple (mV) | at most 80 | 18.0 | 10.8 | 24.9 | 28.3 | met |
+| power_down (us) | at most 1.0 | 0.040 | 0.080 | 0.021 | 0.030 | met |
+| idd_regulation (uA) | at most 140 | 89.6 | | | | met |
+| idd_power_down (nA) | at most 500 | | | | 59.1 | met |
+| oxide_stress (V) | at most 3.3 | 2.950 | 2.977 | 2.979 | 2.906 | met at ff_cold, where it is judged |
+| headroom (V) | at least 2.4 | | 4.851 | | | met |
+| wake_fast, stretch (us) | at most 3.0 | 1.446 | 3.166 | 0.905 | 0.845 | missed at ss_cold |
+| efficiency, stretch (%) | at least 8 | 3.69 | | | | missed |
 
-The headroom row is met on the schematic: pump_load at ss_cold gives a
-free-running output of 4.85 V at the 2 uA load and the divider current
-(vo_loaded_v, limit at least 2.4 V), still rising by 28 mV over its last
-microsecond (vo_settle_mv), so the settled value is higher.
+The sequence bench enables at 0.2 us from a discharged macro, averages VOUT
+over 7 to 9 us and disables at 9 us. The regulate bench starts from an
+operating point with VOUT at 1.90 V and the pump nodes preset, so each sample
+runs 1.1 us; PGOOD rose 0.11 to 0.21 us into the run, and the window, from
+0.2 us after PGOOD to the end, was at least 0.69 us long. The oxide-stress
+figure is the envelope of every pump node and every pumping capacitor,
+sampled at 1 ns with the step capped at 50 ps, so it includes the PH1-edge
+peaks. Headroom is the mean of the last microsecond of a 25 us free-running
+pump_load run; it was still rising by 28 mV over its last 2 us (vo_settle_mv),
+so the settled value is higher.
 
-That `signoff run` took 1137 s on 8 cores. Its bench runs took, in seconds of
-wall time: pump_load at ss_cold 936; sequence 204 (tt), 395 (ss_cold), 255
-(ff_cold) and 135 (ff_hot); regulate samples 15 to 225; powerdown at ff_hot
-13. The sequence, regulate and powerdown runs are short only because they
-stop early; complete runs are expected to take several times as long.
+The powerdown bench at ff_hot starts from the disabled operating point with
+CLK running at the pin, and prints the current of each rail over its second
+microsecond.
+
+| Rail | Current |
+|---|---|
+| VDD pin of the macro (idd_pd_na) | 59.1 nA |
+| switched rail VDDS, the header's channel (idd_vdds_pd_na) | 4.3 nA |
+| the bench's CLK and EN buffers, outside the macro (idd_buffers_pd_na) | 5188 nA |
+
+That CI run took 48 min 53 s on 8 cores and 300 CPU-minutes; `signoff run`
+took 2929 s of it. Each ngspice run is one thread, so a bench run's wall
+time below is also its CPU time.
+
+| Bench | Runs | Seconds a run | Simulated |
+|---|---|---|---|
+| sequence | 4 corners | 2142 (tt), 2312 (ss_cold), 2156 (ff_cold), 2114 (ff_hot) | 10.5 us |
+| regulate | 8 samples at 4 corners | 208 to 323 | 1.1 us |
+| powerdown | ff_hot | 303 | 2 us |
+| pump_load | ss_cold | 903 | 25 us |
 
 The blocks were also run alone with their design benches, by hand in plain
 ngspice with the kit's corner models during design. The transfer cell's drop
@@ -103,11 +134,11 @@ edge at ss_cold is 1.36 ns, and with the macro disabled at ff_hot it draws
 (regulation) and 1.9176 and 1.9216 V (power good) over the corners, decide
 within 2.2 ns, and draw 16 to 29 uA together while clocked.
 
-doc/transfer_tt.png, drawn by scripts/plot_transfer.gp from the sequence run
-at tt of the same clone, shows a
-regulation-branch pulse: the last pumped node n13 rises with PH1 and the
-output transfer to VOUT falls in PH1, as planned.
-
+doc/transfer_tt.png, drawn by scripts/plot_transfer.gp from the transfer
+table of the CI run's sequence at tt, shows a regulation-branch pulse at
+2.33 us: the last pumped node n13 rises with PH1 and the output transfer to
+VOUT falls in PH1, as planned. doc/notes.md, section 2, gives the other runs
+that the plan's review asks for.
 
 ## 4 Use
 
@@ -117,8 +148,8 @@ and the sign-off command installed):
 
 | Command | What it does |
 |---|---|
-| `make sequence` | builds the sequencer netlist and runs the sequence bench at typical, printing its figures |
-| `make test` | runs the project's own tests, builds everything and runs `signoff run signoff/milbo.toml` whole |
+| `make sequence` | builds the sequencer netlist and runs the sequence bench at typical, printing its figures (about 36 minutes of one core) |
+| `make test` | runs the project's own tests, builds everything and runs `signoff run signoff/milbo.toml` whole (about 50 minutes on 8 cores) |
 
 `make bench BENCH=powerdown CORNER=ff_hot` runs any bench at one corner.
 

@@ -3,8 +3,8 @@
 ## 1 Design failures
 
 Each failure met while building the first cut is listed with its cause and fix.
-The runs named here are plain ngspice runs of the committed decks with the
-kit's corner models, made while designing.
+The runs named here are ngspice runs of the decks with the kit's corner
+models, by hand or through `signoff sim`, made while designing.
 
 | No. | Block | Failure | Cause | Fix |
 |---|---|---|---|---|
@@ -35,6 +35,24 @@ kit's corner models, made while designing.
 | 25 | milbo_top | Flip-flops left reset while VDDS was still near 0.6 V (failure 23) | The AND2 rail check took VDDS as a logic input, and its threshold falls with the rail it senses | A rail detector of a thick-oxide NMOS (1/16 um, gate at VDDS) against a thick-oxide PMOS (1/16 um, gate at VSS) on VDD: rail_low falls once VDDS passes 0.86 to 0.98 V over the corners. rst_n is NOR2(ENB, rail_low) and the sequencer clock NOR2(clk_n, rail_low), so no flip-flop leaves reset and no clock edge arrives before the rail is up; both devices are off while EN is low |
 | 26 | bench/powerdown.sp | 5613 nA at ff_hot against the 500 nA row | The bench's CLK and EN buffers drew about 5.2 uA from the macro's supply source, and the run read a pump chain still recharging from VDD through the transfer cells after a disable from regulation | The buffers have their own source, printed apart as idd_buffers; the run starts from the disabled operating point, which ngspice now finds by dynamic gmin stepping (failure 3 met an earlier netlist), and prints the VDD pin (idd) and the switched rail (idd_vdds) |
 | 27 | bench/regulate.sp | 32 regulate runs of 4.5 us from a discharged output would take CI past its limit; a preset output fell from 1.90 to 0.63 V within 26 ns of the start | DIS was NAND2(EN, RUN), so the discharge switch stayed on until the synchroniser raised RUN, which drains a charged output in nanoseconds | DIS is the inverse of EN alone, as the plan states, so a re-enable also keeps the output's charge; regulate starts from an operating point with VOUT at 1.90 V and the pump nodes held, and runs 1.1 us |
+
+## 2 Runs of the plan's review
+
+The review of the plan (doc/design_review.rst) asks for one run of each case
+below. Unless stated otherwise the figure comes from the CI run of commit
+53e1293 on 2026-12-23 (README, section 3), read from its run folders with the
+procedures of bench/measure.tcl or, for the peaks, from the same waveform
+tables.
+
+| Finding | Run | Figure |
+|---|---|---|
+| R1, R2 | powerdown at ff_hot, CLK running, from the disabled operating point | VDD pin 59.1 nA, switched rail 4.3 nA, the bench's buffers 5188 nA outside the macro; limit 500 nA |
+| R3 | sequence at ff_cold, envelope of every pump node and pumping capacitor at 1 ns with the step capped at 50 ps | vstress_max_v 2.979 V at 1.10 us, as PGOOD rises; limit 3.3 V |
+| R4 | bench/cell.sp at all four corners, run by hand during design | drop at 2.5 uA: 0.618 V (tt), 0.730 V (ss_cold), 0.607 V (ff_cold), 0.457 V (ff_hot); README, section 3 |
+| R6 | sequence at tt, output transfer | doc/transfer_tt.png: n13 rises with PH1 at 2.326 us and VOUT steps up within that PH1 phase |
+| R7 | sequence at ff_hot, wake-up peak | PGOOD at 1.046 us (0.845 us after EN); VOUT peaks at 1.9675 V within 1 us after PGOOD, inside the 1.88 to 2.12 V band |
+| R8 | regulate at every corner, window from 0.2 us after PGOOD | PGOOD 0.11 to 0.21 us into the run, windows of 0.69 to 0.79 us, means 1.9760 to 2.0044 V over 32 samples |
+| R9 | pump_load at ss_cold, 25 us | vo_loaded_v 4.851 V, still rising 28.4 mV over the last 2 us (vo_settle_mv) |
 
 ## 3 Estimates
 
