@@ -52,7 +52,8 @@ cpar_vdds   VDDS VSS 200f
 * rail_low stays high until VDDS passes 0.86 to 0.98 V (0.78 V at ff, 105 C,
 * 1.08 V), so no flip-flop leaves reset and no clock edge arrives while the kit
 * cells are below their working supply. The thick-oxide threshold tracks the
-* thin-oxide one over the corners. Both devices are off while disabled.
+* thin-oxide one over the corners. While disabled VDDS is clamped to VSS, so
+* the sense device is off and the detector draws only leakage.
 * 1/16 um against 1/16 um: trip near 0.9 V, 0.26 uA at tt when up
 xrail_sense rail_low VDDS VSS  VSS  sg13_hv_nmos  w=1u  l=16u
 xrail_load  rail_low VSS  VDD  VDD  sg13_hv_pmos  w=1u  l=16u

@@ -32,7 +32,7 @@ models, by hand or through `signoff sim`, made while designing.
 | 22 | benches | "Timestep too small" with "trouble with node clk" between clock edges, at 0.28 to 1.7 us depending on the corner, with trapezoidal or gear integration at reltol 1e-3 | Not found at first; the run was sensitive to the clock edge, and the same deck with 200 ps edges passed that instant but stopped later. Failure 23 gives the cause found since | The macro benches drive CLK and EN from kit buffers (sg13g2_buf_4, sg13g2_buf_2) fed by ideal 100 ps edges, as on chip, in place of the plan's 50 ohm source; the runs still stop (failure 23) |
 | 23 | benches | "Timestep too small" during the VDDS ramp after enable, at 0.15 to 0.3 us, and at comparator decisions in regulation, with trouble reported at the first node behind the ideal clock source | At ss_cold the soft-started VDDS is still near 0.6 V when the AND2 rail check releases reset, so flip-flops and latches leave reset at a sub-threshold supply in mid-level states (a saved run shows rst_n, run and cmp_clk between 0.2 and 0.4 V at the stop). A latch with no reset, such as the comparator's output latch, is also balanced when its supply ramps in a noiseless simulation | The comparator's output latch carries 5 fF more on q, so it powers up low; reset and the sequencer clock are now held by a rail detector (failure 25), and the step is capped (failure 24) |
 | 24 | benches | With the internal step capped at 0.1 ns, sequence at ff_cold stopped with "timestep too small" at 4.30 us, 1.5 ns after a falling CLK edge, after 1030 s of CPU | At ff_cold the latches regenerate fastest, and a 0.1 ns step can still span a decision; the kit's PSP103 and r3_cmc models then diverge, and ngspice-45 retries from the diverged point | Every macro bench (sequence, regulate, powerdown) caps its step at 50 ps |
-| 25 | milbo_top | Flip-flops left reset while VDDS was still near 0.6 V (failure 23) | The AND2 rail check took VDDS as a logic input, and its threshold falls with the rail it senses | A rail detector of a thick-oxide NMOS (1/16 um, gate at VDDS) against a thick-oxide PMOS (1/16 um, gate at VSS) on VDD: rail_low falls once VDDS passes 0.86 to 0.98 V over the corners. rst_n is NOR2(ENB, rail_low) and the sequencer clock NOR2(clk_n, rail_low), so no flip-flop leaves reset and no clock edge arrives before the rail is up; both devices are off while EN is low |
+| 25 | milbo_top | Flip-flops left reset while VDDS was still near 0.6 V (failure 23) | The AND2 rail check took VDDS as a logic input, and its threshold falls with the rail it senses | A rail detector of a thick-oxide NMOS (1/16 um, gate at VDDS) against a thick-oxide PMOS (1/16 um, gate at VSS) on VDD: rail_low falls once VDDS passes 0.86 to 0.98 V over the corners. rst_n is NOR2(ENB, rail_low) and the sequencer clock NOR2(clk_n, rail_low), so no flip-flop leaves reset and no clock edge arrives before the rail is up; while EN is low the clamped VDDS holds the sense device off, so the detector draws only leakage |
 | 26 | bench/powerdown.sp | 5613 nA at ff_hot against the 500 nA row | The bench's CLK and EN buffers drew about 5.2 uA from the macro's supply source, and the run read a pump chain still recharging from VDD through the transfer cells after a disable from regulation | The buffers have their own source, printed apart as idd_buffers; the run starts from the disabled operating point, which ngspice now finds by dynamic gmin stepping (failure 3 met an earlier netlist), and prints the VDD pin (idd) and the switched rail (idd_vdds) |
 | 27 | bench/regulate.sp | 32 regulate runs of 4.5 us from a discharged output would take CI past its limit; a preset output fell from 1.90 to 0.63 V within 26 ns of the start | DIS was NAND2(EN, RUN), so the discharge switch stayed on until the synchroniser raised RUN, which drains a charged output in nanoseconds | DIS is the inverse of EN alone, as the plan states, so a re-enable also keeps the output's charge; regulate starts from an operating point with VOUT at 1.90 V and the pump nodes held, and runs 1.1 us |
 
