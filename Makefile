@@ -10,8 +10,9 @@ export TMPDIR := /tmp
 CELLS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 CORNER   ?= tt
 CONFIG   := signoff/milbo.toml
+CONFIGS  := signoff/milbo_core.toml signoff/milbo.toml
 
-.PHONY: all setup rtl sequence bench unit test signoff clean
+.PHONY: all setup rtl sequence bench crossings unit test signoff clean
 
 all: rtl
 
@@ -29,22 +30,42 @@ build/rtl/milbo_sequencer.spice: build/rtl/milbo_sequencer.v scripts/verilog_to_
 	tclsh scripts/verilog_to_spice.tcl $< $(CELLS) $@
 
 # The whole macro at one corner
-sequence: setup rtl
+sequence: setup rtl layout
 	signoff sim $(CONFIG) sequence --corner $(CORNER)
 
 # Any bench at one corner: make bench BENCH=powerdown CORNER=ff_hot
-bench: setup rtl
+bench: setup rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Shortest bench of each block at the crossings, outside CI
+crossings: setup rtl
+	bash scripts/crossings.sh
+
+# Pump core layout from its Magic script, and its picture
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout layout-plot
+
+layout: build/layout/milbo_pump_core.gds
+
+build/layout/milbo_pump_core.gds: layout/milbo_pump_core.tcl
+	mkdir -p build/layout
+	rm -f $@ build/layout/milbo_pump_core.spice
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1
+	@test -s $@ -a -s build/layout/milbo_pump_core.spice || (tail -20 build/layout/magic.log; false)
+
+layout-plot: build/layout/milbo_pump_core.gds scripts/plot_layout.py
+	python3 scripts/plot_layout.py $< doc/pump_core_layout.png
 
 # Own tests, then the whole sign-off
 unit: setup
 	tclsh tests/run.tcl
 
-test: unit rtl
-	bash scripts/signoff_run.sh $(CONFIG)
+test: unit rtl layout
+	bash scripts/signoff_run.sh $(CONFIGS)
 
-signoff: setup rtl
-	bash scripts/signoff_run.sh $(CONFIG)
+signoff: setup rtl layout
+	bash scripts/signoff_run.sh $(CONFIGS)
 
 clean:
 	rm -rf build

@@ -4,7 +4,7 @@
 
 .include ../ip/milbo_clkgen.spice
 .include ../ip/milbo_pump_cell.spice
-.include ../ip/milbo_pump_branch.spice
+.include ../ip/milbo_pump_core.spice
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -41,8 +41,7 @@ vsense2_reg    ph2_reg    ph2_reg_load    0
 vsense1_boost  ph1_boost  ph1_boost_load  0
 vsense2_boost  ph2_boost  ph2_boost_load  0
 
-xbranch_reg    vin  vout  ph1_reg_load    ph2_reg_load    0  milbo_pump_branch  units=2
-xbranch_boost  vin  vout  ph1_boost_load  ph2_boost_load  0  milbo_pump_branch  units=10
+xcore  vin  vout  ph1_reg_load  ph2_reg_load  ph1_boost_load  ph2_boost_load  0  0  milbo_pump_core
 
 * ------------------------------------------------------------------------------
 * Disabled generators: ENB high, VDDS at 0 V, clock still toggling

@@ -13,6 +13,7 @@ namespace eval measure {
     variable settle     0.2e-6
     variable window_min 0.4e-6
     variable window     2e-6
+    variable peak_span  1e-6
 }
 
 proc measure::fail {message} {
@@ -172,6 +173,7 @@ proc measure::sequence {table} {
     variable off_level
     variable load
     variable window
+    variable peak_span
     set times [dict get $table time]
     set vout  [dict get $table vout]
     set pgood [dict get $table pgood]
@@ -186,6 +188,9 @@ proc measure::sequence {table} {
     set figures [dict create]
     if {$pg_rise ne "" && $pg_rise < $to && $entry ne ""} {
         dict set figures wake_us [expr {1e6 * (max($pg_rise, $entry) - $en_rise)}]
+    }
+    if {$pg_rise ne "" && $pg_rise + $peak_span < $to} {
+        dict set figures vout_peak_pg_v [lindex [extremes $times $vout $pg_rise [expr {$pg_rise + $peak_span}]] 1]
     }
 
     # Regulation window
@@ -207,6 +212,7 @@ proc measure::sequence {table} {
         dict set figures toff_us [expr {1e6 * ($last - $en_fall)}]
     }
     dict set figures vstress_max_v [tcl::mathfunc::max {*}[dict get $table stress]]
+    dict set figures vnode_min_v [tcl::mathfunc::min {*}[dict get $table floor]]
 
     # Function: discharged and not good before EN, good through the window,
     # in band, not good and discharged after EN falls
@@ -269,7 +275,7 @@ proc measure::main {arguments} {
     if {[llength $arguments] != 2} { fail "usage: measure.tcl sequence|regulate|powerdown TABLE" }
     lassign $arguments kind path
     set wanted [dict get {
-        sequence  {vout pgood en vdd idd stress}
+        sequence  {vout pgood en vdd idd stress floor}
         regulate  {vout pgood en}
         powerdown {idd}
     } $kind]

@@ -4,15 +4,14 @@
 
 .include ../ip/milbo_top.spice
 .include ../ip/milbo_pump_cell.spice
-.include ../ip/milbo_pump_branch.spice
+.include ../ip/milbo_pump_core.spice
 .include ../ip/milbo_clkgen.spice
 .include ../ip/milbo_divider.spice
 .include ../ip/milbo_comparator.spice
-.include ../ip/milbo_discharge.spice
 .include ../build/rtl/milbo_sequencer.spice
 
 * ------------------------------------------------------------------------------
-* Stimulus: EN low, CLK running, current over the second microsecond
+* Stimulus: EN low, CLK running, current over the last microsecond
 * ------------------------------------------------------------------------------
 * The run starts from the disabled operating point, so the pump chain is
 * settled: after a disable from regulation the chain recharges from VDD through
@@ -42,7 +41,7 @@ cpgood pgood 0  5f
 save v(en) i(vvdd) i(vbuf) @n.xdut.xheader.nsg13_hv_pmos[ids]
 * The internal step is capped at 50 ps: an uncapped step can span a whole latch
 * decision, and Newton does not recover from the diverged point.
-tran 1n 2u 0 50p
+tran 1n 1.5u 0 50p
 
 * Figures from the table: bench/measure.tcl powerdown
 let en        = v(en)

@@ -4,11 +4,10 @@
 
 .include ../ip/milbo_top.spice
 .include ../ip/milbo_pump_cell.spice
-.include ../ip/milbo_pump_branch.spice
+.include ../ip/milbo_pump_core.spice
 .include ../ip/milbo_clkgen.spice
 .include ../ip/milbo_divider.spice
 .include ../ip/milbo_comparator.spice
-.include ../ip/milbo_discharge.spice
 .include ../build/rtl/milbo_sequencer.spice
 
 * ------------------------------------------------------------------------------
@@ -50,38 +49,30 @@ cpgood pgood 0  5f
 * within two clock edges, the pump starts with both branches, PGOOD rises inside
 * the run, and the window opens 0.2 us after it (bench/measure.tcl).
 .ic v(vout) = 1.90
-.ic v(xdut.xpump_reg.n1) = 0.452
-.ic v(xdut.xpump_reg.n2) = 1.258
-.ic v(xdut.xpump_reg.n3) = 0.586
-.ic v(xdut.xpump_reg.n4) = 1.369
-.ic v(xdut.xpump_reg.n5) = 0.700
-.ic v(xdut.xpump_reg.n6) = 1.513
-.ic v(xdut.xpump_reg.n7) = 0.846
-.ic v(xdut.xpump_reg.n8) = 1.705
-.ic v(xdut.xpump_reg.n9) = 1.041
-.ic v(xdut.xpump_reg.n10) = 1.959
-.ic v(xdut.xpump_reg.n11) = 1.298
-.ic v(xdut.xpump_reg.n12) = 2.292
-.ic v(xdut.xpump_reg.n13) = 1.613
-.ic v(xdut.xpump_boost.n1) = 0.286
-.ic v(xdut.xpump_boost.n2) = 1.285
-.ic v(xdut.xpump_boost.n3) = 0.416
-.ic v(xdut.xpump_boost.n4) = 1.408
-.ic v(xdut.xpump_boost.n5) = 0.542
-.ic v(xdut.xpump_boost.n6) = 1.566
-.ic v(xdut.xpump_boost.n7) = 0.707
-.ic v(xdut.xpump_boost.n8) = 1.777
-.ic v(xdut.xpump_boost.n9) = 0.928
-.ic v(xdut.xpump_boost.n10) = 2.062
-.ic v(xdut.xpump_boost.n11) = 1.229
-.ic v(xdut.xpump_boost.n12) = 2.445
-.ic v(xdut.xpump_boost.n13) = 1.618
+.ic v(xdut.xcore.reg1) = 0.485
+.ic v(xdut.xcore.reg2) = 1.375
+.ic v(xdut.xcore.reg3) = 0.729
+.ic v(xdut.xcore.reg4) = 1.616
+.ic v(xdut.xcore.reg5) = 0.972
+.ic v(xdut.xcore.reg6) = 1.906
+.ic v(xdut.xcore.reg7) = 1.264
+.ic v(xdut.xcore.reg8) = 2.263
+.ic v(xdut.xcore.reg9) = 1.601
+.ic v(xdut.xcore.boost1) = 0.461
+.ic v(xdut.xcore.boost2) = 1.334
+.ic v(xdut.xcore.boost3) = 0.652
+.ic v(xdut.xcore.boost4) = 1.601
+.ic v(xdut.xcore.boost5) = 0.920
+.ic v(xdut.xcore.boost6) = 1.929
+.ic v(xdut.xcore.boost7) = 1.250
+.ic v(xdut.xcore.boost8) = 2.331
+.ic v(xdut.xcore.boost9) = 1.634
 
 .control
 save v(vout) v(pgood) v(en)
 * The internal step is capped at 50 ps: an uncapped step can span a whole latch
 * decision, and Newton does not recover from the diverged point.
-tran 1n 1.1u 0 50p
+tran 1n 0.9u 0 50p
 
 * Figures from the table: bench/measure.tcl regulate
 let vout  = v(vout)

@@ -4,15 +4,14 @@
 
 .include ../ip/milbo_top.spice
 .include ../ip/milbo_pump_cell.spice
-.include ../ip/milbo_pump_branch.spice
+.include ../ip/milbo_pump_core.spice
 .include ../ip/milbo_clkgen.spice
 .include ../ip/milbo_divider.spice
 .include ../ip/milbo_comparator.spice
-.include ../ip/milbo_discharge.spice
 .include ../build/rtl/milbo_sequencer.spice
 
 * ------------------------------------------------------------------------------
-* Stimulus: EN at 0.2 us, regulation window 7 to 9 us, EN low at 9 us
+* Stimulus: EN at 0.2 us, regulation window 4.5 to 6.5 us, EN low at 6.5 us
 * ------------------------------------------------------------------------------
 vvdd   vdd      0  {vdd}
 * Clock and enable reach the pins from kit buffers, as on chip. The buffers
@@ -20,7 +19,7 @@ vvdd   vdd      0  {vdd}
 vbuf   vbuf     0  {vdd}
 vclk   clk_src  0  pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 xclk   clk clk_src vbuf 0  sg13g2_buf_4
-ven    en_src   0  pwl(0 0 0.2u 0 0.2001u {vdd} 9u {vdd} 9.0001u 0)
+ven    en_src   0  pwl(0 0 0.2u 0 0.2001u {vdd} 6.5u {vdd} 6.5001u 0)
 xen    en  en_src  vbuf 0  sg13g2_buf_2
 vref   ref_src  0  0.6
 rref   ref_src  vref 1k
@@ -37,11 +36,11 @@ cpgood pgood 0  5f
 
 .control
 save v(vout) v(pgood) v(en) v(vdd) i(vvdd) v(clk)
-+ v(xdut.ph1_reg) v(xdut.ph2_reg) v(xdut.xpump_reg.n1) v(xdut.xpump_reg.n2) v(xdut.xpump_reg.n3) v(xdut.xpump_reg.n4) v(xdut.xpump_reg.n5) v(xdut.xpump_reg.n6) v(xdut.xpump_reg.n7) v(xdut.xpump_reg.n8) v(xdut.xpump_reg.n9) v(xdut.xpump_reg.n10) v(xdut.xpump_reg.n11) v(xdut.xpump_reg.n12) v(xdut.xpump_reg.n13)
-+ v(xdut.ph1_boost) v(xdut.ph2_boost) v(xdut.xpump_boost.n1) v(xdut.xpump_boost.n2) v(xdut.xpump_boost.n3) v(xdut.xpump_boost.n4) v(xdut.xpump_boost.n5) v(xdut.xpump_boost.n6) v(xdut.xpump_boost.n7) v(xdut.xpump_boost.n8) v(xdut.xpump_boost.n9) v(xdut.xpump_boost.n10) v(xdut.xpump_boost.n11) v(xdut.xpump_boost.n12) v(xdut.xpump_boost.n13)
++ v(xdut.ph1_reg) v(xdut.ph2_reg) v(xdut.xcore.reg1) v(xdut.xcore.reg2) v(xdut.xcore.reg3) v(xdut.xcore.reg4) v(xdut.xcore.reg5) v(xdut.xcore.reg6) v(xdut.xcore.reg7) v(xdut.xcore.reg8) v(xdut.xcore.reg9)
++ v(xdut.ph1_boost) v(xdut.ph2_boost) v(xdut.xcore.boost1) v(xdut.xcore.boost2) v(xdut.xcore.boost3) v(xdut.xcore.boost4) v(xdut.xcore.boost5) v(xdut.xcore.boost6) v(xdut.xcore.boost7) v(xdut.xcore.boost8) v(xdut.xcore.boost9)
 * The internal step is capped at 50 ps: an uncapped step can span a whole latch
 * decision, and Newton does not recover from the diverged point.
-tran 1n 10.5u 0 50p uic
+tran 1n 7u 0 50p uic
 
 * Figures from the table: bench/measure.tcl sequence
 let vout  = v(vout)
@@ -52,122 +51,129 @@ let idd   = -i(vvdd)
 
 * Stress envelope: every pump node and every pumping capacitor
 let stress = v(vout)
-let node = v(xdut.xpump_reg.n1)
+let node = v(xdut.xcore.reg1)
 let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_reg.n1) - v(xdut.ph1_reg)
+let node = v(xdut.xcore.reg1) - v(xdut.ph1_reg)
 let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_reg.n2)
+let node = v(xdut.xcore.reg2)
 let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_reg.n2) - v(xdut.ph2_reg)
+let node = v(xdut.xcore.reg2) - v(xdut.ph2_reg)
 let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_reg.n3)
+let node = v(xdut.xcore.reg3)
 let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_reg.n3) - v(xdut.ph1_reg)
+let node = v(xdut.xcore.reg3) - v(xdut.ph1_reg)
 let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_reg.n4)
+let node = v(xdut.xcore.reg4)
 let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_reg.n4) - v(xdut.ph2_reg)
+let node = v(xdut.xcore.reg4) - v(xdut.ph2_reg)
 let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_reg.n5)
+let node = v(xdut.xcore.reg5)
 let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_reg.n5) - v(xdut.ph1_reg)
+let node = v(xdut.xcore.reg5) - v(xdut.ph1_reg)
 let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_reg.n6)
+let node = v(xdut.xcore.reg6)
 let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_reg.n6) - v(xdut.ph2_reg)
+let node = v(xdut.xcore.reg6) - v(xdut.ph2_reg)
 let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_reg.n7)
+let node = v(xdut.xcore.reg7)
 let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_reg.n7) - v(xdut.ph1_reg)
+let node = v(xdut.xcore.reg7) - v(xdut.ph1_reg)
 let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_reg.n8)
+let node = v(xdut.xcore.reg8)
 let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_reg.n8) - v(xdut.ph2_reg)
+let node = v(xdut.xcore.reg8) - v(xdut.ph2_reg)
 let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_reg.n9)
+let node = v(xdut.xcore.reg9)
 let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_reg.n9) - v(xdut.ph1_reg)
+let node = v(xdut.xcore.reg9) - v(xdut.ph1_reg)
 let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_reg.n10)
+let node = v(xdut.xcore.boost1)
 let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_reg.n10) - v(xdut.ph2_reg)
+let node = v(xdut.xcore.boost1) - v(xdut.ph1_boost)
 let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_reg.n11)
+let node = v(xdut.xcore.boost2)
 let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_reg.n11) - v(xdut.ph1_reg)
+let node = v(xdut.xcore.boost2) - v(xdut.ph2_boost)
 let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_reg.n12)
+let node = v(xdut.xcore.boost3)
 let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_reg.n12) - v(xdut.ph2_reg)
+let node = v(xdut.xcore.boost3) - v(xdut.ph1_boost)
 let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_reg.n13)
+let node = v(xdut.xcore.boost4)
 let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_reg.n13) - v(xdut.ph1_reg)
+let node = v(xdut.xcore.boost4) - v(xdut.ph2_boost)
 let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_boost.n1)
+let node = v(xdut.xcore.boost5)
 let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_boost.n1) - v(xdut.ph1_boost)
+let node = v(xdut.xcore.boost5) - v(xdut.ph1_boost)
 let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_boost.n2)
+let node = v(xdut.xcore.boost6)
 let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_boost.n2) - v(xdut.ph2_boost)
+let node = v(xdut.xcore.boost6) - v(xdut.ph2_boost)
 let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_boost.n3)
+let node = v(xdut.xcore.boost7)
 let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_boost.n3) - v(xdut.ph1_boost)
+let node = v(xdut.xcore.boost7) - v(xdut.ph1_boost)
 let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_boost.n4)
+let node = v(xdut.xcore.boost8)
 let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_boost.n4) - v(xdut.ph2_boost)
+let node = v(xdut.xcore.boost8) - v(xdut.ph2_boost)
 let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_boost.n5)
+let node = v(xdut.xcore.boost9)
 let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_boost.n5) - v(xdut.ph1_boost)
+let node = v(xdut.xcore.boost9) - v(xdut.ph1_boost)
 let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_boost.n6)
-let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_boost.n6) - v(xdut.ph2_boost)
-let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_boost.n7)
-let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_boost.n7) - v(xdut.ph1_boost)
-let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_boost.n8)
-let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_boost.n8) - v(xdut.ph2_boost)
-let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_boost.n9)
-let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_boost.n9) - v(xdut.ph1_boost)
-let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_boost.n10)
-let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_boost.n10) - v(xdut.ph2_boost)
-let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_boost.n11)
-let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_boost.n11) - v(xdut.ph1_boost)
-let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_boost.n12)
-let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_boost.n12) - v(xdut.ph2_boost)
-let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_boost.n13)
-let stress = (stress + node + abs(stress - node)) / 2
-let node = v(xdut.xpump_boost.n13) - v(xdut.ph1_boost)
-let stress = (stress + node + abs(stress - node)) / 2
+
+* Floor envelope: the lowest pump node
+let floor = v(vout)
+let node = v(xdut.xcore.reg1)
+let floor = (floor + node - abs(floor - node)) / 2
+let node = v(xdut.xcore.reg2)
+let floor = (floor + node - abs(floor - node)) / 2
+let node = v(xdut.xcore.reg3)
+let floor = (floor + node - abs(floor - node)) / 2
+let node = v(xdut.xcore.reg4)
+let floor = (floor + node - abs(floor - node)) / 2
+let node = v(xdut.xcore.reg5)
+let floor = (floor + node - abs(floor - node)) / 2
+let node = v(xdut.xcore.reg6)
+let floor = (floor + node - abs(floor - node)) / 2
+let node = v(xdut.xcore.reg7)
+let floor = (floor + node - abs(floor - node)) / 2
+let node = v(xdut.xcore.reg8)
+let floor = (floor + node - abs(floor - node)) / 2
+let node = v(xdut.xcore.reg9)
+let floor = (floor + node - abs(floor - node)) / 2
+let node = v(xdut.xcore.boost1)
+let floor = (floor + node - abs(floor - node)) / 2
+let node = v(xdut.xcore.boost2)
+let floor = (floor + node - abs(floor - node)) / 2
+let node = v(xdut.xcore.boost3)
+let floor = (floor + node - abs(floor - node)) / 2
+let node = v(xdut.xcore.boost4)
+let floor = (floor + node - abs(floor - node)) / 2
+let node = v(xdut.xcore.boost5)
+let floor = (floor + node - abs(floor - node)) / 2
+let node = v(xdut.xcore.boost6)
+let floor = (floor + node - abs(floor - node)) / 2
+let node = v(xdut.xcore.boost7)
+let floor = (floor + node - abs(floor - node)) / 2
+let node = v(xdut.xcore.boost8)
+let floor = (floor + node - abs(floor - node)) / 2
+let node = v(xdut.xcore.boost9)
+let floor = (floor + node - abs(floor - node)) / 2
 
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata sequence.dat vout pgood en vdd idd stress
+wrdata sequence.dat vout pgood en vdd idd stress floor
 
 * Output transfer for the plot of doc/transfer_tt.png
 let clk      = v(clk)
 let ph1_reg  = v(xdut.ph1_reg)
 let ph2_reg  = v(xdut.ph2_reg)
-let n13_reg  = v(xdut.xpump_reg.n13)
-wrdata transfer.dat vout clk ph1_reg ph2_reg n13_reg
+let reg9     = v(xdut.xcore.reg9)
+wrdata transfer.dat vout clk ph1_reg ph2_reg reg9
 .endc
 
 .end

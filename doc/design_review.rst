@@ -51,8 +51,9 @@ The table lists every finding that held for the plan.
    * - R4
      - With 11 stages the headroom row fails at a 0.79 V cell drop at ss_cold.
      - high
-     - 13 pumped nodes; cell width chosen from the cell bench before N was
-       frozen.
+     - Cell width chosen from the cell bench before N was frozen; the
+       simulated drop is 0.73 V at 2.5 uA, so 9 pumped nodes keep 3.7 V at
+       ss_cold (C7).
      - bench/cell.sp at all four corners; pump_load at ss_cold (row headroom).
    * - R5
      - A Thevenin model fitted in steady state wakes about twice as fast as
@@ -65,7 +66,7 @@ The table lists every finding that held for the plan.
      - N cells give N-1 pumped nodes, so the output transfer falls in the idle
        phase.
      - medium
-     - N = 13 pumped nodes and 14 cells, odd nodes on PH1.
+     - N = 9 pumped nodes and 10 cells, odd nodes on PH1.
      - sequence at tt, output transfer plotted in doc/transfer_tt.png.
    * - R7
      - A registered decision adds a period of latency and one boost step at
@@ -152,10 +153,13 @@ The table lists every finding that held for the plan.
        regulation comparator reads high (last boost node 3.08 to 3.19 V at
        ff).
      - high
-     - Not fixed yet: the rule is to arm only after the first high regulation
-       decision.
-     - Open in signoff/pending (boost_rule); sequence at ff_cold gives the
-       stress figure meanwhile.
+     - The rule is armed at the first high regulation decision, and the count
+       of low decisions is held at 0 until then (rtl/milbo_sequencer.sv).
+     - bench/boost_rule_tb.sv in Icarus (tests/sequencer.test): no boost
+       pulse between the first high power-good and the first high regulation
+       decision, where the previous rule gave 2; sequence at ff_cold prints
+       the VOUT peak within 1 us of PGOOD (vout_peak_pg_v) beside
+       vstress_max_v.
    * - C4
      - The divider taps lag a fast wake-up ramp and settle over microseconds,
        so a window soon after PGOOD reads 10 to 30 mV low.
@@ -169,7 +173,7 @@ The table lists every finding that held for the plan.
      - 32 regulate runs of 4.5 us would take CI past its limit.
      - medium
      - regulate starts from an operating point with VOUT at 1.90 V and the
-       pump nodes held near their wake-up values, runs 1.1 us, and opens a
+       pump nodes held near their wake-up values, runs 0.9 us, and opens a
        window of at least 0.4 us 0.2 us after PGOOD; DIS now follows EN alone,
        so the preset output is not discharged while the sequencer leaves
        reset.
@@ -184,6 +188,8 @@ The table lists every finding that held for the plan.
      - Headroom is twice the row, at a cost in input current, area and
        open-loop stress.
      - medium
-     - Not changed yet: N is to be chosen again from the cell bench and
-       pump_load at ss_cold before the core is drawn.
-     - pump_load at ss_cold in CI; open in signoff/pending (stage_count).
+     - N chosen again from pump_load at ss_cold for 7, 9, 11 and 13 nodes:
+       9 pumped nodes wake fastest and keep 1.54 times the headroom row
+       (doc/notes.md, section 4).
+     - pump_load at ss_cold for each N; sequence at tt, ss_cold and ff_cold
+       with N = 9; pump_load and sequence at every corner in CI.

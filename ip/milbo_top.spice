@@ -1,9 +1,9 @@
 * ==============================================================================
 * milbo_top.spice  --  Milbo charge-pump macro, 2.0 V gate rail
 * ==============================================================================
-* Blocks are included by the benches: milbo_pump_cell, milbo_pump_branch,
-* milbo_clkgen, milbo_divider, milbo_comparator, milbo_discharge and the
-* synthesised milbo_sequencer.
+* Blocks are included by the benches: milbo_pump_cell, milbo_pump_core,
+* milbo_clkgen, milbo_divider, milbo_comparator and the synthesised
+* milbo_sequencer.
 
 .subckt milbo_top VDD VSS CLK EN VREF VOUT PGOOD
 
@@ -70,19 +70,17 @@ xcmp_pg     tap_pg  VREF cmp_clk cmp_pg  VDDS VSS  milbo_comparator
 xdivider    VOUT tap_pg tap_reg VSS                 milbo_divider
 
 * ------------------------------------------------------------------------------
-* Pump: regulation and boost branches
+* Pump core: regulation and boost branches, discharge switch
 * ------------------------------------------------------------------------------
 xclk_reg    gclk_reg   enb ph1_reg   ph2_reg   VDD VDDS VSS  milbo_clkgen  drive=1
 xclk_boost  gclk_boost enb ph1_boost ph2_boost VDD VDDS VSS  milbo_clkgen  drive=5
-xpump_reg   VDD VOUT ph1_reg   ph2_reg   VSS  milbo_pump_branch  units=2
-xpump_boost VDD VOUT ph1_boost ph2_boost VSS  milbo_pump_branch  units=10
+xcore       VDD VOUT ph1_reg ph2_reg ph1_boost ph2_boost dis VSS  milbo_pump_core
 
 * ------------------------------------------------------------------------------
 * Output
 * ------------------------------------------------------------------------------
 * 30 units, about 10 pF reservoir: ripple at ff_hot
 xreservoir  VOUT VSS             cap_cmim      w=15u  l=15u  m=30
-xdischarge  VOUT dis VSS         milbo_discharge
 * estimated output wiring
 cpar_vout   VOUT VSS 100f
 

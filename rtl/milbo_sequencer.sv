@@ -15,7 +15,7 @@ module milbo_sequencer (
 );
 
     logic [1:0] sync;
-    logic       regulate;
+    logic       armed;
     logic [1:0] streak;
     logic [1:0] pg_count;
     logic       request;
@@ -36,20 +36,20 @@ module milbo_sequencer (
     // Clock-gate enables, combinational from the latched decisions
     assign request      = run & ~cmp_reg;
     assign enable_reg   = request;
-    assign enable_boost = request & (~cmp_pg | (regulate & (streak == 2'd3)));
+    assign enable_boost = request & (~cmp_pg | (armed & (streak == 2'd3)));
 
-    // Consecutive regulation requests
+    // Boost rule armed at the first high regulation decision
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)        streak <= 2'd0;
-        else if (!run)     streak <= 2'd0;
-        else if (cmp_reg)  streak <= 2'd0;
-        else if (streak != 2'd3) streak <= streak + 2'd1;
+        if (!rst_n)              armed <= 1'b0;
+        else if (run && cmp_reg) armed <= 1'b1;
     end
 
-    // Wake to regulate at the first high power-good decision
+    // Consecutive regulation requests, counted once armed
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)             regulate <= 1'b0;
-        else if (run && cmp_pg) regulate <= 1'b1;
+        if (!rst_n)              streak <= 2'd0;
+        else if (!armed)         streak <= 2'd0;
+        else if (cmp_reg)        streak <= 2'd0;
+        else if (streak != 2'd3) streak <= streak + 2'd1;
     end
 
     // Power good: four consecutive decisions against the present state flip it

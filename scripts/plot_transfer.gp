@@ -23,7 +23,7 @@ plot table using ($1*1e6):3 every ::1 with lines title "CLK", \
 
 set xlabel "time (us)"
 set ylabel "V"
-plot table using ($1*1e6):6 every ::1 with lines title "n13 reg", \
+plot table using ($1*1e6):6 every ::1 with lines title "reg9", \
      table using ($1*1e6):2 every ::1 with lines title "VOUT"
 
 unset multiplot

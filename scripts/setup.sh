@@ -20,7 +20,7 @@ fi
 
 # Tools installed with the machine: the kit, the simulator, synthesis, sign-off
 status=0
-for tool in ngspice yosys signoff; do
+for tool in ngspice yosys iverilog vvp magic netgen signoff; do
     if ! command -v "$tool" >/dev/null; then
         echo "setup: $tool is not on PATH; it comes with the EDA image and is required" >&2
         status=1

@@ -56,6 +56,7 @@ proc sequence_table {{pg_rise 3.5e-6} {pg_fall 9.01e-6}} {
     dict set table vdd   [lrepeat [llength $times] 1.2]
     dict set table idd   [lrepeat [llength $times] 50e-6]
     dict set table stress [pwl {0 0 5e-6 2.5 6e-6 2.0 10e-6 2.0} $times]
+    dict set table floor [pwl {0 0 1.5e-6 -0.3 3e-6 0.5 9.2e-6 0.4 10e-6 0} $times]
     return $table
 }
 
@@ -110,8 +111,10 @@ test sequence-figures {every figure of a known run} -body {
          [near [dict get $figures efficiency_pct] 6.667 0.01] \
          [near [dict get $figures toff_us] 0.38 0.002] \
          [near [dict get $figures vstress_max_v] 2.5 1e-9] \
+         [near [dict get $figures vnode_min_v] -0.3 1e-9] \
+         [near [dict get $figures vout_peak_pg_v] 2.02 1e-9] \
          [dict get $figures function_ok]
-} -result {1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1}
 
 test wake-later-of-two {wake-up takes the later of band entry and PGOOD, in either order} -body {
     set early [dict get [measure::sequence [sequence_table 2.0e-6]] wake_us]

@@ -5,7 +5,7 @@ rail (VOUT) from the 1.08 to 1.32 V core supply (VDD). The rail drives the
 thick-oxide footer switches of a power-gated compute tile. The macro is off
 while the tile sleeps and reaches regulation within 6 us of enable.
 
-A Dickson pump of 13 pumped nodes with diode-connected thick-oxide PMOS cells
+A Dickson pump of 9 pumped nodes with diode-connected thick-oxide PMOS cells
 charges VOUT. Each cell switches its own n-well to the higher of its two
 terminals, so it has no body effect while it conducts and no forward-biased
 junction while it blocks. The pump is split into a regulation branch (2 unit
@@ -19,10 +19,10 @@ consecutive requests.
 
 ```
              VDD                                           VOUT
-              |   +-----------------------------------+     |
-              +---| milbo_pump_branch units=2 (reg)   |-----+---- reservoir 30 units --- VSS
-              |   +-----------------------------------+     |
-              +---| milbo_pump_branch units=10 (boost)|-----+---- milbo_discharge <-- DIS
+              |   +--- milbo_pump_core (drawn) -------+     |
+              +---| regulation branch, 2 units a node |-----+---- reservoir 30 units --- VSS
+              +---| boost branch, 10 units a node     |-----+
+                  | discharge switch <-- DIS          |-----+
                   +-----------------------------------+     |
                       ^ PH1/PH2            ^ PH1/PH2        +-- milbo_divider --+-- TAPPG --> milbo_comparator (pg) --+
                   +------------+    +-------------+                            +-- TAPREG -> milbo_comparator (reg) -+
@@ -164,9 +164,10 @@ The repository is laid out by kind of source.
 | Folder | Contents |
 |---|---|
 | ip/ | one hand-written SPICE subcircuit a block |
+| layout/ | the Magic script that draws the pump core |
 | rtl/ | milbo_sequencer.sv |
-| scripts/ | synthesis, netlist conversion, set-up and the sign-off wrapper |
-| bench/ | ngspice decks and their measurement script |
-| signoff/ | locked limits, configuration and open items |
-| tests/ | own tests, with cases/ and fixtures/ |
+| scripts/ | synthesis, netlist conversion, set-up, the sign-off wrapper, the crossings and the plots |
+| bench/ | ngspice decks, their measurement script and the sequencer's Icarus bench |
+| signoff/ | locked limits, the macro's and the core's configurations, the design benches with the crossings, and open items |
+| tests/ | own tests, with cases/, fixtures/ and the planted faults in faults/ |
 | doc/ | design review table, design notes and plots |

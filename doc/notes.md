@@ -35,6 +35,15 @@ models, by hand or through `signoff sim`, made while designing.
 | 25 | milbo_top | Flip-flops left reset while VDDS was still near 0.6 V (failure 23) | The AND2 rail check took VDDS as a logic input, and its threshold falls with the rail it senses | A rail detector of a thick-oxide NMOS (1/16 um, gate at VDDS) against a thick-oxide PMOS (1/16 um, gate at VSS) on VDD: rail_low falls once VDDS passes 0.86 to 0.98 V over the corners. rst_n is NOR2(ENB, rail_low) and the sequencer clock NOR2(clk_n, rail_low), so no flip-flop leaves reset and no clock edge arrives before the rail is up; while EN is low the clamped VDDS holds the sense device off, so the detector draws only leakage |
 | 26 | bench/powerdown.sp | 5613 nA at ff_hot against the 500 nA row | The bench's CLK and EN buffers drew about 5.2 uA from the macro's supply source, and the run read a pump chain still recharging from VDD through the transfer cells after a disable from regulation | The buffers have their own source, printed apart as idd_buffers; the run starts from the disabled operating point, which ngspice now finds by dynamic gmin stepping (failure 3 met an earlier netlist), and prints the VDD pin (idd) and the switched rail (idd_vdds) |
 | 27 | bench/regulate.sp | 32 regulate runs of 4.5 us from a discharged output would take CI past its limit; a preset output fell from 1.90 to 0.63 V within 26 ns of the start | DIS was NAND2(EN, RUN), so the discharge switch stayed on until the synchroniser raised RUN, which drains a charged output in nanoseconds | DIS is the inverse of EN alone, as the plan states, so a re-enable also keeps the output's charge; regulate starts from an operating point with VOUT at 1.90 V and the pump nodes held, and runs 1.1 us |
+| 28 | milbo_sequencer | The boost branch ran from the first high power-good decision until the regulation comparator read high, 2 boost pulses in that span in bench/boost_rule_tb.sv | The count of low regulation decisions saturated at 3 during wake-up and nothing cleared it when regulation began | The rule is armed at the first high regulation decision and the count is held at 0 until then; the bench now counts 0 pulses in that span |
+| 29 | bench/boost_rule_tb.sv | Icarus stopped on unknown modules ihp_latch and ihp_dff_r | The kit's cell models keep their primitives in a second file | tests/sequencer.test compiles sg13g2_udp.v with sg13g2_stdcell.v |
+| 30 | bench/core_headroom.sp | The surplus at the 2.4 V hold was still rising from -3.8 to 11.6 uA over 3 us at ss_cold | The run started with uic from node values taken mid-edge, while every phase line started at 0 V | The run starts from an operating point with CLK low and the nodes held where a 2.4 V hold leaves them as PH2 ends its high half period; the first level reads within 0.3 % of its settled value after 0.5 us |
+| 31 | benches | Sequence with N = 9 and the wiring estimates left out of the core gave a lowest pump node of -0.60 V at ff_cold, 0.15 us after enable | A discharged chain is pushed below VSS by the first falling phase edges before the first cell refills it | Not mended; listed in signoff/pending (node_minimum) |
+| 32 | layout/milbo_pump_core.tcl | The discharge switch's four fingers came out separate in LVS, with floating sources and drains | Magic's extent of the thick-oxide NMOS ends at its diffusion, because the thick-oxide marker exists only in the GDS; placing it by the marker edge moved it 0.27 um off its Via2 cuts | The switch is placed by its diffusion edge |
+| 33 | layout/milbo_pump_core.tcl | 84 M1.d and 125 M2.d violations (least metal area) | The generators draw bottom gate contacts and via pads that nothing connects to | A Metal1 bar joins the bottom gate contacts, and the selector pads are enlarged |
+| 34 | layout/milbo_pump_core.tcl | V4.c1 at every Via4 field | Metal4 ended flush with the cuts | Both metals extend 0.5 um beyond every via field |
+| 35 | layout/milbo_pump_core.tcl | M1.b where the middle tie row meets the switch's tie ring | A 0.1 um gap was left between the two pieces of Metal1 | The joining wire overlaps the strip |
+| 36 | layout/milbo_pump_core.tcl | Empty cells under `magic -dnull` | magic::gencell_makecell followed by getcell placed nothing in batch mode | magic::gencell NAME INSTANCE at the box position |
 
 ## 2 Runs of the plan's review
 
@@ -72,11 +81,55 @@ The estimate uses the following terms.
 | Saturation current, perimeter (dsubedge0_mod jsw) | 17.3e-18 A/um at 27 C |
 | Emission coefficient n, xti | 1.01, 2.11 |
 | Scaling from 27 C to 105 C, (T/Tnom)^(xti/n) exp(Eg/(n k) (1/Tnom - 1/T)) with Eg 1.11 eV | about 1.0e4 |
-| Well of one cell (transfer device 20 um, 4 fingers, and two selectors), estimate | 150 um2, 50 um of edge |
-| Cells | 28 (two branches of 14) |
+| Well of one cell, as drawn by layout/milbo_pump_core.tcl | 8.54 x 6.24 um: 53 um2, 29.6 um of edge |
+| Cells | 20 (two branches of 10) |
 
-Area: 28 x 150 um2 x 4.05e-18 A/um2 x 1.0e4 = 0.17 nA. Edge: 28 x 50 um x
-17.3e-18 A/um x 1.0e4 = 0.24 nA. The wells sit near VDD while disabled, so
-about 0.5 nA in all reaches the supply at ff_hot, within the 20 nA that the
-plan's power-down budget gives the pump, divider and discharge switch. The
-estimate is replaced by the drawn wells' areas once the core is laid out.
+Area: 20 x 53 um2 x 4.05e-18 A/um2 x 1.0e4 = 0.04 nA. Edge: 20 x 29.6 um x
+17.3e-18 A/um x 1.0e4 = 0.10 nA. The wells sit near VDD while disabled, so
+about 0.15 nA in all reaches the supply at ff_hot, within the 20 nA that the
+plan's power-down budget gives the pump, divider and discharge switch. Magic's
+extraction gives each well only its wiring capacitance (33 aF to VSS for the
+first cell), not the junction, so the junction's capacitance and its forward
+current at enable (signoff/pending, node_minimum) are not simulated.
+
+## 4 Stage count
+
+The stage count was chosen again before the core was drawn, with the wake-up
+row at ss_cold as the bound. pump_load was run at ss_cold through `signoff
+sim` for N = 7, 9, 11 and 13 pumped nodes on the branch schematic of commit
+34569e6 (both branches, real clock generators, the 20 pF output, the 2 uA
+sink and the divider), in private copies that differed only in N. Its output
+crosses 1.92 V (the power-good trip) from a discharged start, which tracks
+the wake-up of the macro, and settles to the free-running output.
+
+| N | Crossing 1.92 V | Free-running output | Last nodes' peak |
+|---|---|---|---|
+| 7 | 3.13 us | 3.026 V | 3.97 V |
+| 9 | 2.97 us | 3.697 V | 4.64 V |
+| 11 | 2.99 us | 4.311 V | 5.24 V |
+| 13 | 3.09 us | 4.851 V | 5.78 V |
+
+The crossing is fastest near N = 9 to 11, because each stage
+above the need adds output resistance (N/fC) faster than it adds open-circuit
+voltage. N = 9 was chosen: it wakes fastest, keeps 1.54 times the headroom
+row at ss_cold, and needs 10 cells a branch in place of 14. The input current
+of a Dickson pump is (N+1) times its output current, so the chain's floor at
+tt falls by about 10 uA, and the open-loop output with VREF lost (R12) falls
+with the stage count.
+
+The sequence bench was then run at tt, ss_cold and ff_cold with N = 9 (the
+pump core schematic, without wiring estimates) through `signoff sim`. The
+table gives the trade against the CI run of 53e1293 with N = 13.
+
+| Figure | N = 13 (CI run of 53e1293) | N = 9 |
+|---|---|---|
+| Wake-up at ss_cold | 3.166 us | 2.766 us |
+| Wake-up at tt | 1.446 us | 1.286 us |
+| IDD in regulation at tt | 89.6 uA | 76.4 uA |
+| Efficiency at tt | 3.69 % | 4.32 % |
+| Largest node or capacitor voltage, ff_cold | 2.979 V | 3.016 V |
+| Largest node or capacitor voltage, ss_cold | 2.977 V | 3.047 V |
+| Unit capacitors in the two branches | 168 | 120 |
+
+The stress rises by about 70 mV because each of fewer stages carries more of
+the step, and stays 0.25 V inside the 3.3 V rating.
