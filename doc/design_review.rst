@@ -164,11 +164,15 @@ The table lists every finding that held for the plan.
      - The divider taps lag a fast wake-up ramp and settle over microseconds,
        so a window soon after PGOOD reads 10 to 30 mV low.
      - medium
-     - regulate starts from an operating point, where the taps hold their
-       resistive ratio; the capacitive ratio is not yet matched at every cap
-       corner.
-     - regulate at every corner in CI; the fast-ramp divider case is open in
-       signoff/pending (tap_ramp).
+     - The MIM grading capacitors are replaced by the string's own body
+       capacitance, half of the units drawn over an n-well tied to VOUT; the
+       MIM tap pairs are split in exactly the tap ratio, and a thick-oxide
+       PMOS from each tap to VOUT balances the comparator, wire and body
+       loads, so the taps divide in their resistive ratio at every corner.
+       regulate starts from an operating point, where the taps are settled.
+     - bench/tap_ramp.sp (2 V/us ramp, tap error against a held copy) at the
+       four corners and the crossings: within 2.6 mV after the ramp, against
+       up to 80 mV before; regulate at every corner in CI.
    * - C5
      - 32 regulate runs of 4.5 us would take CI past its limit.
      - medium

@@ -9,7 +9,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH_PX = 800
+WIDTH_PX = 480
 MARGIN_UM = 4.0
 
 gds, png = sys.argv[1], sys.argv[2]

@@ -44,6 +44,10 @@ models, by hand or through `signoff sim`, made while designing.
 | 34 | layout/milbo_pump_core.tcl | V4.c1 at every Via4 field | Metal4 ended flush with the cuts | Both metals extend 0.5 um beyond every via field |
 | 35 | layout/milbo_pump_core.tcl | M1.b where the middle tie row meets the switch's tie ring | A 0.1 um gap was left between the two pieces of Metal1 | The joining wire overlaps the strip |
 | 36 | layout/milbo_pump_core.tcl | Empty cells under `magic -dnull` | magic::gencell_makecell followed by getcell placed nothing in batch mode | magic::gencell NAME INSTANCE at the box position |
+| 37 | milbo_divider | After a 2 V/us ramp the taps read up to 80 mV high at VOUT (36 mV at tt), and power good was decided at 1.880 V | The comparator input takes the charge of about 70 fF over the ramp, not 100 fF, and the MIM tap and grading capacitors scale with the cap corner while the body, wire and gate loads that they balance do not | The string body is split between the substrate and a VOUT n-well by error diffusion, in place of the grading capacitors; the MIM pairs are in exact ratio, and a thick-oxide PMOS from each tap to VOUT balances the fixed loads |
+| 38 | milbo_divider | A fixed compensating capacitance balanced tt only, leaving -11 to +14 mV over the corners | The comparator's input charge over the ramp follows process and temperature (62 to 75 fF equivalent) | The compensation is a PMOS gate capacitance, which follows it |
+| 39 | bench/tap_ramp.sp | At ss_cold the first power-good rise was found at VOUT = 0 V | The comparator output latch rises within 5 ns of the operating point and is cleared by the first decision at 10 ns | The trips are measured from 0.5 us |
+| 40 | bench/tap_ramp.sp | A held reference read 89 ns after the operating point differed from later held readings by up to 1.1 mV | The net kickback charge drains through the divider and moves the taps over the first microseconds of clocking | A held copy of the divider and comparators is read at the same instants |
 
 ## 2 Runs of the plan's review
 
