@@ -14,11 +14,11 @@ file mkdir $work
 proc boost_rule {} {
     global root models work
     set image [file join $work boost_rule.vvp]
-    exec iverilog -g2012 -o $image \
+    exec -ignorestderr iverilog -g2012 -o $image \
         [file join $root bench boost_rule_tb.sv] \
         [file join $root rtl milbo_sequencer.sv] \
         [file join $models sg13g2_udp.v] \
-        [file join $models sg13g2_stdcell.v] 2>&1
+        [file join $models sg13g2_stdcell.v] 2>@1
     return [exec vvp -n $image]
 }
 
