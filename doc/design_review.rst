@@ -106,9 +106,12 @@ The table lists every finding that held for the plan.
        rows could pass on the schematic alone while layout parasitics lower
        the transfer ratio.
      - high
-     - Once the core is drawn, sequence and regulate run at every corner with
-       the extracted core and the schematic comparators and divider.
-     - Not built yet: listed in signoff/pending.
+     - The core is drawn (layout/milbo_pump_core.tcl), DRC-clean and
+       LVS-matched in signoff/milbo_core.toml, and every macro bench
+       simulates its extraction with the schematic clock generators,
+       comparators and divider.
+     - sequence, regulate, powerdown and pump_load at their corners in CI,
+       with the extracted core.
    * - S2
      - Final driver stages fed from a collapsed rail can park both phases
        high and then take a pump node and its n-well below VSS on wake-up.
@@ -118,9 +121,10 @@ The table lists every finding that held for the plan.
        up; the switched rail is clamped to VSS. The n-well to substrate
        junction of the cell is not in the schematic yet (signoff/pending,
        well_diode).
-     - bench/clkgen.sp with the phases parked; the sequence runs enable from a
-       discharged macro and disable from regulation at every corner, with no
-       figure yet for the lowest pump-node voltage.
+     - bench/clkgen.sp with the phases parked; sequence at every corner
+       prints the lowest pump node (vnode_min_v, -0.19 to -0.55 V about
+       0.15 us after enable), which stays open in signoff/pending
+       (node_minimum).
    * - S3
      - The mismatch samples of a 4.5 us regulate bench from a discharged
        output are too long for CI, and too short for a slow wake-up.

@@ -53,70 +53,93 @@ The macro has the following pins.
 
 ## 3 Results
 
-The whole macro runs on transistors: every analog block as a hand-written
-subcircuit of kit devices with estimated wiring and bottom-plate capacitance,
-and the sequencer as the kit's standard cells. It enables, wakes, regulates
-and disables at all four corners, and every binding transistor row of the
-specification is met on the schematic. The pump core is not drawn yet, so no
-row stands on an extracted core, and the model, logic and flow rows have no
-bench yet: the verdict is SIGNOFF OPEN, and nothing here is signed off
-(signoff/pending lists every open item).
+The whole macro runs on transistors. The pump core (both branches and the
+discharge switch) is drawn by layout/milbo_pump_core.tcl, passes the kit's DRC
+and LVS in signoff/milbo_core.toml, and every macro bench simulates its
+capacitance-only extraction. The clock generators, divider, comparators and
+the top level are hand-written subcircuits of kit devices with estimated
+wiring, and the sequencer is the kit's standard cells. Every binding transistor
+row of the specification is met at its corners. The model, logic and flow rows
+have no bench yet, so the verdict is SIGNOFF OPEN and nothing here is signed
+off (signoff/pending lists every open item).
 
 The figures below come from one CI run, `HOME=$(mktemp -d) CI=true bash
-.ci/run` in a fresh clone of commit 53e1293 on 2026-12-23, which ran `make
-test` and so `signoff run signoff/milbo.toml` whole; they are read from its
-report (build/signoff/milbo/spec/table.md) and its run folders. They are
-schematic figures with estimated parasitics.
+.ci/run` in a fresh clone of commit 0bdc980 on 2026-12-23, which ran `make
+test`: `signoff run signoff/milbo_core.toml` ended SIGNOFF PASS and `signoff
+run signoff/milbo.toml` SIGNOFF OPEN. They are read from the reports
+(build/signoff/NAME/spec/table.md and values.csv) and the run folders. The
+sign-off table marks the macro rows "schematic" because blocks other than the
+core are schematics; the cells.spice of every macro run holds the core as
+extracted by Magic.
 
 | Row | Limit | tt | ss_cold | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | function_tt, function (1 = done) | at least 1 | 1 | 1 | 1 | 1 | met |
-| wake (us) | at most 6 | 1.446 | 3.166 | 0.905 | 0.845 | met |
-| vout_mean (V) | 1.88 to 2.12 | 1.9851 | 1.9858 | 1.9876 | 1.9889 | met |
-| vout_mean_mismatch, 8 samples (V) | 1.88 to 2.12 | 1.9766 to 2.0025 | 1.9760 to 2.0024 | 1.9798 to 2.0040 | 1.9778 to 2.0044 | met |
-| ripple (mV) | at most 80 | 18.0 | 10.8 | 24.9 | 28.3 | met |
-| power_down (us) | at most 1.0 | 0.040 | 0.080 | 0.021 | 0.030 | met |
-| idd_regulation (uA) | at most 140 | 89.6 | | | | met |
-| idd_power_down (nA) | at most 500 | | | | 59.1 | met |
-| oxide_stress (V) | at most 3.3 | 2.950 | 2.977 | 2.979 | 2.906 | met at ff_cold, where it is judged |
-| headroom (V) | at least 2.4 | | 4.851 | | | met |
-| wake_fast, stretch (us) | at most 3.0 | 1.446 | 3.166 | 0.905 | 0.845 | missed at ss_cold |
-| efficiency, stretch (%) | at least 8 | 3.69 | | | | missed |
+| wake (us) | at most 6 | 1.366 | 2.886 | 0.905 | 0.825 | met |
+| vout_mean (V) | 1.88 to 2.12 | 1.9852 | 1.9815 | 1.9882 | 1.9885 | met |
+| vout_mean_mismatch, 8 samples (V) | 1.88 to 2.12 | 1.9804 to 2.0002 | 1.9622 to 1.9757 | 1.9829 to 2.0007 | 1.9811 to 2.0005 | met |
+| ripple (mV) | at most 80 | 16.4 | 9.6 | 21.7 | 26.0 | met |
+| power_down (us) | at most 1.0 | 0.040 | 0.079 | 0.021 | 0.030 | met |
+| idd_regulation (uA) | at most 140 | 81.0 | | | | met |
+| idd_power_down (nA) | at most 500 | | | | 64.4 | met |
+| oxide_stress (V) | at most 3.3 | 2.946 | 2.933 | 3.001 | 2.929 | met at ff_cold, where it is judged |
+| headroom (V) | at least 2.4 | | 3.874 | | | met |
+| core_headroom, drawn core alone (V) | at least 2.4 | 5.035 | 3.646 | 5.781 | 6.654 | met (milbo_core) |
+| wake_fast, stretch (us) | at most 3.0 | 1.366 | 2.886 | 0.905 | 0.825 | met |
+| efficiency, stretch (%) | at least 8 | 4.08 | | | | missed |
 
 The sequence bench enables at 0.2 us from a discharged macro, averages VOUT
-over 7 to 9 us and disables at 9 us. The regulate bench starts from an
-operating point with VOUT at 1.90 V and the pump nodes preset, so each sample
-runs 1.1 us; PGOOD rose 0.11 to 0.21 us into the run, and the window, from
-0.2 us after PGOOD to the end, was at least 0.69 us long. The oxide-stress
-figure is the envelope of every pump node and every pumping capacitor,
-sampled at 1 ns with the step capped at 50 ps, so it includes the PH1-edge
-peaks. Headroom is the mean of the last microsecond of a 25 us free-running
-pump_load run; it was still rising by 28 mV over its last 2 us (vo_settle_mv),
-so the settled value is higher.
+over 4.5 to 6.5 us and disables at 6.5 us. The VOUT peak within 1 us of
+PGOOD is 1.989 / 1.984 / 1.995 / 1.997 V, and the lowest pump node, about
+0.15 us after enable, is -0.40 / -0.19 / -0.55 / -0.54 V at tt / ss_cold /
+ff_cold / ff_hot (signoff/pending, node_minimum). The regulate bench starts
+from an operating point with VOUT at 1.90 V and the pump nodes preset, so each
+sample runs 0.9 us; PGOOD rose 0.11 to 0.19 us into the run, and the window,
+from 0.2 us after PGOOD to the end, was 0.51 to 0.59 us long. The
+oxide-stress figure is the envelope of every pump node and every pumping
+capacitor, sampled at 1 ns with the step capped at 50 ps. pump_load starts
+from its free-running state at ss_cold and averages its last microsecond; it
+still rose 4.8 mV over its last 2 us. core_headroom holds the drawn core's
+output at 2.4 V and at 3.0 V and finds where its surplus over the 2 uA sink
+and the divider falls to zero, on the line through the two points.
 
 The powerdown bench at ff_hot starts from the disabled operating point with
-CLK running at the pin, and prints the current of each rail over its second
+CLK running at the pin, and prints the current of each rail over its last
 microsecond.
 
 | Rail | Current |
 |---|---|
-| VDD pin of the macro (idd_pd_na) | 59.1 nA |
+| VDD pin of the macro (idd_pd_na) | 64.4 nA |
 | switched rail VDDS, the header's channel (idd_vdds_pd_na) | 4.3 nA |
-| the bench's CLK and EN buffers, outside the macro (idd_buffers_pd_na) | 5188 nA |
+| the bench's CLK and EN buffers, outside the macro (idd_buffers_pd_na) | 5189 nA |
 
-That CI run took 48 min 53 s on 8 cores and 300 CPU-minutes; `signoff run`
-took 2929 s of it. Each ngspice run is one thread, so a bench run's wall
-time below is also its CPU time.
+The drawn core measures 205.4 x 295.5 um (60702 um2). Its extraction adds
+1625 fF of wiring in all, 34 to 49 fF on a regulation node, 72 to 100 fF on a
+boost node and 26 fF on VOUT. doc/pump_core_layout.png, drawn by
+scripts/plot_layout.py from the GDS of `make layout`, shows the two rows of
+transfer cells with the discharge switch above the 12 x 14 array of unit
+capacitors, whose outer ring of 48 units is dummies on VSS.
+
+Both planted faults were caught in that run: tests/faults/core_cap_plate_open
+.patch (a unit capacitor's top plate left off boost9) by LVS of the core, and
+tests/faults/header_gate_on_enable.patch (the rail header's gate on EN) by
+idd_power_down, whose run read 104.8 uA when it was tried by hand at ff_hot.
+
+That CI run took 34 minutes on 8 cores; `signoff run` took 254 s for the
+core and 1813 s for the macro. Each ngspice run is one thread, so a bench
+run's wall time is also its CPU time, 212 core-minutes in all.
 
 | Bench | Runs | Seconds a run | Simulated |
 |---|---|---|---|
-| sequence | 4 corners | 2142 (tt), 2312 (ss_cold), 2156 (ff_cold), 2114 (ff_hot) | 10.5 us |
-| regulate | 8 samples at 4 corners | 208 to 323 | 1.1 us |
-| powerdown | ff_hot | 303 | 2 us |
-| pump_load | ss_cold | 903 | 25 us |
+| sequence | 4 corners | 1356 (tt), 1495 (ss_cold), 1321 (ff_cold), 1329 (ff_hot) | 7 us |
+| regulate | 8 samples at 4 corners | 167 to 215 | 0.9 us |
+| powerdown | ff_hot | 244 | 1.5 us |
+| pump_load | ss_cold | 156 | 4 us |
+| core_headroom | 4 corners | 218 to 246 | 4 us |
 
 The blocks were also run alone with their design benches, by hand in plain
-ngspice with the kit's corner models during design. The transfer cell's drop
+ngspice with the kit's corner models or through `signoff sim
+signoff/milbo_design.toml`, during design. The transfer cell's drop
 (bench/cell.sp, OUT at 2 V) follows.
 
 | Corner | 1 uA | 2.5 uA | 5 uA | 10 uA | 25 uA |
@@ -126,32 +149,38 @@ ngspice with the kit's corner models during design. The transfer cell's drop
 | ff_cold | 0.568 V | 0.607 V | 0.643 V | 0.687 V | 0.765 V |
 | ff_hot | 0.403 V | 0.457 V | 0.505 V | 0.563 V | 0.660 V |
 
-The clock generator (bench/clkgen.sp, real branches as load) keeps its
+The clock generator (bench/clkgen.sp, run with the thirteen-node branch
+schematics as load before the core was drawn) keeps its
 non-overlap gaps between 0.60 and 0.89 ns at the four corners, its slowest
 edge at ss_cold is 1.36 ns, and with the macro disabled at ff_hot it draws
 7.1 nA (drive 1) and 21.3 nA (drive 5) from VDD. The comparators
-(bench/comparator.sp, with the divider) flip between 1.9846 and 1.9886 V
-(regulation) and 1.9176 and 1.9216 V (power good) over the corners, decide
-within 2.2 ns, and draw 16 to 29 uA together while clocked.
+(bench/comparator.sp, with the divider) flip between 1.9856 and 1.9866 V
+(regulation) and 1.9186 and 1.9206 V (power good) over the corners, decide
+within 2.1 ns, and draw 16 to 29 uA together while clocked. After a 2 V/us
+ramp (bench/tap_ramp.sp) both taps are within 2.6 mV of a held divider,
+referred to VOUT, at the four corners.
 
 doc/transfer_tt.png, drawn by scripts/plot_transfer.gp from the transfer
 table of the CI run's sequence at tt, shows a regulation-branch pulse at
-2.33 us: the last pumped node n13 rises with PH1 and the output transfer to
-VOUT falls in PH1, as planned. doc/notes.md, section 2, gives the other runs
-that the plan's review asks for.
+4.507 us: the last pumped node reg9 rises with PH1 and the output transfer to
+VOUT falls in PH1, as planned. doc/notes.md gives the runs that the plan's
+review asks for (section 2), the choice of the stage count (section 4) and
+the crossings (section 5).
 
 ## 4 Use
 
 Two commands do the whole set-up and the work on a fresh machine of this
-project's kind (Debian with the IHP SG13G2 kit, ngspice, Yosys with read_slang
-and the sign-off command installed):
+project's kind (Debian with the IHP SG13G2 kit, ngspice, Yosys with read_slang,
+Icarus, Magic, netgen, KLayout and the sign-off command installed):
 
 | Command | What it does |
 |---|---|
-| `make sequence` | builds the sequencer netlist and runs the sequence bench at typical, printing its figures (about 36 minutes of one core) |
-| `make test` | runs the project's own tests, builds everything and runs `signoff run signoff/milbo.toml` whole (about 50 minutes on 8 cores) |
+| `make sequence` | builds the sequencer netlist and the core's layout and runs the sequence bench at typical, printing its figures (about 23 minutes of one core) |
+| `make test` | runs the project's own tests, builds everything and runs `signoff run` on signoff/milbo_core.toml and signoff/milbo.toml whole (about 35 minutes on 8 cores) |
 
-`make bench BENCH=powerdown CORNER=ff_hot` runs any bench at one corner.
+`make bench BENCH=powerdown CORNER=ff_hot` runs any bench at one corner,
+`make layout` draws the core into build/layout/, and `make crossings` runs the
+design benches at the crossings of signoff/milbo_design.toml (outside CI).
 
 The project needs the sign-off command `signoff`. Only its verdict SIGNOFF PASS
 signs the macro off. SIGNOFF OPEN means that every failing item is on the list

@@ -53,19 +53,19 @@ models, by hand or through `signoff sim`, made while designing.
 
 The review of the plan (doc/design_review.rst) asks for one run of each case
 below. Unless stated otherwise the figure comes from the CI run of commit
-53e1293 on 2026-12-23 (README, section 3), read from its run folders with the
-procedures of bench/measure.tcl or, for the peaks, from the same waveform
-tables.
+0bdc980 on 2026-12-23 (README, section 3), with the drawn core extracted, read
+from its run folders with the procedures of bench/measure.tcl or, for the
+peaks, from the same waveform tables.
 
 | Finding | Run | Figure |
 |---|---|---|
-| R1, R2 | powerdown at ff_hot, CLK running, from the disabled operating point | VDD pin 59.1 nA, switched rail 4.3 nA, the bench's buffers 5188 nA outside the macro; limit 500 nA |
-| R3 | sequence at ff_cold, envelope of every pump node and pumping capacitor at 1 ns with the step capped at 50 ps | vstress_max_v 2.979 V at 1.10 us, as PGOOD rises; limit 3.3 V |
+| R1, R2 | powerdown at ff_hot, CLK running, from the disabled operating point | VDD pin 64.4 nA, switched rail 4.3 nA, the bench's buffers 5189 nA outside the macro; limit 500 nA |
+| R3 | sequence at ff_cold, envelope of every pump node and pumping capacitor at 1 ns with the step capped at 50 ps | vstress_max_v 3.001 V at 1.04 us, near the end of wake-up; limit 3.3 V |
 | R4 | bench/cell.sp at all four corners, run by hand during design | drop at 2.5 uA: 0.618 V (tt), 0.730 V (ss_cold), 0.607 V (ff_cold), 0.457 V (ff_hot); README, section 3 |
-| R6 | sequence at tt, output transfer | doc/transfer_tt.png: n13 rises with PH1 at 2.326 us and VOUT steps up within that PH1 phase |
-| R7 | sequence at ff_hot, wake-up peak | PGOOD at 1.046 us (0.845 us after EN); VOUT peaks at 1.9675 V within 1 us after PGOOD, inside the 1.88 to 2.12 V band |
-| R8 | regulate at every corner, window from 0.2 us after PGOOD | PGOOD 0.11 to 0.21 us into the run, windows of 0.69 to 0.79 us, means 1.9760 to 2.0044 V over 32 samples |
-| R9 | pump_load at ss_cold, 25 us | vo_loaded_v 4.851 V, still rising 28.4 mV over the last 2 us (vo_settle_mv) |
+| R6 | sequence at tt, output transfer | doc/transfer_tt.png: reg9 rises with PH1 at 4.507 us and VOUT steps up within that PH1 phase |
+| R7 | sequence at ff_hot, wake-up peak | PGOOD at 1.026 us (0.825 us after EN); VOUT peaks at 1.9972 V within 1 us after PGOOD, inside the 1.88 to 2.12 V band |
+| R8 | regulate at every corner, window from 0.2 us after PGOOD | PGOOD 0.11 to 0.19 us into the run, windows of 0.51 to 0.59 us, means 1.9622 to 2.0007 V over 32 samples |
+| R9 | pump_load at ss_cold, from its free-running state | vo_loaded_v 3.874 V, still rising 4.8 mV over the last 2 us (vo_settle_mv) |
 
 ## 3 Estimates
 
@@ -125,15 +125,45 @@ The sequence bench was then run at tt, ss_cold and ff_cold with N = 9 (the
 pump core schematic, without wiring estimates) through `signoff sim`. The
 table gives the trade against the CI run of 53e1293 with N = 13.
 
-| Figure | N = 13 (CI run of 53e1293) | N = 9 |
-|---|---|---|
-| Wake-up at ss_cold | 3.166 us | 2.766 us |
-| Wake-up at tt | 1.446 us | 1.286 us |
-| IDD in regulation at tt | 89.6 uA | 76.4 uA |
-| Efficiency at tt | 3.69 % | 4.32 % |
-| Largest node or capacitor voltage, ff_cold | 2.979 V | 3.016 V |
-| Largest node or capacitor voltage, ss_cold | 2.977 V | 3.047 V |
-| Unit capacitors in the two branches | 168 | 120 |
+| Figure | N = 13 (CI run of 53e1293) | N = 9, private runs | N = 9 (CI run of 0bdc980) |
+|---|---|---|---|
+| Wake-up at ss_cold | 3.166 us | 2.766 us | 2.886 us |
+| Wake-up at tt | 1.446 us | 1.286 us | 1.366 us |
+| IDD in regulation at tt | 89.6 uA | 76.4 uA | 81.0 uA |
+| Efficiency at tt | 3.69 % | 4.32 % | 4.08 % |
+| Largest node or capacitor voltage, ff_cold | 2.979 V | 3.016 V | 3.001 V |
+| Largest node or capacitor voltage, ss_cold | 2.977 V | 3.047 V | 2.933 V |
+| Unit capacitors in the two branches | 168 | 120 | 120 |
 
-The stress rises by about 70 mV because each of fewer stages carries more of
+The CI run simulates the extracted core and the divider of failure 37; the
+private runs had the core's schematic and the previous divider.
+
+The stress rises by up to 70 mV because each of fewer stages carries more of
 the step, and stays 0.25 V inside the 3.3 V rating.
+
+## 5 Crossings
+
+`make crossings` (scripts/crossings.sh) runs the shortest bench of each block
+once at the four crossings of signoff/milbo_design.toml: ss at 1.08 V and
+105 C (ss_hot), ff at 1.08 V and 105 C (ff_hot_low), ss transistors with cap
+wcs and res bcs at 1.08 V and -20 C (ss_passive_fast), and ff transistors with
+cap bcs and res wcs at 1.32 V and -20 C (ff_passive_slow). The runs below were
+made on 2026-12-23 on the netlists of commit 0bdc980, in copies of the
+project through `signoff sim`. The design configuration simulates the pump
+core's schematic, and regulate there runs without mismatch samples.
+
+| Bench and figure | ss_hot | ff_hot_low | ss_passive_fast | ff_passive_slow |
+|---|---|---|---|---|
+| cell: drop at 2.5 uA | 0.578 V | 0.458 V | 0.730 V | 0.607 V |
+| clkgen: smallest non-overlap gap | 0.98 ns | 0.79 ns | 0.80 ns | 0.58 ns |
+| clkgen: disabled current, drive 1 and drive 5 | 1.2 and 3.5 nA | 6.9 and 20.8 nA | 0.0 and 0.0 nA | 0.0 and 0.0 nA |
+| comparator: regulation and power-good thresholds | 1.9847 and 1.9177 V | 1.9856 and 1.9186 V | 1.9856 and 1.9196 V | 1.9876 and 1.9216 V |
+| comparator: decision time, supply current | 2.46 ns, 19.2 uA | 1.74 ns, 24.7 uA | 2.05 ns, 16.3 uA | 0.98 ns, 23.6 uA |
+| tap_ramp: largest tap error, and its part caused by the ramp | 2.8 and 2.6 mV | 3.2 and 2.1 mV | 1.2 and 1.2 mV | 3.7 and 0.5 mV |
+| core_headroom: free-running core output | 4.450 V | 5.059 V | 3.617 V | 5.994 V |
+| regulate: mean output, PGOOD after the start | 1.9849 V, 0.126 us | 1.9882 V, 0.126 us | 1.9780 V, 0.166 us | 1.9935 V, 0.106 us |
+
+Every block works at every crossing and every figure meets the row that it
+feeds: the regulate means lie inside 1.88 to 2.12 V, core_headroom is above
+2.4 V, and the smallest gap, 0.58 ns at ff_passive_slow, is 0.02 ns below the
+smallest at the four corners. No crossing needed a row of its own.
