@@ -57,6 +57,21 @@ build/layout/milbo_pump_core.gds: layout/milbo_pump_core.tcl
 layout-plot: build/layout/milbo_pump_core.gds scripts/plot_layout.py
 	python3 scripts/plot_layout.py $< doc/pump_core_layout.png
 
+# Sequencer through the stock OpenROAD flow, into build/flow/
+.PHONY: flow plots
+
+flow: setup
+	tclsh flow/run_flow.tcl
+
+# Datasheet curves from the run folders of a whole sign-off run: make plots RUN="CI run of C"
+RUN ?= sign-off run
+SPEC := build/signoff/milbo/spec
+
+plots:
+	gnuplot -e "folder='$(SPEC)/sequence'; run='$(RUN)'" scripts/plot_wake.gp
+	gnuplot -e "folder='$(SPEC)/sequence'; run='$(RUN)'" scripts/plot_regulation.gp
+	tclsh scripts/plot_load.tcl $(SPEC)/regulate "$(RUN)"
+
 # Own tests, then the whole sign-off
 unit: setup
 	tclsh tests/run.tcl

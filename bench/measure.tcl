@@ -252,9 +252,20 @@ proc measure::regulate {table} {
         fail [format "the window after PGOOD is %.3g us, shorter than %.3g us" \
                   [expr {1e6 * ($to - $from)}] [expr {1e6 * $window_min}]]
     }
-    return [dict create vout_mean_v [mean $times [dict get $table vout] $from $to] \
-                pgood_us [expr {1e6 * ($pg_rise - $start)}] \
-                window_us [expr {1e6 * ($to - $from)}]]
+    set vout_mean [mean $times [dict get $table vout] $from $to]
+    set figures [dict create vout_mean_v $vout_mean \
+                     pgood_us [expr {1e6 * ($pg_rise - $start)}] \
+                     window_us [expr {1e6 * ($to - $from)}]]
+
+    # Supply current and efficiency at the deck's own load
+    set idd [mean $times [dict get $table idd] $from $to]
+    set supply [mean $times [dict get $table vdd] $from $to]
+    set load [mean $times [dict get $table load] $from $to]
+    dict set figures idd_avg_ua [expr {1e6 * $idd}]
+    dict set figures load_ua [expr {1e6 * $load}]
+    if {$idd <= 0} { fail "the supply current in the window is not positive" }
+    dict set figures efficiency_pct [expr {100.0 * $vout_mean * $load / ($supply * $idd)}]
+    return $figures
 }
 
 # Mean supply current over the last microsecond, EN low
@@ -276,7 +287,7 @@ proc measure::main {arguments} {
     lassign $arguments kind path
     set wanted [dict get {
         sequence  {vout pgood en vdd idd stress floor}
-        regulate  {vout pgood en}
+        regulate  {vout pgood en vdd idd load}
         powerdown {idd}
     } $kind]
     set figures [$kind [read_table $path $wanted]]

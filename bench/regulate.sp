@@ -30,8 +30,11 @@ xdut   vdd 0 clk en vref vout pgood  milbo_top
 * ------------------------------------------------------------------------------
 * Load: 10 pF and 2 uA at VOUT, one gate input at PGOOD
 * ------------------------------------------------------------------------------
+* Load current and run length; the load_efficiency row raises both
+.param iload=2u  tstop=0.9u
+.csparam run_length={tstop}
 cload  vout  0  10p
-iload  vout  0  2u
+iload  vout  0  {iload}
 cpgood pgood 0  5f
 
 
@@ -69,19 +72,22 @@ cpgood pgood 0  5f
 .ic v(xdut.xcore.boost9) = 1.634
 
 .control
-save v(vout) v(pgood) v(en)
+save v(vout) v(pgood) v(en) v(vdd) i(vvdd)
 * The internal step is capped at 50 ps: an uncapped step can span a whole latch
 * decision, and Newton does not recover from the diverged point.
-tran 1n 0.9u 0 50p
+tran 1n $&run_length 0 50p
 
 * Figures from the table: bench/measure.tcl regulate
 let vout  = v(vout)
 let pgood = v(pgood)
 let en    = v(en)
+let vdd   = v(vdd)
+let idd   = -i(vvdd)
+let load  = 0 * v(vout) + @iload[dc]
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata regulate.dat vout pgood en
+wrdata regulate.dat vout pgood en vdd idd load
 .endc
 
 .end

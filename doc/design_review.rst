@@ -61,7 +61,8 @@ The table lists every finding that held for the plan.
      - high
      - Vopen from the free-running branch, Rout from the branch charging the
        load from a discharged state.
-     - model bench at all four corners; not built yet (signoff/pending).
+     - model bench (model/model_bench.tcl) at all four corners in CI, row
+       model_wake; tests/fit.test for the fit.
    * - R6
      - N cells give N-1 pumped nodes, so the output transfer falls in the idle
        phase.
@@ -94,13 +95,15 @@ The table lists every finding that held for the plan.
      - A stopped clock leaves PGOOD asserted while VOUT decays.
      - medium
      - PGOOD is valid only while CLK runs; stated in the datasheet.
-     - Known limitation; the stopped-clock case is listed in signoff/pending.
+     - Known limitation, stated in the datasheet; the logic bench
+       (bench/logic_tb.sv) stops CLK with EN high and checks that PGOOD stays
+       high while VOUT decays at 0.12 V/us.
    * - R12
      - A floating or wrong VREF runs the pump open loop towards 7 to 10 V.
      - medium
      - VREF must be driven while EN is high; stated in the datasheet.
-     - Known limitation; the VREF-high case of the model bench is listed in
-       signoff/pending.
+     - Known limitation, stated in the datasheet; the model bench runs the
+       model with VREF at 1.2 V and prints vout_vref_high_v.
    * - S1
      - No run of the whole macro uses the extracted pump core, so the binding
        rows could pass on the schematic alone while layout parasitics lower
@@ -161,7 +164,8 @@ The table lists every finding that held for the plan.
        of low decisions is held at 0 until then (rtl/milbo_sequencer.sv).
      - bench/boost_rule_tb.sv in Icarus (tests/sequencer.test): no boost
        pulse between the first high power-good and the first high regulation
-       decision, where the previous rule gave 2; sequence at ff_cold prints
+       decision, where the previous rule gave 2; the logic bench around the
+       model checks the same with a strong and a weak pump; sequence at ff_cold prints
        the VOUT peak within 1 us of PGOOD (vout_peak_pg_v) beside
        vstress_max_v.
    * - C4

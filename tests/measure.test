@@ -151,6 +151,9 @@ proc regulate_table {pg_points en_points} {
     dict set table vout  [pwl {0 1.9 0.6e-6 1.9 0.60001e-6 2.1 1.2e-6 2.1} $times]
     dict set table pgood [pwl $pg_points $times]
     dict set table en    [pwl $en_points $times]
+    dict set table vdd   [pwl {0 1.2 1.2e-6 1.2} $times]
+    dict set table idd   [pwl {0 100e-6 1.2e-6 100e-6} $times]
+    dict set table load  [pwl {0 2e-6 1.2e-6 2e-6} $times]
     return $table
 }
 
@@ -159,6 +162,14 @@ test regulate-window {the window opens 0.2 us after PGOOD and runs to the end} -
     list [near [dict get $figures vout_mean_v] [expr {(0.1 * 1.9 + 0.6 * 2.1) / 0.7}] 0.002] \
          [near [dict get $figures pgood_us] 0.3005 0.002] \
          [near [dict get $figures window_us] 0.6995 0.002]
+} -result {1 1 1}
+
+test regulate-efficiency {supply current and efficiency over the window} -body {
+    set figures [measure::regulate [regulate_table {0 0 0.3e-6 0 0.301e-6 1.2 1.2e-6 1.2} {0 1.2 1.2e-6 1.2}]]
+    set vout [dict get $figures vout_mean_v]
+    list [near [dict get $figures idd_avg_ua] 100 0.01] \
+         [near [dict get $figures load_ua] 2 0.0001] \
+         [near [dict get $figures efficiency_pct] [expr {100.0 * $vout * 2e-6 / (1.2 * 100e-6)}] 0.001]
 } -result {1 1 1}
 
 test regulate-no-pgood {no window without PGOOD} -body {

@@ -1,0 +1,443 @@
+// ==============================================================================
+// logic_tb.sv  --  Self-checking sequencer bench around the model
+// ==============================================================================
+// The pump settings come from bench/logic.tcl. They are stimulus chosen to
+// exercise the logic (a strong and a weak pump), not fitted values, so the
+// times printed here are no figures of the macro.
+
+`timescale 1ns/1ps
+
+module logic_tb;
+
+    // Band and limits of the specification
+    localparam real BAND_LOW      = 1.88;
+    localparam real BAND_HIGH     = 2.12;
+    localparam real OFF_LEVEL     = 0.1;
+    localparam real WAKE_LIMIT_NS = 6000.0;
+    localparam real OFF_LIMIT_NS  = 1000.0;
+
+    // VREF steps: 0.3 V reads high and 1.0 V low for any VOUT from 1 to 3.2 V
+    localparam real VREF_NOMINAL = 0.6;
+    localparam real VREF_HIGH    = 0.3;
+    localparam real VREF_LOW     = 1.0;
+    localparam real VREF_REQUEST = 0.612;
+
+    logic  CLK = 1'b0;
+    logic  EN = 1'b0;
+    real   VREF = VREF_NOMINAL;
+    real   VOUT;
+    logic  PGOOD;
+
+    bit    clock_on = 1'b1;
+    string pump = "pump";
+    integer failures = 0;
+
+    milbo_model dut (
+        .CLK   (CLK),
+        .EN    (EN),
+        .VREF  (VREF),
+        .VOUT  (VOUT),
+        .PGOOD (PGOOD)
+    );
+
+    // ------------------------------------------------------------------------------
+    // Clock and reporting
+    // ------------------------------------------------------------------------------
+
+    // 50 MHz, first rising edge at 5 ns; a stopped clock stays low
+    initial begin
+        #5;
+        forever begin
+            if (clock_on) CLK = 1'b1;
+            #10 CLK = 1'b0;
+            #10;
+        end
+    end
+
+    task automatic verdict(input string name, input bit pass, input string detail);
+        $display("%s %s %s: %s", pass ? "PASS" : "FAIL", pump, name, detail);
+        if (!pass) failures = failures + 1;
+    endtask
+
+    function automatic string choose(input bit condition, input string when_true, input string when_false);
+        if (condition) return when_true;
+        return when_false;
+    endfunction
+
+    function automatic bit in_band(input real value);
+        return value >= BAND_LOW && value <= BAND_HIGH;
+    endfunction
+
+    // ------------------------------------------------------------------------------
+    // Monitors over the whole run
+    // ------------------------------------------------------------------------------
+
+    integer off_pulses = 0;
+    integer off_pgood = 0;
+    integer unknown_samples = 0;
+    integer decisions_taken = 0;
+
+    always @(posedge dut.gclk_reg or posedge dut.gclk_boost) if (EN !== 1'b1) off_pulses = off_pulses + 1;
+
+    // PGOOD settles a delta after EN, so look just after each change
+    always @(PGOOD or EN) begin
+        #0.001;
+        if (EN !== 1'b1 && PGOOD !== 1'b0) off_pgood = off_pgood + 1;
+    end
+
+    always @(CLK) begin
+        #1;
+        if ((^{PGOOD, dut.gclk_reg, dut.gclk_boost, dut.cmp_clk, dut.run, dut.pgood_seq}) === 1'bx || VOUT != VOUT)
+            unknown_samples = unknown_samples + 1;
+    end
+
+    always @(posedge dut.cmp_clk) decisions_taken = decisions_taken + 1;
+
+    // ------------------------------------------------------------------------------
+    // Reference sequencer
+    // ------------------------------------------------------------------------------
+    // The decisions that a clock edge reads are taken 2 ns after the falling
+    // edge before it, because the comparators decide on that falling edge and
+    // the flops change on the rising one.
+
+    logic   run_seen = 1'b0;
+    logic   reg_seen = 1'b0;
+    logic   pg_seen = 1'b0;
+
+    bit     high_reg_read = 1'b0;    // a high regulation decision since reset
+    integer requests = 0;            // consecutive low regulation decisions since then
+    logic   pgood_expected = 1'b0;
+    integer against = 0;             // consecutive decisions against pgood_expected
+    integer high_run = 0;            // consecutive high power-good decisions
+    integer low_run = 0;             // consecutive low power-good decisions
+
+    integer pulse_errors = 0;
+    integer boost_errors = 0;
+    integer pgood_errors = 0;
+    real    pulse_error_ns = -1.0;
+    real    boost_error_ns = -1.0;
+    real    pgood_error_ns = -1.0;
+    integer boost_joins = 0;         // boost pulses with a high power-good decision
+    string  rise_runs = "";
+    string  fall_runs = "";
+    bit     rise_ok = 1'b1;
+    bit     fall_ok = 1'b1;
+
+    // Boost rule of the present enable
+    bit     first_pg = 1'b0;
+    bit     first_reg = 1'b0;
+    integer wake_boosts = 0;
+    integer window_boosts = 0;       // on a high power-good decision
+    integer window_low_pg = 0;       // on a low one, which calls the boost
+    integer window_edges = 0;
+
+    always @(negedge dut.clk_seq) begin
+        #2;
+        run_seen = dut.run;
+        reg_seen = dut.cmp_reg;
+        pg_seen  = dut.cmp_pg;
+    end
+
+    always @(negedge dut.rst_n) begin
+        run_seen       = 1'b0;
+        reg_seen       = 1'b0;
+        pg_seen        = 1'b0;
+        high_reg_read  = 1'b0;
+        requests       = 0;
+        pgood_expected = 1'b0;
+        against        = 0;
+        high_run       = 0;
+        low_run        = 0;
+    end
+
+    always @(posedge EN) begin
+        first_pg      = 1'b0;
+        first_reg     = 1'b0;
+        wake_boosts   = 0;
+        window_boosts = 0;
+        window_low_pg = 0;
+        window_edges  = 0;
+    end
+
+    always @(posedge dut.clk_seq) begin : reference
+        logic running;
+        logic reg_high;
+        logic pg_high;
+        logic pgood_before;
+        logic expect_reg;
+        logic expect_boost;
+        running      = run_seen;
+        reg_high     = reg_seen;
+        pg_high      = pg_seen;
+        pgood_before = PGOOD;
+
+        // One regulation pulse for each low decision; boost on a low
+        // power-good decision or on the fourth request once armed
+        expect_reg   = running && !reg_high;
+        expect_boost = expect_reg && (!pg_high || (high_reg_read && requests >= 3));
+
+        if (running) begin
+            if (reg_high) begin
+                high_reg_read = 1'b1;
+                requests      = 0;
+            end else if (high_reg_read) begin
+                requests = requests + 1;
+            end
+
+            // Power good flips on the fourth decision against it
+            if (pg_high == pgood_expected) begin
+                against = 0;
+            end else begin
+                against = against + 1;
+                if (against == 4) begin
+                    pgood_expected = pg_high;
+                    against        = 0;
+                end
+            end
+            high_run = pg_high ? high_run + 1 : 0;
+            low_run  = pg_high ? 0 : low_run + 1;
+
+            if (pg_high)  first_pg  = 1'b1;
+            if (reg_high) first_reg = 1'b1;
+        end
+
+        #1;
+        if (dut.gclk_reg !== expect_reg) begin
+            pulse_errors = pulse_errors + 1;
+            if (pulse_error_ns < 0.0) pulse_error_ns = $realtime;
+        end
+        if (dut.gclk_boost !== expect_boost) begin
+            boost_errors = boost_errors + 1;
+            if (boost_error_ns < 0.0) boost_error_ns = $realtime;
+        end
+        if (PGOOD !== (EN & pgood_expected)) begin
+            pgood_errors = pgood_errors + 1;
+            if (pgood_error_ns < 0.0) pgood_error_ns = $realtime;
+        end
+        if (dut.gclk_boost === 1'b1 && running && pg_high) boost_joins = boost_joins + 1;
+
+        // Boost pulses between the first high power-good and regulation decisions
+        if (first_pg && !first_reg) begin
+            window_edges = window_edges + 1;
+            if (dut.gclk_boost === 1'b1 && pg_high)  window_boosts = window_boosts + 1;
+            if (dut.gclk_boost === 1'b1 && !pg_high) window_low_pg = window_low_pg + 1;
+        end else if (!first_pg && dut.gclk_boost === 1'b1) begin
+            wake_boosts = wake_boosts + 1;
+        end
+
+        // Decisions behind each power-good edge
+        if (EN === 1'b1 && pgood_before === 1'b0 && PGOOD === 1'b1) begin
+            rise_runs = $sformatf("%s %0d", rise_runs, high_run);
+            if (high_run != 4) rise_ok = 1'b0;
+        end
+        if (EN === 1'b1 && pgood_before === 1'b1 && PGOOD === 1'b0) begin
+            fall_runs = $sformatf("%s %0d", fall_runs, low_run);
+            if (low_run != 4) fall_ok = 1'b0;
+        end
+    end
+
+    // ------------------------------------------------------------------------------
+    // Steps
+    // ------------------------------------------------------------------------------
+
+    // Wait for PGOOD high and VOUT in the band; the wake time in ns, or -1
+    task automatic wake(input real limit_ns, output real wake_ns);
+        real start_ns;
+        start_ns = $realtime;
+        wake_ns  = -1.0;
+        while ($realtime - start_ns < limit_ns) begin
+            #1;
+            if (PGOOD === 1'b1 && in_band(VOUT)) begin
+                wake_ns = $realtime - start_ns;
+                break;
+            end
+        end
+    endtask
+
+    // VOUT range and PGOOD over a span
+    task automatic watch(input real span_ns, output real low_v, output real high_v, output bit pgood_held);
+        real start_ns;
+        start_ns   = $realtime;
+        low_v      = VOUT;
+        high_v     = VOUT;
+        pgood_held = 1'b1;
+        while ($realtime - start_ns < span_ns) begin
+            #0.25;
+            if (VOUT < low_v)  low_v  = VOUT;
+            if (VOUT > high_v) high_v = VOUT;
+            if (PGOOD !== 1'b1) pgood_held = 1'b0;
+        end
+    endtask
+
+    // One decision per comparator sample, set by VREF; PGOOD after each edge
+    task automatic decisions(input string pattern, output string trace);
+        trace = "";
+        @(posedge dut.cmp_clk);
+        #2;
+        for (int index = 0; index < pattern.len(); index++) begin
+            VREF = (pattern[index] == "L") ? VREF_LOW : VREF_HIGH;
+            @(posedge dut.cmp_clk);
+            @(posedge dut.clk_seq);
+            #1;
+            trace = {trace, (PGOOD === 1'b1) ? "1" : (PGOOD === 1'b0) ? "0" : "x"};
+        end
+        VREF = VREF_NOMINAL;
+    endtask
+
+    real en_fall_ns = 0.0;
+
+    // EN low: PGOOD at once, VOUT below OFF_LEVEL; the time in ns, or -1
+    task automatic disable_macro(output bit pgood_low, output bit discharging, output real off_ns);
+        real start_ns;
+        real start_v;
+        // Mid low phase, away from every clock edge
+        @(negedge CLK);
+        #5 EN = 1'b0;
+        start_ns   = $realtime;
+        start_v    = VOUT;
+        en_fall_ns = start_ns;
+        #0.01;
+        pgood_low = (PGOOD === 1'b0) && (dut.dis === 1'b1);
+        #1;
+        discharging = VOUT < start_v;
+        off_ns = -1.0;
+        while ($realtime - start_ns < OFF_LIMIT_NS) begin
+            if (VOUT < OFF_LEVEL) begin
+                off_ns = $realtime - start_ns;
+                break;
+            end
+            #0.25;
+        end
+    endtask
+
+    // ------------------------------------------------------------------------------
+    // Sequence of checks
+    // ------------------------------------------------------------------------------
+
+    initial begin : checks
+        real   wake_ns;
+        real   low_v;
+        real   high_v;
+        real   stop_v;
+        real   off_ns;
+        bit    held;
+        bit    pgood_low;
+        bit    discharging;
+        bit    pass;
+        string trace;
+        integer decisions_before;
+        integer unknown_before;
+        integer joins_before;
+        integer joins_request;
+
+        void'($value$plusargs("logic_pump=%s", pump));
+
+        // Off: CLK runs, EN low
+        #1000;
+        verdict("enable", off_pulses == 0 && off_pgood == 0 && VOUT < 1e-3 && dut.run === 1'b0,
+                $sformatf("EN low for 1 us with CLK running, %0d pump pulses, VOUT %.4f V", off_pulses, VOUT));
+
+        // EN pulse of 15 ns
+        unknown_before = unknown_samples;
+        EN = 1'b1;
+        #15 EN = 1'b0;
+        #600;
+        verdict("en_pulse", off_pulses == 0 && off_pgood == 0 && VOUT < 1e-3 && unknown_samples == unknown_before
+                && dut.rail_up === 1'b0 && dut.rst_n === 1'b0 && dut.run === 1'b0 && dut.pgood_seq === 1'b0,
+                $sformatf("15 ns EN pulse, VOUT %.4f V and the sequencer in reset 600 ns later", VOUT));
+
+        // Wake-up, EN at 2 us
+        #(2000 - $realtime);
+        EN = 1'b1;
+        wake(WAKE_LIMIT_NS, wake_ns);
+        verdict("wake", wake_ns > 0.0,
+                choose(wake_ns > 0.0, $sformatf("PGOOD high and VOUT in the band %.3f us after EN", 1e-3 * wake_ns),
+                       "PGOOD or VOUT not there within 6 us"));
+        #1000;
+        verdict("boost_rule", window_boosts == 0 && window_edges > 0 && wake_boosts > 0,
+                $sformatf("%0d boost pulses before the first high power-good decision; up to the first high regulation decision, %0d periods, %0d pulses on a high and %0d on a low power-good decision",
+                          wake_boosts, window_edges, window_boosts, window_low_pg));
+
+        // Regulation
+        watch(2000, low_v, high_v, held);
+        verdict("regulation", held && in_band(low_v) && in_band(high_v),
+                $sformatf("VOUT %.4f to %.4f V over 2 us, PGOOD %s", low_v, high_v, choose(held, "high", "not held")));
+
+        // Regulation threshold above VOUT, power-good threshold below
+        joins_before = boost_joins;
+        VREF = VREF_REQUEST;
+        #1000;
+        VREF = VREF_NOMINAL;
+        joins_request = boost_joins - joins_before;
+        #500;
+
+        // Power good against VREF steps
+        decisions("LLLHLLLLHHHLHHHH", trace);
+        verdict("pgood_hold", trace.substr(0, 3) == "1111" && trace.substr(8, 11) == "0000",
+                $sformatf("PGOOD after three lows then a high %s, after three highs then a low %s",
+                          trace.substr(0, 3), trace.substr(8, 11)));
+        verdict("pgood_steps", trace.substr(4, 7) == "1110" && trace.substr(12, 15) == "0001",
+                $sformatf("PGOOD after four lows %s, after four highs %s", trace.substr(4, 7), trace.substr(12, 15)));
+        wake(WAKE_LIMIT_NS, wake_ns);
+        verdict("pgood_return", wake_ns > 0.0, "PGOOD high and VOUT in the band again after the VREF steps");
+        #500;
+
+        // EN low from regulation
+        disable_macro(pgood_low, discharging, off_ns);
+        verdict("disable", pgood_low && discharging && off_ns >= 0.0,
+                choose(off_ns >= 0.0, $sformatf("PGOOD low and DIS high at once, VOUT below %.1f V %.1f ns after EN fell", OFF_LEVEL, off_ns),
+                       $sformatf("PGOOD low %0d, VOUT %.4f V 1 us after EN fell", pgood_low, VOUT)));
+
+        // EN again 300 ns after it fell
+        if ($realtime < en_fall_ns + 300.0) #(en_fall_ns + 300.0 - $realtime);
+        EN = 1'b1;
+        wake(WAKE_LIMIT_NS, wake_ns);
+        #1000;
+        verdict("re_enable", wake_ns > 0.0 && window_boosts == 0 && window_edges > 0,
+                choose(wake_ns > 0.0, $sformatf("woke %.3f us after EN, %0d boost pulses after the first high power-good decision", 1e-3 * wake_ns, window_boosts),
+                       "PGOOD or VOUT not there within 6 us"));
+
+        // CLK stopped with EN high
+        watch(1000, low_v, high_v, held);
+        @(negedge CLK);
+        clock_on = 1'b0;
+        #1;
+        stop_v = VOUT;
+        decisions_before = decisions_taken;
+        watch(2000, low_v, high_v, held);
+        $display("info %s clock_stop: VOUT %.4f to %.4f V over 2 us with CLK stopped (%.4f V/us), PGOOD %s",
+                 pump, stop_v, VOUT, (VOUT - stop_v) / 2.0, choose(held, "held high", "fell"));
+        pass = held && VOUT < stop_v - 0.1 && decisions_taken == decisions_before;
+        clock_on = 1'b1;
+        wake(WAKE_LIMIT_NS, wake_ns);
+        verdict("clock_stop", pass && wake_ns > 0.0,
+                $sformatf("PGOOD %s while VOUT decays with no decision, %s after the clock returns",
+                          choose(held, "stays high", "fell"), choose(wake_ns > 0.0, "back in regulation", "not back in regulation")));
+
+        // Over the whole run
+        disable_macro(pgood_low, discharging, off_ns);
+        #1000;
+        verdict("enable_off", off_pulses == 0 && off_pgood == 0,
+                $sformatf("%0d pump pulses and %0d PGOOD highs while EN was low", off_pulses, off_pgood));
+        verdict("pulse_skip", pulse_errors == 0,
+                choose(pulse_errors == 0, "one regulation pulse for each low regulation decision",
+                       $sformatf("%0d edges wrong, the first at %.1f ns", pulse_errors, pulse_error_ns)));
+        verdict("boost_join", boost_errors == 0 && joins_request > 0,
+                choose(boost_errors == 0, $sformatf("boost on a low power-good decision or the fourth request, %0d joins on requests while VREF was %.3f V, %0d in all",
+                                                    joins_request, VREF_REQUEST, boost_joins),
+                       $sformatf("%0d edges wrong, the first at %.1f ns", boost_errors, boost_error_ns)));
+        verdict("pgood_count", pgood_errors == 0,
+                choose(pgood_errors == 0, "PGOOD follows the fourth decision against it",
+                       $sformatf("%0d edges wrong, the first at %.1f ns", pgood_errors, pgood_error_ns)));
+        verdict("pgood_up", rise_ok && rise_runs != "",
+                $sformatf("rises after high decisions:%s", rise_runs));
+        verdict("pgood_down", fall_ok && fall_runs != "",
+                $sformatf("falls with EN high after low decisions:%s", fall_runs));
+        verdict("known_outputs", unknown_samples == 0,
+                $sformatf("%0d samples with an unknown output", unknown_samples));
+
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,60 @@
+* ==============================================================================
+* charge.sp  --  One branch of the extracted core charging the discharged output
+* ==============================================================================
+* Template of model/model_bench.tcl, which fills in the fields marked with @.
+
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/ip/milbo_clkgen.spice
+.include @ROOT@/ip/milbo_divider.spice
+
+* As bench/pump_load.sp
+.option method=gear reltol=1e-3
+
+* ------------------------------------------------------------------------------
+* Supplies and clock
+* ------------------------------------------------------------------------------
+vsupply      vdd      0     {vdd}
+vswitched    vdds     0     {vdd}
+vclock       clk_src  0     pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+rclock       clk_src  gclk  50
+
+* ------------------------------------------------------------------------------
+* Running branch on the clock, the other one's generator input held low
+* ------------------------------------------------------------------------------
+xclk_reg     @CLOCK_REG@    0  ph1_reg    ph2_reg    vdd  vdds  0  milbo_clkgen  drive=1
+xclk_boost   @CLOCK_BOOST@  0  ph1_boost  ph2_boost  vdd  vdds  0  milbo_clkgen  drive=5
+xcore        vdd  vout  ph1_reg  ph2_reg  ph1_boost  ph2_boost  0  0  milbo_pump_core
+
+* ------------------------------------------------------------------------------
+* Output load as in the macro: reservoir, 10 pF, 2 uA and the divider
+* ------------------------------------------------------------------------------
+xreservoir   vout  0  cap_cmim  w=15u  l=15u  m=30
+cload        vout  0  10p
+iload        vout  0  2u
+xdivider     vout  tap_pg  tap_reg  0  milbo_divider
+* estimated output wiring, as in milbo_top
+cwire_vout   vout  0  100f
+
+* ------------------------------------------------------------------------------
+* Discharged start: VOUT and every pump node at 0 V
+* ------------------------------------------------------------------------------
+.ic v(vout)=0
+.ic v(xcore.reg1)=0   v(xcore.reg2)=0   v(xcore.reg3)=0   v(xcore.reg4)=0   v(xcore.reg5)=0
+.ic v(xcore.reg6)=0   v(xcore.reg7)=0   v(xcore.reg8)=0   v(xcore.reg9)=0
+.ic v(xcore.boost1)=0 v(xcore.boost2)=0 v(xcore.boost3)=0 v(xcore.boost4)=0 v(xcore.boost5)=0
+.ic v(xcore.boost6)=0 v(xcore.boost7)=0 v(xcore.boost8)=0 v(xcore.boost9)=0
+
+.control
+save v(vout)
+* The run ends once VOUT passes the top of the wake-up span, or at its length
+stop when v(vout) > @LEVEL@
+tran 0.5n @LENGTH@
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+let vout = v(vout)
+wrdata @TABLE@ vout
+.endc
+
+.end

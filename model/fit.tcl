@@ -1,0 +1,262 @@
+# ==============================================================================
+# fit.tcl  --  Thevenin fits of the pump branches from waveforms
+# ==============================================================================
+
+namespace eval fit {
+    variable grid_points 80
+    variable golden_steps 60
+}
+
+proc fit::fail {message} {
+    error "fit: $message" {} FIT
+}
+
+# ------------------------------------------------------------------------------
+# Waveform table
+# ------------------------------------------------------------------------------
+
+# Table written by ngspice's wrdata with wr_singlescale and wr_vecnames: a
+# header of names starting with time, then one row of numbers a time point.
+# Returns a dict of columns.
+proc fit::read_table {path wanted} {
+    if {![file readable $path]} { fail "no table $path" }
+    set channel [open $path r]
+    set text [string trim [read $channel]]
+    close $channel
+    if {$text eq ""} { fail "$path is empty" }
+    set lines [split $text "\n"]
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[lindex $names 0] ne "time"} { fail "$path has no header starting with time" }
+    foreach name $wanted {
+        if {$name ni $names} { fail "$path has no column $name" }
+    }
+    set columns [dict create]
+    foreach name $names { dict set columns $name {} }
+    set count [llength $names]
+    set previous -inf
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != $count} { fail "$path line $number has [llength $words] values, not $count" }
+        foreach name $names word $words {
+            if {![string is double -strict $word] || [string match -nocase *nan* $word] || [string match -nocase *inf* $word]} {
+                fail "$path line $number: '$word' is not a number"
+            }
+            dict lappend columns $name $word
+        }
+        set time [lindex $words 0]
+        if {$time < $previous} { fail "$path line $number: time runs backwards" }
+        set previous $time
+    }
+    if {[llength [dict get $columns time]] < 2} { fail "$path holds fewer than two time points" }
+    return $columns
+}
+
+# ------------------------------------------------------------------------------
+# Per-period samples
+# ------------------------------------------------------------------------------
+
+# Mean of values over each whole period from start, by the trapezoid rule.
+# Returns one mean a period that lies inside the run.
+proc fit::period_means {times values start period} {
+    if {$period <= 0} { fail "period must be positive" }
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    if {$start < $first} { fail "the first period starts before the run" }
+    set count [expr {int(floor(($last - $start) / $period + 1e-9))}]
+    if {$count < 1} { fail "the run holds no whole period" }
+    set means {}
+    set index 0
+    set points [llength $times]
+    for {set k 0} {$k < $count} {incr k} {
+        set from [expr {$start + $k * $period}]
+        set to [expr {$from + $period}]
+        while {$index < $points - 2 && [lindex $times [expr {$index + 1}]] <= $from} { incr index }
+        set area 0.0
+        set j $index
+        while {$j < $points - 1} {
+            set t0 [lindex $times $j]
+            set t1 [lindex $times [expr {$j + 1}]]
+            if {$t0 >= $to} break
+            set v0 [lindex $values $j]
+            set v1 [lindex $values [expr {$j + 1}]]
+            set a [expr {max($t0, $from)}]
+            set b [expr {min($t1, $to)}]
+            if {$b > $a && $t1 > $t0} {
+                set va [expr {$v0 + ($v1 - $v0) * ($a - $t0) / ($t1 - $t0)}]
+                set vb [expr {$v0 + ($v1 - $v0) * ($b - $t0) / ($t1 - $t0)}]
+                set area [expr {$area + 0.5 * ($va + $vb) * ($b - $a)}]
+            }
+            incr j
+        }
+        lappend means [expr {$area / $period}]
+    }
+    return $means
+}
+
+# ------------------------------------------------------------------------------
+# Approach to the free-running asymptote
+# ------------------------------------------------------------------------------
+
+# Least squares of samples against final - amplitude * ratio^k for one ratio.
+# Returns {final amplitude rms}.
+proc fit::geometric {samples ratio} {
+    set n [llength $samples]
+    set s1 0.0; set s2 0.0; set sy 0.0; set sxy 0.0
+    set x 1.0
+    foreach y $samples {
+        set s1 [expr {$s1 + $x}]
+        set s2 [expr {$s2 + $x * $x}]
+        set sy [expr {$sy + $y}]
+        set sxy [expr {$sxy + $x * $y}]
+        set x [expr {$x * $ratio}]
+    }
+    set determinant [expr {$n * $s2 - $s1 * $s1}]
+    if {abs($determinant) < 1e-300} { return [list 0.0 0.0 inf] }
+    set final [expr {($s2 * $sy - $s1 * $sxy) / $determinant}]
+    set slope [expr {($n * $sxy - $s1 * $sy) / $determinant}]
+    set sum 0.0
+    set x 1.0
+    foreach y $samples {
+        set error [expr {$final + $slope * $x - $y}]
+        set sum [expr {$sum + $error * $error}]
+        set x [expr {$x * $ratio}]
+    }
+    return [list $final [expr {-$slope}] [expr {sqrt($sum / $n)}]]
+}
+
+# Asymptote of equally spaced samples that approach it geometrically. The
+# time constant, in samples, is searched on a log grid and then refined; a
+# best one at the edge of the grid means that the run does not resolve the
+# approach.
+proc fit::asymptote {samples {tau_low 0.5} {tau_high 1e4}} {
+    variable grid_points
+    variable golden_steps
+    if {[llength $samples] < 8} { fail "[llength $samples] samples are too few for an asymptote" }
+    set cost [lambda {logarithm} {
+        lindex [fit::geometric $samples [expr {exp(-exp(-$logarithm))}]] 2
+    } samples $samples]
+    lassign [minimise $cost [expr {log($tau_low)}] [expr {log($tau_high)}] $grid_points $golden_steps] logarithm edge
+    set tau [expr {exp($logarithm)}]
+    if {$edge} { fail [format "the approach is not resolved (time constant %.4g samples at the edge of the search)" $tau] }
+    set ratio [expr {exp(-1.0 / $tau)}]
+    lassign [geometric $samples $ratio] final amplitude rms
+    return [dict create final $final amplitude $amplitude tau $tau rms $rms \
+                remaining [expr {$final - [lindex $samples end]}]]
+}
+
+# ------------------------------------------------------------------------------
+# Charging curve of the Thevenin branch
+# ------------------------------------------------------------------------------
+
+# Mean output of a branch (vopen, rout) charging capacitance from 0 V against
+# a constant sink and the divider resistance, at each time
+proc fit::charge_curve {vopen rout capacitance sink divider times} {
+    set conductance [expr {1.0 / $rout + 1.0 / $divider}]
+    set final [expr {($vopen / $rout - $sink) / $conductance}]
+    set tau [expr {$capacitance / $conductance}]
+    set curve {}
+    foreach time $times {
+        lappend curve [expr {$final > 0 ? $final * (1.0 - exp(-max($time, 0.0) / $tau)) : 0.0}]
+    }
+    return $curve
+}
+
+proc fit::rms_error {curve samples} {
+    set sum 0.0
+    foreach model $curve sample $samples {
+        set sum [expr {$sum + ($model - $sample) ** 2}]
+    }
+    return [expr {sqrt($sum / [llength $samples])}]
+}
+
+# Rout that fits the charging samples best for a given vopen. Returns
+# {rout rms}. A fit whose rms error exceeds worst times the rise of the curve
+# does not describe it and fails.
+proc fit::rout {vopen capacitance sink divider times samples {worst 0.05} {low 1e2} {high 1e9}} {
+    variable grid_points
+    variable golden_steps
+    if {[llength $times] != [llength $samples]} { fail "times and samples differ in length" }
+    if {[llength $samples] < 4} { fail "[llength $samples] charging samples are too few" }
+    if {$vopen <= 0} { fail "vopen $vopen is not positive" }
+    set rise [expr {[tcl::mathfunc::max {*}$samples] - [lindex $samples 0]}]
+    if {$rise <= 0} { fail "the charging curve never rises" }
+    set cost [lambda {logarithm} {
+        fit::rms_error [fit::charge_curve $vopen [expr {exp($logarithm)}] $capacitance $sink $divider $times] $samples
+    } vopen $vopen capacitance $capacitance sink $sink divider $divider times $times samples $samples]
+    lassign [minimise $cost [expr {log($low)}] [expr {log($high)}] $grid_points $golden_steps] logarithm edge
+    set rout [expr {exp($logarithm)}]
+    if {$edge} { fail [format "no Rout fits the charging curve (%.4g ohm at the edge of the search)" $rout] }
+    set rms [{*}$cost $logarithm]
+    if {$rms > $worst * $rise} {
+        fail [format "the best Rout, %.4g ohm, misses the charging curve by %.3g V rms over a %.3g V rise" $rout $rms $rise]
+    }
+    return [dict create rout $rout rms $rms]
+}
+
+# Vopen and Rout of one branch, consistent with each other: the free run into
+# the divider alone settles at final, where (vopen - final) / rout equals
+# final / divider, and rout fits the charging curve with that vopen
+proc fit::branch {final capacitance sink divider times samples {tolerance 1e-7} {limit 100}} {
+    if {$final <= 0} { fail "free-running output $final is not positive" }
+    set vopen $final
+    for {set step 1} {$step <= $limit} {incr step} {
+        set result [rout $vopen $capacitance $sink $divider $times $samples]
+        set rout [dict get $result rout]
+        set next [expr {$final * (1.0 + $rout / $divider)}]
+        if {abs($next - $vopen) <= $tolerance * $vopen} {
+            return [dict create vopen $next rout $rout rms [dict get $result rms] steps $step]
+        }
+        set vopen $next
+    }
+    fail "Vopen and Rout did not converge in $limit steps"
+}
+
+# ------------------------------------------------------------------------------
+# Search
+# ------------------------------------------------------------------------------
+
+# Command prefix of an anonymous procedure with some variables bound
+proc fit::lambda {arguments body args} {
+    return [list ::apply [list [concat [dict keys $args] $arguments] $body ::fit] {*}[dict values $args]]
+}
+
+# Minimum of a one-variable cost on [low, high]: grid, then golden section
+# between the neighbours of the best grid point. Returns {x at_edge}.
+proc fit::minimise {cost low high points steps} {
+    set best_index 0
+    set best inf
+    for {set i 0} {$i <= $points} {incr i} {
+        set x [expr {$low + ($high - $low) * $i / double($points)}]
+        set value [{*}$cost $x]
+        if {$value < $best} {
+            set best $value
+            set best_index $i
+        }
+    }
+    set edge [expr {$best_index == 0 || $best_index == $points}]
+    set a [expr {$low + ($high - $low) * max($best_index - 1, 0) / double($points)}]
+    set b [expr {$low + ($high - $low) * min($best_index + 1, $points) / double($points)}]
+    set golden [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    set c [expr {$b - $golden * ($b - $a)}]
+    set d [expr {$a + $golden * ($b - $a)}]
+    set fc [{*}$cost $c]
+    set fd [{*}$cost $d]
+    for {set i 0} {$i < $steps} {incr i} {
+        if {$fc < $fd} {
+            set b $d
+            set d $c
+            set fd $fc
+            set c [expr {$b - $golden * ($b - $a)}]
+            set fc [{*}$cost $c]
+        } else {
+            set a $c
+            set c $d
+            set fc $fd
+            set d [expr {$a + $golden * ($b - $a)}]
+            set fd [{*}$cost $d]
+        }
+    }
+    return [list [expr {0.5 * ($a + $b)}] $edge]
+}

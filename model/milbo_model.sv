@@ -1,0 +1,212 @@
+// ==============================================================================
+// milbo_model.sv  --  Real-number model of the Milbo charge pump
+// ==============================================================================
+
+`timescale 1ns/1ps
+
+module milbo_model (
+    input  logic CLK,
+    input  logic EN,
+    input  real  VREF,
+    output real  VOUT,
+    output logic PGOOD
+);
+
+    localparam real STEP_NS = 0.25;
+
+    // Settings, SI units
+    real vopen_reg;
+    real rout_reg;
+    real vopen_boost;
+    real rout_boost;
+    real c_out;
+    real c_load;
+    real i_load;
+    real r_divider;
+    real ratio_reg;
+    real ratio_pg;
+    real r_discharge;
+    real t_reset;
+
+    logic rail_up = 1'b0;
+    logic rst_n;
+    logic clk_seq;
+    logic dis;
+    logic cmp_reg = 1'b0;
+    logic cmp_pg = 1'b0;
+    logic gclk_reg;
+    logic gclk_boost;
+    logic cmp_clk;
+    logic pgood_seq;
+    logic run;
+
+    // Node state between integration points
+    real  last_ns = 0.0;
+    logic reg_on = 1'b0;
+    logic boost_on = 1'b0;
+    logic discharge_on = 1'b0;
+
+    initial VOUT = 0.0;
+
+    // ------------------------------------------------------------------------------
+    // Settings from plusargs
+    // ------------------------------------------------------------------------------
+
+    function automatic real setting(input string name);
+        string text;
+        string rest;
+        real   value;
+        if (!$value$plusargs({name, "=%s"}, text))
+            $fatal(1, "milbo_model: +%s=VALUE is required", name);
+        if ($sscanf(text, "%g", value) != 1 || $sscanf(text, "%g%s", value, rest) == 2)
+            $fatal(1, "milbo_model: +%s=%s is not a number in SI units", name, text);
+        if (value != value || value > 1e30 || value < -1e30)
+            $fatal(1, "milbo_model: +%s=%s is not finite", name, text);
+        return value;
+    endfunction
+
+    initial begin
+        vopen_reg   = setting("milbo_vopen_reg");
+        rout_reg    = setting("milbo_rout_reg");
+        vopen_boost = setting("milbo_vopen_boost");
+        rout_boost  = setting("milbo_rout_boost");
+        c_out       = setting("milbo_c_out");
+        c_load      = setting("milbo_c_load");
+        i_load      = setting("milbo_i_load");
+        r_divider   = setting("milbo_r_divider");
+        ratio_reg   = setting("milbo_ratio_reg");
+        ratio_pg    = setting("milbo_ratio_pg");
+        r_discharge = setting("milbo_r_discharge");
+        t_reset     = setting("milbo_t_reset");
+
+        if (!(rout_reg > 0 && rout_boost > 0 && r_divider > 0 && r_discharge > 0))
+            $fatal(1, "milbo_model: every resistance must be positive");
+        if (!(c_out > 0 && c_load >= 0 && i_load >= 0 && t_reset >= 0))
+            $fatal(1, "milbo_model: c_out must be positive, c_load, i_load and t_reset not negative");
+        if (!(ratio_reg > 0 && ratio_reg < 1 && ratio_pg > 0 && ratio_pg < 1))
+            $fatal(1, "milbo_model: divider ratios must lie between 0 and 1");
+    end
+
+    // ------------------------------------------------------------------------------
+    // Always-on gates and switched rail
+    // ------------------------------------------------------------------------------
+
+    // always_comb runs once after every flop waits, so rst_n falls from X
+    // at time zero and the RTL flops see their reset edge
+    always_comb rst_n   = EN & rail_up;
+    always_comb clk_seq = CLK & EN & rail_up;
+
+    assign dis   = ~EN;
+    assign PGOOD = EN & pgood_seq;
+
+    // Rail up t_reset after EN rises, down at once with EN
+    always @(negedge EN) rail_up = 1'b0;
+
+    always @(posedge EN) begin : rail_start
+        fork : rail_wait
+            #(1e9 * t_reset) rail_up = 1'b1;
+            @(negedge EN);
+        join_any
+        disable rail_wait;
+    end
+
+    // ------------------------------------------------------------------------------
+    // Sequencer
+    // ------------------------------------------------------------------------------
+
+    milbo_sequencer sequencer (
+        .clk        (clk_seq),
+        .rst_n      (rst_n),
+        .cmp_reg    (cmp_reg),
+        .cmp_pg     (cmp_pg),
+        .gclk_reg   (gclk_reg),
+        .gclk_boost (gclk_boost),
+        .cmp_clk    (cmp_clk),
+        .pgood      (pgood_seq),
+        .run        (run)
+    );
+
+    // ------------------------------------------------------------------------------
+    // Comparators
+    // ------------------------------------------------------------------------------
+
+    // An unknown tap or reference gives an unknown decision, not a low one
+    function automatic logic decide(input real tap, input real reference);
+        if (tap != tap || reference != reference) return 1'bx;
+        return tap > reference;
+    endfunction
+
+    always @(posedge cmp_clk or negedge EN) begin
+        if (!EN) begin
+            cmp_reg <= 1'b0;
+            cmp_pg  <= 1'b0;
+        end else begin
+            advance();
+            cmp_reg <= decide(VOUT * ratio_reg, VREF);
+            cmp_pg  <= decide(VOUT * ratio_pg,  VREF);
+        end
+    end
+
+    // ------------------------------------------------------------------------------
+    // Output node
+    // ------------------------------------------------------------------------------
+    // Each branch is a Thevenin source that conducts only while its gated clock
+    // is high, for half of a passed period, so it carries twice its mean current:
+    //   i_b = 2 max(0, Vopen_b - VOUT) / Rout_b
+    //   (c_out + c_load) dVOUT/dt = i_reg + i_boost - i_load - VOUT/r_divider
+    //                               - DIS VOUT/r_discharge
+    // The equation is linear between events, so each step takes its exact
+    // exponential solution.
+
+    task automatic advance();
+        real  span_ns;
+        real  g_reg;
+        real  g_boost;
+        real  g_dis;
+        real  source;
+        real  conductance;
+        real  settle;
+        while (last_ns < $realtime) begin
+            span_ns = $realtime - last_ns;
+            if (span_ns > STEP_NS) span_ns = STEP_NS;
+            last_ns = last_ns + span_ns;
+
+            // Unknown switch states leave the node unknown
+            if ((^{reg_on, boost_on, discharge_on}) === 1'bx) begin
+                VOUT = 0.0 / 0.0;
+                continue;
+            end
+
+            // Branch sources
+            g_reg   = (reg_on   && VOUT < vopen_reg)   ? 2.0 / rout_reg   : 0.0;
+            g_boost = (boost_on && VOUT < vopen_boost) ? 2.0 / rout_boost : 0.0;
+            g_dis   = discharge_on ? 1.0 / r_discharge : 0.0;
+
+            // Node equation: C dV/dt = source - conductance V
+            source      = g_reg * vopen_reg + g_boost * vopen_boost - i_load;
+            conductance = g_reg + g_boost + 1.0 / r_divider + g_dis;
+            settle      = source / conductance;
+            VOUT = settle + (VOUT - settle) * $exp(-conductance * 1e-9 * span_ns / (c_out + c_load));
+
+            // Load sink stops at ground
+            if (VOUT < 0.0) VOUT = 0.0;
+        end
+    endtask
+
+    // Integrate up to every switching edge, then take the new switch states
+    always @(gclk_reg or gclk_boost or dis) begin
+        advance();
+        reg_on       = gclk_reg;
+        boost_on     = gclk_boost;
+        discharge_on = dis;
+    end
+
+    // Fixed step between edges
+    always #(STEP_NS) begin
+        advance();
+        reg_on       = gclk_reg;
+        boost_on     = gclk_boost;
+        discharge_on = dis;
+    end
+
+endmodule

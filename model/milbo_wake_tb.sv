@@ -1,0 +1,102 @@
+// ==============================================================================
+// milbo_wake_tb.sv  --  Wake-up of the real-number model
+// ==============================================================================
+
+`timescale 1ns/1ps
+
+module milbo_wake_tb;
+
+    localparam real EN_RISE_NS = 200.0;
+    localparam real BAND_LOW   = 1.88;
+    localparam real BAND_HIGH  = 2.12;
+
+    logic CLK = 1'b0;
+    logic EN = 1'b0;
+    real  VREF = 0.0;
+    real  VOUT;
+    logic PGOOD;
+
+    real  stop_ns;
+    real  pg_rise_ns = -1.0;
+    real  entry_ns = EN_RISE_NS;
+    real  peak_v = 0.0;
+    real  previous_ns = 0.0;
+    real  previous_v = 0.0;
+    real  wake_ns;
+
+    milbo_model dut (
+        .CLK   (CLK),
+        .EN    (EN),
+        .VREF  (VREF),
+        .VOUT  (VOUT),
+        .PGOOD (PGOOD)
+    );
+
+    function automatic real setting(input string name);
+        string text;
+        string rest;
+        real   value;
+        if (!$value$plusargs({name, "=%s"}, text))
+            $fatal(1, "milbo_wake_tb: +%s=VALUE is required", name);
+        if ($sscanf(text, "%g", value) != 1 || $sscanf(text, "%g%s", value, rest) == 2)
+            $fatal(1, "milbo_wake_tb: +%s=%s is not a number in SI units", name, text);
+        if (value != value || value > 1e30 || value < -1e30)
+            $fatal(1, "milbo_wake_tb: +%s=%s is not finite", name, text);
+        return value;
+    endfunction
+
+    // 50 MHz clock, first rising edge at 5 ns
+    initial begin
+        #5;
+        forever begin
+            CLK = 1'b1;
+            #10;
+            CLK = 1'b0;
+            #10;
+        end
+    end
+
+    // Band crossings, as in bench/measure.tcl
+    function automatic bit crossed(input real v0, input real v1, input real level);
+        return (v0 < level && v1 >= level) || (v0 >= level && v1 < level);
+    endfunction
+
+    function automatic real crossing_ns(input real v0, input real v1, input real level);
+        return previous_ns + (level - v0) * ($realtime - previous_ns) / (v1 - v0);
+    endfunction
+
+    always @(VOUT) begin
+        if (VOUT != VOUT) $fatal(1, "milbo_wake_tb: VOUT is not a number at %.3f ns", $realtime);
+        if (crossed(previous_v, VOUT, BAND_LOW) && crossing_ns(previous_v, VOUT, BAND_LOW) > entry_ns)
+            entry_ns = crossing_ns(previous_v, VOUT, BAND_LOW);
+        if (crossed(previous_v, VOUT, BAND_HIGH) && crossing_ns(previous_v, VOUT, BAND_HIGH) > entry_ns)
+            entry_ns = crossing_ns(previous_v, VOUT, BAND_HIGH);
+        if (VOUT > peak_v) peak_v = VOUT;
+        previous_ns = $realtime;
+        previous_v  = VOUT;
+    end
+
+    always @(posedge PGOOD) if (pg_rise_ns < 0.0 && $realtime > EN_RISE_NS) pg_rise_ns = $realtime;
+
+    // Enable, run and figures
+    initial begin
+        VREF    = setting("milbo_vref");
+        stop_ns = 1e9 * setting("milbo_stop");
+        if (stop_ns <= EN_RISE_NS) $fatal(1, "milbo_wake_tb: +milbo_stop must lie after EN rises at 200 ns");
+
+        #(EN_RISE_NS) EN = 1'b1;
+        #(stop_ns - EN_RISE_NS);
+
+        if (pg_rise_ns < 0.0)
+            $fatal(1, "milbo_wake_tb: PGOOD never rose (VOUT %.4f V at the end, peak %.4f V)", VOUT, peak_v);
+        if (VOUT < BAND_LOW || VOUT > BAND_HIGH)
+            $fatal(1, "milbo_wake_tb: VOUT %.4f V lies outside %.2f to %.2f V at the end", VOUT, BAND_LOW, BAND_HIGH);
+
+        wake_ns = (pg_rise_ns > entry_ns) ? pg_rise_ns : entry_ns;
+        $display("model_wake_us = %.4f", 1e-3 * (wake_ns - EN_RISE_NS));
+        $display("model_vout_end_v = %.4f", VOUT);
+        $display("model_vout_peak_v = %.4f", peak_v);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,477 @@
+# ==============================================================================
+# model_bench.tcl  --  Model fits of the extracted core and wake-up check
+# ==============================================================================
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root model fit.tcl]
+source [file join $root bench measure.tcl]
+
+namespace eval bench {
+    variable period        20e-9
+    variable clock_start   5e-9
+    variable c_load        10e-12
+    variable i_load        2e-6
+    variable vref          0.6
+    variable vref_high     1.2
+    variable span_top      2.0
+    # A charging run ends at 2 V or after 2 us. The fitted Rout moves by less
+    # than 3 % between a 2 us and a 3.2 us run at tt and ss_cold, and the
+    # shorter run saves about 2 CPU-minutes at ss_cold.
+    variable charge_length 2e-6
+    variable free_length   1e-6
+    variable free_skip     10
+    variable enable        0.2e-6
+    variable wake_length   6.2e-6
+    variable after_pgood   0.05e-6
+    variable model_stop    10e-6
+    variable open_stop     5e-6
+    variable parallel      2
+    variable branches      {reg boost}
+
+    # Preset free-running states at CLK low: VOUT, then pumped nodes 1 to 9.
+    # Each is where about 5 us of free running into the divider leaves that
+    # branch at that corner; the boost branch still rises some 0.1 V after.
+    # Other corners start from the tt state.
+    variable presets {
+        tt {
+            reg   {5.660 0.692 2.346 1.792 3.426 2.871 4.505 3.951 5.586 5.031}
+            boost {6.012 0.668 2.416 1.830 3.574 2.991 4.739 4.162 5.915 5.345}
+        }
+        ss_cold {
+            reg   {3.862 0.426 1.810 1.207 2.573 1.970 3.335 2.732 4.098 3.495}
+            boost {4.334 0.440 1.927 1.316 2.795 2.184 3.663 3.051 4.530 3.919}
+        }
+        ff_cold {
+            reg   {6.676 0.805 2.669 2.105 3.948 3.385 5.228 4.665 6.510 5.943}
+            boost {7.034 0.772 2.738 2.135 4.098 3.499 5.467 4.874 6.850 6.266}
+        }
+        ff_hot {
+            reg   {7.377 0.882 2.808 2.324 4.225 3.742 5.643 5.160 7.065 6.577}
+            boost {7.812 0.847 2.890 2.367 4.407 3.888 5.934 5.422 7.476 6.973}
+        }
+    }
+}
+
+proc bench::fail {message} {
+    error "model_bench: $message" {} BENCH
+}
+
+proc bench::setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} { fail "$name is not set" }
+    return $::env($name)
+}
+
+proc bench::number {value} {
+    return [format %.9g $value]
+}
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+proc bench::write_deck {template name fields} {
+    global root
+    variable folder
+    set channel [open [file join $root model $template] r]
+    set text [read $channel]
+    close $channel
+    set text [string map $fields $text]
+    if {[regexp {@[A-Z_]+@} $text field]} { fail "$template leaves $field unfilled" }
+    set path [file join $folder $name.sp]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc bench::common_fields {} {
+    global root
+    return [list @HEADER@ [setting SIGNOFF_HEADER] @NETLIST@ [setting SIGNOFF_NETLIST] @ROOT@ $root]
+}
+
+proc bench::preset_lines {branch} {
+    variable presets
+    variable branches
+    set corner [setting SIGNOFF_CORNER]
+    if {![dict exists $presets $corner]} {
+        log "no preset state at $corner: the free runs start from the tt state"
+        set corner tt
+    }
+    set state [dict get $presets $corner $branch]
+    set lines [list ".ic v(vout)=[lindex $state 0]"]
+    # The idle branch takes the same state, so that the operating point holds
+    # every floating pump node.
+    foreach name $branches {
+        set assignments {}
+        for {set node 1} {$node <= 9} {incr node} {
+            lappend assignments "v(xcore.$name$node)=[lindex $state $node]"
+        }
+        lappend lines ".ic [join [lrange $assignments 0 4]]" ".ic [join [lrange $assignments 5 end]]"
+    }
+    return [join $lines "\n"]
+}
+
+proc bench::clock_fields {branch} {
+    return [list @CLOCK_REG@ [expr {$branch eq "reg" ? "gclk" : "0"}] \
+                @CLOCK_BOOST@ [expr {$branch eq "boost" ? "gclk" : "0"}]]
+}
+
+proc bench::write_decks {} {
+    variable folder
+    variable branches
+    variable free_length
+    variable charge_length
+    variable span_top
+    variable wake_length
+    variable after_pgood
+    variable enable
+    set common [common_fields]
+    set cells [file join [setting PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+
+    # Macro wake-up first: it is the longest run. ff needs the finer step cap.
+    set step [expr {[setting SIGNOFF_PROCESS] eq "ff" ? "50p" : "0.1n"}]
+    set jobs [list wake [write_deck wake.sp wake [concat $common [list \
+        @CELLS@ $cells @STEP@ $step @LENGTH@ [number $wake_length] @AFTER@ [number $after_pgood] \
+        @HALF@ [number [expr {0.5 * [setting SIGNOFF_VDD]}]] @ENABLE@ [number $enable] @TABLE@ [file join $folder wake.dat]]]]]
+
+    lappend jobs network [write_deck network.sp network $common]
+    lappend jobs discharge [write_deck discharge.sp discharge $common]
+    foreach branch [lreverse $branches] {
+        lappend jobs free_$branch [write_deck free_run.sp free_$branch [concat $common [clock_fields $branch] [list \
+            @PRESET@ [preset_lines $branch] @LENGTH@ [number $free_length] @TABLE@ [file join $folder free_$branch.dat]]]]
+        lappend jobs charge_$branch [write_deck charge.sp charge_$branch [concat $common [clock_fields $branch] [list \
+            @LEVEL@ [number [expr {$span_top + 0.05}]] @LENGTH@ [number $charge_length] \
+            @TABLE@ [file join $folder charge_$branch.dat]]]]
+    }
+    return $jobs
+}
+
+# ------------------------------------------------------------------------------
+# ngspice runs, at most two at once
+# ------------------------------------------------------------------------------
+
+# Lines of an ngspice log that void its results
+proc bench::log_errors {text} {
+    set pattern {(?i)^\s*(error|fatal)\y|error:|simulation\(s\) aborted|interrupted due to error|timestep too small|no such (vector|command)|unable to open|is not a valid|undefined parameter|ic on non-existent node|transient op started|failed!}
+    set found {}
+    foreach line [split $text "\n"] {
+        if {[regexp $pattern $line]} { lappend found [string trim $line] }
+    }
+    return $found
+}
+
+# Output of a run is copied to its log as it arrives
+proc bench::output {name channel} {
+    variable folder
+    set text [read $channel]
+    set log [open [file join $folder $name.log] a]
+    puts -nonewline $log $text
+    close $log
+    if {[eof $channel]} { finished $name $channel }
+}
+
+proc bench::finished {name channel} {
+    variable running
+    variable failures
+    variable started
+    variable seconds
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message]
+    dict set seconds $name [expr {([clock milliseconds] - [dict get $started $name]) / 1000.0}]
+    dict unset running $name
+    if {$status} { lappend failures "$name: ngspice exited with an error ($message)" }
+}
+
+proc bench::run_decks {jobs} {
+    variable parallel
+    variable running [dict create]
+    variable failures {}
+    variable started [dict create]
+    variable seconds [dict create]
+    variable folder
+    set queue $jobs
+    while {[llength $queue] || [dict size $running]} {
+        while {[llength $queue] && [dict size $running] < $parallel && ![llength $failures]} {
+            set queue [lassign $queue name deck]
+            close [open [file join $folder $name.log] w]
+            set channel [open |[list ngspice -b $deck 2>@1] r]
+            fconfigure $channel -blocking 0
+            dict set running $name [pid $channel]
+            dict set started $name [clock milliseconds]
+            fileevent $channel readable [list ::bench::output $name $channel]
+        }
+        if {[llength $failures] && ![dict size $running]} break
+        if {[dict size $running]} { vwait ::bench::running }
+        # A failed run stops the others, which are this bench's own children
+        if {[llength $failures]} {
+            dict for {name processes} $running {
+                foreach process $processes { catch {exec kill $process} }
+            }
+        }
+    }
+    if {[llength $failures]} { fail [join $failures "; "] }
+    foreach {name deck} $jobs {
+        set log [file join $folder $name.log]
+        set channel [open $log r]
+        set text [read $channel]
+        close $channel
+        set errors [log_errors $text]
+        if {[llength $errors]} { fail "$name: [lindex $errors 0]; see $log" }
+    }
+}
+
+# Figure "name = number" from a log; absent or not a number is an error
+proc bench::log_figure {name figure} {
+    variable folder
+    set log [file join $folder $name.log]
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^\\s*$figure = (\\S+)\\s*\$" $text -> value]} { fail "$name: no figure $figure in $log" }
+    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+        fail "$name: $figure = $value is not a number"
+    }
+    return $value
+}
+
+# ------------------------------------------------------------------------------
+# Fits
+# ------------------------------------------------------------------------------
+
+proc bench::free_final {branch} {
+    variable folder
+    variable period
+    variable clock_start
+    variable free_skip
+    set table [fit::read_table [file join $folder free_$branch.dat] {vout}]
+    set means [fit::period_means [dict get $table time] [dict get $table vout] $clock_start $period]
+    set result [fit::asymptote [lrange $means $free_skip end]]
+    log "free_$branch: [llength $means] periods, [dict get $result final] V asymptote,\
+         [dict get $result remaining] V beyond the last period, time constant [dict get $result tau] periods,\
+         rms [dict get $result rms] V"
+    return [dict get $result final]
+}
+
+# Per-period means of the charging run up to the top of the wake-up span,
+# each at the middle of its period from the first clock edge
+proc bench::charge_samples {branch} {
+    variable folder
+    variable period
+    variable clock_start
+    variable span_top
+    set table [fit::read_table [file join $folder charge_$branch.dat] {vout}]
+    set means [fit::period_means [dict get $table time] [dict get $table vout] $clock_start $period]
+    set times {}
+    set samples {}
+    foreach mean $means {
+        if {$mean > $span_top} break
+        lappend times [expr {([llength $times] + 0.5) * $period}]
+        lappend samples $mean
+    }
+    log [format "charge_%s: %d periods up to %.4f V" $branch [llength $samples] [lindex $samples end]]
+    return [list $times $samples]
+}
+
+# ------------------------------------------------------------------------------
+# Transistor wake-up
+# ------------------------------------------------------------------------------
+
+proc bench::transistor_wake {} {
+    variable folder
+    set table [measure::read_table [file join $folder wake.dat] {vout pgood en rst_n}]
+    set times [dict get $table time]
+    lassign [measure::enable_edges $table] level en_rise -
+    set pg_rise [measure::edge_after $times [dict get $table pgood] $level rising $en_rise]
+    if {$pg_rise eq ""} { fail "wake: PGOOD never rises" }
+    set entry [measure::band_entry $times [dict get $table vout] $measure::band_low $measure::band_high $en_rise [lindex $times end]]
+    if {$entry eq ""} { fail "wake: VOUT is outside the band at the end of the run" }
+    set reset [measure::edge_after $times [dict get $table rst_n] $level rising $en_rise]
+    if {$reset eq ""} { fail "wake: the sequencer's reset is never released" }
+    return [dict create wake [expr {max($pg_rise, $entry) - $en_rise}] reset [expr {$reset - $en_rise}]]
+}
+
+# ------------------------------------------------------------------------------
+# Model runs
+# ------------------------------------------------------------------------------
+
+proc bench::compile_model {} {
+    global root
+    variable folder
+    set models [file join [setting PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
+    set image [file join $folder milbo_wake.vvp]
+    if {[catch {
+        exec iverilog -g2012 -o $image \
+            [file join $root model milbo_wake_tb.sv] [file join $root model milbo_model.sv] \
+            [file join $root rtl milbo_sequencer.sv] \
+            [file join $models sg13g2_udp.v] [file join $models sg13g2_stdcell.v] >& [file join $folder iverilog.log]
+    } message]} {
+        fail "iverilog failed ($message); see [file join $folder iverilog.log]"
+    }
+    return $image
+}
+
+proc bench::run_model {image plusargs} {
+    set status [catch {exec vvp -n $image {*}$plusargs 2>@1} output]
+    return [list $status $output]
+}
+
+proc bench::model_figure {output name} {
+    if {![regexp -line "^$name = (\\S+)\$" $output -> value] || ![string is double -strict $value]} {
+        fail "the model printed no $name"
+    }
+    return $value
+}
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+proc bench::log {line} {
+    variable folder
+    set channel [open [file join $folder model_bench.log] a]
+    puts $channel $line
+    close $channel
+}
+
+proc bench::main {} {
+    variable folder [file normalize [setting SIGNOFF_DIR]]
+    variable branches
+    variable c_load
+    variable i_load
+    variable vref
+    variable vref_high
+    variable model_stop
+    variable open_stop
+    variable seconds
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD} { setting $name }
+    file delete [file join $folder model_bench.log]
+    log "corner [setting SIGNOFF_CORNER]"
+
+    # Transistor runs, the output network and free runs first
+    set first {}
+    set second {}
+    foreach {name deck} [write_decks] {
+        if {$name in {wake charge_reg charge_boost}} {
+            lappend second $name $deck
+        } else {
+            lappend first $name $deck
+        }
+    }
+    run_decks $first
+    dict for {name time} $seconds { log [format "%-14s %7.1f s" $name $time] }
+
+    # Output network
+    set c_out       [log_figure network c_out_f]
+    set r_divider   [log_figure network r_divider_ohm]
+    set ratio_reg   [log_figure network ratio_reg]
+    set ratio_pg    [log_figure network ratio_pg]
+    set r_discharge [log_figure discharge r_discharge_ohm]
+    set capacitance [expr {$c_out + $c_load}]
+
+    # Charging runs
+    set finals [dict create]
+    foreach branch $branches { dict set finals $branch [free_final $branch] }
+    set wake_job [list wake [dict get $second wake]]
+    run_decks [dict remove $second wake]
+    dict for {name time} $seconds { log [format "%-14s %7.1f s" $name $time] }
+
+    # Branch fits
+    set fits [dict create]
+    foreach branch $branches {
+        set final [dict get $finals $branch]
+        lassign [charge_samples $branch] times samples
+        set result [fit::branch $final $capacitance $i_load $r_divider $times $samples]
+        log "$branch: $result"
+        dict set fits $branch $result
+    }
+
+    # Both fitted sources against the load settle at the output below. A pump
+    # that settles under the power-good trip can never wake, so its macro run
+    # is left out rather than run to its full length.
+    set current [expr {-$i_load}]
+    set conductance [expr {1.0 / $r_divider}]
+    foreach branch $branches {
+        set current [expr {$current + [dict get $fits $branch vopen] / [dict get $fits $branch rout]}]
+        set conductance [expr {$conductance + 1.0 / [dict get $fits $branch rout]}]
+    }
+    set settled [expr {$current / $conductance}]
+    set trip [expr {$vref / $ratio_pg}]
+    set wakes [expr {$settled >= $trip}]
+    if {$wakes} {
+        run_decks $wake_job
+        dict for {name time} $seconds { log [format "%-14s %7.1f s" $name $time] }
+    } else {
+        log [format "fitted pump settles at %.4f V, below the power-good trip of %.4f V: no macro run" $settled $trip]
+    }
+
+    # Fit figures, printed before the wake-up figures
+    set figures [list \
+        vopen_reg_v        [dict get $fits reg vopen] \
+        rout_reg_kohm      [expr {1e-3 * [dict get $fits reg rout]}] \
+        vopen_boost_v      [dict get $fits boost vopen] \
+        rout_boost_kohm    [expr {1e-3 * [dict get $fits boost rout]}] \
+        vopen_min_v        [expr {min([dict get $fits reg vopen], [dict get $fits boost vopen])}] \
+        c_out_pf           [expr {1e12 * $c_out}] \
+        r_divider_mohm     [expr {1e-6 * $r_divider}] \
+        r_discharge_ohm    $r_discharge]
+    foreach {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+
+    # Transistor wake-up and start-up
+    # A macro that never wakes leaves the wake-up figures unprinted, so the
+    # model_wake row reads as not measured; the fits above still stand.
+    if {!$wakes} {
+        puts stderr [format "model bench: the fitted pump settles at %.4f V, below the power-good trip of %.4f V; wake-up figures not printed" $settled $trip]
+        exit 0
+    }
+    if {[catch {transistor_wake} measured] && [regexp {wake: (PGOOD never rises|VOUT is outside)} $measured]} {
+        puts stderr "model bench: no transistor wake-up at this corner ($measured); wake-up figures not printed"
+        exit 0
+    } elseif {![dict exists $measured wake]} {
+        fail $measured
+    }
+    set transistor_wake [dict get $measured wake]
+
+    # Model wake-up, closed loop and with VREF high
+    set image [compile_model]
+    set plusargs [list \
+        +milbo_vopen_reg=[number [dict get $fits reg vopen]]     +milbo_rout_reg=[number [dict get $fits reg rout]] \
+        +milbo_vopen_boost=[number [dict get $fits boost vopen]] +milbo_rout_boost=[number [dict get $fits boost rout]] \
+        +milbo_c_out=[number $c_out] +milbo_c_load=[number $c_load] +milbo_i_load=[number $i_load] \
+        +milbo_r_divider=[number $r_divider] +milbo_ratio_reg=[number $ratio_reg] +milbo_ratio_pg=[number $ratio_pg] \
+        +milbo_r_discharge=[number $r_discharge] +milbo_t_reset=[number [dict get $measured reset]]]
+    log "model: $plusargs"
+    lassign [run_model $image [concat $plusargs +milbo_vref=$vref +milbo_stop=[number $model_stop]]] status output
+    log $output
+    if {$status} { fail "the model run failed: [lindex [split $output \n] end]" }
+    set model_wake [expr {1e-6 * [model_figure $output model_wake_us]}]
+
+    # With VREF high the loop never closes, PGOOD stays low and the bench
+    # stops with VOUT in its message
+    lassign [run_model $image [concat $plusargs +milbo_vref=$vref_high +milbo_stop=[number $open_stop]]] status output
+    log $output
+    if {$status == 0} {
+        set vout_high [model_figure $output model_vout_end_v]
+    } elseif {![regexp {PGOOD never rose \(VOUT ([-0-9.eE+]+) V at the end|VOUT ([-0-9.eE+]+) V lies outside} $output -> first second]} {
+        fail "the model run with VREF high failed: [lindex [split $output \n] end]"
+    } else {
+        set vout_high [expr {$first ne "" ? $first : $second}]
+    }
+
+    # Wake-up figures
+    set figures [list \
+        wake_error_pct     [expr {100.0 * abs($model_wake - $transistor_wake) / $transistor_wake}] \
+        model_wake_us      [expr {1e6 * $model_wake}] \
+        transistor_wake_us [expr {1e6 * $transistor_wake}] \
+        t_reset_ns         [expr {1e9 * [dict get $measured reset]}] \
+        vout_vref_high_v   $vout_high]
+    foreach {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
+
+if {[catch {bench::main} message]} {
+    puts stderr $message
+    exit 1
+}

@@ -59,9 +59,10 @@ and LVS in signoff/milbo_core.toml, and every macro bench simulates its
 capacitance-only extraction. The clock generators, divider, comparators and
 the top level are hand-written subcircuits of kit devices with estimated
 wiring, and the sequencer is the kit's standard cells. Every binding transistor
-row of the specification is met at its corners. The model, logic and flow rows
-have no bench yet, so the verdict is SIGNOFF OPEN and nothing here is signed
-off (signoff/pending lists every open item).
+row of the specification is met at its corners, and so are the model, logic
+and flow rows. The efficiency stretch row is missed, and signoff/pending lists
+it with the other open items, so the verdict is SIGNOFF OPEN and nothing here
+is signed off. doc/datasheet.md is the macro's datasheet.
 
 The figures below come from one CI run, `HOME=$(mktemp -d) CI=true bash
 .ci/run` in a fresh clone of commit 0bdc980 on 2026-12-23, which ran `make
@@ -167,6 +168,36 @@ VOUT falls in PH1, as planned. doc/notes.md gives the runs that the plan's
 review asks for (section 2), the choice of the stage count (section 4) and
 the crossings (section 5).
 
+The model, logic and flow benches were run through `signoff sim` on
+2026-12-23 on the sources of this release, at every corner for the model.
+
+| Row | Limit | tt | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| model_wake (%) | at most 15 | 8.83 | 11.12 | 4.46 | 4.90 |
+| model_vopen, project row (V) | at least 2.4 | 6.32 | 4.20 | 7.35 | 8.35 |
+| logic_bench (failures) | 0 | 0 | | | |
+| logic_reset (unknown outputs) | 0 | 0 | | | |
+| flow_violations | 0 | 0 | | | |
+| flow_setup (ns) | at least 0 | 5.901 | | | |
+| flow_hold (ns) | at least 0 | 0.126 | | | |
+
+The model bench (model/model_bench.tcl) fits each branch of the extracted
+core as a Thevenin source, runs the model (model/milbo_model.sv with the
+sequencer RTL) in Icarus, and runs the whole macro with the extracted core
+for the transistors' wake-up. The logic bench (bench/logic.tcl) runs a
+self-checking testbench around the model with a strong and a weak pump, and
+the reset test on the RTL and on the kit-cell netlist. The flow script
+(flow/run_flow.tcl) takes the sequencer through the stock OpenROAD flow and
+times the result at the slow and fast Liberty corners with a 5 % derate.
+
+Three more planted faults come with these parts:
+tests/faults/pgood_three_decisions.patch (power good after three decisions)
+is caught by logic_bench, and tests/faults/cell_well_on_input.patch (the
+transfer cell's well on its input, in schematic and layout alike, so LVS
+still matches) by headroom at ss_cold. The model bench cannot fit the
+collapsed pump that this slip leaves, so model_vopen does not judge it
+(signoff/pending, fault_circuit_model).
+
 ## 4 Use
 
 Two commands do the whole set-up and the work on a fresh machine of this
@@ -178,7 +209,10 @@ Icarus, Magic, netgen, KLayout and the sign-off command installed):
 | `make sequence` | builds the sequencer netlist and the core's layout and runs the sequence bench at typical, printing its figures (about 23 minutes of one core) |
 | `make test` | runs the project's own tests, builds everything and runs `signoff run` on signoff/milbo_core.toml and signoff/milbo.toml whole (about 35 minutes on 8 cores) |
 
-`make bench BENCH=powerdown CORNER=ff_hot` runs any bench at one corner,
+`make bench BENCH=powerdown CORNER=ff_hot` runs any bench at one corner
+(model and logic among them), `make flow` runs the OpenROAD flow on the
+sequencer, `make plots RUN="..."` draws the datasheet curves from a whole
+sign-off run,
 `make layout` draws the core into build/layout/, and `make crossings` runs the
 design benches at the crossings of signoff/milbo_design.toml (outside CI).
 
@@ -195,8 +229,10 @@ The repository is laid out by kind of source.
 | ip/ | one hand-written SPICE subcircuit a block |
 | layout/ | the Magic script that draws the pump core |
 | rtl/ | milbo_sequencer.sv |
+| model/ | the real-number model, its wake-up testbench, and the model bench with its decks and fit |
+| flow/ | the OpenROAD flow script, configuration and constraints of the sequencer |
 | scripts/ | synthesis, netlist conversion, set-up, the sign-off wrapper, the crossings and the plots |
-| bench/ | ngspice decks, their measurement script and the sequencer's Icarus bench |
+| bench/ | ngspice decks, their measurement script, and the Icarus benches of the sequencer and the logic |
 | signoff/ | locked limits, the macro's and the core's configurations, the design benches with the crossings, and open items |
 | tests/ | own tests, with cases/, fixtures/ and the planted faults in faults/ |
-| doc/ | design review table, design notes and plots |
+| doc/ | datasheet, design review table, design notes and plots |
