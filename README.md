@@ -60,9 +60,10 @@ capacitance-only extraction. The clock generators, divider, comparators and
 the top level are hand-written subcircuits of kit devices with estimated
 wiring, and the sequencer is the kit's standard cells. Every binding transistor
 row of the specification is met at its corners, and so are the model, logic
-and flow rows. The efficiency stretch row is missed, and signoff/pending lists
-it with the other open items, so the verdict is SIGNOFF OPEN and nothing here
-is signed off. doc/datasheet.md is the macro's datasheet.
+and flow rows. Both configurations end SIGNOFF PASS in the CI run of commit
+ff15efc on 2026-12-23. The efficiency stretch rows are missed and gate
+nothing; signoff/pending lists them with the other open items.
+doc/datasheet.md is the macro's datasheet.
 
 The figures below come from one CI run, `HOME=$(mktemp -d) CI=true bash
 .ci/run` in a fresh clone of commit 0bdc980 on 2026-12-23, which ran `make
@@ -168,8 +169,13 @@ VOUT falls in PH1, as planned. doc/notes.md gives the runs that the plan's
 review asks for (section 2), the choice of the stage count (section 4) and
 the crossings (section 5).
 
-The model, logic and flow benches were run through `signoff sim` on
-2026-12-23 on the sources of this release, at every corner for the model.
+The model, logic and flow figures below come from the CI run of ff15efc,
+whose transistor figures equal those above. That run took 62 minutes on 8
+cores and 385 core-minutes of bench runs, on a machine that ran slower than
+for 7a11863 (sequence 2030 to 2213 s a corner against 1321 to 1495 s). The
+model bench took 464 to 793 s a corner, powerdown 415 s, pump_load 240 s,
+flow 91 s and logic 2 s, and the three planted faults of signoff/milbo.toml
+324 s. The CI time is above the aim of about 220 core-minutes.
 
 | Row | Limit | tt | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -190,7 +196,7 @@ the reset test on the RTL and on the kit-cell netlist. The flow script
 (flow/run_flow.tcl) takes the sequencer through the stock OpenROAD flow and
 times the result at the slow and fast Liberty corners with a 5 % derate.
 
-Three more planted faults come with these parts:
+Two more planted faults come with these parts:
 tests/faults/pgood_three_decisions.patch (power good after three decisions)
 is caught by logic_bench, and tests/faults/cell_well_on_input.patch (the
 transfer cell's well on its input, in schematic and layout alike, so LVS
@@ -207,7 +213,7 @@ Icarus, Magic, netgen, KLayout and the sign-off command installed):
 | Command | What it does |
 |---|---|
 | `make sequence` | builds the sequencer netlist and the core's layout and runs the sequence bench at typical, printing its figures (about 23 minutes of one core) |
-| `make test` | runs the project's own tests, builds everything and runs `signoff run` on signoff/milbo_core.toml and signoff/milbo.toml whole (about 35 minutes on 8 cores) |
+| `make test` | runs the project's own tests, builds everything and runs `signoff run` on signoff/milbo_core.toml and signoff/milbo.toml whole (about 62 minutes on 8 cores in the CI run of ff15efc) |
 
 `make bench BENCH=powerdown CORNER=ff_hot` runs any bench at one corner
 (model and logic among them), `make flow` runs the OpenROAD flow on the

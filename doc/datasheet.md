@@ -125,12 +125,12 @@ The table gives every row of the specification with its limit and the
 figure at each corner, under the conditions of section 6. The view column
 says what was simulated. Extracted means the whole macro on transistors with
 the drawn pump core extracted and the other blocks as schematics with
-estimated wiring, as the sign-off report marks "schematic". Transistor
-figures come from the CI run of commit 7a11863 on 2026-12-23 (`signoff run
-signoff/milbo.toml` and `signoff run signoff/milbo_core.toml` in a fresh
-clone); the model, logic and flow figures come from `signoff sim` runs of the
-model, logic and flow benches on 2026-12-23 on the sources of this release.
-Mismatch figures are the range over 8 fixed seeds.
+estimated wiring, as the sign-off report marks "schematic". Every
+figure comes from the CI run of commit ff15efc on 2026-12-23 (`signoff run
+signoff/milbo_core.toml` and `signoff run signoff/milbo.toml` in a fresh
+clone, both SIGNOFF PASS). The transistor figures equal those of the CI run
+of 7a11863, from which the wake-up and regulation curves are drawn. Mismatch
+figures are the range over 8 fixed seeds.
 
 | Row | Limit | tt | ss_cold | ff_cold | ff_hot | View |
 |---|---|---|---|---|---|---|
@@ -190,7 +190,9 @@ the pulse skipping (scripts/plot_regulation.gp, CI run of 7a11863):
 ![Regulation](regulation.png)
 
 Supply current, efficiency and mean VOUT at tt against load, from the
-load_efficiency runs of the regulate bench (scripts/plot_load.tcl):
+load_efficiency runs of the regulate bench (scripts/plot_load.tcl, CI run
+of ff15efc). Near 15 uA the pump runs out of capacity and VOUT sags to
+1.93 V:
 
 ![Load](load.png)
 
@@ -208,7 +210,7 @@ when the condition is met, not a mode that it detects.
 | Condition | Behaviour |
 |---|---|
 | CLK stops while EN is high | No comparator evaluates and nothing pumps, so PGOOD stays asserted while the load and the divider discharge VOUT at about 0.12 V/us (20 pF, 2.5 uA). The logic bench shows a fall from 1.98 to 1.74 V over 2 us with PGOOD high, and regulation and power good resume with the clock. PGOOD is valid only while CLK runs. |
-| VREF floating, high or wrong while EN is high | The loop regulates at 3.31 times VREF, so VOUT leaves the 1.88 to 2.12 V band for VREF outside 0.568 to 0.640 V. A VREF above the free-running output divided by 3.31 keeps both comparators low and the pump runs open loop towards that output, 3.65 V at ss_cold to 6.65 V at ff_hot for the drawn core into the 2 uA load and the divider (core_headroom), past the 3.3 V rating of the pump nodes and of the footer gates. The model bench shows the run with VREF at 1.2 V. VREF must be driven while EN is high. |
+| VREF floating, high or wrong while EN is high | The loop regulates at 3.31 times VREF, so VOUT leaves the 1.88 to 2.12 V band for VREF outside 0.568 to 0.640 V. A VREF above the free-running output divided by 3.31 keeps both comparators low and the pump runs open loop towards that output, 3.65 V at ss_cold to 6.65 V at ff_hot for the drawn core into the 2 uA load and the divider (core_headroom), past the 3.3 V rating of the pump nodes and of the footer gates. In the model bench, VREF at 1.2 V gives 3.97 V at tt, ff_cold and ff_hot after 5 us, and 2.90 V at ss_cold, still rising. VREF must be driven while EN is high. |
 | Enable from a discharged pump | About 0.15 us after enable the first phase edges push the lowest pump node of a discharged chain 0.19 to 0.55 V below VSS. The n-well that follows that node forward-biases to the substrate for that instant. The well junction is not in the simulated netlists, so that substrate current is not simulated. |
 
 A missing-clock detector and an over-voltage stop against a fraction of VDD
