@@ -17,13 +17,13 @@ if {![info exists ::env(PDK_ROOT)]} { fail "PDK_ROOT is not set" }
 set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
 set cells  [list [file join $models sg13g2_udp.v] [file join $models sg13g2_stdcell.v]]
 
-set model    [file join $root model milbo_model.sv]
+set model    [list [file join $root model milbo_model.sv] [file join $root model milbo_clock.sv]]
 set rtl      [file join $root rtl milbo_sequencer.sv]
 set netlist  [file join $root build rtl milbo_sequencer.v]
 set logic_tb [file join $root bench logic_tb.sv]
 set reset_tb [file join $root bench reset_tb.sv]
 
-foreach path [list {*}$cells $model $rtl $netlist $logic_tb $reset_tb] {
+foreach path [list {*}$cells {*}$model $rtl $netlist $logic_tb $reset_tb] {
     if {![file readable $path]} { fail "cannot read $path (make rtl builds the netlist)" }
 }
 if {[file mtime $netlist] < [file mtime $rtl]} {
@@ -110,7 +110,7 @@ proc echo {text prefix} {
 
 set failures 0
 set image [file join $work logic_tb.vvp]
-compile $image [list $logic_tb $model $rtl {*}$cells]
+compile $image [list $logic_tb {*}$model $rtl {*}$cells]
 foreach {pump settings} $pumps {
     set log [file join $work logic_$pump.log]
     set text [simulate $image $log [list {*}[plusargs [concat $common $settings]] +logic_pump=$pump]]
@@ -127,7 +127,7 @@ foreach {pump settings} $pumps {
 set unknown 0
 foreach {name sequencer} [list rtl $rtl netlist $netlist] {
     set image [file join $work reset_$name.vvp]
-    compile $image [list $reset_tb $model $sequencer {*}$cells]
+    compile $image [list $reset_tb {*}$model $sequencer {*}$cells]
     set log [file join $work reset_$name.log]
     set text [simulate $image $log [plusargs [concat $common [dict get $pumps strong]]]]
     echo $text "$name "

@@ -22,7 +22,7 @@ module logic_tb;
     localparam real VREF_LOW     = 1.0;
     localparam real VREF_REQUEST = 0.612;
 
-    logic  CLK = 1'b0;
+    logic  CLK;
     logic  EN = 1'b0;
     real   VREF = VREF_NOMINAL;
     real   VOUT;
@@ -32,27 +32,12 @@ module logic_tb;
     string pump = "pump";
     integer failures = 0;
 
-    milbo_model dut (
-        .CLK   (CLK),
-        .EN    (EN),
-        .VREF  (VREF),
-        .VOUT  (VOUT),
-        .PGOOD (PGOOD)
-    );
+    milbo_model dut (.*);
+    milbo_clock clock (.run(clock_on), .CLK(CLK));
 
     // ------------------------------------------------------------------------------
     // Clock and reporting
     // ------------------------------------------------------------------------------
-
-    // 50 MHz, first rising edge at 5 ns; a stopped clock stays low
-    initial begin
-        #5;
-        forever begin
-            if (clock_on) CLK = 1'b1;
-            #10 CLK = 1'b0;
-            #10;
-        end
-    end
 
     task automatic verdict(input string name, input bit pass, input string detail);
         $display("%s %s %s: %s", pass ? "PASS" : "FAIL", pump, name, detail);

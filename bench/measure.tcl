@@ -27,8 +27,10 @@ proc measure::fail {message} {
 proc measure::read_table {path wanted} {
     if {![file readable $path]} { fail "no table $path" }
     set channel [open $path r]
-    set lines [split [string trim [read $channel]] "\n"]
+    set text [string trim [read $channel]]
     close $channel
+    if {$text eq ""} { fail "$path is empty" }
+    set lines [split $text "\n"]
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
     if {[lindex $names 0] ne "time"} { fail "$path has no header starting with time" }
     foreach name $wanted {
@@ -44,7 +46,7 @@ proc measure::read_table {path wanted} {
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] != $count} { fail "$path line $number has [llength $words] values, not $count" }
         foreach name $names word $words {
-            if {![string is double -strict $word] || $word eq "nan" || [string match -nocase *inf* $word]} {
+            if {![string is double -strict $word] || [string match -nocase *nan* $word] || [string match -nocase *inf* $word]} {
                 fail "$path line $number: '$word' is not a number"
             }
             dict lappend columns $name $word
@@ -167,6 +169,17 @@ proc measure::enable_edges {table} {
     return [list $level $rise $fall]
 }
 
+# Mean supply current over a window, and the efficiency of delivering load
+# at vout from it
+proc measure::supply {table from to vout load} {
+    set times [dict get $table time]
+    set idd [mean $times [dict get $table idd] $from $to]
+    set vdd [mean $times [dict get $table vdd] $from $to]
+    if {$idd <= 0} { fail "the supply current in the window is not positive" }
+    return [dict create idd_avg_ua [expr {1e6 * $idd}] \
+                efficiency_pct [expr {100.0 * $vout * $load / ($vdd * $idd)}]]
+}
+
 proc measure::sequence {table} {
     variable band_low
     variable band_high
@@ -196,14 +209,9 @@ proc measure::sequence {table} {
     # Regulation window
     lassign [extremes $times $vout $from $to] low high
     set mean [mean $times $vout $from $to]
-    set idd [mean $times [dict get $table idd] $from $to]
-    set supply [mean $times [dict get $table vdd] $from $to]
     dict set figures vout_mean_v $mean
     dict set figures ripple_mv [expr {1e3 * ($high - $low)}]
-    dict set figures idd_avg_ua [expr {1e6 * $idd}]
-    if {$idd > 0} {
-        dict set figures efficiency_pct [expr {100.0 * $mean * $load / ($supply * $idd)}]
-    }
+    set figures [dict merge $figures [supply $table $from $to $mean $load]]
 
     # Power-down
     set off [crossings $times $vout $off_level falling]
@@ -213,6 +221,7 @@ proc measure::sequence {table} {
     }
     dict set figures vstress_max_v [tcl::mathfunc::max {*}[dict get $table stress]]
     dict set figures vnode_min_v [tcl::mathfunc::min {*}[dict get $table floor]]
+    dict set figures vwell_min_v [tcl::mathfunc::min {*}[dict get $table wells]]
 
     # Function: discharged and not good before EN, good through the window,
     # in band, not good and discharged after EN falls
@@ -258,14 +267,9 @@ proc measure::regulate {table} {
                      window_us [expr {1e6 * ($to - $from)}]]
 
     # Supply current and efficiency at the deck's own load
-    set idd [mean $times [dict get $table idd] $from $to]
-    set supply [mean $times [dict get $table vdd] $from $to]
     set load [mean $times [dict get $table load] $from $to]
-    dict set figures idd_avg_ua [expr {1e6 * $idd}]
     dict set figures load_ua [expr {1e6 * $load}]
-    if {$idd <= 0} { fail "the supply current in the window is not positive" }
-    dict set figures efficiency_pct [expr {100.0 * $vout_mean * $load / ($supply * $idd)}]
-    return $figures
+    return [dict merge $figures [supply $table $from $to $vout_mean $load]]
 }
 
 # Mean supply current over the last microsecond, EN low
@@ -286,7 +290,7 @@ proc measure::main {arguments} {
     if {[llength $arguments] != 2} { fail "usage: measure.tcl sequence|regulate|powerdown TABLE" }
     lassign $arguments kind path
     set wanted [dict get {
-        sequence  {vout pgood en vdd idd stress floor}
+        sequence  {vout pgood en vdd idd stress floor wells}
         regulate  {vout pgood en vdd idd load}
         powerdown {idd}
     } $kind]

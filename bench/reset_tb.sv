@@ -9,7 +9,7 @@ module reset_tb;
 
     localparam integer OUTPUTS = 7;
 
-    logic CLK = 1'b0;
+    logic CLK;
     logic EN = 1'b0;
     real  VREF = 0.6;
     real  VOUT;
@@ -21,23 +21,8 @@ module reset_tb;
     integer unknown_of [OUTPUTS];
     string  names [OUTPUTS] = '{"PGOOD", "VOUT", "pgood", "gclk_reg", "gclk_boost", "cmp_clk", "run"};
 
-    milbo_model dut (
-        .CLK   (CLK),
-        .EN    (EN),
-        .VREF  (VREF),
-        .VOUT  (VOUT),
-        .PGOOD (PGOOD)
-    );
-
-    // 50 MHz, first rising edge at 5 ns
-    initial begin
-        #5;
-        forever begin
-            CLK = 1'b1;
-            #10 CLK = 1'b0;
-            #10;
-        end
-    end
+    milbo_model dut (.*);
+    milbo_clock clock (.run(1'b1), .CLK(CLK));
 
     // Two samples in each half period
     task automatic sample();

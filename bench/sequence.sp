@@ -38,6 +38,8 @@ cpgood pgood 0  5f
 save v(vout) v(pgood) v(en) v(vdd) i(vvdd) v(clk)
 + v(xdut.ph1_reg) v(xdut.ph2_reg) v(xdut.xcore.reg1) v(xdut.xcore.reg2) v(xdut.xcore.reg3) v(xdut.xcore.reg4) v(xdut.xcore.reg5) v(xdut.xcore.reg6) v(xdut.xcore.reg7) v(xdut.xcore.reg8) v(xdut.xcore.reg9)
 + v(xdut.ph1_boost) v(xdut.ph2_boost) v(xdut.xcore.boost1) v(xdut.xcore.boost2) v(xdut.xcore.boost3) v(xdut.xcore.boost4) v(xdut.xcore.boost5) v(xdut.xcore.boost6) v(xdut.xcore.boost7) v(xdut.xcore.boost8) v(xdut.xcore.boost9)
++ v(xdut.xcore.xreg_cell1_well) v(xdut.xcore.xreg_cell2_well) v(xdut.xcore.xreg_cell3_well) v(xdut.xcore.xreg_cell4_well) v(xdut.xcore.xreg_cell5_well) v(xdut.xcore.xreg_cell6_well) v(xdut.xcore.xreg_cell7_well) v(xdut.xcore.xreg_cell8_well) v(xdut.xcore.xreg_cell9_well) v(xdut.xcore.xreg_cell10_well)
++ v(xdut.xcore.xboost_cell1_well) v(xdut.xcore.xboost_cell2_well) v(xdut.xcore.xboost_cell3_well) v(xdut.xcore.xboost_cell4_well) v(xdut.xcore.xboost_cell5_well) v(xdut.xcore.xboost_cell6_well) v(xdut.xcore.xboost_cell7_well) v(xdut.xcore.xboost_cell8_well) v(xdut.xcore.xboost_cell9_well) v(xdut.xcore.xboost_cell10_well)
 * The internal step is capped at 50 ps: an uncapped step can span a whole latch
 * decision, and Newton does not recover from the diverged point.
 tran 1n 7u 0 50p uic
@@ -163,10 +165,51 @@ let floor = (floor + node - abs(floor - node)) / 2
 let node = v(xdut.xcore.boost9)
 let floor = (floor + node - abs(floor - node)) / 2
 
+* Well floor: the lowest transfer-cell n-well, named as in the extracted core
+let wells = v(xdut.xcore.xreg_cell1_well)
+let node = v(xdut.xcore.xreg_cell2_well)
+let wells = (wells + node - abs(wells - node)) / 2
+let node = v(xdut.xcore.xreg_cell3_well)
+let wells = (wells + node - abs(wells - node)) / 2
+let node = v(xdut.xcore.xreg_cell4_well)
+let wells = (wells + node - abs(wells - node)) / 2
+let node = v(xdut.xcore.xreg_cell5_well)
+let wells = (wells + node - abs(wells - node)) / 2
+let node = v(xdut.xcore.xreg_cell6_well)
+let wells = (wells + node - abs(wells - node)) / 2
+let node = v(xdut.xcore.xreg_cell7_well)
+let wells = (wells + node - abs(wells - node)) / 2
+let node = v(xdut.xcore.xreg_cell8_well)
+let wells = (wells + node - abs(wells - node)) / 2
+let node = v(xdut.xcore.xreg_cell9_well)
+let wells = (wells + node - abs(wells - node)) / 2
+let node = v(xdut.xcore.xreg_cell10_well)
+let wells = (wells + node - abs(wells - node)) / 2
+let node = v(xdut.xcore.xboost_cell1_well)
+let wells = (wells + node - abs(wells - node)) / 2
+let node = v(xdut.xcore.xboost_cell2_well)
+let wells = (wells + node - abs(wells - node)) / 2
+let node = v(xdut.xcore.xboost_cell3_well)
+let wells = (wells + node - abs(wells - node)) / 2
+let node = v(xdut.xcore.xboost_cell4_well)
+let wells = (wells + node - abs(wells - node)) / 2
+let node = v(xdut.xcore.xboost_cell5_well)
+let wells = (wells + node - abs(wells - node)) / 2
+let node = v(xdut.xcore.xboost_cell6_well)
+let wells = (wells + node - abs(wells - node)) / 2
+let node = v(xdut.xcore.xboost_cell7_well)
+let wells = (wells + node - abs(wells - node)) / 2
+let node = v(xdut.xcore.xboost_cell8_well)
+let wells = (wells + node - abs(wells - node)) / 2
+let node = v(xdut.xcore.xboost_cell9_well)
+let wells = (wells + node - abs(wells - node)) / 2
+let node = v(xdut.xcore.xboost_cell10_well)
+let wells = (wells + node - abs(wells - node)) / 2
+
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata sequence.dat vout pgood en vdd idd stress floor
+wrdata sequence.dat vout pgood en vdd idd stress floor wells
 
 * Output transfer for the plot of doc/transfer_tt.png
 let clk      = v(clk)

@@ -126,8 +126,8 @@ The table lists every finding that held for the plan.
        well_diode).
      - bench/clkgen.sp with the phases parked; sequence at every corner
        prints the lowest pump node (vnode_min_v, -0.19 to -0.55 V about
-       0.15 us after enable), which stays open in signoff/pending
-       (node_minimum).
+       0.15 us after enable) and the lowest n-well (vwell_min_v), which the
+       row well_floor holds above -0.3 V (doc/notes.md, section 3.2).
    * - S3
      - The mismatch samples of a 4.5 us regulate bench from a discharged
        output are too long for CI, and too short for a slow wake-up.

@@ -12,48 +12,6 @@ proc fit::fail {message} {
 }
 
 # ------------------------------------------------------------------------------
-# Waveform table
-# ------------------------------------------------------------------------------
-
-# Table written by ngspice's wrdata with wr_singlescale and wr_vecnames: a
-# header of names starting with time, then one row of numbers a time point.
-# Returns a dict of columns.
-proc fit::read_table {path wanted} {
-    if {![file readable $path]} { fail "no table $path" }
-    set channel [open $path r]
-    set text [string trim [read $channel]]
-    close $channel
-    if {$text eq ""} { fail "$path is empty" }
-    set lines [split $text "\n"]
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[lindex $names 0] ne "time"} { fail "$path has no header starting with time" }
-    foreach name $wanted {
-        if {$name ni $names} { fail "$path has no column $name" }
-    }
-    set columns [dict create]
-    foreach name $names { dict set columns $name {} }
-    set count [llength $names]
-    set previous -inf
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != $count} { fail "$path line $number has [llength $words] values, not $count" }
-        foreach name $names word $words {
-            if {![string is double -strict $word] || [string match -nocase *nan* $word] || [string match -nocase *inf* $word]} {
-                fail "$path line $number: '$word' is not a number"
-            }
-            dict lappend columns $name $word
-        }
-        set time [lindex $words 0]
-        if {$time < $previous} { fail "$path line $number: time runs backwards" }
-        set previous $time
-    }
-    if {[llength [dict get $columns time]] < 2} { fail "$path holds fewer than two time points" }
-    return $columns
-}
-
-# ------------------------------------------------------------------------------
 # Per-period samples
 # ------------------------------------------------------------------------------
 
@@ -151,14 +109,15 @@ proc fit::asymptote {samples {tau_low 0.5} {tau_high 1e4}} {
 # ------------------------------------------------------------------------------
 
 # Mean output of a branch (vopen, rout) charging capacitance from 0 V against
-# a constant sink and the divider resistance, at each time
+# a constant sink and the divider resistance, at each time. A branch weaker
+# than the sink heads below 0 V, as the bench's output does.
 proc fit::charge_curve {vopen rout capacitance sink divider times} {
     set conductance [expr {1.0 / $rout + 1.0 / $divider}]
     set final [expr {($vopen / $rout - $sink) / $conductance}]
     set tau [expr {$capacitance / $conductance}]
     set curve {}
     foreach time $times {
-        lappend curve [expr {$final > 0 ? $final * (1.0 - exp(-max($time, 0.0) / $tau)) : 0.0}]
+        lappend curve [expr {$final * (1.0 - exp(-max($time, 0.0) / $tau))}]
     }
     return $curve
 }
@@ -172,7 +131,7 @@ proc fit::rms_error {curve samples} {
 }
 
 # Rout that fits the charging samples best for a given vopen. Returns
-# {rout rms}. A fit whose rms error exceeds worst times the rise of the curve
+# {rout rms}. A fit whose rms error exceeds worst times the span of the curve
 # does not describe it and fails.
 proc fit::rout {vopen capacitance sink divider times samples {worst 0.05} {low 1e2} {high 1e9}} {
     variable grid_points
@@ -180,8 +139,9 @@ proc fit::rout {vopen capacitance sink divider times samples {worst 0.05} {low 1
     if {[llength $times] != [llength $samples]} { fail "times and samples differ in length" }
     if {[llength $samples] < 4} { fail "[llength $samples] charging samples are too few" }
     if {$vopen <= 0} { fail "vopen $vopen is not positive" }
-    set rise [expr {[tcl::mathfunc::max {*}$samples] - [lindex $samples 0]}]
-    if {$rise <= 0} { fail "the charging curve never rises" }
+    set first [lindex $samples 0]
+    set span [expr {max([tcl::mathfunc::max {*}$samples] - $first, $first - [tcl::mathfunc::min {*}$samples])}]
+    if {$span <= 0} { fail "the charging curve never moves" }
     set cost [lambda {logarithm} {
         fit::rms_error [fit::charge_curve $vopen [expr {exp($logarithm)}] $capacitance $sink $divider $times] $samples
     } vopen $vopen capacitance $capacitance sink $sink divider $divider times $times samples $samples]
@@ -189,8 +149,8 @@ proc fit::rout {vopen capacitance sink divider times samples {worst 0.05} {low 1
     set rout [expr {exp($logarithm)}]
     if {$edge} { fail [format "no Rout fits the charging curve (%.4g ohm at the edge of the search)" $rout] }
     set rms [{*}$cost $logarithm]
-    if {$rms > $worst * $rise} {
-        fail [format "the best Rout, %.4g ohm, misses the charging curve by %.3g V rms over a %.3g V rise" $rout $rms $rise]
+    if {$rms > $worst * $span} {
+        fail [format "the best Rout, %.4g ohm, misses the charging curve by %.3g V rms over a %.3g V span" $rout $rms $span]
     }
     return [dict create rout $rout rms $rms]
 }

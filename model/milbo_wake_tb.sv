@@ -10,7 +10,7 @@ module milbo_wake_tb;
     localparam real BAND_LOW   = 1.88;
     localparam real BAND_HIGH  = 2.12;
 
-    logic CLK = 1'b0;
+    logic CLK;
     logic EN = 1'b0;
     real  VREF = 0.0;
     real  VOUT;
@@ -24,13 +24,8 @@ module milbo_wake_tb;
     real  previous_v = 0.0;
     real  wake_ns;
 
-    milbo_model dut (
-        .CLK   (CLK),
-        .EN    (EN),
-        .VREF  (VREF),
-        .VOUT  (VOUT),
-        .PGOOD (PGOOD)
-    );
+    milbo_model dut (.*);
+    milbo_clock clock (.run(1'b1), .CLK(CLK));
 
     function automatic real setting(input string name);
         string text;
@@ -44,17 +39,6 @@ module milbo_wake_tb;
             $fatal(1, "milbo_wake_tb: +%s=%s is not finite", name, text);
         return value;
     endfunction
-
-    // 50 MHz clock, first rising edge at 5 ns
-    initial begin
-        #5;
-        forever begin
-            CLK = 1'b1;
-            #10;
-            CLK = 1'b0;
-            #10;
-        end
-    end
 
     // Band crossings, as in bench/measure.tcl
     function automatic bit crossed(input real v0, input real v1, input real level);

@@ -243,7 +243,7 @@ proc bench::free_final {branch} {
     variable period
     variable clock_start
     variable free_skip
-    set table [fit::read_table [file join $folder free_$branch.dat] {vout}]
+    set table [measure::read_table [file join $folder free_$branch.dat] {vout}]
     set means [fit::period_means [dict get $table time] [dict get $table vout] $clock_start $period]
     set result [fit::asymptote [lrange $means $free_skip end]]
     log "free_$branch: [llength $means] periods, [dict get $result final] V asymptote,\
@@ -259,7 +259,7 @@ proc bench::charge_samples {branch} {
     variable period
     variable clock_start
     variable span_top
-    set table [fit::read_table [file join $folder charge_$branch.dat] {vout}]
+    set table [measure::read_table [file join $folder charge_$branch.dat] {vout}]
     set means [fit::period_means [dict get $table time] [dict get $table vout] $clock_start $period]
     set times {}
     set samples {}
@@ -302,6 +302,7 @@ proc bench::compile_model {} {
     if {[catch {
         exec iverilog -g2012 -o $image \
             [file join $root model milbo_wake_tb.sv] [file join $root model milbo_model.sv] \
+            [file join $root model milbo_clock.sv] \
             [file join $root rtl milbo_sequencer.sv] \
             [file join $models sg13g2_udp.v] [file join $models sg13g2_stdcell.v] >& [file join $folder iverilog.log]
     } message]} {

@@ -6,7 +6,6 @@ package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. model fit.tcl]
 
-set cases [file join [file dirname [file normalize [info script]]] cases]
 
 # ------------------------------------------------------------------------------
 # Synthetic branch
@@ -22,8 +21,9 @@ set rout        200e3
 
 # Output of a branch that conducts with twice its mean current while the
 # clock is high, as the model's branch does, integrated exactly and sampled
-# ten times a half period. The clock rises first at start.
-proc pulsed_run {vopen rout periods} {
+# ten times a half period. The clock rises first at start. The output stops
+# at floor, as the bench's output does at the drain junction of its switch.
+proc pulsed_run {vopen rout periods {floor 0.0}} {
     global period start capacitance sink divider
     set times {0.0}
     set values {0.0}
@@ -40,7 +40,7 @@ proc pulsed_run {vopen rout periods} {
         set settle [expr {$source / $conductance}]
         for {set i 1} {$i <= 10} {incr i} {
             set step [expr {$length / 10.0}]
-            set voltage [expr {max(0.0, $settle + ($voltage - $settle) * exp(-$conductance * $step / $capacitance))}]
+            set voltage [expr {max($floor, $settle + ($voltage - $settle) * exp(-$conductance * $step / $capacitance))}]
             set time [expr {$time + $step}]
             lappend times $time
             lappend values $voltage
@@ -50,9 +50,9 @@ proc pulsed_run {vopen rout periods} {
 }
 
 # Per-period samples of a pulsed run up to 2 V, timed from the first edge
-proc charging {vopen rout} {
+proc charging {vopen rout {periods 400} {floor 0.0}} {
     global period start
-    lassign [pulsed_run $vopen $rout 400] times values
+    lassign [pulsed_run $vopen $rout $periods $floor] times values
     set times_out {}
     set samples {}
     foreach mean [fit::period_means $times $values $start $period] {
@@ -107,9 +107,21 @@ test rout-vopen-off {a curve made with a Vopen far off is not taken for the orig
     within [dict get $result rout] $rout 0.02
 } -result 0
 
-test rout-no-charge {a curve that never rises has no Rout} -body {
+test rout-no-charge {a curve that never moves has no Rout} -body {
     fit::rout $vopen $capacitance $sink $divider {1e-8 3e-8 5e-8 7e-8} {0 0 0 0}
-} -returnCodes error -match glob -result {*never rises*}
+} -returnCodes error -match glob -result {*never moves*}
+
+test rout-weak {a branch weaker than the sink, heading below 0 V, is fitted within 2 %} -body {
+    lassign [charging 2.0 1.5e6 100 -inf] times samples
+    set result [fit::rout 2.0 $capacitance $sink $divider $times $samples]
+    list [expr {[lindex $samples end] < 0}] [within [dict get $result rout] 1.5e6 0.02]
+} -result {1 1}
+
+test rout-weak-factor {a weak branch's Rout off by 2 is caught} -body {
+    lassign [charging 2.0 3e6 100 -inf] times samples
+    set result [fit::rout 2.0 $capacitance $sink $divider $times $samples]
+    list [within [dict get $result rout] 1.5e6 0.02] [within [dict get $result rout] 3e6 0.02]
+} -result {0 1}
 
 test rout-misfit {a curve of another shape is refused} -body {
     fit::rout $vopen $capacitance $sink $divider {1e-8 3e-8 5e-8 7e-8 9e-8 11e-8} {0 0 0 0 0 1}
@@ -151,25 +163,5 @@ test asymptote-unresolved {a straight ramp has no asymptote} -body {
     for {set k 0} {$k < 100} {incr k} { lappend samples [expr {1.0 + 0.01 * $k}] }
     fit::asymptote $samples
 } -returnCodes error -match glob -result {*not resolved*}
-
-# ------------------------------------------------------------------------------
-# Tables
-# ------------------------------------------------------------------------------
-
-test table-missing {a missing table is an error} -body {
-    fit::read_table [file join $cases fit_absent.dat] {vout}
-} -returnCodes error -match glob -result {*no table*}
-
-test table-empty {an empty table is an error} -body {
-    fit::read_table [file join $cases fit_empty.dat] {vout}
-} -returnCodes error -match glob -result {*is empty*}
-
-test table-garbled {a garbled number is an error} -body {
-    fit::read_table [file join $cases fit_garbled.dat] {vout}
-} -returnCodes error -match glob -result {*line 4: '2.4O00000e-03' is not a number*}
-
-test table-column {a missing column is an error} -body {
-    fit::read_table [file join $cases fit_garbled.dat] {vout pgood}
-} -returnCodes error -match glob -result {*no column pgood*}
 
 cleanupTests

@@ -6,6 +6,8 @@ package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. bench measure.tcl]
 
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
 # ------------------------------------------------------------------------------
 # Synthetic waveforms
 # ------------------------------------------------------------------------------
@@ -57,6 +59,7 @@ proc sequence_table {{pg_rise 3.5e-6} {pg_fall 9.01e-6}} {
     dict set table idd   [lrepeat [llength $times] 50e-6]
     dict set table stress [pwl {0 0 5e-6 2.5 6e-6 2.0 10e-6 2.0} $times]
     dict set table floor [pwl {0 0 1.5e-6 -0.3 3e-6 0.5 9.2e-6 0.4 10e-6 0} $times]
+    dict set table wells [pwl {0 0 1.4e-6 0.2 1.6e-6 -0.12 3e-6 0.5 10e-6 0} $times]
     return $table
 }
 
@@ -112,9 +115,10 @@ test sequence-figures {every figure of a known run} -body {
          [near [dict get $figures toff_us] 0.38 0.002] \
          [near [dict get $figures vstress_max_v] 2.5 1e-9] \
          [near [dict get $figures vnode_min_v] -0.3 1e-9] \
+         [near [dict get $figures vwell_min_v] -0.12 1e-9] \
          [near [dict get $figures vout_peak_pg_v] 2.02 1e-9] \
          [dict get $figures function_ok]
-} -result {1 1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1}
 
 test wake-later-of-two {wake-up takes the later of band entry and PGOOD, in either order} -body {
     set early [dict get [measure::sequence [sequence_table 2.0e-6]] wake_us]
@@ -172,6 +176,17 @@ test regulate-efficiency {supply current and efficiency over the window} -body {
          [near [dict get $figures efficiency_pct] [expr {100.0 * $vout * 2e-6 / (1.2 * 100e-6)}] 0.001]
 } -result {1 1 1}
 
+test supply-not-positive {a supply current that is not positive fails} -body {
+    set times {0 1e-6 2e-6}
+    measure::supply [dict create time $times idd {0 -1e-6 0} vdd {1.2 1.2 1.2}] 0 2e-6 2.0 2e-6
+} -returnCodes error -match glob -result {*not positive*}
+
+test supply-known {supply current and efficiency of a known window} -body {
+    set times {0 1e-6 2e-6}
+    set figures [measure::supply [dict create time $times idd {20e-6 40e-6 60e-6} vdd {1.0 1.0 1.0}] 1e-6 2e-6 2.0 5e-6]
+    list [near [dict get $figures idd_avg_ua] 50 1e-6] [near [dict get $figures efficiency_pct] 20 1e-6]
+} -result {1 1}
+
 test regulate-no-pgood {no window without PGOOD} -body {
     measure::regulate [regulate_table {0 0 1.2e-6 0} {0 1.2 1.2e-6 1.2}]
 } -returnCodes error -match glob -result {*PGOOD never rises*}
@@ -220,6 +235,20 @@ test table-short-line {a line with a missing value fails} -setup {
 } -body {
     measure::read_table $path idd
 } -returnCodes error -match glob -result {*values, not*}
+
+test table-empty {an empty table fails} -body {
+    measure::read_table [file join $cases table_empty.dat] vout
+} -returnCodes error -match glob -result {*is empty*}
+
+test table-nan {a number spelt nan fails} -setup {
+    set path [makeFile "time idd\n0 1e-6\n1 -nan\n" measure_nan.dat]
+} -body {
+    measure::read_table $path idd
+} -returnCodes error -match glob -result {*'-nan' is not a number*}
+
+test table-letter {a letter inside a number fails} -body {
+    measure::read_table [file join $cases table_garbled.dat] vout
+} -returnCodes error -match glob -result {*line 4: '2.4O00000e-03' is not a number*}
 
 test table-no-column {a missing column fails} -setup {
     set path [makeFile "time idd\n0 1e-6\n1 2e-6\n" measure_column.dat]

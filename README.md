@@ -94,7 +94,9 @@ The sequence bench enables at 0.2 us from a discharged macro, averages VOUT
 over 4.5 to 6.5 us and disables at 6.5 us. The VOUT peak within 1 us of
 PGOOD is 1.989 / 1.984 / 1.995 / 1.997 V, and the lowest pump node, about
 0.15 us after enable, is -0.40 / -0.19 / -0.55 / -0.54 V at tt / ss_cold /
-ff_cold / ff_hot (signoff/pending, node_minimum). The regulate bench starts
+ff_cold / ff_hot. The n-wells, which follow the higher node of each cell, stay
+higher; the row well_floor holds them above -0.3 V (doc/notes.md, section
+3.2). The regulate bench starts
 from an operating point with VOUT at 1.90 V and the pump nodes preset, so each
 sample runs 0.9 us; PGOOD rose 0.11 to 0.19 us into the run, and the window,
 from 0.2 us after PGOOD to the end, was 0.51 to 0.59 us long. The
@@ -196,13 +198,24 @@ the reset test on the RTL and on the kit-cell netlist. The flow script
 (flow/run_flow.tcl) takes the sequencer through the stock OpenROAD flow and
 times the result at the slow and fast Liberty corners with a 5 % derate.
 
-Two more planted faults come with these parts:
+Three more planted faults come with these parts:
 tests/faults/pgood_three_decisions.patch (power good after three decisions)
-is caught by logic_bench, and tests/faults/cell_well_on_input.patch (the
+is caught by logic_bench, tests/faults/cell_well_on_input.patch (the
 transfer cell's well on its input, in schematic and layout alike, so LVS
-still matches) by headroom at ss_cold. The model bench cannot fit the
-collapsed pump that this slip leaves, so model_vopen does not judge it
-(signoff/pending, fault_circuit_model).
+still matches) by headroom at ss_cold, and tests/faults/pump_units_5um.patch
+(the active pumping units drawn at 5 um a side in place of 15 um, again in
+both views) by model_vopen. The last one moves the model: a `signoff sim` of
+the model bench at ss_cold on a patched copy fitted the regulation branch at
+0.80 V and 886 kohm and the boost branch at 4.21 V and 668 kohm, against
+4.20 V and 481 kohm and 4.58 V and 302 kohm for the drawn core. Headroom
+does not catch that slip (3.51 V), because the boost branch alone still
+carries the load. The cell-well slip leaves a pump too collapsed for the
+fit (doc/notes.md, failure 45).
+
+The project row well_floor holds the lowest transfer-cell n-well above
+-0.3 V over the sequence bench (figure vwell_min_v). Runs of the deck's first
+0.8 us gave -0.17 / -0.03 / -0.22 / -0.18 V at tt / ss_cold / ff_cold /
+ff_hot (doc/notes.md, section 3.2).
 
 ## 4 Use
 

@@ -125,12 +125,14 @@ The table gives every row of the specification with its limit and the
 figure at each corner, under the conditions of section 6. The view column
 says what was simulated. Extracted means the whole macro on transistors with
 the drawn pump core extracted and the other blocks as schematics with
-estimated wiring, as the sign-off report marks "schematic". Every
-figure comes from the CI run of commit ff15efc on 2026-12-23 (`signoff run
-signoff/milbo_core.toml` and `signoff run signoff/milbo.toml` in a fresh
-clone, both SIGNOFF PASS). The transistor figures equal those of the CI run
-of 7a11863, from which the wake-up and regulation curves are drawn. Mismatch
-figures are the range over 8 fixed seeds.
+estimated wiring, as the sign-off report marks "schematic". Every figure
+but the n-well row comes from the CI run of commit ff15efc on 2026-12-23
+(`signoff run signoff/milbo_core.toml` and `signoff run signoff/milbo.toml`
+in a fresh clone, both SIGNOFF PASS). The transistor figures equal those of
+the CI run of 7a11863, from which the wake-up and regulation curves are
+drawn. Mismatch figures are the range over 8 fixed seeds. The n-well row is
+a project row added later; its figures come from runs of the sequence deck's
+first 0.8 us, and the CI run judges it over the whole bench.
 
 | Row | Limit | tt | ss_cold | ff_cold | ff_hot | View |
 |---|---|---|---|---|---|---|
@@ -146,6 +148,7 @@ figures are the range over 8 fixed seeds.
 | Free-running output of the core alone (V) | at least 2.4 | 5.035 | 3.646 | 5.781 | 6.654 | extracted |
 | Model wake-up against the transistors (%) | at most 15 | 8.83 | 11.12 | 4.46 | 4.90 | model and extracted |
 | Fitted Vopen of the weaker branch (V) | at least 2.4 | 6.32 | 4.20 | 7.35 | 8.35 | model, judged at ss_cold |
+| Lowest transfer-cell n-well, first 0.8 us (V) | at least -0.3 | -0.17 | -0.03 | -0.22 | -0.18 | extracted, `signoff sim` runs of the first 0.8 us of the sequence bench |
 | Sequencer bench failures | 0 | 0 | | | | model with the sequencer RTL |
 | Unknown outputs after reset | 0 | 0 | | | | RTL and kit-cell netlist |
 | Routing violations of the sequencer | 0 | 0 | | | | flow |
@@ -211,7 +214,7 @@ when the condition is met, not a mode that it detects.
 |---|---|
 | CLK stops while EN is high | No comparator evaluates and nothing pumps, so PGOOD stays asserted while the load and the divider discharge VOUT at about 0.12 V/us (20 pF, 2.5 uA). The logic bench shows a fall from 1.98 to 1.74 V over 2 us with PGOOD high, and regulation and power good resume with the clock. PGOOD is valid only while CLK runs. |
 | VREF floating, high or wrong while EN is high | The loop regulates at 3.31 times VREF, so VOUT leaves the 1.88 to 2.12 V band for VREF outside 0.568 to 0.640 V. A VREF above the free-running output divided by 3.31 keeps both comparators low and the pump runs open loop towards that output, 3.65 V at ss_cold to 6.65 V at ff_hot for the drawn core into the 2 uA load and the divider (core_headroom), past the 3.3 V rating of the pump nodes and of the footer gates. In the model bench, VREF at 1.2 V gives 3.97 V at tt, ff_cold and ff_hot after 5 us, and 2.90 V at ss_cold, still rising. VREF must be driven while EN is high. |
-| Enable from a discharged pump | About 0.15 us after enable the first phase edges push the lowest pump node of a discharged chain 0.19 to 0.55 V below VSS. The n-well that follows that node forward-biases to the substrate for that instant. The well junction is not in the simulated netlists, so that substrate current is not simulated. |
+| Enable from a discharged pump | About 0.15 us after enable the first phase edges push the lowest pump node of a discharged chain 0.19 to 0.55 V below VSS. Each transfer cell's n-well follows the higher of the cell's two nodes and fell to at most 0.22 V below VSS in the first 0.8 us of the sequence bench at the four corners, where the well junction passes some femtocoulombs. The well junction is not in the simulated netlists, so its current and capacitance are estimates (doc/notes.md, section 3). |
 
 A missing-clock detector and an over-voltage stop against a fraction of VDD
 would cover the first two conditions. Neither is built.

@@ -38,7 +38,7 @@ models, by hand or through `signoff sim`, made while designing.
 | 28 | milbo_sequencer | The boost branch ran from the first high power-good decision until the regulation comparator read high, 2 boost pulses in that span in bench/boost_rule_tb.sv | The count of low regulation decisions saturated at 3 during wake-up and nothing cleared it when regulation began | The rule is armed at the first high regulation decision and the count is held at 0 until then; the bench now counts 0 pulses in that span |
 | 29 | bench/boost_rule_tb.sv | Icarus stopped on unknown modules ihp_latch and ihp_dff_r | The kit's cell models keep their primitives in a second file | tests/sequencer.test compiles sg13g2_udp.v with sg13g2_stdcell.v |
 | 30 | bench/core_headroom.sp | The surplus at the 2.4 V hold was still rising from -3.8 to 11.6 uA over 3 us at ss_cold | The run started with uic from node values taken mid-edge, while every phase line started at 0 V | The run starts from an operating point with CLK low and the nodes held where a 2.4 V hold leaves them as PH2 ends its high half period; the first level reads within 0.3 % of its settled value after 0.5 us |
-| 31 | benches | Sequence with N = 9 and the wiring estimates left out of the core gave a lowest pump node of -0.60 V at ff_cold, 0.15 us after enable | A discharged chain is pushed below VSS by the first falling phase edges before the first cell refills it | Not mended; listed in signoff/pending (node_minimum) |
+| 31 | benches | Sequence with N = 9 and the wiring estimates left out of the core gave a lowest pump node of -0.60 V at ff_cold, 0.15 us after enable | A discharged chain is pushed below VSS by the first falling phase edges before the first cell refills it | The wells, not the nodes, face the substrate; they stay within 0.22 V of VSS (failure 49, section 3.2) |
 | 32 | layout/milbo_pump_core.tcl | The discharge switch's four fingers came out separate in LVS, with floating sources and drains | Magic's extent of the thick-oxide NMOS ends at its diffusion, because the thick-oxide marker exists only in the GDS; placing it by the marker edge moved it 0.27 um off its Via2 cuts | The switch is placed by its diffusion edge |
 | 33 | layout/milbo_pump_core.tcl | 84 M1.d and 125 M2.d violations (least metal area) | The generators draw bottom gate contacts and via pads that nothing connects to | A Metal1 bar joins the bottom gate contacts, and the selector pads are enlarged |
 | 34 | layout/milbo_pump_core.tcl | V4.c1 at every Via4 field | Metal4 ended flush with the cuts | Both metals extend 0.5 um beyond every via field |
@@ -54,6 +54,9 @@ models, by hand or through `signoff sim`, made while designing.
 | 44 | model/model_bench.tcl | The model woke 13 % early at ss_cold with 3.2 us charging runs | Each branch's own nodes take charge in proportion to how fast VOUT rises, and VOUT rises faster with both branches running than in either single-branch fit; the pump alone with both branches crossed 1.92 V at 1.166 us at tt where the sum of the two single-branch fits gave 1.056 us | Charging runs stop at 2.05 V or after 2 us, which weights the fit towards the start of wake-up; the error is 8.8 % at tt and 11.1 % at ss_cold. A pump capacitance term fitted from a run with both branches charging would close the gap (1.168 against 1.164 us at tt) and is not built |
 | 45 | tests/faults | A phase driver header drawn at 3 um in place of 300 um lowered the free-running output at ss_cold only from 3.87 to 3.41 V, so no row caught it | Not traced; 3 um over 60 fingers is below the device's least finger width, so the kit's model may not simulate the width as drawn | The planted circuit fault is a transfer cell whose well and selectors sit on its input, in schematic and layout alike (tests/faults/cell_well_on_input.patch): headroom falls to 1.27 V at ss_cold. Its charging run then rises only 0.08 V and the model bench rejects the fit, so model_vopen does not judge it (signoff/pending, fault_circuit_model) |
 | 46 | bench/regulate.sp | At 20 uA the mean output was 1.93 V and the window after PGOOD only 0.17 to 0.19 us in a 0.9 us run | Near its capacity the pump catches up slowly from the 1.90 V preset | The load_efficiency row runs 1.2 us and stops at 15 uA |
+| 47 | tests/faults | Active pumping units drawn at 7.5 um a side in place of 15 um gave a fitted Vopen of 2.89 V (regulation) and 4.50 V (boost) and a headroom of 3.67 V at ss_cold, so no row caught the slip | A quarter of the capacitance still leaves both branches above 2.4 V | The planted unit slip is 5 um a side (tests/faults/pump_units_5um.patch) |
+| 48 | model/fit.tcl | With 5 um units the regulation branch's charging run fell to -0.11 V and the fit refused it as a curve that never rises | The branch delivers less than the 2 uA sink, so the bench's output heads below 0 V, while the fitted curve stopped at 0 V | The fitted curve follows the output below 0 V (tests/fit.test, rout-weak); the 5 um slip then gives a fitted regulation Vopen of 0.80 V, which model_vopen catches, while headroom still reads 3.51 V because the boost branch alone carries the load |
+| 49 | bench/sequence.sp | The lowest pump node falls to -0.31 V (tt) and -0.55 V (ff_cold) in the first 0.6 us after enable, and the n-well that follows it was not measured | A discharged chain meets the first falling phase edges before the first cell refills it | Each transfer cell's well follows the higher of its two nodes, and a short run of the sequence deck's first 0.8 us gave a lowest well of -0.17 V (tt) and -0.22 V (ff_cold); the sequence bench prints it (vwell_min_v), and the row well_floor holds it above -0.3 V (section 3.2) |
 
 ## 2 Runs of the plan's review
 
@@ -100,7 +103,36 @@ about 0.15 nA in all reaches the supply at ff_hot, within the 20 nA that the
 plan's power-down budget gives the pump, divider and discharge switch. Magic's
 extraction gives each well only its wiring capacitance (33 aF to VSS for the
 first cell), not the junction, so the junction's capacitance and its forward
-current at enable (signoff/pending, node_minimum) are not simulated.
+current at enable (section 3.2) are not simulated.
+
+### 3.2 Forward bias of the n-wells at enable
+
+A discharged chain meets the first falling phase edges before the first cell
+refills it, so the lowest pump node falls below VSS in the first cycles after
+enable (failure 49). The well of a transfer cell follows the higher of the
+cell's two nodes, and two neighbouring nodes sit on opposite phases, so the
+wells fall much less than the nodes. The first 0.8 us of bench/sequence.sp
+were run through `signoff sim` at each corner, with the extracted core, and
+gave the following minima from enable.
+
+| Corner | Lowest pump node | Lowest n-well |
+|---|---|---|
+| tt | -0.31 V | -0.17 V |
+| ss_cold | -0.12 V | -0.03 V |
+| ff_cold | -0.55 V | -0.22 V |
+| ff_hot | -0.54 V | -0.18 V |
+
+With the terms of section 3.1 (7.3e-16 A a well at 27 C, n 1.01), a well at
+-0.3 V passes at most about 70 nA at 105 C and 0.1 nA at 27 C; the stand-in's
+high-injection knee holds it lower. Over the 0.15 us of the dip that is about
+10 fC a well at most, against about 0.7 pC that a regulation node moves each
+cycle. The row well_floor holds the lowest well above -0.3 V at every corner
+over the whole sequence bench (figure vwell_min_v).
+
+The junction's capacitance is still not simulated (signoff/pending,
+well_diode). By the stand-in's capacitance terms (70 aF/um2 of area and
+471 aF/um of edge at zero bias) it is about 18 fF a well, against 0.68 pF of
+pumping capacitance on a regulation node and 3.4 pF on a boost node.
 
 ## 4 Stage count
 
