@@ -43,7 +43,9 @@ file mkdir $work
 # Chosen to exercise the logic and fitted to nothing. The strong pump wakes in
 # under 1 us and its boost branch lifts VOUT by about 50 mV a pulse. The weak
 # regulation branch barely holds the load, so its boost branch joins on the
-# fourth request in regulation.
+# fourth request in regulation. The loaded pump is the strong one into 15 uA,
+# where its regulation branch alone settles near 0.6 V, so only the boost
+# branch joining on requests holds the regulation trip.
 
 set common {
     milbo_c_out        10e-12
@@ -59,6 +61,7 @@ set common {
 set pumps {
     strong {milbo_vopen_reg 3.6  milbo_rout_reg 200e3  milbo_vopen_boost 3.8  milbo_rout_boost 50e3}
     weak   {milbo_vopen_reg 2.6  milbo_rout_reg 200e3  milbo_vopen_boost 3.0  milbo_rout_boost 100e3}
+    loaded {milbo_vopen_reg 3.6  milbo_rout_reg 200e3  milbo_vopen_boost 3.8  milbo_rout_boost 50e3  milbo_i_load 15e-6}
 }
 
 # ------------------------------------------------------------------------------
@@ -109,16 +112,22 @@ proc echo {text prefix} {
 # ------------------------------------------------------------------------------
 
 set failures 0
+set short_pumps 0
 set image [file join $work logic_tb.vvp]
 compile $image [list $logic_tb {*}$model $rtl {*}$cells]
 foreach {pump settings} $pumps {
     set log [file join $work logic_$pump.log]
-    set text [simulate $image $log [list {*}[plusargs [concat $common $settings]] +logic_pump=$pump]]
+    set text [simulate $image $log [list {*}[plusargs [dict merge $common $settings]] +logic_pump=$pump]]
     echo $text ""
     set count [figure $text failures $log]
     if {$count != [regexp -all -line {^FAIL } $text]} { fail "$log counts $count failures but prints another number of FAIL lines" }
     incr failures $count
+    incr short_pumps [figure $text regulation_short $log]
 }
+
+# Without a regulation branch short of its load the boost rule's lock-out
+# would go unseen
+if {$short_pumps == 0} { fail "no pump has a regulation branch that settles below the regulation trip" }
 
 # ------------------------------------------------------------------------------
 # Reset test on the RTL and on the kit-cell netlist
@@ -129,7 +138,7 @@ foreach {name sequencer} [list rtl $rtl netlist $netlist] {
     set image [file join $work reset_$name.vvp]
     compile $image [list $reset_tb {*}$model $sequencer {*}$cells]
     set log [file join $work reset_$name.log]
-    set text [simulate $image $log [plusargs [concat $common [dict get $pumps strong]]]]
+    set text [simulate $image $log [plusargs [dict merge $common [dict get $pumps strong]]]]
     echo $text "$name "
     incr unknown [figure $text unknown_outputs $log]
 }

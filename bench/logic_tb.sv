@@ -2,8 +2,8 @@
 // logic_tb.sv  --  Self-checking sequencer bench around the model
 // ==============================================================================
 // The pump settings come from bench/logic.tcl. They are stimulus chosen to
-// exercise the logic (a strong and a weak pump), not fitted values, so the
-// times printed here are no figures of the macro.
+// exercise the logic (a strong, a weak and a loaded pump), not fitted values,
+// so the times printed here are no figures of the macro.
 
 `timescale 1ns/1ps
 
@@ -89,7 +89,7 @@ module logic_tb;
     logic   reg_seen = 1'b0;
     logic   pg_seen = 1'b0;
 
-    bit     high_reg_read = 1'b0;    // a high regulation decision since reset
+    bit     armed = 1'b0;            // a high power-good decision since reset
     integer requests = 0;            // consecutive low regulation decisions since then
     logic   pgood_expected = 1'b0;
     integer against = 0;             // consecutive decisions against pgood_expected
@@ -112,8 +112,9 @@ module logic_tb;
     bit     first_pg = 1'b0;
     bit     first_reg = 1'b0;
     integer wake_boosts = 0;
-    integer window_boosts = 0;       // on a high power-good decision
-    integer window_low_pg = 0;       // on a low one, which calls the boost
+    integer early_boosts = 0;        // on a high power-good decision before the fourth request
+    integer window_boosts = 0;       // on the fourth request or later
+    integer window_low_pg = 0;       // on a low power-good decision, which calls the boost
     integer window_edges = 0;
 
     always @(negedge dut.clk_seq) begin
@@ -127,7 +128,7 @@ module logic_tb;
         run_seen       = 1'b0;
         reg_seen       = 1'b0;
         pg_seen        = 1'b0;
-        high_reg_read  = 1'b0;
+        armed          = 1'b0;
         requests       = 0;
         pgood_expected = 1'b0;
         against        = 0;
@@ -139,6 +140,7 @@ module logic_tb;
         first_pg      = 1'b0;
         first_reg     = 1'b0;
         wake_boosts   = 0;
+        early_boosts  = 0;
         window_boosts = 0;
         window_low_pg = 0;
         window_edges  = 0;
@@ -151,6 +153,7 @@ module logic_tb;
         logic pgood_before;
         logic expect_reg;
         logic expect_boost;
+        bit   early;
         running      = run_seen;
         reg_high     = reg_seen;
         pg_high      = pg_seen;
@@ -159,15 +162,15 @@ module logic_tb;
         // One regulation pulse for each low decision; boost on a low
         // power-good decision or on the fourth request once armed
         expect_reg   = running && !reg_high;
-        expect_boost = expect_reg && (!pg_high || (high_reg_read && requests >= 3));
+        expect_boost = expect_reg && (!pg_high || (armed && requests >= 3));
+        early        = !armed || requests < 3;
 
+        // Requests are counted from the edge after the first high power-good
+        // decision, as the streak is held at 0 until armed is set
         if (running) begin
-            if (reg_high) begin
-                high_reg_read = 1'b1;
-                requests      = 0;
-            end else if (high_reg_read) begin
-                requests = requests + 1;
-            end
+            if (reg_high || !armed) requests = 0;
+            else                    requests = requests + 1;
+            if (pg_high) armed = 1'b1;
 
             // Power good flips on the fourth decision against it
             if (pg_high == pgood_expected) begin
@@ -204,8 +207,9 @@ module logic_tb;
         // Boost pulses between the first high power-good and regulation decisions
         if (first_pg && !first_reg) begin
             window_edges = window_edges + 1;
-            if (dut.gclk_boost === 1'b1 && pg_high)  window_boosts = window_boosts + 1;
-            if (dut.gclk_boost === 1'b1 && !pg_high) window_low_pg = window_low_pg + 1;
+            if (dut.gclk_boost === 1'b1 && pg_high && early)  early_boosts  = early_boosts + 1;
+            if (dut.gclk_boost === 1'b1 && pg_high && !early) window_boosts = window_boosts + 1;
+            if (dut.gclk_boost === 1'b1 && !pg_high)          window_low_pg = window_low_pg + 1;
         end else if (!first_pg && dut.gclk_boost === 1'b1) begin
             wake_boosts = wake_boosts + 1;
         end
@@ -239,20 +243,33 @@ module logic_tb;
         end
     endtask
 
-    // VOUT range and PGOOD over a span
-    task automatic watch(input real span_ns, output real low_v, output real high_v, output bit pgood_held);
-        real start_ns;
+    // VOUT range and mean, and PGOOD, over a span
+    task automatic watch(input real span_ns, output real low_v, output real high_v, output real mean_v,
+                         output bit pgood_held);
+        real    start_ns;
+        real    sum_v;
+        integer count;
         start_ns   = $realtime;
         low_v      = VOUT;
         high_v     = VOUT;
+        sum_v      = 0.0;
+        count      = 0;
         pgood_held = 1'b1;
         while ($realtime - start_ns < span_ns) begin
             #0.25;
             if (VOUT < low_v)  low_v  = VOUT;
             if (VOUT > high_v) high_v = VOUT;
+            sum_v = sum_v + VOUT;
+            count = count + 1;
             if (PGOOD !== 1'b1) pgood_held = 1'b0;
         end
+        mean_v = sum_v / count;
     endtask
+
+    // Settled VOUT of the regulation branch alone, pumping every period
+    function automatic real regulation_branch_v();
+        return (dut.vopen_reg / dut.rout_reg - dut.i_load) / (1.0 / dut.rout_reg + 1.0 / dut.r_divider);
+    endfunction
 
     // One decision per comparator sample, set by VREF; PGOOD after each edge
     task automatic decisions(input string pattern, output string trace);
@@ -303,7 +320,12 @@ module logic_tb;
         real   wake_ns;
         real   low_v;
         real   high_v;
+        real   mean_v;
         real   stop_v;
+        real   reg_trip_v;
+        real   pg_trip_v;
+        real   branch_v;
+        bit    branch_short;
         real   off_ns;
         bit    held;
         bit    pgood_low;
@@ -314,8 +336,18 @@ module logic_tb;
         integer unknown_before;
         integer joins_before;
         integer joins_request;
+        integer joins_regulation;
 
         void'($value$plusargs("logic_pump=%s", pump));
+
+        // The model reads its settings at time 0
+        #1;
+        reg_trip_v   = VREF_NOMINAL / dut.ratio_reg;
+        pg_trip_v    = VREF_NOMINAL / dut.ratio_pg;
+        branch_v     = regulation_branch_v();
+        branch_short = branch_v < reg_trip_v;
+        $display("info %s regulation_branch: settles alone at %.3f V, %s the regulation trip at %.3f V",
+                 pump, branch_v, choose(branch_short, "below", "above"), reg_trip_v);
 
         // Off: CLK runs, EN low
         #1000;
@@ -339,14 +371,23 @@ module logic_tb;
                 choose(wake_ns > 0.0, $sformatf("PGOOD high and VOUT in the band %.3f us after EN", 1e-3 * wake_ns),
                        "PGOOD or VOUT not there within 6 us"));
         #1000;
-        verdict("boost_rule", window_boosts == 0 && window_edges > 0 && wake_boosts > 0,
-                $sformatf("%0d boost pulses before the first high power-good decision; up to the first high regulation decision, %0d periods, %0d pulses on a high and %0d on a low power-good decision",
-                          wake_boosts, window_edges, window_boosts, window_low_pg));
+        verdict("boost_rule", early_boosts == 0 && first_reg && window_edges > 0 && wake_boosts > 0,
+                $sformatf("%0d boost pulses before the first high power-good decision; %s, %0d periods, %0d pulses on a high power-good decision before the fourth request, %0d from it and %0d on a low one",
+                          wake_boosts, choose(first_reg, "up to the first high regulation decision", "no high regulation decision"),
+                          window_edges, early_boosts, window_boosts, window_low_pg));
 
         // Regulation
-        watch(2000, low_v, high_v, held);
+        joins_before = boost_joins;
+        watch(2000, low_v, high_v, mean_v, held);
+        joins_regulation = boost_joins - joins_before;
         verdict("regulation", held && in_band(low_v) && in_band(high_v),
                 $sformatf("VOUT %.4f to %.4f V over 2 us, PGOOD %s", low_v, high_v, choose(held, "high", "not held")));
+
+        // The loop holds the regulation trip, with the boost branch joining on
+        // requests where the regulation branch alone falls short
+        verdict("regulation_trip", held && mean_v > 0.5 * (reg_trip_v + pg_trip_v) && (!branch_short || joins_regulation > 0),
+                $sformatf("mean VOUT %.4f V over 2 us against the trips' midpoint %.4f V, %0d boost pulses on a high power-good decision",
+                          mean_v, 0.5 * (reg_trip_v + pg_trip_v), joins_regulation));
 
         // Regulation threshold above VOUT, power-good threshold below
         joins_before = boost_joins;
@@ -378,18 +419,18 @@ module logic_tb;
         EN = 1'b1;
         wake(WAKE_LIMIT_NS, wake_ns);
         #1000;
-        verdict("re_enable", wake_ns > 0.0 && window_boosts == 0 && window_edges > 0,
-                choose(wake_ns > 0.0, $sformatf("woke %.3f us after EN, %0d boost pulses after the first high power-good decision", 1e-3 * wake_ns, window_boosts),
+        verdict("re_enable", wake_ns > 0.0 && early_boosts == 0 && window_edges > 0,
+                choose(wake_ns > 0.0, $sformatf("woke %.3f us after EN, %0d boost pulses on a high power-good decision before the fourth request", 1e-3 * wake_ns, early_boosts),
                        "PGOOD or VOUT not there within 6 us"));
 
         // CLK stopped with EN high
-        watch(1000, low_v, high_v, held);
+        watch(1000, low_v, high_v, mean_v, held);
         @(negedge CLK);
         clock_on = 1'b0;
         #1;
         stop_v = VOUT;
         decisions_before = decisions_taken;
-        watch(2000, low_v, high_v, held);
+        watch(2000, low_v, high_v, mean_v, held);
         $display("info %s clock_stop: VOUT %.4f to %.4f V over 2 us with CLK stopped (%.4f V/us), PGOOD %s",
                  pump, stop_v, VOUT, (VOUT - stop_v) / 2.0, choose(held, "held high", "fell"));
         pass = held && VOUT < stop_v - 0.1 && decisions_taken == decisions_before;
@@ -421,6 +462,7 @@ module logic_tb;
         verdict("known_outputs", unknown_samples == 0,
                 $sformatf("%0d samples with an unknown output", unknown_samples));
 
+        $display("regulation_short = %0d", branch_short);
         $display("failures = %0d", failures);
         $finish;
     end

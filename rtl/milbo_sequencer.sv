@@ -38,10 +38,10 @@ module milbo_sequencer (
     assign enable_reg   = request;
     assign enable_boost = request & (~cmp_pg | (armed & (streak == 2'd3)));
 
-    // Boost rule armed at the first high regulation decision
+    // Boost rule armed at the first high power-good decision
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)              armed <= 1'b0;
-        else if (run && cmp_reg) armed <= 1'b1;
+        if (!rst_n)             armed <= 1'b0;
+        else if (run && cmp_pg) armed <= 1'b1;
     end
 
     // Consecutive regulation requests, counted once armed

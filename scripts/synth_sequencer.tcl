@@ -24,6 +24,9 @@ setundef -zero
 splitnets -ports -format _
 opt_clean -purge
 
+# Flip-flops named after their outputs, so that benches can preset them
+yosys rename -wire -suffix _reg t:sg13g2_dfrbpq_1
+
 # Write
 tee -o $out/milbo_sequencer.stat stat -liberty $lib
 write_verilog -noattr -noexpr $out/milbo_sequencer.v
