@@ -10,7 +10,9 @@ export TMPDIR := /tmp
 CELLS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 CORNER   ?= tt
 CONFIG   := signoff/milbo.toml
-CONFIGS  := signoff/milbo_core.toml signoff/milbo.toml
+# Every configuration in signoff/, the core first; the locked limits are an
+# include of signoff/milbo.toml, not a configuration of their own
+CONFIGS  := signoff/milbo_core.toml $(filter-out signoff/milbo_core.toml %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup rtl sequence bench crossings unit test signoff clean
 
@@ -69,7 +71,7 @@ SPEC := build/signoff/milbo/spec
 
 plots:
 	gnuplot -e "folder='$(SPEC)/sequence'; run='$(RUN)'" scripts/plot_wake.gp
-	gnuplot -e "folder='$(SPEC)/sequence'; run='$(RUN)'" scripts/plot_regulation.gp
+	tclsh scripts/plot_regulation.tcl $(SPEC)/sequence "$(RUN)"
 	tclsh scripts/plot_load.tcl $(SPEC)/regulate "$(RUN)"
 
 # Own tests, then the whole sign-off

@@ -50,6 +50,8 @@ file mkdir $work
 set common {
     milbo_c_out        10e-12
     milbo_c_load       10e-12
+    milbo_c_pump_reg   0
+    milbo_c_pump_boost 0
     milbo_i_load       2e-6
     milbo_r_divider    4e6
     milbo_ratio_reg    0.3020833

@@ -1,7 +1,7 @@
 # ==============================================================================
 # measure.tcl  --  Figures of the macro benches from waveform tables
 # ==============================================================================
-# Usage: tclsh bench/measure.tcl sequence|regulate|powerdown TABLE
+# Usage: tclsh bench/measure.tcl sequence|regulate|load_step|powerdown TABLE
 # TABLE is written by the deck's wrdata with wr_singlescale and wr_vecnames:
 # a header line of names, then one row of numbers a time point.
 
@@ -12,7 +12,8 @@ namespace eval measure {
     variable load       2e-6
     variable settle     0.2e-6
     variable window_min 0.4e-6
-    variable window     2e-6
+    variable edge_span  0.1e-6
+    variable window     1e-6
     variable peak_span  1e-6
 }
 
@@ -241,35 +242,125 @@ proc measure::sequence {table} {
     return $figures
 }
 
-# Regulation from a preset state near the end of wake-up: EN is high through
-# the run, PGOOD must rise within it, and the window runs from settle after
-# PGOOD to the end of the run, at least window_min long
+# Regulation from a preset state between the two trips: EN is high through
+# the run, the regulation decision starts low, and the window runs from its
+# first high decision to the end of the run, at least window_min long
 proc measure::regulate {table} {
-    variable settle
     variable window_min
+    variable edge_span
     set times [dict get $table time]
-    set enable [dict get $table en]
-    set level [expr {0.5 * [tcl::mathfunc::max {*}$enable]}]
-    if {$level < 0.3} { fail "EN is never high" }
-    if {[tcl::mathfunc::min {*}$enable] < $level} { fail "EN is not high through the run" }
+    set level [enable_held $table]
     set start [lindex $times 0]
-    set pg_rise [edge_after $times [dict get $table pgood] $level rising $start]
-    if {$pg_rise eq ""} { fail "PGOOD never rises, so there is no regulation window" }
-    set from [expr {$pg_rise + $settle}]
+    set figures [preset_state $table $level]
+
+    # Window from the first high regulation decision
+    set decision [dict get $table decision]
+    if {[lindex $decision 0] >= $level} { fail "the regulation decision starts high" }
+    set first_high [edge_after $times $decision $level rising $start]
+    if {$first_high eq ""} { fail "no high regulation decision, so there is no regulation window" }
+    set from $first_high
     set to [lindex $times end]
     if {$to - $from < $window_min} {
-        fail [format "the window after PGOOD is %.3g us, shorter than %.3g us" \
+        fail [format "the window after the first high regulation decision is %.3g us, shorter than %.3g us" \
                   [expr {1e6 * ($to - $from)}] [expr {1e6 * $window_min}]]
     }
-    set vout_mean [mean $times [dict get $table vout] $from $to]
-    set figures [dict create vout_mean_v $vout_mean \
-                     pgood_us [expr {1e6 * ($pg_rise - $start)}] \
-                     window_us [expr {1e6 * ($to - $from)}]]
+
+    # Output over the window, and over its first and last edge_span
+    set vout [dict get $table vout]
+    lassign [extremes $times $vout $from $to] low high
+    set vout_mean [mean $times $vout $from $to]
+    set first [mean $times $vout $from [expr {$from + $edge_span}]]
+    set last [mean $times $vout [expr {$to - $edge_span}] $to]
+    dict set figures vout_mean_v $vout_mean
+    dict set figures vout_first_v $first
+    dict set figures vout_last_v $last
+    dict set figures drift_mv [expr {1e3 * ($last - $first)}]
+    dict set figures ripple_mv [expr {1e3 * ($high - $low)}]
+    dict set figures reg_high_us [expr {1e6 * ($first_high - $start)}]
+    dict set figures window_us [expr {1e6 * ($to - $from)}]
+    dict set figures pgood_low_ns [expr {1e9 * [time_below $times [dict get $table pgood] $level $start $to]}]
 
     # Supply current and efficiency at the deck's own load
     set load [mean $times [dict get $table load] $from $to]
     dict set figures load_ua [expr {1e6 * $load}]
     return [dict merge $figures [supply $table $from $to $vout_mean $load]]
+}
+
+# Load step from a preset state in regulation: the lowest VOUT over the run,
+# the mean at the high load from settle after the step, the peak after the
+# load returns, and the time PGOOD spends low
+proc measure::load_step {table} {
+    variable settle
+    set times [dict get $table time]
+    set level [enable_held $table]
+    set start [lindex $times 0]
+    set end [lindex $times end]
+    set figures [preset_state $table $level]
+
+    set load [dict get $table load]
+    set low [tcl::mathfunc::min {*}$load]
+    set high [tcl::mathfunc::max {*}$load]
+    if {$high <= $low} { fail "the load never steps" }
+    set middle [expr {0.5 * ($low + $high)}]
+    set rise [edge_after $times $load $middle rising $start]
+    if {$rise eq ""} { fail "the load never steps up" }
+    set fall [edge_after $times $load $middle falling $rise]
+    if {$fall eq ""} { fail "the load never steps back" }
+    if {$fall - $rise <= $settle} { fail "the high load lasts no longer than the settling time" }
+
+    set vout [dict get $table vout]
+    dict set figures vout_min_v [lindex [extremes $times $vout $start $end] 0]
+    dict set figures vout_mean_high_v [mean $times $vout [expr {$rise + $settle}] $fall]
+    dict set figures vout_max_after_v [lindex [extremes $times $vout $fall $end] 1]
+    dict set figures load_low_ua [expr {1e6 * $low}]
+    dict set figures load_high_ua [expr {1e6 * $high}]
+    dict set figures pgood_low_ns [expr {1e9 * [time_below $times [dict get $table pgood] $level $start $end]}]
+    return $figures
+}
+
+# Logic level of EN, which must be high through the run
+proc measure::enable_held {table} {
+    set enable [dict get $table en]
+    set level [expr {0.5 * [tcl::mathfunc::max {*}$enable]}]
+    if {$level < 0.3} { fail "EN is never high" }
+    if {[tcl::mathfunc::min {*}$enable] < $level} { fail "EN is not high through the run" }
+    return $level
+}
+
+# Sequencer state at the start of a preset run, as logic levels; a column
+# that starts between the rails fails
+proc measure::preset_state {table level} {
+    set bits [dict create]
+    foreach name {run armed pgood_state streak_0 streak_1 pg_count_0 pg_count_1} {
+        set value [lindex [dict get $table $name] 0]
+        if {abs($value - $level) < 0.5 * $level} { fail "the preset state $name starts at $value V, between the rails" }
+        dict set bits $name [expr {$value > $level}]
+    }
+    return [dict create \
+        state_run      [dict get $bits run] \
+        state_armed    [dict get $bits armed] \
+        state_pgood    [dict get $bits pgood_state] \
+        state_streak   [expr {[dict get $bits streak_0] + 2 * [dict get $bits streak_1]}] \
+        state_pg_count [expr {[dict get $bits pg_count_0] + 2 * [dict get $bits pg_count_1]}]]
+}
+
+# Time that values spend below level between two times
+proc measure::time_below {times values level from to} {
+    lassign [clip $times $values $from $to] window_times window_values
+    set below 0.0
+    set t0 [lindex $window_times 0]
+    set v0 [lindex $window_values 0]
+    foreach t1 [lrange $window_times 1 end] v1 [lrange $window_values 1 end] {
+        if {$v0 < $level && $v1 < $level} {
+            set below [expr {$below + $t1 - $t0}]
+        } elseif {($v0 < $level) != ($v1 < $level)} {
+            set crossing [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+            set below [expr {$below + ($v0 < $level ? $crossing - $t0 : $t1 - $crossing)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $below
 }
 
 # Mean supply current over the last microsecond, EN low
@@ -287,11 +378,12 @@ proc measure::powerdown {table} {
 }
 
 proc measure::main {arguments} {
-    if {[llength $arguments] != 2} { fail "usage: measure.tcl sequence|regulate|powerdown TABLE" }
+    if {[llength $arguments] != 2} { fail "usage: measure.tcl sequence|regulate|load_step|powerdown TABLE" }
     lassign $arguments kind path
     set wanted [dict get {
         sequence  {vout pgood en vdd idd stress floor wells}
-        regulate  {vout pgood en vdd idd load}
+        regulate  {vout pgood en vdd idd load decision run armed pgood_state streak_0 streak_1 pg_count_0 pg_count_1}
+        load_step {vout pgood en load run armed pgood_state streak_0 streak_1 pg_count_0 pg_count_1}
         powerdown {idd}
     } $kind]
     set figures [$kind [read_table $path $wanted]]

@@ -37,11 +37,14 @@ iload  vout  0  2u
 cpgood pgood 0  5f
 
 
+* KLU: the same waveforms as the default solver in less CPU
+.option klu
+
 .control
 save v(en) i(vvdd) i(vbuf) @n.xdut.xheader.nsg13_hv_pmos[ids]
-* The internal step is capped at 50 ps: an uncapped step can span a whole latch
-* decision, and Newton does not recover from the diverged point.
-tran 1n 1.5u 0 50p
+* No step cap: with EN low the switched rail is clamped, so no comparator or
+* flip-flop decides
+tran 1n 1.5u
 
 * Figures from the table: bench/measure.tcl powerdown
 let en        = v(en)

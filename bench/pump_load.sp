@@ -52,14 +52,17 @@ cwire_vout   vout  0       100f
 * ------------------------------------------------------------------------------
 * Run and figures
 * ------------------------------------------------------------------------------
+* KLU: the same waveforms as the default solver in less CPU
+.option klu
+
 .control
 save v(vout) v(xcore.reg9) v(xcore.boost9)
-tran 0.5n 4u
+tran 0.5n 2.5u
 
-meas tran vo_prior_v       avg v(vout)             from=2u to=3u
-meas tran vo_loaded_v      avg v(vout)             from=3u to=4u
-meas tran reg9_max_v       max v(xcore.reg9)       from=2u to=4u
-meas tran boost9_max_v     max v(xcore.boost9)     from=2u to=4u
+meas tran vo_prior_v       avg v(vout)             from=1.5u to=2u
+meas tran vo_loaded_v      avg v(vout)             from=2u to=2.5u
+meas tran reg9_max_v       max v(xcore.reg9)       from=1.5u to=2.5u
+meas tran boost9_max_v     max v(xcore.boost9)     from=1.5u to=2.5u
 let settle = 1000*(vo_loaded_v - vo_prior_v)
 echo "vo_settle_mv = $&settle"
 

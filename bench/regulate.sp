@@ -11,14 +11,15 @@
 .include ../build/rtl/milbo_sequencer.spice
 
 * ------------------------------------------------------------------------------
-* Stimulus: EN high, the macro preset near the end of wake-up
+* Stimulus: EN high, CLK high at the start
 * ------------------------------------------------------------------------------
 vvdd   vdd      0  {vdd}
 * Clock and enable reach the pins from kit buffers, as on chip. The buffers
 * have a supply of their own, so the macro's supply current leaves them out.
 vbuf   vbuf     0  {vdd}
-* CLK low at the operating point, first rising edge at 5 ns
-vclk   clk_src  0  pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+* CLK high at the operating point, so the comparators start precharged; first
+* decision at the falling edge at 5 ns
+vclk   clk_src  0  pulse({vdd} 0 5n 100p 100p 9.9n 20n)
 xclk   clk clk_src vbuf 0  sg13g2_buf_4
 ven    en_src   0  {vdd}
 xen    en  en_src  vbuf 0  sg13g2_buf_2
@@ -30,52 +31,47 @@ xdut   vdd 0 clk en vref vout pgood  milbo_top
 * ------------------------------------------------------------------------------
 * Load: 10 pF and 2 uA at VOUT, one gate input at PGOOD
 * ------------------------------------------------------------------------------
-* Load current and run length; the load_efficiency row raises both
-.param iload=2u  tstop=0.9u
-.csparam run_length={tstop}
+* Load current; the load_efficiency row sets it
+.param iload=2u
 cload  vout  0  10p
 iload  vout  0  {iload}
 cpgood pgood 0  5f
 
+* ------------------------------------------------------------------------------
+* Preset state: in regulation, between the two trips
+* ------------------------------------------------------------------------------
+.include preset_regulation.spice
 
-* ------------------------------------------------------------------------------
-* Preset state: wake-up about to end
-* ------------------------------------------------------------------------------
-* The run starts from an operating point with VOUT held at 1.90 V, just below
-* the power-good trip, and every pumped node held where the sequence run at tt
-* holds it as VOUT passes 1.90 V, at the end of a CLK-low half period (PH1 low,
-* PH2 high). Other corners start from the same values; their pump nodes
-* settle within a few periods, before PGOOD. The divider taps, the comparator
-* references and the switched rail settle in that operating point, so the
-* mismatch of each sample is in the preset. The sequencer starts from the
-* state that the operating point gives its latches: the synchroniser raises RUN
-* within two clock edges, the pump starts with both branches, PGOOD rises inside
-* the run, and the window opens 0.2 us after it (bench/measure.tcl).
-.ic v(vout) = 1.90
-.ic v(xdut.xcore.reg1) = 0.485
-.ic v(xdut.xcore.reg2) = 1.375
-.ic v(xdut.xcore.reg3) = 0.729
-.ic v(xdut.xcore.reg4) = 1.616
-.ic v(xdut.xcore.reg5) = 0.972
-.ic v(xdut.xcore.reg6) = 1.906
-.ic v(xdut.xcore.reg7) = 1.264
-.ic v(xdut.xcore.reg8) = 2.263
-.ic v(xdut.xcore.reg9) = 1.601
-.ic v(xdut.xcore.boost1) = 0.461
-.ic v(xdut.xcore.boost2) = 1.334
-.ic v(xdut.xcore.boost3) = 0.652
-.ic v(xdut.xcore.boost4) = 1.601
-.ic v(xdut.xcore.boost5) = 0.920
-.ic v(xdut.xcore.boost6) = 1.929
-.ic v(xdut.xcore.boost7) = 1.250
-.ic v(xdut.xcore.boost8) = 2.331
-.ic v(xdut.xcore.boost9) = 1.634
+* Levels for the control section
+.csparam half={vdd/2}
+
+* Step cap: 50 ps at the fast corners, the only ones at 1.32 V, whose
+* latches can span a decision at 0.1 ns (doc/notes.md, failure 24); 0.1 ns
+* elsewhere, where regulate at tt gave the figures of 50 ps to four digits
+* in 62 % of the CPU (failure 56)
+.csparam step_cap={vdd > 1.3 ? 50e-12 : 100e-12}
+
+* KLU: the same waveforms as the default solver in less CPU
+.option klu
 
 .control
-save v(vout) v(pgood) v(en) v(vdd) i(vvdd)
-* The internal step is capped at 50 ps: an uncapped step can span a whole latch
+save v(vout) v(pgood) v(en) v(vdd) i(vvdd) v(xdut.cmp_reg)
++ v(xdut.run) v(xdut.xsequencer.armed) v(xdut.pgood_seq) v(xdut.xsequencer.streak_0) v(xdut.xsequencer.streak_1)
++ v(xdut.xsequencer.pg_count_0) v(xdut.xsequencer.pg_count_1)
+* The run stops 0.41 us after the first high regulation decision, so that
+* the window holds at least 0.4 us. A run with no high decision ends at 1 us,
+* which the measurement fails.
+stop when v(xdut.cmp_reg) > $&half
+* The internal step is capped: an uncapped step can span a whole latch
 * decision, and Newton does not recover from the diverged point.
-tran 1n $&run_length 0 50p
+tran 1n 1u 0 $&step_cap
+let reached = time[length(time) - 1]
+if reached < 1u
+  let stop_time = reached + 0.41u
+  delete all
+  stop when time > $&stop_time
+  resume
+end
 
 * Figures from the table: bench/measure.tcl regulate
 let vout  = v(vout)
@@ -84,10 +80,19 @@ let en    = v(en)
 let vdd   = v(vdd)
 let idd   = -i(vvdd)
 let load  = 0 * v(vout) + @iload[dc]
+let decision = v(xdut.cmp_reg)
+let run      = v(xdut.run)
+let armed    = v(xdut.xsequencer.armed)
+let pgood_state = v(xdut.pgood_seq)
+let streak_0 = v(xdut.xsequencer.streak_0)
+let streak_1 = v(xdut.xsequencer.streak_1)
+let pg_count_0 = v(xdut.xsequencer.pg_count_0)
+let pg_count_1 = v(xdut.xsequencer.pg_count_1)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata regulate.dat vout pgood en vdd idd load
+wrdata regulate.dat vout pgood en vdd idd load decision run armed pgood_state
++ streak_0 streak_1 pg_count_0 pg_count_1
 .endc
 
 .end

@@ -11,7 +11,7 @@
 .include ../build/rtl/milbo_sequencer.spice
 
 * ------------------------------------------------------------------------------
-* Stimulus: EN at 0.2 us, regulation window 4.5 to 6.5 us, EN low at 6.5 us
+* Stimulus: EN at 0.2 us; EN low 1 us after regulation is reached
 * ------------------------------------------------------------------------------
 vvdd   vdd      0  {vdd}
 * Clock and enable reach the pins from kit buffers, as on chip. The buffers
@@ -19,7 +19,8 @@ vvdd   vdd      0  {vdd}
 vbuf   vbuf     0  {vdd}
 vclk   clk_src  0  pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 xclk   clk clk_src vbuf 0  sg13g2_buf_4
-ven    en_src   0  pwl(0 0 0.2u 0 0.2001u {vdd} 6.5u {vdd} 6.5001u 0)
+* The control section sets the falling edge once the run reaches regulation
+ven    en_src   0  pwl(0 0 0.2u 0 0.2001u {vdd})
 xen    en  en_src  vbuf 0  sg13g2_buf_2
 vref   ref_src  0  0.6
 rref   ref_src  vref 1k
@@ -34,15 +35,42 @@ iload  vout  0  2u
 cpgood pgood 0  5f
 
 
+* Levels for the control section
+.csparam half={vdd/2}
+.csparam high={vdd}
+
+* Step cap: 50 ps at the fast corners, the only ones at 1.32 V, whose
+* latches can span a decision at 0.1 ns (doc/notes.md, failure 24); 0.1 ns
+* elsewhere, where regulate at tt gave the figures of 50 ps to four digits
+* in 62 % of the CPU (failure 56)
+.csparam step_cap={vdd > 1.3 ? 50e-12 : 100e-12}
+
+* KLU: the same waveforms as the default solver in less CPU
+.option klu
+
 .control
-save v(vout) v(pgood) v(en) v(vdd) i(vvdd) v(clk)
+save v(vout) v(xdut.cmp_reg) v(pgood) v(en) v(vdd) i(vvdd) v(clk)
 + v(xdut.ph1_reg) v(xdut.ph2_reg) v(xdut.xcore.reg1) v(xdut.xcore.reg2) v(xdut.xcore.reg3) v(xdut.xcore.reg4) v(xdut.xcore.reg5) v(xdut.xcore.reg6) v(xdut.xcore.reg7) v(xdut.xcore.reg8) v(xdut.xcore.reg9)
 + v(xdut.ph1_boost) v(xdut.ph2_boost) v(xdut.xcore.boost1) v(xdut.xcore.boost2) v(xdut.xcore.boost3) v(xdut.xcore.boost4) v(xdut.xcore.boost5) v(xdut.xcore.boost6) v(xdut.xcore.boost7) v(xdut.xcore.boost8) v(xdut.xcore.boost9)
 + v(xdut.xcore.xreg_cell1_well) v(xdut.xcore.xreg_cell2_well) v(xdut.xcore.xreg_cell3_well) v(xdut.xcore.xreg_cell4_well) v(xdut.xcore.xreg_cell5_well) v(xdut.xcore.xreg_cell6_well) v(xdut.xcore.xreg_cell7_well) v(xdut.xcore.xreg_cell8_well) v(xdut.xcore.xreg_cell9_well) v(xdut.xcore.xreg_cell10_well)
 + v(xdut.xcore.xboost_cell1_well) v(xdut.xcore.xboost_cell2_well) v(xdut.xcore.xboost_cell3_well) v(xdut.xcore.xboost_cell4_well) v(xdut.xcore.xboost_cell5_well) v(xdut.xcore.xboost_cell6_well) v(xdut.xcore.xboost_cell7_well) v(xdut.xcore.xboost_cell8_well) v(xdut.xcore.xboost_cell9_well) v(xdut.xcore.xboost_cell10_well)
-* The internal step is capped at 50 ps: an uncapped step can span a whole latch
+* The run stops at the first high regulation decision with PGOOD high, EN
+* falls 1 us later, and the run ends 0.2 us after that. A run that never
+* reaches regulation ends at 6.2 us with EN high, which the measurement fails.
+stop when v(xdut.cmp_reg) > $&half when v(pgood) > $&half
+* The internal step is capped: an uncapped step can span a whole latch
 * decision, and Newton does not recover from the diverged point.
-tran 1n 7u 0 50p uic
+tran 1n 6.2u 0 $&step_cap uic
+let reached = time[length(time) - 1]
+if reached < 6.2u
+  let fall = reached + 1.01u
+  let fall_end = fall + 0.1n
+  let stop_time = fall + 0.2u
+  alter @ven[pwl] = [ 0 0 0.2u 0 0.2001u $&high $&fall $&high $&fall_end 0 ]
+  delete all
+  stop when time > $&stop_time
+  resume
+end
 
 * Figures from the table: bench/measure.tcl sequence
 let vout  = v(vout)

@@ -9,7 +9,8 @@ The plan of the macro was reviewed against the specification before circuit
 work, by working concrete cases through it: headroom, range, stability and
 start-up at the worst corner, the sequences of the logic and the CPU time of
 the longest run. A second review of the plan added the cases S1 to S3, and the
-review of the first circuit the cases C1 to C7. Each finding below gives the
+review of the first circuit the cases C1 to C7, and the review of the
+signed-off macro the cases E1 to E9. Each finding below gives the
 failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. The figures of those runs are in
 section 3 of the README and in doc/notes.md.
@@ -160,14 +161,14 @@ The table lists every finding that held for the plan.
        regulation comparator reads high (last boost node 3.08 to 3.19 V at
        ff).
      - high
-     - The rule is armed at the first high regulation decision, and the count
-       of low decisions is held at 0 until then (rtl/milbo_sequencer.sv).
+     - The rule is armed at the first high power-good decision, and the
+       streak of requests is counted from 0 there (rtl/milbo_sequencer.sv;
+       first armed at the first high regulation decision, which E3 replaced).
      - bench/boost_rule_tb.sv in Icarus (tests/sequencer.test): no boost
-       pulse between the first high power-good and the first high regulation
-       decision, where the previous rule gave 2; the logic bench around the
-       model checks the same with a strong and a weak pump; sequence at ff_cold prints
-       the VOUT peak within 1 us of PGOOD (vout_peak_pg_v) beside
-       vstress_max_v.
+       pulse on a high power-good decision before the fourth request; the
+       logic bench around the model checks the same with a strong, a weak
+       and a loaded pump; sequence at ff_cold prints the VOUT peak within
+       1 us of PGOOD (vout_peak_pg_v) beside vstress_max_v.
    * - C4
      - The divider taps lag a fast wake-up ramp and settle over microseconds,
        so a window soon after PGOOD reads 10 to 30 mV low.
@@ -184,11 +185,9 @@ The table lists every finding that held for the plan.
    * - C5
      - 32 regulate runs of 4.5 us would take CI past its limit.
      - medium
-     - regulate starts from an operating point with VOUT at 1.90 V and the
-       pump nodes held near their wake-up values, runs 0.9 us, and opens a
-       window of at least 0.4 us 0.2 us after PGOOD; DIS now follows EN alone,
-       so the preset output is not discharged while the sequencer leaves
-       reset.
+     - regulate starts from a preset in regulation (E1) and stops 0.41 us
+       after the first high regulation decision; DIS follows EN alone, so the
+       preset output is not discharged.
      - regulate, 8 samples at each of the four corners, in CI.
    * - C6
      - Two pending rows stated more than was seen.
@@ -205,3 +204,88 @@ The table lists every finding that held for the plan.
        (doc/notes.md, section 4).
      - pump_load at ss_cold for each N; sequence at tt, ss_cold and ff_cold
        with N = 9; pump_load and sequence at every corner in CI.
+   * - E1
+     - regulate at ss_cold opened its window 0.2 us after PGOOD from a
+       1.90 V preset, so its mean held the regulation branch's climb to the
+       trip (first 100 ns 1.938 to 1.956 V, last 1.978 to 1.995 V).
+     - high
+     - regulate starts from a preset between the two trips (VOUT 1.980 V,
+       pump nodes, comparator latches and sequencer state of a tt run in
+       regulation, bench/preset_regulation.spice), prints the state it
+       starts from, opens its window at the first high regulation decision,
+       fails if none comes, and stops 0.41 us later; it prints the means of
+       the window's first and last 100 ns (vout_first_v, vout_last_v) and
+       their difference (drift_mv) beside the ripple.
+     - regulate, 8 samples at each of the four corners, in CI; bench/measure.tcl
+       cases in tests/measure.test (a run with no high decision fails).
+   * - E2
+     - With VREF arriving after EN, both comparators read high and PGOOD
+       rose with VOUT at 0.70 V.
+     - high
+     - Held by the protections part of the design (a reference-present
+       qualification); the datasheet's known limitations state the rule
+       meanwhile, and signoff/pending lists it (reference_present).
+     - The late-VREF bench of the protections part; not run here.
+   * - E3
+     - Between the first high power-good and the first high regulation
+       decision the boost branch was locked out, so a load beyond the
+       regulation branch rode the power-good trip (1.93 V at 15 uA and tt).
+     - medium
+     - The boost rule is armed at the first high power-good decision and the
+       streak of requests counted from there; the texts that blamed pump
+       capacity for the 15 uA sag are corrected.
+     - Logic bench with a loaded pump (regulation branch short of its load,
+       logic.regulation_short); tests/sequencer.test (heavy load: the boost
+       branch joins on the fourth request, VOUT holds the regulation trip);
+       load_step at ss_cold (rows load_step and load_step_pgood); the sequence
+       deck into 15 uA at tt (doc/notes.md, failure 50); sequence at ff_cold
+       (vout_peak_pg_v, vstress_max_v).
+   * - E4
+     - The fit held the 10 pF load fixed, so Rout absorbed the pump's own
+       node charge and the model was right at 10 pF only.
+     - medium
+     - The model adds each running branch's own charge as a capacitance
+       c_pump = gamma C_pump on VOUT, with C_pump the branch's pumping
+       capacitors in the extracted netlist and gamma fitted from a charging
+       run with both branches (model/fit.tcl, fit::pump_charge); the fits
+       stay at 10 pF.
+     - model at every corner (model_wake, 10 pF) and at 30 pF at ss_cold and
+       ff_hot (project row model_wake_load), in CI; tests/fit.test (pump
+       charge recovered from synthetic curves, netlist capacitors found).
+   * - E5
+     - The rail detector compares VDDS with VDD, so a supply ramp with EN
+       high released reset near 0.5 V.
+     - medium
+     - Held by the protections part of the design (a power-on detector);
+       the datasheet states the rule meanwhile, and signoff/pending lists it
+       (power_on_reset).
+     - The supply-ramp bench of the protections part; not run here.
+   * - E6
+     - The efficiency bound in signoff/pending rested on design choices.
+     - medium
+     - Held by the efficiency part of the design; the pending rows no longer
+       call 8 % out of reach.
+     - The breakdown bench of the efficiency part; not run here.
+   * - E7
+     - Any loop fault ran the pump open loop past 3.3 V, and PGOOD rose again
+       at 4.4 V.
+     - high
+     - Held by the protections part of the design (an over-voltage stop and
+       PGOOD low above the band); the datasheet states the rule meanwhile,
+       and signoff/pending lists it (overvoltage_stop).
+     - The VREF-fault bench of the protections part; not run here.
+   * - E8
+     - CI needed about 300 core-minutes, past a 2-core machine's 120
+       minutes.
+     - high
+     - KLU in every transient deck; the step cap at 50 ps only at the fast
+       corners (doc/notes.md, failure 56); regulate from the E1 preset; a
+       sequence run of wake-up, a 1 us window and disable; one ngspice at a
+       time in the model bench; powerdown and core_headroom without the
+       step cap, having no latch that decides.
+     - The CI log's bench total (scripts/signoff_run.sh), README section 3.
+   * - E9
+     - signoff/milbo_design.toml sat in signoff/ although CI never ran it.
+     - low
+     - Moved to bench/milbo_design.toml, with scripts/crossings.sh.
+     - The CI log runs every configuration in signoff/.

@@ -1,5 +1,5 @@
 * ==============================================================================
-* charge.sp  --  One branch of the extracted core charging the discharged output
+* charge.sp  --  Pump branches charging the discharged output
 * ==============================================================================
 * Template of model/model_bench.tcl, which fills in the fields marked with @.
 
@@ -20,17 +20,17 @@ vclock       clk_src  0     pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 rclock       clk_src  gclk  50
 
 * ------------------------------------------------------------------------------
-* Running branch on the clock, the other one's generator input held low
+* Running branches on the clock, an idle generator's input held low
 * ------------------------------------------------------------------------------
 xclk_reg     @CLOCK_REG@    0  ph1_reg    ph2_reg    vdd  vdds  0  milbo_clkgen  drive=1
 xclk_boost   @CLOCK_BOOST@  0  ph1_boost  ph2_boost  vdd  vdds  0  milbo_clkgen  drive=5
 xcore        vdd  vout  ph1_reg  ph2_reg  ph1_boost  ph2_boost  0  0  milbo_pump_core
 
 * ------------------------------------------------------------------------------
-* Output load as in the macro: reservoir, 10 pF, 2 uA and the divider
+* Output load as in the macro: reservoir, fitting load, 2 uA and the divider
 * ------------------------------------------------------------------------------
 xreservoir   vout  0  cap_cmim  w=15u  l=15u  m=30
-cload        vout  0  10p
+cload        vout  0  @LOAD@
 iload        vout  0  2u
 xdivider     vout  tap_pg  tap_reg  0  milbo_divider
 * estimated output wiring, as in milbo_top
@@ -45,11 +45,14 @@ cwire_vout   vout  0  100f
 .ic v(xcore.boost1)=0 v(xcore.boost2)=0 v(xcore.boost3)=0 v(xcore.boost4)=0 v(xcore.boost5)=0
 .ic v(xcore.boost6)=0 v(xcore.boost7)=0 v(xcore.boost8)=0 v(xcore.boost9)=0
 
+* KLU: the same waveforms as the default solver in less CPU
+.option klu
+
 .control
 save v(vout)
 * The run ends once VOUT passes the top of the wake-up span, or at its length
 stop when v(vout) > @LEVEL@
-tran 0.5n @LENGTH@
+tran 1n @LENGTH@
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -122,6 +122,18 @@ proc fit::charge_curve {vopen rout capacitance sink divider times} {
     return $curve
 }
 
+# rms error of charge_curve against samples, in one pass
+proc fit::charge_rms {vopen rout capacitance sink divider times samples} {
+    set conductance [expr {1.0 / $rout + 1.0 / $divider}]
+    set final [expr {($vopen / $rout - $sink) / $conductance}]
+    set rate [expr {-$conductance / $capacitance}]
+    set sum 0.0
+    foreach time $times sample $samples {
+        set sum [expr {$sum + ($final * (1.0 - exp($rate * max($time, 0.0))) - $sample) ** 2}]
+    }
+    return [expr {sqrt($sum / [llength $samples])}]
+}
+
 proc fit::rms_error {curve samples} {
     set sum 0.0
     foreach model $curve sample $samples {
@@ -143,7 +155,7 @@ proc fit::rout {vopen capacitance sink divider times samples {worst 0.05} {low 1
     set span [expr {max([tcl::mathfunc::max {*}$samples] - $first, $first - [tcl::mathfunc::min {*}$samples])}]
     if {$span <= 0} { fail "the charging curve never moves" }
     set cost [lambda {logarithm} {
-        fit::rms_error [fit::charge_curve $vopen [expr {exp($logarithm)}] $capacitance $sink $divider $times] $samples
+        fit::charge_rms $vopen [expr {exp($logarithm)}] $capacitance $sink $divider $times $samples
     } vopen $vopen capacitance $capacitance sink $sink divider $divider times $times samples $samples]
     lassign [minimise $cost [expr {log($low)}] [expr {log($high)}] $grid_points $golden_steps] logarithm edge
     set rout [expr {exp($logarithm)}]
@@ -171,6 +183,163 @@ proc fit::branch {final capacitance sink divider times samples {tolerance 1e-7} 
         set vopen $next
     }
     fail "Vopen and Rout did not converge in $limit steps"
+}
+
+# Per-period means of a charging run up to top, each timed at the middle of
+# its period from the first clock edge
+proc fit::charging_samples {path period start top} {
+    set table [measure::read_table $path {vout}]
+    set means [period_means [dict get $table time] [dict get $table vout] $start $period]
+    set times {}
+    set samples {}
+    foreach mean $means {
+        if {$mean > $top} break
+        lappend times [expr {([llength $times] + 0.5) * $period}]
+        lappend samples $mean
+    }
+    if {[llength $samples] < 4} { fail "$path holds [llength $samples] periods below $top V" }
+    return [list $times $samples]
+}
+
+# ------------------------------------------------------------------------------
+# Pump charge
+# ------------------------------------------------------------------------------
+
+# Branches in parallel as one Thevenin source. Returns {vopen rout}.
+proc fit::parallel {sources} {
+    set conductance 0.0
+    set current 0.0
+    foreach {vopen rout} $sources {
+        set conductance [expr {$conductance + 1.0 / $rout}]
+        set current [expr {$current + $vopen / $rout}]
+    }
+    return [list [expr {$current / $conductance}] [expr {1.0 / $conductance}]]
+}
+
+# Branch fits and the curve of all branches together for one gamma. Each
+# branch takes gamma times its pumping capacitance as pump charge while it
+# runs, and its Rout is fitted to its own charging curve with that charge.
+proc fit::pump_charge_at {gamma branches capacitance sink divider times samples} {
+    set fits [dict create]
+    set sources {}
+    set total $capacitance
+    dict for {name branch} $branches {
+        set c_pump [expr {$gamma * [dict get $branch pumping]}]
+        set result [fit::branch [dict get $branch final] [expr {$capacitance + $c_pump}] $sink $divider \
+                        [dict get $branch times] [dict get $branch samples]]
+        dict set result c_pump $c_pump
+        dict set fits $name $result
+        lappend sources [dict get $result vopen] [dict get $result rout]
+        set total [expr {$total + $c_pump}]
+    }
+    lassign [parallel $sources] vopen rout
+    set curve [charge_curve $vopen $rout $total $sink $divider $times]
+    return [dict create fits $fits rms [rms_error $curve $samples]]
+}
+
+# Gamma of c_pump_b = gamma C_b, with C_b the pumping capacitance of branch b,
+# from the curve of all branches charging together. branches maps each name
+# to a dict of final (free-running output), pumping (C_b), times and samples
+# (its own charging curve). Gamma is searched on a log grid from low to
+# high. A gamma at the edge of that search, a branch that no Rout fits at the
+# best gamma, or a joint curve missed by more than worst times its span fails.
+proc fit::pump_charge {branches capacitance sink divider times samples {worst 0.05} {low 0.02} {high 4.0} {points 16} {steps 24}} {
+    if {[llength $times] != [llength $samples]} { fail "times and samples of the joint curve differ in length" }
+    if {[llength $samples] < 4} { fail "[llength $samples] samples of the joint curve are too few" }
+    if {[dict size $branches] < 2} { fail "the joint curve needs at least two branches" }
+    dict for {name branch} $branches {
+        set pumping [dict get $branch pumping]
+        if {![string is double -strict $pumping] || $pumping <= 0} { fail "pumping capacitance of $name, $pumping, is not positive" }
+    }
+    set span [expr {[tcl::mathfunc::max {*}$samples] - [tcl::mathfunc::min {*}$samples]}]
+    if {$span <= 0} { fail "the joint charging curve never moves" }
+
+    # A gamma for which some branch fit fails costs as much as no fit at all
+    set cost [lambda {logarithm} {
+        if {[catch {fit::pump_charge_at [expr {exp($logarithm)}] $branches $capacitance $sink $divider $times $samples} result]} {
+            return inf
+        }
+        dict get $result rms
+    } branches $branches capacitance $capacitance sink $sink divider $divider times $times samples $samples]
+    lassign [minimise $cost [expr {log($low)}] [expr {log($high)}] $points $steps] logarithm edge
+    set gamma [expr {exp($logarithm)}]
+    if {$edge} { fail [format "no gamma fits the joint charging curve (%.4g at the edge of %g to %g)" $gamma $low $high] }
+
+    set result [pump_charge_at $gamma $branches $capacitance $sink $divider $times $samples]
+    set rms [dict get $result rms]
+    if {$rms > $worst * $span} {
+        fail [format "the best gamma, %.4g, misses the joint charging curve by %.3g V rms over a %.3g V span" $gamma $rms $span]
+    }
+    return [dict create gamma $gamma rms $rms fits [dict get $result fits]]
+}
+
+# ------------------------------------------------------------------------------
+# Pumping capacitors from the netlist
+# ------------------------------------------------------------------------------
+
+# Number in SPICE notation, such as 30p, 1.5meg or 2e-12
+proc fit::spice_number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^\s*([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?\s*$} $text -> mantissa suffix]} {
+        fail "'$text' is not a number"
+    }
+    set scale [expr {$suffix eq "" ? 1.0 : [dict get $scales [string tolower $suffix]]}]
+    return [expr {$mantissa * $scale}]
+}
+
+# Capacitor instances of model in subcircuit cell whose terminal is a pumped
+# node of a branch (reg1, boost9). Returns a dict of branch to a list of
+# {plus minus parameters}, parameters as written in the netlist.
+proc fit::pumping_capacitors {text cell branches {model cap_cmim}} {
+    set lines {}
+    foreach line [split [string map {"\r" ""} $text] "\n"] {
+        if {[string index $line 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set found [dict create]
+    foreach branch $branches { dict set found $branch {} }
+    set inside 0
+    set seen 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {$keyword eq ".subckt"} {
+            set inside [string equal -nocase [lindex $words 1] $cell]
+            if {$inside} { set seen 1 }
+            continue
+        }
+        if {$keyword eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || [string index $keyword 0] ne "x"} continue
+        set nodes {}
+        set parameters {}
+        foreach word [lrange $words 1 end] {
+            if {[string first = $word] >= 0} { lappend parameters $word } else { lappend nodes $word }
+        }
+        if {![string equal -nocase [lindex $nodes end] $model]} continue
+        set terminals [lrange $nodes 0 end-1]
+        if {[llength $terminals] != 2} { fail "$model instance [lindex $words 0] has [llength $terminals] terminals" }
+        set owners {}
+        foreach terminal $terminals {
+            foreach branch $branches {
+                if {[regexp -nocase "^${branch}\[0-9\]+\$" $terminal]} { lappend owners $branch }
+            }
+        }
+        if {[llength [lsort -unique $owners]] > 1} { fail "$model instance [lindex $words 0] joins two branches" }
+        if {[llength $owners]} {
+            dict lappend found [lindex $owners 0] [list {*}$terminals [join $parameters]]
+        }
+    }
+    if {!$seen} { fail "no subcircuit $cell" }
+    foreach branch $branches {
+        if {![llength [dict get $found $branch]]} { fail "$cell has no $model on a node of branch $branch" }
+    }
+    return $found
 }
 
 # ------------------------------------------------------------------------------

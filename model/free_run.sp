@@ -38,9 +38,12 @@ cwire_vout   vout  0  100f
 * ------------------------------------------------------------------------------
 @PRESET@
 
+* KLU: the same waveforms as the default solver in less CPU
+.option klu
+
 .control
 save v(vout)
-tran 0.5n @LENGTH@
+tran 1n @LENGTH@
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -19,6 +19,8 @@ module milbo_model (
     real rout_reg;
     real vopen_boost;
     real rout_boost;
+    real c_pump_reg;
+    real c_pump_boost;
     real c_out;
     real c_load;
     real i_load;
@@ -45,6 +47,8 @@ module milbo_model (
     logic reg_on = 1'b0;
     logic boost_on = 1'b0;
     logic discharge_on = 1'b0;
+    logic reg_pumping = 1'b0;
+    logic boost_pumping = 1'b0;
 
     initial VOUT = 0.0;
 
@@ -70,6 +74,8 @@ module milbo_model (
         rout_reg    = setting("milbo_rout_reg");
         vopen_boost = setting("milbo_vopen_boost");
         rout_boost  = setting("milbo_rout_boost");
+        c_pump_reg   = setting("milbo_c_pump_reg");
+        c_pump_boost = setting("milbo_c_pump_boost");
         c_out       = setting("milbo_c_out");
         c_load      = setting("milbo_c_load");
         i_load      = setting("milbo_i_load");
@@ -83,6 +89,8 @@ module milbo_model (
             $fatal(1, "milbo_model: every resistance must be positive");
         if (!(c_out > 0 && c_load >= 0 && i_load >= 0 && t_reset >= 0))
             $fatal(1, "milbo_model: c_out must be positive, c_load, i_load and t_reset not negative");
+        if (!(c_pump_reg >= 0 && c_pump_boost >= 0))
+            $fatal(1, "milbo_model: pump charge capacitances must not be negative");
         if (!(ratio_reg > 0 && ratio_reg < 1 && ratio_pg > 0 && ratio_pg < 1))
             $fatal(1, "milbo_model: divider ratios must lie between 0 and 1");
     end
@@ -151,18 +159,26 @@ module milbo_model (
     // Output node
     // ------------------------------------------------------------------------------
     // Each branch is a Thevenin source that conducts only while its gated clock
-    // is high, for half of a passed period, so it carries twice its mean current:
+    // is high, for half of a passed period, so it carries twice its mean current.
+    // Throughout a period in which its gated clock passes (on_b), the branch's
+    // own nodes also take c_pump_b of charge per volt of VOUT:
     //   i_b = 2 max(0, Vopen_b - VOUT) / Rout_b
-    //   (c_out + c_load) dVOUT/dt = i_reg + i_boost - i_load - VOUT/r_divider
-    //                               - DIS VOUT/r_discharge
+    //   (c_out + c_load + on_reg c_pump_reg + on_boost c_pump_boost) dVOUT/dt
+    //       = i_reg + i_boost - i_load - VOUT/r_divider - DIS VOUT/r_discharge
     // The equation is linear between events, so each step takes its exact
     // exponential solution.
+    //
+    // on_b spans the whole period, not only the high half, so that over a
+    // period the node follows the fitted (C + c_pump) dV/dt = (Vopen - V)/Rout
+    // - load. With the pump charge in the high half alone, the load would
+    // drain the bare output in the low half and weigh more than in the fit.
 
     task automatic advance();
         real  span_ns;
         real  g_reg;
         real  g_boost;
         real  g_dis;
+        real  capacitance;
         real  source;
         real  conductance;
         real  settle;
@@ -183,10 +199,11 @@ module milbo_model (
             g_dis   = discharge_on ? 1.0 / r_discharge : 0.0;
 
             // Node equation: C dV/dt = source - conductance V
+            capacitance = c_out + c_load + (reg_pumping ? c_pump_reg : 0.0) + (boost_pumping ? c_pump_boost : 0.0);
             source      = g_reg * vopen_reg + g_boost * vopen_boost - i_load;
             conductance = g_reg + g_boost + 1.0 / r_divider + g_dis;
             settle      = source / conductance;
-            VOUT = settle + (VOUT - settle) * $exp(-conductance * 1e-9 * span_ns / (c_out + c_load));
+            VOUT = settle + (VOUT - settle) * $exp(-conductance * 1e-9 * span_ns / capacitance);
 
             // Load sink stops at ground
             if (VOUT < 0.0) VOUT = 0.0;
@@ -199,6 +216,25 @@ module milbo_model (
         reg_on       = gclk_reg;
         boost_on     = gclk_boost;
         discharge_on = dis;
+    end
+
+    // Pumping periods: cleared at each sequencer clock edge and set by a gated
+    // clock edge. The set is nonblocking, so it wins over the clear of the
+    // same edge in either order.
+    always @(posedge clk_seq or negedge EN) begin
+        advance();
+        reg_pumping   = 1'b0;
+        boost_pumping = 1'b0;
+    end
+
+    always @(posedge gclk_reg) begin
+        advance();
+        reg_pumping <= 1'b1;
+    end
+
+    always @(posedge gclk_boost) begin
+        advance();
+        boost_pumping <= 1'b1;
     end
 
     // Fixed step between edges

@@ -9,7 +9,9 @@ source [file join $root bench measure.tcl]
 namespace eval bench {
     variable period        20e-9
     variable clock_start   5e-9
-    variable c_load        10e-12
+    # The fitting runs always charge 10 pF, whatever load a row gives the
+    # wake-up runs, so that another load checks the model where it was not fitted
+    variable fit_load      10e-12
     variable i_load        2e-6
     variable vref          0.6
     variable vref_high     1.2
@@ -25,7 +27,8 @@ namespace eval bench {
     variable after_pgood   0.05e-6
     variable model_stop    10e-6
     variable open_stop     5e-6
-    variable parallel      2
+    # Sign-off counts one core a bench run
+    variable parallel      1
     variable branches      {reg boost}
 
     # Preset free-running states at CLK low: VOUT, then pumped nodes 1 to 9.
@@ -63,6 +66,16 @@ proc bench::setting {name} {
 
 proc bench::number {value} {
     return [format %.9g $value]
+}
+
+# Output load of the wake-up runs: a row's c_load, else the fitting load
+proc bench::wake_load {} {
+    variable fit_load
+    if {![info exists ::env(SIGNOFF_C_LOAD)] || $::env(SIGNOFF_C_LOAD) eq ""} { return $fit_load }
+    if {[catch {fit::spice_number $::env(SIGNOFF_C_LOAD)} value] || $value < 0} {
+        fail "SIGNOFF_C_LOAD = '$::env(SIGNOFF_C_LOAD)' is no capacitance"
+    }
+    return $value
 }
 
 # ------------------------------------------------------------------------------
@@ -112,8 +125,32 @@ proc bench::preset_lines {branch} {
 }
 
 proc bench::clock_fields {branch} {
-    return [list @CLOCK_REG@ [expr {$branch eq "reg" ? "gclk" : "0"}] \
-                @CLOCK_BOOST@ [expr {$branch eq "boost" ? "gclk" : "0"}]]
+    return [list @CLOCK_REG@ [expr {$branch in {reg both} ? "gclk" : "0"}] \
+                @CLOCK_BOOST@ [expr {$branch in {boost both} ? "gclk" : "0"}]]
+}
+
+# Each branch's pumping capacitors as the extracted core holds them, one
+# node a branch against ground, for the network deck's small-signal run
+proc bench::pumping_lines {} {
+    variable branches
+    set channel [open [setting SIGNOFF_NETLIST] r]
+    set text [read $channel]
+    close $channel
+    set found [fit::pumping_capacitors $text milbo_pump_core $branches]
+    set lines {}
+    set measures {}
+    foreach branch $branches {
+        lappend lines "vpumping_$branch  pumping_$branch  0  dc 0 ac 1"
+        set count 0
+        foreach capacitor [dict get $found $branch] {
+            lassign $capacitor - - parameters
+            lappend lines "xpumping_${branch}_[incr count]  pumping_$branch  0  cap_cmim  $parameters"
+        }
+        lappend measures "let c_pumping_$branch = abs(imag(i(vpumping_$branch))) / (2 * pi * 1e6)" \
+                         "echo \"c_pumping_${branch}_f = \$&c_pumping_$branch\""
+        log "$branch: [llength [dict get $found $branch]] pumping capacitors in the extracted core"
+    }
+    return [list @PUMPING@ [join $lines "\n"] @PUMPING_MEASURES@ [join $measures "\n"]]
 }
 
 proc bench::write_decks {} {
@@ -125,30 +162,52 @@ proc bench::write_decks {} {
     variable wake_length
     variable after_pgood
     variable enable
+    variable fit_load
     set common [common_fields]
     set cells [file join [setting PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 
-    # Macro wake-up first: it is the longest run. ff needs the finer step cap.
+    # Macro wake-up at the row's load. ff needs the finer step cap.
     set step [expr {[setting SIGNOFF_PROCESS] eq "ff" ? "50p" : "0.1n"}]
     set jobs [list wake [write_deck wake.sp wake [concat $common [list \
         @CELLS@ $cells @STEP@ $step @LENGTH@ [number $wake_length] @AFTER@ [number $after_pgood] \
-        @HALF@ [number [expr {0.5 * [setting SIGNOFF_VDD]}]] @ENABLE@ [number $enable] @TABLE@ [file join $folder wake.dat]]]]]
+        @LOAD@ [number [wake_load]] @HALF@ [number [expr {0.5 * [setting SIGNOFF_VDD]}]] \
+        @ENABLE@ [number $enable] @TABLE@ [file join $folder wake.dat]]]]]
 
-    lappend jobs network [write_deck network.sp network $common]
+    lappend jobs network [write_deck network.sp network [concat $common [pumping_lines]]]
     lappend jobs discharge [write_deck discharge.sp discharge $common]
     foreach branch [lreverse $branches] {
         lappend jobs free_$branch [write_deck free_run.sp free_$branch [concat $common [clock_fields $branch] [list \
             @PRESET@ [preset_lines $branch] @LENGTH@ [number $free_length] @TABLE@ [file join $folder free_$branch.dat]]]]
-        lappend jobs charge_$branch [write_deck charge.sp charge_$branch [concat $common [clock_fields $branch] [list \
-            @LEVEL@ [number [expr {$span_top + 0.05}]] @LENGTH@ [number $charge_length] \
-            @TABLE@ [file join $folder charge_$branch.dat]]]]
+    }
+
+    # Charging runs at the fitting load, each branch alone and both together
+    foreach run [concat [lreverse $branches] both] {
+        lappend jobs charge_$run [write_deck charge.sp charge_$run [concat $common [clock_fields $run] [list \
+            @LOAD@ [number $fit_load] @LEVEL@ [number [expr {$span_top + 0.05}]] @LENGTH@ [number $charge_length] \
+            @TABLE@ [file join $folder charge_$run.dat]]]]
     }
     return $jobs
 }
 
 # ------------------------------------------------------------------------------
-# ngspice runs, at most two at once
+# ngspice runs
 # ------------------------------------------------------------------------------
+
+# CPU seconds of this process and of its finished children, from /proc
+proc bench::cpu_seconds {{whose children}} {
+    variable ticks
+    if {![info exists ticks]} { set ticks [exec getconf CLK_TCK] }
+    set channel [open /proc/self/stat r]
+    set text [read $channel]
+    close $channel
+    # Fields after the command name, from the state (field 3) on
+    set fields [regexp -all -inline {\S+} [string range $text [string last ")" $text]+1 end]]
+    lassign [lrange $fields 11 14] user system children_user children_system
+    if {$whose eq "children"} {
+        return [expr {double($children_user + $children_system) / $ticks}]
+    }
+    return [expr {double($user + $system + $children_user + $children_system) / $ticks}]
+}
 
 # Lines of an ngspice log that void its results
 proc bench::log_errors {text} {
@@ -170,14 +229,18 @@ proc bench::output {name channel} {
     if {[eof $channel]} { finished $name $channel }
 }
 
+# A run's CPU time is that of the children finished while it ran, which is
+# its own with one run at a time
 proc bench::finished {name channel} {
     variable running
     variable failures
     variable started
-    variable seconds
+    variable cpu_started
     fconfigure $channel -blocking 1
     set status [catch {close $channel} message]
-    dict set seconds $name [expr {([clock milliseconds] - [dict get $started $name]) / 1000.0}]
+    set wall [expr {([clock milliseconds] - [dict get $started $name]) / 1000.0}]
+    set cpu [expr {[cpu_seconds] - [dict get $cpu_started $name]}]
+    log [format "%-14s %7.1f s wall %7.1f s CPU" $name $wall $cpu]
     dict unset running $name
     if {$status} { lappend failures "$name: ngspice exited with an error ($message)" }
 }
@@ -187,7 +250,7 @@ proc bench::run_decks {jobs} {
     variable running [dict create]
     variable failures {}
     variable started [dict create]
-    variable seconds [dict create]
+    variable cpu_started [dict create]
     variable folder
     set queue $jobs
     while {[llength $queue] || [dict size $running]} {
@@ -198,6 +261,7 @@ proc bench::run_decks {jobs} {
             fconfigure $channel -blocking 0
             dict set running $name [pid $channel]
             dict set started $name [clock milliseconds]
+            dict set cpu_started $name [cpu_seconds]
             fileevent $channel readable [list ::bench::output $name $channel]
         }
         if {[llength $failures] && ![dict size $running]} break
@@ -252,23 +316,14 @@ proc bench::free_final {branch} {
     return [dict get $result final]
 }
 
-# Per-period means of the charging run up to the top of the wake-up span,
-# each at the middle of its period from the first clock edge
-proc bench::charge_samples {branch} {
+# Per-period means of a charging run up to the top of the wake-up span
+proc bench::charge_samples {run} {
     variable folder
     variable period
     variable clock_start
     variable span_top
-    set table [measure::read_table [file join $folder charge_$branch.dat] {vout}]
-    set means [fit::period_means [dict get $table time] [dict get $table vout] $clock_start $period]
-    set times {}
-    set samples {}
-    foreach mean $means {
-        if {$mean > $span_top} break
-        lappend times [expr {([llength $times] + 0.5) * $period}]
-        lappend samples $mean
-    }
-    log [format "charge_%s: %d periods up to %.4f V" $branch [llength $samples] [lindex $samples end]]
+    lassign [fit::charging_samples [file join $folder charge_$run.dat] $period $clock_start $span_top] times samples
+    log [format "charge_%s: %d periods up to %.4f V" $run [llength $samples] [lindex $samples end]]
     return [list $times $samples]
 }
 
@@ -337,29 +392,28 @@ proc bench::log {line} {
 proc bench::main {} {
     variable folder [file normalize [setting SIGNOFF_DIR]]
     variable branches
-    variable c_load
+    variable fit_load
     variable i_load
     variable vref
     variable vref_high
     variable model_stop
     variable open_stop
-    variable seconds
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD} { setting $name }
     file delete [file join $folder model_bench.log]
-    log "corner [setting SIGNOFF_CORNER]"
+    set c_load [wake_load]
+    log [format "corner %s, wake-up load %.4g pF" [setting SIGNOFF_CORNER] [expr {1e12 * $c_load}]]
 
-    # Transistor runs, the output network and free runs first
+    # Output network and free runs first, then the charging runs
     set first {}
     set second {}
     foreach {name deck} [write_decks] {
-        if {$name in {wake charge_reg charge_boost}} {
+        if {$name eq "wake" || [string match charge_* $name]} {
             lappend second $name $deck
         } else {
             lappend first $name $deck
         }
     }
     run_decks $first
-    dict for {name time} $seconds { log [format "%-14s %7.1f s" $name $time] }
 
     # Output network
     set c_out       [log_figure network c_out_f]
@@ -367,24 +421,27 @@ proc bench::main {} {
     set ratio_reg   [log_figure network ratio_reg]
     set ratio_pg    [log_figure network ratio_pg]
     set r_discharge [log_figure discharge r_discharge_ohm]
-    set capacitance [expr {$c_out + $c_load}]
+    set capacitance [expr {$c_out + $fit_load}]
 
     # Charging runs
     set finals [dict create]
     foreach branch $branches { dict set finals $branch [free_final $branch] }
     set wake_job [list wake [dict get $second wake]]
     run_decks [dict remove $second wake]
-    dict for {name time} $seconds { log [format "%-14s %7.1f s" $name $time] }
 
-    # Branch fits
-    set fits [dict create]
+    # Branch fits with the pump charge of each branch
+    set curves [dict create]
     foreach branch $branches {
-        set final [dict get $finals $branch]
         lassign [charge_samples $branch] times samples
-        set result [fit::branch $final $capacitance $i_load $r_divider $times $samples]
-        log "$branch: $result"
-        dict set fits $branch $result
+        set pumping [log_figure network c_pumping_${branch}_f]
+        log [format "%s: pumping capacitance %.4g pF" $branch [expr {1e12 * $pumping}]]
+        dict set curves $branch [dict create final [dict get $finals $branch] pumping $pumping times $times samples $samples]
     }
+    lassign [charge_samples both] times samples
+    set joint [fit::pump_charge $curves $capacitance $i_load $r_divider $times $samples]
+    set fits [dict get $joint fits]
+    log [format "gamma %.4f, joint curve rms %.4g V" [dict get $joint gamma] [dict get $joint rms]]
+    foreach branch $branches { log "$branch: [dict get $fits $branch]" }
 
     # Both fitted sources against the load settle at the output below. A pump
     # that settles under the power-good trip can never wake, so its macro run
@@ -400,7 +457,6 @@ proc bench::main {} {
     set wakes [expr {$settled >= $trip}]
     if {$wakes} {
         run_decks $wake_job
-        dict for {name time} $seconds { log [format "%-14s %7.1f s" $name $time] }
     } else {
         log [format "fitted pump settles at %.4f V, below the power-good trip of %.4f V: no macro run" $settled $trip]
     }
@@ -409,10 +465,14 @@ proc bench::main {} {
     set figures [list \
         vopen_reg_v        [dict get $fits reg vopen] \
         rout_reg_kohm      [expr {1e-3 * [dict get $fits reg rout]}] \
+        c_pump_reg_pf      [expr {1e12 * [dict get $fits reg c_pump]}] \
         vopen_boost_v      [dict get $fits boost vopen] \
         rout_boost_kohm    [expr {1e-3 * [dict get $fits boost rout]}] \
+        c_pump_boost_pf    [expr {1e12 * [dict get $fits boost c_pump]}] \
+        gamma              [dict get $joint gamma] \
         vopen_min_v        [expr {min([dict get $fits reg vopen], [dict get $fits boost vopen])}] \
         c_out_pf           [expr {1e12 * $c_out}] \
+        c_load_pf          [expr {1e12 * $c_load}] \
         r_divider_mohm     [expr {1e-6 * $r_divider}] \
         r_discharge_ohm    $r_discharge]
     foreach {name value} $figures {
@@ -424,10 +484,12 @@ proc bench::main {} {
     # model_wake row reads as not measured; the fits above still stand.
     if {!$wakes} {
         puts stderr [format "model bench: the fitted pump settles at %.4f V, below the power-good trip of %.4f V; wake-up figures not printed" $settled $trip]
+        log [format "bench CPU %.1f s" [cpu_seconds all]]
         exit 0
     }
     if {[catch {transistor_wake} measured] && [regexp {wake: (PGOOD never rises|VOUT is outside)} $measured]} {
         puts stderr "model bench: no transistor wake-up at this corner ($measured); wake-up figures not printed"
+        log [format "bench CPU %.1f s" [cpu_seconds all]]
         exit 0
     } elseif {![dict exists $measured wake]} {
         fail $measured
@@ -439,6 +501,7 @@ proc bench::main {} {
     set plusargs [list \
         +milbo_vopen_reg=[number [dict get $fits reg vopen]]     +milbo_rout_reg=[number [dict get $fits reg rout]] \
         +milbo_vopen_boost=[number [dict get $fits boost vopen]] +milbo_rout_boost=[number [dict get $fits boost rout]] \
+        +milbo_c_pump_reg=[number [dict get $fits reg c_pump]]   +milbo_c_pump_boost=[number [dict get $fits boost c_pump]] \
         +milbo_c_out=[number $c_out] +milbo_c_load=[number $c_load] +milbo_i_load=[number $i_load] \
         +milbo_r_divider=[number $r_divider] +milbo_ratio_reg=[number $ratio_reg] +milbo_ratio_pg=[number $ratio_pg] \
         +milbo_r_discharge=[number $r_discharge] +milbo_t_reset=[number [dict get $measured reset]]]
@@ -470,6 +533,7 @@ proc bench::main {} {
     foreach {name value} $figures {
         puts [format "%s = %.6g" $name $value]
     }
+    log [format "bench CPU %.1f s" [cpu_seconds all]]
 }
 
 if {[catch {bench::main} message]} {

@@ -1,5 +1,5 @@
 * ==============================================================================
-* network.sp  --  Reservoir capacitance and divider of the output network
+* network.sp  --  Output network and pumping capacitance of the core
 * ==============================================================================
 * Template of model/model_bench.tcl, which fills in the fields marked with @.
 
@@ -19,6 +19,11 @@ xreservoir  reservoir  0  cap_cmim  w=15u  l=15u  m=30
 vdivider    vout_div   0  2
 xdivider    vout_div   tap_pg  tap_reg  0  milbo_divider
 
+* ------------------------------------------------------------------------------
+* Pumping capacitors of each branch, as extracted, in parallel
+* ------------------------------------------------------------------------------
+@PUMPING@
+
 .control
 op
 let r_divider = -v(vout_div) / i(vdivider)
@@ -32,6 +37,7 @@ echo "ratio_pg = $&ratio_pg"
 ac lin 1 1meg 1meg
 let c_out = abs(imag(i(vreservoir))) / (2 * pi * 1e6)
 echo "c_out_f = $&c_out"
+@PUMPING_MEASURES@
 .endc
 
 .end

@@ -27,11 +27,14 @@ rref   ref_src  vref 1k
 xdut   vdd 0 clk en vref vout pgood  milbo_top
 
 * ------------------------------------------------------------------------------
-* Load: 10 pF and 2 uA at VOUT, one gate input at PGOOD
+* Load: the row's capacitance and 2 uA at VOUT, one gate input at PGOOD
 * ------------------------------------------------------------------------------
-cload  vout  0  10p
+cload  vout  0  @LOAD@
 iload  vout  0  2u
 cpgood pgood 0  5f
+
+* KLU: the same waveforms as the default solver in less CPU
+.option klu
 
 .control
 save v(vout) v(pgood) v(en) v(xdut.rst_n)

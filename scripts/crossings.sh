@@ -5,7 +5,7 @@
 # Usage: [BENCHES="cell clkgen"] scripts/crossings.sh [JOBS]  (logs in build/crossings/)
 set -euo pipefail
 jobs=${1:-4}
-config=signoff/milbo_design.toml
+config=bench/milbo_design.toml
 corners="ss_hot ff_hot_low ss_passive_fast ff_passive_slow"
 benches=${BENCHES:-"cell clkgen comparator tap_ramp core_headroom regulate"}
 mkdir -p build/crossings

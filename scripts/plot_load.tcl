@@ -13,7 +13,7 @@ if {$folder eq "" || $run eq ""} {
 
 # Figures of each load point
 set points {}
-foreach path [glob -nocomplain -directory $folder tt_iload_*_tstop_*/post.log] {
+foreach path [glob -nocomplain -directory $folder tt_iload_*/post.log] {
     set channel [open $path]
     set text [read $channel]
     close $channel
@@ -42,7 +42,7 @@ close $channel
 set script [string map [list TABLE $table RUN $run] {
 set terminal pngcairo size 800,360 font ",10" noenhanced
 set output "doc/load.png"
-set multiplot layout 1,2 title "Regulation at tt against load, 1.2 us runs from a preset state (RUN)"
+set multiplot layout 1,2 title "Regulation at tt against load, runs from a preset state in regulation (RUN)"
 set grid
 set key top left
 set xlabel "load current (uA)"

@@ -9,31 +9,45 @@ set -euo pipefail
 echo "== Open items (signoff/pending)"
 if [ -f signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 
+# CPU seconds of the shell's waited-for children, user and system
+cpu_seconds() {
+    local ticks
+    ticks=$(getconf CLK_TCK)
+    awk -v ticks="$ticks" '{ sub(/.*\) /, ""); split($0, field, " "); print int((field[14] + field[15]) / ticks) }' /proc/$$/stat
+}
+
 status=0
 total=0
+cpu=0
 for config in "$@"; do
     name=$(basename "$config" .toml)
     echo "== signoff run $config"
     start=$(date +%s)
+    # CPU of signoff and of every process that it waited for
+    before=$(cpu_seconds)
     set +e
     signoff run "$config"
     result=$?
     set -e
     ((result == 0)) || status=$result
-    echo "== signoff $name took $(( $(date +%s) - start )) s"
+    used=$(( $(cpu_seconds) - before ))
+    cpu=$(( cpu + used ))
+    echo "== signoff $name took $(( $(date +%s) - start )) s, $used CPU-s"
 
-    # Wall time of each bench run, one thread each, from its folder's files
-    folder=build/signoff/$name/spec
+    # Wall time of each bench run, spec rows and planted faults alike, one
+    # thread each, from its folder's files
+    folder=build/signoff/$name
     [ -d "$folder" ] || continue
     echo "== Bench runs of $name (seconds, from each run folder)"
-    for run in "$folder"/*/*/; do
-        [ -f "$run/cells.spice" ] || continue
-        first=$(stat -c %Y "$run/cells.spice")
+    while read -r cells; do
+        run=$(dirname "$cells")
+        first=$(stat -c %Y "$cells")
         last=$(find "$run" -type f -printf '%T@\n' | sort -n | tail -1 | cut -d. -f1)
         seconds=$(( last - first ))
         total=$(( total + seconds ))
-        printf '%-40s %6d\n' "${run#$folder/}" "$seconds"
-    done
+        printf '%-56s %6d\n' "${run#$folder/}" "$seconds"
+    done < <(find "$folder" -name cells.spice | sort)
 done
 echo "== Bench runs in all: $(( total / 60 )) core-minutes"
+echo "== CPU of the sign-off runs in all: $(( cpu / 60 )) core-minutes"
 exit $status

@@ -147,34 +147,132 @@ test enable-swapped {an EN that falls and never rises fails} -body {
 # Regulate and power-down figures
 # ------------------------------------------------------------------------------
 
-# A regulate run from its preset state: EN high throughout, 1.2 us long
-proc regulate_table {pg_points en_points} {
+# A regulate run from its preset state: EN high throughout, 0.6 us long. VOUT
+# sits at 1.95 V until the first high regulation decision at 0.1 us, then
+# ramps from 1.97 to 2.01 V.
+proc regulate_table {decision_points en_points {pgood_points {0 1.2 0.6e-6 1.2}}} {
     set times {}
-    for {set i 0} {$i <= 1200} {incr i} { lappend times [expr {$i * 1e-9}] }
+    for {set i 0} {$i <= 600} {incr i} { lappend times [expr {$i * 1e-9}] }
     set table [dict create time $times]
-    dict set table vout  [pwl {0 1.9 0.6e-6 1.9 0.60001e-6 2.1 1.2e-6 2.1} $times]
-    dict set table pgood [pwl $pg_points $times]
+    dict set table vout  [pwl {0 1.95 0.09999e-6 1.95 0.1e-6 1.97 0.6e-6 2.01} $times]
+    dict set table pgood [pwl $pgood_points $times]
     dict set table en    [pwl $en_points $times]
-    dict set table vdd   [pwl {0 1.2 1.2e-6 1.2} $times]
-    dict set table idd   [pwl {0 100e-6 1.2e-6 100e-6} $times]
-    dict set table load  [pwl {0 2e-6 1.2e-6 2e-6} $times]
+    dict set table vdd   [pwl {0 1.2 0.6e-6 1.2} $times]
+    dict set table idd   [pwl {0 100e-6 0.6e-6 100e-6} $times]
+    dict set table load  [pwl {0 2e-6 0.6e-6 2e-6} $times]
+    dict set table decision [pwl $decision_points $times]
+    foreach {name value} {run 1.2 armed 1.2 pgood_state 1.2 streak_0 0 streak_1 1.2 pg_count_0 1.2 pg_count_1 0} {
+        dict set table $name [lrepeat [llength $times] $value]
+    }
     return $table
 }
 
-test regulate-window {the window opens 0.2 us after PGOOD and runs to the end} -body {
-    set figures [measure::regulate [regulate_table {0 0 0.3e-6 0 0.301e-6 1.2 1.2e-6 1.2} {0 1.2 1.2e-6 1.2}]]
-    list [near [dict get $figures vout_mean_v] [expr {(0.1 * 1.9 + 0.6 * 2.1) / 0.7}] 0.002] \
-         [near [dict get $figures pgood_us] 0.3005 0.002] \
-         [near [dict get $figures window_us] 0.6995 0.002]
+set decision_at_100ns {0 0 0.1e-6 0 0.10001e-6 1.2 0.2e-6 1.2 0.20001e-6 0 0.6e-6 0}
+set enable_high {0 1.2 0.6e-6 1.2}
+
+test regulate-window {the window runs from the first high regulation decision to the end} -body {
+    set figures [measure::regulate [regulate_table $decision_at_100ns $enable_high]]
+    list [near [dict get $figures vout_mean_v] 1.99 1e-4] \
+         [near [dict get $figures reg_high_us] 0.1 0.001] \
+         [near [dict get $figures window_us] 0.5 0.001] \
+         [near [dict get $figures ripple_mv] 40.0 0.1]
+} -result {1 1 1 1}
+
+test regulate-edges {the first and last 100 ns of a rising window, in order} -body {
+    set figures [measure::regulate [regulate_table $decision_at_100ns $enable_high]]
+    list [near [dict get $figures vout_first_v] 1.974 1e-4] \
+         [near [dict get $figures vout_last_v] 2.006 1e-4] \
+         [near [dict get $figures drift_mv] 32.0 0.1]
 } -result {1 1 1}
 
 test regulate-efficiency {supply current and efficiency over the window} -body {
-    set figures [measure::regulate [regulate_table {0 0 0.3e-6 0 0.301e-6 1.2 1.2e-6 1.2} {0 1.2 1.2e-6 1.2}]]
+    set figures [measure::regulate [regulate_table $decision_at_100ns $enable_high]]
     set vout [dict get $figures vout_mean_v]
     list [near [dict get $figures idd_avg_ua] 100 0.01] \
          [near [dict get $figures load_ua] 2 0.0001] \
          [near [dict get $figures efficiency_pct] [expr {100.0 * $vout * 2e-6 / (1.2 * 100e-6)}] 0.001]
 } -result {1 1 1}
+
+test regulate-state {the preset state is read as logic levels, each bit in its place} -body {
+    set figures [measure::regulate [regulate_table $decision_at_100ns $enable_high]]
+    lmap name {state_run state_armed state_pgood state_streak state_pg_count} { dict get $figures $name }
+} -result {1 1 1 2 1}
+
+test regulate-state-between {a state that starts between the rails fails} -body {
+    set table [regulate_table $decision_at_100ns $enable_high]
+    dict set table armed [lrepeat 601 0.6]
+    measure::regulate $table
+} -returnCodes error -match glob -result {*armed starts at 0.6 V*}
+
+test regulate-pgood-low {the time PGOOD spends low} -body {
+    set figures [measure::regulate [regulate_table $decision_at_100ns $enable_high {0 1.2 0.3e-6 1.2 0.30001e-6 0 0.35e-6 0 0.35001e-6 1.2 0.6e-6 1.2}]]
+    near [dict get $figures pgood_low_ns] 50.0 0.05
+} -result 1
+
+test regulate-no-decision {no window without a high regulation decision} -body {
+    measure::regulate [regulate_table {0 0 0.6e-6 0} $enable_high]
+} -returnCodes error -match glob -result {*no high regulation decision*}
+
+test regulate-decision-high {a decision that starts high is no first decision} -body {
+    measure::regulate [regulate_table {0 1.2 0.6e-6 1.2} $enable_high]
+} -returnCodes error -match glob -result {*starts high*}
+
+test regulate-short-window {a window shorter than 0.4 us fails} -body {
+    measure::regulate [regulate_table {0 0 0.25e-6 0 0.25001e-6 1.2 0.6e-6 1.2} $enable_high]
+} -returnCodes error -match glob -result {*shorter than 0.4 us*}
+
+test regulate-enable-low {EN falling inside the run fails} -body {
+    measure::regulate [regulate_table $decision_at_100ns {0 1.2 0.5e-6 1.2 0.50001e-6 0 0.6e-6 0}]
+} -returnCodes error -match glob -result {*EN is not high*}
+
+# A load step run from the regulation preset: 2 uA, 10 uA from 0.5 to 1.5 us,
+# 2 uA again; VOUT dips to the given level at 0.55 us and to the other one
+# at 1.8 us, and peaks at 2.01 V after the load returns
+proc load_step_table {first_dip second_dip {pgood_points {0 1.2 2.5e-6 1.2}}} {
+    set times {}
+    for {set i 0} {$i <= 2500} {incr i} { lappend times [expr {$i * 1e-9}] }
+    set table [dict create time $times]
+    dict set table vout  [pwl [list 0 1.98 0.5e-6 1.98 0.55e-6 $first_dip 0.7e-6 1.96 1.5e-6 1.96 1.55e-6 2.01 1.7e-6 1.98 1.8e-6 $second_dip 1.9e-6 1.98 2.5e-6 1.98] $times]
+    dict set table pgood [pwl $pgood_points $times]
+    dict set table en    [pwl {0 1.2 2.5e-6 1.2} $times]
+    dict set table load  [pwl {0 2e-6 0.5e-6 2e-6 0.51e-6 10e-6 1.5e-6 10e-6 1.51e-6 2e-6 2.5e-6 2e-6} $times]
+    foreach {name value} {run 1.2 armed 1.2 pgood_state 1.2 streak_0 0 streak_1 0 pg_count_0 0 pg_count_1 0} {
+        dict set table $name [lrepeat [llength $times] $value]
+    }
+    return $table
+}
+
+test load-step-figures {every figure of a known load step} -body {
+    set figures [measure::load_step [load_step_table 1.90 1.95]]
+    list [near [dict get $figures vout_min_v] 1.90 1e-6] \
+         [near [dict get $figures vout_mean_high_v] 1.96 1e-4] \
+         [near [dict get $figures vout_max_after_v] 2.01 1e-6] \
+         [near [dict get $figures load_low_ua] 2.0 1e-6] \
+         [near [dict get $figures load_high_ua] 10.0 1e-6] \
+         [near [dict get $figures pgood_low_ns] 0.0 1e-9]
+} -result {1 1 1 1 1 1}
+
+test load-step-lowest {the lowest VOUT is found in either segment} -body {
+    list [near [dict get [measure::load_step [load_step_table 1.90 1.95]] vout_min_v] 1.90 1e-9] \
+         [near [dict get [measure::load_step [load_step_table 1.95 1.90]] vout_min_v] 1.90 1e-9]
+} -result {1 1}
+
+test load-step-pgood {PGOOD low for 50 ns is counted} -body {
+    set figures [measure::load_step [load_step_table 1.90 1.95 {0 1.2 0.6e-6 1.2 0.60001e-6 0 0.65e-6 0 0.65001e-6 1.2 2.5e-6 1.2}]]
+    near [dict get $figures pgood_low_ns] 50.0 0.05
+} -result 1
+
+test load-step-none {a load that never steps fails} -body {
+    set table [load_step_table 1.90 1.95]
+    dict set table load [lrepeat 2501 2e-6]
+    measure::load_step $table
+} -returnCodes error -match glob -result {*never steps*}
+
+test load-step-no-return {a load that never returns fails} -body {
+    set table [load_step_table 1.90 1.95]
+    dict set table load [pwl {0 2e-6 0.5e-6 2e-6 0.51e-6 10e-6 2.5e-6 10e-6} [dict get $table time]]
+    measure::load_step $table
+} -returnCodes error -match glob -result {*never steps back*}
 
 test supply-not-positive {a supply current that is not positive fails} -body {
     set times {0 1e-6 2e-6}
@@ -186,22 +284,6 @@ test supply-known {supply current and efficiency of a known window} -body {
     set figures [measure::supply [dict create time $times idd {20e-6 40e-6 60e-6} vdd {1.0 1.0 1.0}] 1e-6 2e-6 2.0 5e-6]
     list [near [dict get $figures idd_avg_ua] 50 1e-6] [near [dict get $figures efficiency_pct] 20 1e-6]
 } -result {1 1}
-
-test regulate-no-pgood {no window without PGOOD} -body {
-    measure::regulate [regulate_table {0 0 1.2e-6 0} {0 1.2 1.2e-6 1.2}]
-} -returnCodes error -match glob -result {*PGOOD never rises*}
-
-test regulate-pgood-preset {PGOOD high from the start is no rise} -body {
-    measure::regulate [regulate_table {0 1.2 1.2e-6 1.2} {0 1.2 1.2e-6 1.2}]
-} -returnCodes error -match glob -result {*PGOOD never rises*}
-
-test regulate-short-window {a window shorter than 0.4 us fails} -body {
-    measure::regulate [regulate_table {0 0 0.7e-6 0 0.701e-6 1.2 1.2e-6 1.2} {0 1.2 1.2e-6 1.2}]
-} -returnCodes error -match glob -result {*shorter than 0.4 us*}
-
-test regulate-enable-low {EN falling inside the run fails} -body {
-    measure::regulate [regulate_table {0 0 0.3e-6 0 0.301e-6 1.2 1.2e-6 1.2} {0 1.2 1e-6 1.2 1.001e-6 0 1.2e-6 0}]
-} -returnCodes error -match glob -result {*EN is not high*}
 
 test powerdown-rails {the mean current of each rail over the last microsecond} -body {
     set times {0 1e-6 2e-6 3e-6}

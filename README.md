@@ -143,7 +143,7 @@ run's wall time is also its CPU time, 212 core-minutes in all.
 
 The blocks were also run alone with their design benches, by hand in plain
 ngspice with the kit's corner models or through `signoff sim
-signoff/milbo_design.toml`, during design. The transfer cell's drop
+bench/milbo_design.toml`, during design. The transfer cell's drop
 (bench/cell.sp, OUT at 2 V) follows.
 
 | Corner | 1 uA | 2.5 uA | 5 uA | 10 uA | 25 uA |
@@ -233,7 +233,7 @@ Icarus, Magic, netgen, KLayout and the sign-off command installed):
 sequencer, `make plots RUN="..."` draws the datasheet curves from a whole
 sign-off run,
 `make layout` draws the core into build/layout/, and `make crossings` runs the
-design benches at the crossings of signoff/milbo_design.toml (outside CI).
+design benches at the crossings of bench/milbo_design.toml (outside CI).
 
 The project needs the sign-off command `signoff`. Only its verdict SIGNOFF PASS
 signs the macro off. SIGNOFF OPEN means that every failing item is on the list

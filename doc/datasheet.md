@@ -84,9 +84,12 @@ The comparators evaluate while CLK is low. Their decisions reach the two
 clock gates through logic only, so each decision acts on the next pump
 period, and the output transfer falls in PH1 (CLK high). During wake-up both
 branches pump on every low regulation decision. The boost rule is armed at
-the first high regulation decision. From then on the boost branch pumps only
-while the power-good comparator reads low or after four consecutive low
-regulation decisions.
+the first high power-good decision. From then on the boost branch pumps while
+the power-good comparator reads low, and on the fourth and every further
+consecutive low regulation decision, counted from the first high power-good
+decision or from the last high regulation decision. A load that the
+regulation branch alone cannot carry therefore brings the boost branch in,
+and the loop holds the regulation trip.
 
 PGOOD rises after four consecutive high power-good decisions and falls after
 four consecutive low ones, or at once when EN falls. When EN falls, DIS turns
@@ -97,8 +100,8 @@ The sequencer's registers are listed below.
 | Register | Bits | Function |
 |---|---|---|
 | sync | 2 | EN synchroniser; its last stage is run |
-| armed | 1 | set at the first high regulation decision |
-| streak | 2 | consecutive low regulation decisions once armed, saturating at 3 |
+| armed | 1 | set at the first high power-good decision |
+| streak | 2 | consecutive low regulation decisions once armed, cleared by a high regulation decision, saturating at 3 |
 | pg_count | 2 | consecutive power-good decisions against the present PGOOD |
 | pgood | 1 | power good, before the always-on output gate |
 
@@ -188,14 +191,14 @@ CI run of 7a11863):
 ![Wake-up](wake.png)
 
 VOUT in regulation over the window of the sequence bench, with a detail of
-the pulse skipping (scripts/plot_regulation.gp, CI run of 7a11863):
+the pulse skipping (scripts/plot_regulation.tcl, CI run of @RUN@):
 
 ![Regulation](regulation.png)
 
 Supply current, efficiency and mean VOUT at tt against load, from the
 load_efficiency runs of the regulate bench (scripts/plot_load.tcl, CI run
-of ff15efc). Near 15 uA the pump runs out of capacity and VOUT sags to
-1.93 V:
+of @RUN@). The boost branch joins on the fourth consecutive request in
+regulation, so VOUT holds the regulation trip up to 15 uA:
 
 ![Load](load.png)
 
@@ -213,11 +216,14 @@ when the condition is met, not a mode that it detects.
 | Condition | Behaviour |
 |---|---|
 | CLK stops while EN is high | No comparator evaluates and nothing pumps, so PGOOD stays asserted while the load and the divider discharge VOUT at about 0.12 V/us (20 pF, 2.5 uA). The logic bench shows a fall from 1.98 to 1.74 V over 2 us with PGOOD high, and regulation and power good resume with the clock. PGOOD is valid only while CLK runs. |
-| VREF floating, high or wrong while EN is high | The loop regulates at 3.31 times VREF, so VOUT leaves the 1.88 to 2.12 V band for VREF outside 0.568 to 0.640 V. A VREF above the free-running output divided by 3.31 keeps both comparators low and the pump runs open loop towards that output, 3.65 V at ss_cold to 6.65 V at ff_hot for the drawn core into the 2 uA load and the divider (core_headroom), past the 3.3 V rating of the pump nodes and of the footer gates. In the model bench, VREF at 1.2 V gives 3.97 V at tt, ff_cold and ff_hot after 5 us, and 2.90 V at ss_cold, still rising. VREF must be driven while EN is high. |
+| VREF floating, high or wrong while EN is high | The loop regulates at 3.31 times VREF, so VOUT leaves the 1.88 to 2.12 V band for VREF outside 0.568 to 0.640 V. A VREF above the free-running output divided by 3.31 keeps both comparators low and the pump runs open loop towards that output, 3.65 V at ss_cold to 6.65 V at ff_hot for the drawn core into the 2 uA load and the divider (core_headroom), past the 3.3 V rating of the pump nodes and of the footer gates. Power good has no upper threshold, so PGOOD can be asserted again with VOUT above the band (in the run of finding E7 at ff_cold, with VREF stepped to VDD, PGOOD rose again with VOUT at 4.4 V). In the model bench, VREF at 1.2 V gives 3.97 V at tt, ff_cold and ff_hot after 5 us, and 2.90 V at ss_cold, still rising. VREF must be driven at its level while EN is high. |
+| VREF below its level when EN rises | Both comparators read high once the divider taps turn their input devices on, so PGOOD can rise with VOUT far below the band and the pump stops. In the run of finding E2 (doc/design_review.rst), at tt with VREF held at 0 V until 1.8 us after EN and ramped to 0.6 V over the next 0.5 us, PGOOD was high with VOUT at 0.70 V, falling to 0.57 V, for 1.7 us, and the macro woke normally once VREF arrived. VREF must be settled before EN rises. |
+| VDD ramping with EN high | The rail detector compares the switched rail with VDD itself, so it holds nothing during a supply ramp, and the sequencer leaves reset near 0.5 V of VDD with its flip-flops in an undefined state. EN must stay low until VDD is within its operating range. |
 | Enable from a discharged pump | About 0.15 us after enable the first phase edges push the lowest pump node of a discharged chain 0.19 to 0.55 V below VSS. Each transfer cell's n-well follows the higher of the cell's two nodes and fell to at most 0.22 V below VSS in the first 0.8 us of the sequence bench at the four corners, where the well junction passes some femtocoulombs. The well junction is not in the simulated netlists, so its current and capacitance are estimates (doc/notes.md, section 3). |
 
-A missing-clock detector and an over-voltage stop against a fraction of VDD
-would cover the first two conditions. Neither is built.
+A missing-clock detector, an over-voltage stop against a fraction of VDD, a
+reference-present qualification and a power-on reset would cover the first
+four conditions. None is built.
 
 ## 10 Integration
 
@@ -238,6 +244,7 @@ chip's own.
 |---|---|---|
 | +milbo_vopen_reg, +milbo_rout_reg | regulation branch Thevenin source | model bench fit |
 | +milbo_vopen_boost, +milbo_rout_boost | boost branch Thevenin source | model bench fit |
+| +milbo_c_pump_reg, +milbo_c_pump_boost | each branch's own pump charge, per volt of VOUT, while it runs | model bench fit |
 | +milbo_c_out | reservoir and output wiring | model bench, measured |
 | +milbo_r_divider, +milbo_ratio_reg, +milbo_ratio_pg | divider | model bench, measured |
 | +milbo_r_discharge | discharge switch on resistance | model bench, measured |
@@ -245,10 +252,15 @@ chip's own.
 | +milbo_c_load, +milbo_i_load | load at VOUT | the chip |
 
 The model integrates
-(C_out + C_load) dVOUT/dt = i_reg + i_boost - I_load - VOUT/R_divider - DIS VOUT/R_discharge,
+(C_out + C_load + on_reg C_pump_reg + on_boost C_pump_boost) dVOUT/dt = i_reg + i_boost - I_load - VOUT/R_divider - DIS VOUT/R_discharge,
 where each branch delivers 2 (Vopen - VOUT)/Rout while its gated clock is
-high. It does not model ripple within a period, supply current or the
-pump's internal nodes.
+high, and on_b is 1 through each clock period in which branch b's gated
+clock passes. C_pump_b is gamma times the pumping capacitance of branch b in
+the extracted core, with gamma fitted to a run with both branches charging
+the output. The model is checked against the transistors at 10 pF at the
+four corners and at 30 pF at ss_cold and ff_hot (section 7), so C_load from
+10 to 30 pF is its range. It does not model ripple within a period, supply
+current or the pump's internal nodes.
 
 The sequencer goes through the kit's stock OpenROAD flow with
 `tclsh flow/run_flow.tcl` (flow/config.mk and flow/constraint.sdc), at 50 MHz

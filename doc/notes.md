@@ -57,6 +57,17 @@ models, by hand or through `signoff sim`, made while designing.
 | 47 | tests/faults | Active pumping units drawn at 7.5 um a side in place of 15 um gave a fitted Vopen of 2.89 V (regulation) and 4.50 V (boost) and a headroom of 3.67 V at ss_cold, so no row caught the slip | A quarter of the capacitance still leaves both branches above 2.4 V | The planted unit slip is 5 um a side (tests/faults/pump_units_5um.patch) |
 | 48 | model/fit.tcl | With 5 um units the regulation branch's charging run fell to -0.11 V and the fit refused it as a curve that never rises | The branch delivers less than the 2 uA sink, so the bench's output heads below 0 V, while the fitted curve stopped at 0 V | The fitted curve follows the output below 0 V (tests/fit.test, rout-weak); the 5 um slip then gives a fitted regulation Vopen of 0.80 V, which model_vopen catches, while headroom still reads 3.51 V because the boost branch alone carries the load |
 | 49 | bench/sequence.sp | The lowest pump node falls to -0.31 V (tt) and -0.55 V (ff_cold) in the first 0.6 us after enable, and the n-well that follows it was not measured | A discharged chain meets the first falling phase edges before the first cell refills it | Each transfer cell's well follows the higher of its two nodes, and a short run of the sequence deck's first 0.8 us gave a lowest well of -0.17 V (tt) and -0.22 V (ff_cold); the sequence bench prints it (vwell_min_v), and the row well_floor holds it above -0.3 V (section 3.2) |
+| 50 | rtl/milbo_sequencer.sv | With a load above what the regulation branch alone carries, the loop rode the power-good trip: in the load_efficiency run at 15 uA and tt VOUT stayed between 1.908 and 1.954 V with PGOOD high | The boost rule was armed at the first high regulation decision, which such a load never brings, so the boost branch pumped only on low power-good decisions | The rule is armed at the first high power-good decision and the streak of requests is counted from there; the sequence deck with a 15 uA load at tt then ended at the regulation trip (mean 1.976 V over its last microsecond, PGOOD high, 8 boost pulses in it), and at ff_cold with 2 uA no boost pulse followed the first high power-good decision (VOUT peak after PGOOD 1.995 V, stress 3.001 V) |
+| 51 | bench/logic.tcl | The loaded pump of the logic bench ran with the common 2 uA load, not its own 15 uA | The common and the pump's settings were joined as lists, and the later common entry won | The settings are merged as dicts, the pump's own last, and the bench fails unless one pump's regulation branch settles below the regulation trip (regulation_short) |
+| 52 | bench/regulate.sp | `stop when v(xdut.cmp_reg) > $&half` met an empty half | A `.csparam` line inside the .control block is not read (a plain ngspice-45 deck echoes it empty); it is a netlist line | `.csparam half={vdd/2}` stands in the netlist |
+| 53 | bench/regulate.sp | From a preset of 1.96 V at tt the window's mean was 1.992 V and its last 100 ns 11.6 mV below its first | The regulation branch climbed through the trip and the first decisions overshot; the window still held the settling | The preset is 1.980 V, between the two trips; in 8 samples at tt, ss_cold and ff_cold the first and last 100 ns then agreed within 6 mV, inside the ripple |
+| 54 | bench/regulate.sp | Not adopted: breakpoints every 50 ps in place of the 50 ps step cap ran regulate at ff_cold in 126 s against 133 s | The cap rarely binds between the clock's own breakpoints | The step cap stays |
+| 55 | bench/sequence.sp | Supply current in regulation read 87.2 uA at tt against 81 uA before, and efficiency 3.78 % against 4.08 % | The window now opens at the first high regulation decision with PGOOD high and lasts 1.01 us, instead of the last microsecond of a 7 us run; the difference was not traced further | The window follows the specification's wake-up and regulation sequence; the efficiency rows report the new figure |
+| 56 | benches | regulate at tt took 122 s of CPU for 0.44 us | Every macro bench capped its step at the 50 ps that only the fast corners need (failure 24) | The decks cap the step at 50 ps at 1.32 V, the fast corners' supply, and at 0.1 ns at the others; regulate at tt then took 76 s with the same mean (1.9887 V), ripple (14.27 against 14.28 mV) and supply current (81.02 against 80.92 uA) |
+| 57 | benches | Not adopted: a 0.2 ns step cap at the 1.08 V and 1.2 V corners ran regulate at ss_cold in 72 s against 92 s with the same mean (1.9859 against 1.9860 V), but at tt it stopped with "timestep too small" at 0.316 us | The Newton divergence of failure 24 also reaches tt once the step spans 0.2 ns (ngspice named the bench's clock buffer) | The cap stays at 0.1 ns there |
+| 58 | model/model_bench.tcl | The charging and free runs of the fit took 409 s of CPU at ss_cold | A 0.5 ns print step capped their internal step, and they used the default solver | A 1 ns print step and KLU: 353 s, with the fitted Vopen within 0.1 % and Rout within 1.1 % (regulation branch 437.5 against 441.7 kohm) |
+| 59 | bench/core_headroom.sp | The run took 184 s at tt, and at ss_cold its 3.0 V level was still settling after 3 us | Both levels were held in turn on one copy of the core, and the second level started from the first level's state | Two copies of the core, each held at its own level from its own preset (the 3.0 V state after 5.9 us at ss_cold), run 1 us: 101 s at tt and 103 s at ss_cold, with the surplus at 3.0 V moving by 0.06 and 0.05 uA over the last 0.5 us (figures 4.947 and 3.655 V against 5.034 and 3.646 V) |
+| 60 | bench/pump_load.sp | The run took 197 s for 4 us | It averaged its last microsecond after 3 us from a preset that is already the ss_cold free-running state | The run lasts 2.5 us and averages its last 0.5 us: 3.8678 V against 3.8739 V, still rising 2.6 mV over its last 0.5 us, in 129 s |
 
 ## 2 Runs of the plan's review
 
@@ -182,7 +193,7 @@ the step, and stays 0.25 V inside the 3.3 V rating.
 ## 5 Crossings
 
 `make crossings` (scripts/crossings.sh) runs the shortest bench of each block
-once at the four crossings of signoff/milbo_design.toml: ss at 1.08 V and
+once at the four crossings of bench/milbo_design.toml: ss at 1.08 V and
 105 C (ss_hot), ff at 1.08 V and 105 C (ff_hot_low), ss transistors with cap
 wcs and res bcs at 1.08 V and -20 C (ss_passive_fast), and ff transistors with
 cap bcs and res wcs at 1.32 V and -20 C (ff_passive_slow). The runs below were
