@@ -70,7 +70,9 @@ RUN ?= sign-off run
 SPEC := build/signoff/milbo/spec
 
 plots:
+	@command -v gnuplot >/dev/null || { echo "plots: gnuplot is not on PATH (Debian package gnuplot-nox)" >&2; exit 1; }
 	gnuplot -e "folder='$(SPEC)/sequence'; run='$(RUN)'" scripts/plot_wake.gp
+	gnuplot -e "table='$(SPEC)/sequence/tt/transfer.dat'; run='$(RUN), sequence at tt'" scripts/plot_transfer.gp
 	tclsh scripts/plot_regulation.tcl $(SPEC)/sequence "$(RUN)"
 	tclsh scripts/plot_load.tcl $(SPEC)/regulate "$(RUN)"
 

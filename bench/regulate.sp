@@ -42,13 +42,14 @@ cpgood pgood 0  5f
 * ------------------------------------------------------------------------------
 .include preset_regulation.spice
 
-* Levels for the control section
-.csparam half={vdd/2}
+* Level for the control section: a settled decision. A run stopped halfway
+* through a decision and resumed diverged (doc/notes.md, failure 61).
+.csparam decided={0.9 * vdd}
 
 * Step cap: 50 ps at the fast corners, the only ones at 1.32 V, whose
-* latches can span a decision at 0.1 ns (doc/notes.md, failure 24); 0.1 ns
-* elsewhere, where regulate at tt gave the figures of 50 ps to four digits
-* in 62 % of the CPU (failure 56)
+* latches can span a decision at 0.1 ns (doc/notes.md, failures 24 and 62);
+* 0.1 ns elsewhere, where regulate at tt gave the figures of 50 ps to four
+* digits in 62 % of the CPU (failure 56)
 .csparam step_cap={vdd > 1.3 ? 50e-12 : 100e-12}
 
 * KLU: the same waveforms as the default solver in less CPU
@@ -61,7 +62,7 @@ save v(vout) v(pgood) v(en) v(vdd) i(vvdd) v(xdut.cmp_reg)
 * The run stops 0.41 us after the first high regulation decision, so that
 * the window holds at least 0.4 us. A run with no high decision ends at 1 us,
 * which the measurement fails.
-stop when v(xdut.cmp_reg) > $&half
+stop when v(xdut.cmp_reg) > $&decided
 * The internal step is capped: an uncapped step can span a whole latch
 * decision, and Newton does not recover from the diverged point.
 tran 1n 1u 0 $&step_cap

@@ -35,14 +35,17 @@ iload  vout  0  2u
 cpgood pgood 0  5f
 
 
-* Levels for the control section
+* Levels for the control section. The stop waits for a settled decision: a
+* run stopped halfway through a decision and resumed diverged (doc/notes.md,
+* failure 61).
 .csparam half={vdd/2}
+.csparam decided={0.9 * vdd}
 .csparam high={vdd}
 
 * Step cap: 50 ps at the fast corners, the only ones at 1.32 V, whose
-* latches can span a decision at 0.1 ns (doc/notes.md, failure 24); 0.1 ns
-* elsewhere, where regulate at tt gave the figures of 50 ps to four digits
-* in 62 % of the CPU (failure 56)
+* latches can span a decision at 0.1 ns (doc/notes.md, failures 24 and 62);
+* 0.1 ns elsewhere, where regulate at tt gave the figures of 50 ps to four
+* digits in 62 % of the CPU (failure 56)
 .csparam step_cap={vdd > 1.3 ? 50e-12 : 100e-12}
 
 * KLU: the same waveforms as the default solver in less CPU
@@ -57,7 +60,7 @@ save v(vout) v(xdut.cmp_reg) v(pgood) v(en) v(vdd) i(vvdd) v(clk)
 * The run stops at the first high regulation decision with PGOOD high, EN
 * falls 1 us later, and the run ends 0.2 us after that. A run that never
 * reaches regulation ends at 6.2 us with EN high, which the measurement fails.
-stop when v(xdut.cmp_reg) > $&half when v(pgood) > $&half
+stop when v(xdut.cmp_reg) > $&decided when v(pgood) > $&half
 * The internal step is capped: an uncapped step can span a whole latch
 * decision, and Newton does not recover from the diverged point.
 tran 1n 6.2u 0 $&step_cap uic

@@ -20,7 +20,9 @@ namespace eval bench {
     # than 3 % between a 2 us and a 3.2 us run at tt and ss_cold, and the
     # shorter run saves about 2 CPU-minutes at ss_cold.
     variable charge_length 2e-6
-    variable free_length   1e-6
+    # A free run of 0.5 us gives the asymptote of 1 us within 0.5 % at every
+    # corner, and the same wake-up error
+    variable free_length   0.5e-6
     variable free_skip     10
     variable enable        0.2e-6
     variable wake_length   6.2e-6
@@ -166,11 +168,14 @@ proc bench::write_decks {} {
     set common [common_fields]
     set cells [file join [setting PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 
-    # Macro wake-up at the row's load. ff needs the finer step cap.
+    # Macro wake-up at the row's load, with the step cap of the macro benches:
+    # 50 ps at the fast corners. The run stops once PGOOD has settled high: a
+    # run stopped halfway through a transition and resumed diverged
+    # (doc/notes.md, failure 61).
     set step [expr {[setting SIGNOFF_PROCESS] eq "ff" ? "50p" : "0.1n"}]
     set jobs [list wake [write_deck wake.sp wake [concat $common [list \
         @CELLS@ $cells @STEP@ $step @LENGTH@ [number $wake_length] @AFTER@ [number $after_pgood] \
-        @LOAD@ [number [wake_load]] @HALF@ [number [expr {0.5 * [setting SIGNOFF_VDD]}]] \
+        @LOAD@ [number [wake_load]] @SETTLED@ [number [expr {0.9 * [setting SIGNOFF_VDD]}]] \
         @ENABLE@ [number $enable] @TABLE@ [file join $folder wake.dat]]]]]
 
     lappend jobs network [write_deck network.sp network [concat $common [pumping_lines]]]
@@ -382,6 +387,22 @@ proc bench::model_figure {output name} {
 # Bench
 # ------------------------------------------------------------------------------
 
+# A pump that no model fits still has its free-run figures: they are printed,
+# the bench ends, and the rows of the figures left unprinted read as not
+# measured
+proc bench::free_figures {finals reason} {
+    set vopen_reg [dict get $finals reg]
+    set vopen_boost [dict get $finals boost]
+    foreach {name value} [list vopen_reg_v $vopen_reg vopen_boost_v $vopen_boost \
+                               vopen_min_v [expr {min($vopen_reg, $vopen_boost)}]] {
+        puts [format "%s = %.6g" $name $value]
+    }
+    puts stderr "model bench: $reason; the fit and wake-up figures are not printed"
+    log "no fit: $reason"
+    log [format "bench CPU %.1f s" [cpu_seconds all]]
+    exit 0
+}
+
 proc bench::log {line} {
     variable folder
     set channel [open [file join $folder model_bench.log] a]
@@ -398,6 +419,7 @@ proc bench::main {} {
     variable vref_high
     variable model_stop
     variable open_stop
+    variable span_top
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD} { setting $name }
     file delete [file join $folder model_bench.log]
     set c_load [wake_load]
@@ -426,6 +448,15 @@ proc bench::main {} {
     # Charging runs
     set finals [dict create]
     foreach branch $branches { dict set finals $branch [free_final $branch] }
+    # A branch that runs free below the top of the wake-up span cannot charge
+    # the output over it, so no Rout can be fitted and the charging runs are
+    # left out
+    dict for {branch final} $finals {
+        if {$final < $span_top} {
+            free_figures $finals [format "the %s branch runs free at %.4f V, below the %.2f V top of the wake-up span" \
+                                      $branch $final $span_top]
+        }
+    }
     set wake_job [list wake [dict get $second wake]]
     run_decks [dict remove $second wake]
 
@@ -438,7 +469,10 @@ proc bench::main {} {
         dict set curves $branch [dict create final [dict get $finals $branch] pumping $pumping times $times samples $samples]
     }
     lassign [charge_samples both] times samples
-    set joint [fit::pump_charge $curves $capacitance $i_load $r_divider $times $samples]
+    if {[catch {fit::pump_charge $curves $capacitance $i_load $r_divider $times $samples} joint options]} {
+        if {[dict get $options -errorcode] ne "FIT"} { return -options $options $joint }
+        free_figures $finals [regsub {^fit: } $joint {}]
+    }
     set fits [dict get $joint fits]
     log [format "gamma %.4f, joint curve rms %.4g V" [dict get $joint gamma] [dict get $joint rms]]
     foreach branch $branches { log "$branch: [dict get $fits $branch]" }

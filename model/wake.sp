@@ -39,9 +39,9 @@ cpgood pgood 0  5f
 .control
 save v(vout) v(pgood) v(en) v(xdut.rst_n)
 
-* The run stops a fixed interval after PGOOD rises, or at its length when
-* PGOOD never rises. The step cap is that of the macro benches.
-stop when v(pgood) > @HALF@ when time > @ENABLE@
+* The run stops a fixed interval after PGOOD has risen, or at its length
+* when PGOOD never rises. The step cap is that of the macro benches.
+stop when v(pgood) > @SETTLED@ when time > @ENABLE@
 tran 1n @LENGTH@ 0 @STEP@ uic
 let pgood_time = time[length(time) - 1]
 if pgood_time < @LENGTH@

@@ -251,7 +251,7 @@ The repository is laid out by kind of source.
 | model/ | the real-number model, its wake-up testbench, and the model bench with its decks and fit |
 | flow/ | the OpenROAD flow script, configuration and constraints of the sequencer |
 | scripts/ | synthesis, netlist conversion, set-up, the sign-off wrapper, the crossings and the plots |
-| bench/ | ngspice decks, their measurement script, and the Icarus benches of the sequencer and the logic |
-| signoff/ | locked limits, the macro's and the core's configurations, the design benches with the crossings, and open items |
+| bench/ | ngspice decks, their measurement script, the Icarus benches of the sequencer and the logic, and the design configuration with the crossings (milbo_design.toml, outside CI) |
+| signoff/ | locked limits, the macro's and the core's configurations, and open items; CI signs off every configuration here |
 | tests/ | own tests, with cases/, fixtures/ and the planted faults in faults/ |
 | doc/ | datasheet, design review table, design notes and plots |

@@ -68,6 +68,11 @@ models, by hand or through `signoff sim`, made while designing.
 | 58 | model/model_bench.tcl | The charging and free runs of the fit took 409 s of CPU at ss_cold | A 0.5 ns print step capped their internal step, and they used the default solver | A 1 ns print step and KLU: 353 s, with the fitted Vopen within 0.1 % and Rout within 1.1 % (regulation branch 437.5 against 441.7 kohm) |
 | 59 | bench/core_headroom.sp | The run took 184 s at tt, and at ss_cold its 3.0 V level was still settling after 3 us | Both levels were held in turn on one copy of the core, and the second level started from the first level's state | Two copies of the core, each held at its own level from its own preset (the 3.0 V state after 5.9 us at ss_cold), run 1 us: 101 s at tt and 103 s at ss_cold, with the surplus at 3.0 V moving by 0.06 and 0.05 uA over the last 0.5 us (figures 4.947 and 3.655 V against 5.034 and 3.646 V) |
 | 60 | bench/pump_load.sp | The run took 197 s for 4 us | It averaged its last microsecond after 3 us from a preset that is already the ss_cold free-running state | The run lasts 2.5 us and averages its last 0.5 us: 3.8678 V against 3.8739 V, still rising 2.6 mV over its last 0.5 us, in 129 s |
+| 61 | bench/regulate.sp | In the CI run of 6172379, regulate at ff_cold stopped with "timestep too small" at 6.39 ns in samples 7 and 8 | The run stopped at the first high regulation decision with the comparator output at half the supply, halfway through its transition, and the resumed run diverged | The runs of regulate and sequence stop once the decision has settled at 90 % of the supply, and the model's wake-up runs once PGOOD has; sample 7 at ff_cold then ran to the end (mean 1.9850 V, ripple 25.0 mV) |
+| 62 | benches | Not adopted: the 0.1 ns step cap at the fast corners. regulate at ff_cold stopped with "timestep too small" at 26.3 ns in sample 1, and at ff_hot at 26.6 ns in sample 5 | Failure 24: at 1.32 V a 0.1 ns step can span a latch decision | The fast corners keep 50 ps |
+| 63 | benches | Not adopted: other integration settings for regulate at tt against 81 s of CPU with the trapezoidal rule and 0.1 ns. Gear with 0.4 ns: 66 s; gear with a 1 ns cap: 58 s; gear with 0.2 ns and the trapezoidal rule with 0.2 ns stopped with "timestep too small" at 0.147 and 0.156 us. abstol 1e-9 and vntol 1e-4: 74 s, ripple 17.46 against 16.65 mV; reltol 3e-3: 75 s | The step cap binds at almost every step (4881 accepted points in 0.437 us), so only a larger cap saves much, and which larger cap diverges is not predictable; gear at ff_cold also moved the supply current from 79.3 to 92.7 uA | The trapezoidal rule and the caps of failure 56 stay |
+| 64 | model/model_bench.tcl | The free runs of the fit took 110 s of CPU at ss_cold | Each ran 1 us from a preset that is already near its asymptote | Free runs of 0.5 us: asymptotes within 0.5 % at every corner and the same wake-up errors, refitted from the tables of the CI run of 6172379. Not adopted: charging runs of 1.2 and 1.5 us, which raised the wake-up error at ss_cold and 30 pF from 6.7 % to 12.0 and 9.3 % |
+| 65 | model/model_bench.tcl | In the CI run of 6172379 the planted pump-unit fault left model_vopen with no value instead of failing it | With the regulation branch's pump units shrunk, that branch no longer pumped (asymptote 0.69 V), no gamma fitted the joint charging curve, and the bench exited before printing any figure | When a branch runs free below the 2 V top of the wake-up span, or no gamma fits, the bench prints the free-run figures (vopen_reg_v, vopen_boost_v, vopen_min_v) and ends, so that model_vopen fails on its figure and the other rows read as not measured; refitted from that run's tables, the bench printed vopen_min_v = 0.694 V and left the charging runs out |
 
 ## 2 Runs of the plan's review
 
