@@ -217,7 +217,9 @@ The table lists every finding that held for the plan.
        the window's first and last 100 ns (vout_first_v, vout_last_v) and
        their difference (drift_mv) beside the ripple.
      - regulate, 8 samples at each of the four corners, in CI; bench/measure.tcl
-       cases in tests/measure.test (a run with no high decision fails).
+       cases in tests/measure.test (a run with no high decision fails). In
+       the CI run of 0042e71 the first and last 100 ns differ by -3.3 to 1.9 mV
+       at ss_cold, within each sample's ripple (README, section 3.2).
    * - E2
      - With VREF arriving after EN, both comparators read high and PGOOD
        rose with VOUT at 0.70 V.
@@ -278,12 +280,16 @@ The table lists every finding that held for the plan.
      - CI needed about 300 core-minutes, past a 2-core machine's 120
        minutes.
      - high
-     - KLU in every transient deck; the step cap at 50 ps only at the fast
-       corners (doc/notes.md, failure 56); regulate from the E1 preset; a
-       sequence run of wake-up, a 1 us window and disable; one ngspice at a
-       time in the model bench; powerdown and core_headroom without the
-       step cap, having no latch that decides.
-     - The CI log's bench total (scripts/signoff_run.sh), README section 3.
+     - KLU in every transient deck; the step cap at 75 ps at the fast
+       corners and 0.1 ns at the others (doc/notes.md, failures 56, 57, 62,
+       66 and 67); regulate from the E1 preset; a sequence run of wake-up, a
+       1 us window and disable; every macro run stopped and resumed only at
+       a settled decision (failure 61); one ngspice at a time in the model
+       bench, with free runs of 0.5 us (failure 64); powerdown and
+       core_headroom without the step cap, having no latch that decides.
+     - The CI log's bench total (scripts/signoff_run.sh): 186
+       core-minutes, and 38 minutes on 8 cores, in the CI run of
+       0042e71 (README, section 3.5).
    * - E9
      - signoff/milbo_design.toml sat in signoff/ although CI never ran it.
      - low

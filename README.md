@@ -59,53 +59,96 @@ and LVS in signoff/milbo_core.toml, and every macro bench simulates its
 capacitance-only extraction. The clock generators, divider, comparators and
 the top level are hand-written subcircuits of kit devices with estimated
 wiring, and the sequencer is the kit's standard cells. Every binding transistor
-row of the specification is met at its corners, and so are the model, logic
-and flow rows. Both configurations end SIGNOFF PASS in the CI run of commit
-ff15efc on 2026-12-23. The efficiency stretch rows are missed and gate
+row of the specification is met at its corners, and so are the model, logic,
+flow and project rows. Both configurations end SIGNOFF PASS in the CI run of
+commit 0042e71 on 2026-12-24. The efficiency stretch rows are missed and gate
 nothing; signoff/pending lists them with the other open items.
 doc/datasheet.md is the macro's datasheet.
 
+### 3.1 Rows
+
 The figures below come from one CI run, `HOME=$(mktemp -d) CI=true bash
-.ci/run` in a fresh clone of commit 0bdc980 on 2026-12-23, which ran `make
-test`: `signoff run signoff/milbo_core.toml` ended SIGNOFF PASS and `signoff
-run signoff/milbo.toml` SIGNOFF OPEN. They are read from the reports
+.ci/run` in a fresh clone of commit 0042e71 on 2026-12-24, which ran `make
+test`: `signoff run signoff/milbo_core.toml` and `signoff run
+signoff/milbo.toml` both ended SIGNOFF PASS. They are read from the reports
 (build/signoff/NAME/spec/table.md and values.csv) and the run folders. The
 sign-off table marks the macro rows "schematic" because blocks other than the
 core are schematics; the cells.spice of every macro run holds the core as
-extracted by Magic.
+extracted by Magic. Mismatch figures are the range over 8 fixed seeds.
 
 | Row | Limit | tt | ss_cold | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | function_tt, function (1 = done) | at least 1 | 1 | 1 | 1 | 1 | met |
 | wake (us) | at most 6 | 1.366 | 2.886 | 0.905 | 0.825 | met |
-| vout_mean (V) | 1.88 to 2.12 | 1.9852 | 1.9815 | 1.9882 | 1.9885 | met |
-| vout_mean_mismatch, 8 samples (V) | 1.88 to 2.12 | 1.9804 to 2.0002 | 1.9622 to 1.9757 | 1.9829 to 2.0007 | 1.9811 to 2.0005 | met |
-| ripple (mV) | at most 80 | 16.4 | 9.6 | 21.7 | 26.0 | met |
-| power_down (us) | at most 1.0 | 0.040 | 0.079 | 0.021 | 0.030 | met |
-| idd_regulation (uA) | at most 140 | 81.0 | | | | met |
-| idd_power_down (nA) | at most 500 | | | | 64.4 | met |
-| oxide_stress (V) | at most 3.3 | 2.946 | 2.933 | 3.001 | 2.929 | met at ff_cold, where it is judged |
-| headroom (V) | at least 2.4 | | 3.874 | | | met |
-| core_headroom, drawn core alone (V) | at least 2.4 | 5.035 | 3.646 | 5.781 | 6.654 | met (milbo_core) |
+| vout_mean (V) | 1.88 to 2.12 | 1.9808 | 1.9801 | 1.9833 | 1.9832 | met |
+| vout_mean_mismatch, 8 samples (V) | 1.88 to 2.12 | 1.9771 to 2.0064 | 1.9751 to 2.0022 | 1.9794 to 2.0101 | 1.9809 to 2.0122 | met |
+| ripple (mV) | at most 80 | 17.4 | 9.1 | 22.1 | 26.2 | met |
+| power_down (us) | at most 1.0 | 0.040 | 0.079 | 0.021 | 0.029 | met |
+| idd_regulation (uA) | at most 140 | 87.4 |  |  |  | met |
+| idd_power_down (nA) | at most 500 |  |  |  | 64.3 | met |
+| oxide_stress (V) | at most 3.3 | 3.020 | 2.992 | 2.996 | 2.933 | met at ff_cold, where it is judged |
+| headroom (V) | at least 2.4 |  | 3.868 |  |  | met |
+| core_headroom, drawn core alone (V) | at least 2.4 | 4.947 | 3.655 | 5.611 | 6.459 | met (milbo_core) |
+| model_wake, 10 pF (%) | at most 15 | 7.28 | 4.82 | 8.79 | 9.64 | met |
+| model_wake_load, 30 pF (%) | at most 15 |  | 6.66 |  | 8.26 | met |
+| model_vopen (V) | at least 2.4 |  | 4.153 |  |  | met |
+| well_floor (V) | at least -0.3 | -0.142 | -0.030 | -0.221 | -0.176 | met |
+| load_step, lowest VOUT (V) | at least 1.88 |  | 1.9586 |  |  | met |
+| load_step_pgood, PGOOD low (ns) | at most 0 |  | 0 |  |  | met |
+| logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 |  |  |  | met |
+| flow_violations, flow_setup (ns), flow_hold (ns) | 0, at least 0, at least 0 | 0, 5.886, 0.126 |  |  |  | met |
 | wake_fast, stretch (us) | at most 3.0 | 1.366 | 2.886 | 0.905 | 0.825 | met |
-| efficiency, stretch (%) | at least 8 | 4.08 | | | | missed |
+| efficiency, stretch (%) | at least 8 | 3.78 |  |  |  | missed |
+| load_efficiency, stretch, 2 / 5 / 10 / 15 uA (%) | at least 8 | 4.07 / 5.75 / 6.11 / 6.15 |  |  |  | missed |
 
-The sequence bench enables at 0.2 us from a discharged macro, averages VOUT
-over 4.5 to 6.5 us and disables at 6.5 us. The VOUT peak within 1 us of
-PGOOD is 1.989 / 1.984 / 1.995 / 1.997 V, and the lowest pump node, about
-0.15 us after enable, is -0.40 / -0.19 / -0.55 / -0.54 V at tt / ss_cold /
-ff_cold / ff_hot. The n-wells, which follow the higher node of each cell, stay
-higher; the row well_floor holds them above -0.3 V (doc/notes.md, section
-3.2). The regulate bench starts
-from an operating point with VOUT at 1.90 V and the pump nodes preset, so each
-sample runs 0.9 us; PGOOD rose 0.11 to 0.19 us into the run, and the window,
-from 0.2 us after PGOOD to the end, was 0.51 to 0.59 us long. The
-oxide-stress figure is the envelope of every pump node and every pumping
-capacitor, sampled at 1 ns with the step capped at 50 ps. pump_load starts
-from its free-running state at ss_cold and averages its last microsecond; it
-still rose 4.8 mV over its last 2 us. core_headroom holds the drawn core's
-output at 2.4 V and at 3.0 V and finds where its surplus over the 2 uA sink
-and the divider falls to zero, on the line through the two points.
+### 3.2 Benches
+
+The sequence bench enables at 0.2 us from a discharged macro, stops at the
+first high regulation decision with PGOOD high, lets EN fall 1.01 us later,
+and ends 0.2 us after that. It averages VOUT, the ripple and the supply
+current over the microsecond before EN falls. The VOUT peak within 1 us of
+PGOOD is 1.990 / 1.985 / 1.995 / 1.997 V, and the lowest pump node, about 0.15 us after enable, is
+-0.39 / -0.18 / -0.55 / -0.54 V at tt / ss_cold / ff_cold / ff_hot. The n-wells, which follow the
+higher node of each cell, stay higher; the row well_floor holds them above
+-0.3 V (doc/notes.md, section 3.2). The oxide-stress figure is the envelope
+of every pump node and every pumping capacitor, sampled at 1 ns with the
+step capped at 75 ps at the fast corners and 0.1 ns at the others.
+
+The regulate bench starts from bench/preset_regulation.spice: VOUT at
+1.980 V, between the power-good trip (1.92 V) and the regulation trip
+(1.986 V), with the pump nodes, the comparator latches and the sequencer's
+state (running, power good, boost rule armed, no count under way) of a run in
+regulation at tt. It prints that state, opens its window at the first high
+regulation decision, fails if none comes, and stops 0.41 us later. The
+figures of its 8 samples at each corner follow; at every corner the means of
+the window's first and last 100 ns differ by less than the ripple.
+
+| Figure over 8 samples | tt | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|
+| Mean over the window (V) | 1.9771 to 2.0064 | 1.9751 to 2.0022 | 1.9794 to 2.0101 | 1.9809 to 2.0122 |
+| Mean of the first 100 ns (V) | 1.9779 to 2.0053 | 1.9756 to 2.0018 | 1.9751 to 2.0082 | 1.9751 to 2.0140 |
+| Mean of the last 100 ns (V) | 1.9767 to 2.0063 | 1.9751 to 2.0030 | 1.9802 to 2.0077 | 1.9801 to 2.0075 |
+| Last less first 100 ns (mV) | -4.1 to 1.0 | -3.3 to 1.9 | -5.9 to 5.7 | -12.8 to 5.0 |
+| Ripple, peak to peak (mV) | 14.2 to 19.0 | 7.3 to 13.2 | 19.0 to 24.0 | 25.5 to 32.9 |
+| First high regulation decision (us into the run) | 0.007 to 0.067 | 0.008 to 0.108 | 0.006 to 0.046 | 0.007 to 0.027 |
+| Supply current (uA) | 75.4 to 92.3 | 96.4 to 111.7 | 77.4 to 93.2 | 81.4 to 103.7 |
+
+The load_efficiency row runs the same bench at tt with 2, 5, 10 and 15 uA.
+Once the boost rule is armed, a load beyond the regulation branch's reach
+brings the boost branch in on the fourth consecutive request, and VOUT holds
+the regulation trip up to 15 uA.
+
+| Load | Mean VOUT | First 100 ns | Last 100 ns | Ripple | Supply current | Efficiency |
+|---|---|---|---|---|---|---|
+| 2 uA | 1.9887 V | 1.9883 V | 1.9883 V | 14.3 mV | 81.4 uA | 4.07 % |
+| 5 uA | 1.9859 V | 1.9870 V | 1.9857 V | 15.2 mV | 144.0 uA | 5.75 % |
+| 10 uA | 1.9860 V | 1.9881 V | 1.9910 V | 41.9 mV | 271.1 uA | 6.11 % |
+| 15 uA | 1.9727 V | 1.9731 V | 1.9748 V | 40.2 mV | 400.9 uA | 6.15 % |
+
+The load_step bench starts from the same preset at ss_cold, the weakest
+pump, steps the load from 2 to 10 uA at 0.5 us and back to 2 uA at 1.5 us,
+and ends at 2.5 us. VOUT stays at or above 1.9586 V, averages 1.9742 V
+at 10 uA and peaks at 1.9922 V after the step back; PGOOD never falls.
 
 The powerdown bench at ff_hot starts from the disabled operating point with
 CLK running at the pin, and prints the current of each rail over its last
@@ -113,9 +156,49 @@ microsecond.
 
 | Rail | Current |
 |---|---|
-| VDD pin of the macro (idd_pd_na) | 64.4 nA |
+| VDD pin of the macro (idd_pd_na) | 64.3 nA |
 | switched rail VDDS, the header's channel (idd_vdds_pd_na) | 4.3 nA |
-| the bench's CLK and EN buffers, outside the macro (idd_buffers_pd_na) | 5189 nA |
+| the bench's CLK and EN buffers, outside the macro (idd_buffers_pd_na) | 5147 nA |
+
+pump_load starts from its free-running state at ss_cold and averages its
+last 0.5 us of 2.5 us. core_headroom holds two copies of the drawn core's
+output at 2.4 V and at 3.0 V and finds where its surplus over the 2 uA sink
+and the divider falls to zero, on the line through the two points.
+
+### 3.3 Model
+
+The model bench fits each branch of the extracted core at each corner: Vopen
+from 0.5 us of running free into the divider from a preset state, Rout from
+2 us of charging the discharged output at 10 pF, and gamma, the share of each
+branch's pumping capacitance that its own nodes take from VOUT while it runs,
+from a run with both branches charging. It then runs the model's wake-up
+with the real sequencer, and the transistors' wake-up in its own run of the
+macro, at 10 pF at every corner and at 30 pF at ss_cold and ff_hot.
+
+| Figure | tt | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|
+| Regulation branch Vopen (V) | 6.180 | 4.153 | 7.275 | 8.253 |
+| Regulation branch Rout (kohm) | 349.2 | 435.5 | 290.7 | 288.6 |
+| Regulation branch pump charge C_pump_reg (pF) | 2.43 | 2.11 | 2.59 | 2.34 |
+| Boost branch Vopen (V) | 6.355 | 4.495 | 7.419 | 8.368 |
+| Boost branch Rout (kohm) | 134.3 | 200.8 | 96.0 | 104.6 |
+| Boost branch pump charge C_pump_boost (pF) | 12.14 | 10.53 | 12.95 | 11.71 |
+| gamma | 0.357 | 0.344 | 0.347 | 0.313 |
+| Output capacitance without the load (pF) | 10.20 | 9.18 | 11.21 | 11.21 |
+| Divider resistance (Mohm) | 3.967 | 5.515 | 3.314 | 2.482 |
+| Discharge switch on resistance (ohm) | 1504 | 3200 | 749 | 992 |
+| EN rising to the sequencer reset release (ns) | 81.5 | 135.8 | 59.8 | 55.3 |
+| Model wake-up at 10 pF (us) | 1.465 | 3.025 | 0.985 | 0.905 |
+| Transistor wake-up at 10 pF (us) | 1.366 | 2.886 | 0.905 | 0.825 |
+| Model against transistors at 10 pF (%) | 7.28 | 4.82 | 8.79 | 9.64 |
+| Model wake-up at 30 pF (us) |  | 4.785 |  | 1.305 |
+| Transistor wake-up at 30 pF (us) |  | 4.486 |  | 1.205 |
+| Model against transistors at 30 pF (%) |  | 6.66 |  | 8.26 |
+
+With VREF at 1.2 V the model's output after 5 us is 3.97 / 2.65 / 3.97 / 3.98 V at tt /
+ss_cold / ff_cold / ff_hot (vout_vref_high_v).
+
+### 3.4 Layout and planted faults
 
 The drawn core measures 205.4 x 295.5 um (60702 um2). Its extraction adds
 1625 fF of wiring in all, 34 to 49 fF on a regulation node, 72 to 100 fF on a
@@ -124,22 +207,48 @@ scripts/plot_layout.py from the GDS of `make layout`, shows the two rows of
 transfer cells with the discharge switch above the 12 x 14 array of unit
 capacitors, whose outer ring of 48 units is dummies on VSS.
 
-Both planted faults were caught in that run: tests/faults/core_cap_plate_open
-.patch (a unit capacitor's top plate left off boost9) by LVS of the core, and
-tests/faults/header_gate_on_enable.patch (the rail header's gate on EN) by
-idd_power_down, whose run read 104.8 uA when it was tried by hand at ff_hot.
+Every planted fault was caught in that run. Each is a patch in tests/faults/
+that signoff applies to a copy.
 
-That CI run took 34 minutes on 8 cores; `signoff run` took 254 s for the
-core and 1813 s for the macro. Each ngspice run is one thread, so a bench
-run's wall time is also its CPU time, 212 core-minutes in all.
+| Patch | Slip | Caught by |
+|---|---|---|
+| core_cap_plate_open.patch | a unit capacitor's top plate left off boost9 | LVS of the core (milbo_core) |
+| header_gate_on_enable.patch | the rail header's gate on EN | idd_power_down |
+| pgood_three_decisions.patch | power good after three decisions | logic_bench |
+| cell_well_on_input.patch | every transfer cell's n-well tied to its input node | headroom |
+| pump_units_5um.patch | the active pumping units drawn 5 um a side instead of 15 um | model_vopen (the regulation branch's free-run asymptote is -0.35 V; the bench prints its free-run figures and ends) |
 
-| Bench | Runs | Seconds a run | Simulated |
+### 3.5 CPU
+
+That CI run took 38 minutes on 8 cores; `signoff run` took 118 s
+for the core and 2079 s for the macro. Each ngspice run is one thread, so
+a bench run's wall time is also its CPU time. scripts/signoff_run.sh prints
+each run folder's seconds and the total: 186 core-minutes of bench CPU,
+within the 200 that a two-core machine's 120-minute limit allows with the
+tests and builds. Decks that did not change between the CI runs of 5d529e3
+and 0042e71 took up to a fifth more or less CPU from one run to the other
+(regulate at tt: 77 to 103 s a sample in the first, 64 to 81 s in the
+second), so the margin to 200 core-minutes is of that order. The benches'
+seconds follow.
+
+| Bench | Runs | CPU seconds a run | CPU seconds in all |
 |---|---|---|---|
-| sequence | 4 corners | 1356 (tt), 1495 (ss_cold), 1321 (ff_cold), 1329 (ff_hot) | 7 us |
-| regulate | 8 samples at 4 corners | 167 to 215 | 0.9 us |
-| powerdown | ff_hot | 244 | 1.5 us |
-| pump_load | ss_cold | 156 | 4 us |
-| core_headroom | 4 corners | 218 to 246 | 4 us |
+| sequence | 4 | ff_cold 473, ff_hot 422, ss_cold 809, tt 497 | 2201 |
+| regulate | 36 | tt samples 64 to 81, ss_cold samples 73 to 94, ff_cold samples 87 to 98, ff_hot samples 72 to 81, tt loads 96 to 112 | 2960 |
+| model | 6 | ff_cold 563, ff_hot 487, ff_hot at 30 pF 596, ss_cold 986, ss_cold at 30 pF 1356, tt 648 | 4636 |
+| load_step | 1 | ss_cold 552 | 552 |
+| pump_load | 1 | ss_cold 113 | 113 |
+| powerdown | 1 | ff_hot 52 | 52 |
+| core_headroom | 4 | ff_cold 110, ff_hot 107, ss_cold 104, tt 107 | 428 |
+| flow | 1 | tt 59 | 59 |
+| logic | 1 | tt 2 | 2 |
+| planted faults | 4 | cell_well_on_input_headroom 117, header_gate_on_enable 54, pgood_three_decisions 2, pump_units_5um_model_vopen 41 | 214 |
+| all | 59 | | 11217 |
+
+doc/notes.md, failures 54 to 67, records the levers taken and those measured
+and not adopted.
+
+### 3.6 Design benches
 
 The blocks were also run alone with their design benches, by hand in plain
 ngspice with the kit's corner models or through `signoff sim
@@ -164,58 +273,12 @@ within 2.1 ns, and draw 16 to 29 uA together while clocked. After a 2 V/us
 ramp (bench/tap_ramp.sp) both taps are within 2.6 mV of a held divider,
 referred to VOUT, at the four corners.
 
-doc/transfer_tt.png, drawn by scripts/plot_transfer.gp from the transfer
-table of the CI run's sequence at tt, shows a regulation-branch pulse at
-4.507 us: the last pumped node reg9 rises with PH1 and the output transfer to
+doc/transfer_tt.png, drawn by scripts/plot_transfer.gp (`make plots`) from
+the transfer table of the CI run's sequence at tt, shows a regulation-branch
+pulse: the last pumped node reg9 rises with PH1 and the output transfer to
 VOUT falls in PH1, as planned. doc/notes.md gives the runs that the plan's
 review asks for (section 2), the choice of the stage count (section 4) and
 the crossings (section 5).
-
-The model, logic and flow figures below come from the CI run of ff15efc,
-whose transistor figures equal those above. That run took 62 minutes on 8
-cores and 385 core-minutes of bench runs, on a machine that ran slower than
-for 7a11863 (sequence 2030 to 2213 s a corner against 1321 to 1495 s). The
-model bench took 464 to 793 s a corner, powerdown 415 s, pump_load 240 s,
-flow 91 s and logic 2 s, and the three planted faults of signoff/milbo.toml
-324 s. The CI time is above the aim of about 220 core-minutes.
-
-| Row | Limit | tt | ss_cold | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| model_wake (%) | at most 15 | 8.83 | 11.12 | 4.46 | 4.90 |
-| model_vopen, project row (V) | at least 2.4 | 6.32 | 4.20 | 7.35 | 8.35 |
-| logic_bench (failures) | 0 | 0 | | | |
-| logic_reset (unknown outputs) | 0 | 0 | | | |
-| flow_violations | 0 | 0 | | | |
-| flow_setup (ns) | at least 0 | 5.901 | | | |
-| flow_hold (ns) | at least 0 | 0.126 | | | |
-
-The model bench (model/model_bench.tcl) fits each branch of the extracted
-core as a Thevenin source, runs the model (model/milbo_model.sv with the
-sequencer RTL) in Icarus, and runs the whole macro with the extracted core
-for the transistors' wake-up. The logic bench (bench/logic.tcl) runs a
-self-checking testbench around the model with a strong and a weak pump, and
-the reset test on the RTL and on the kit-cell netlist. The flow script
-(flow/run_flow.tcl) takes the sequencer through the stock OpenROAD flow and
-times the result at the slow and fast Liberty corners with a 5 % derate.
-
-Three more planted faults come with these parts:
-tests/faults/pgood_three_decisions.patch (power good after three decisions)
-is caught by logic_bench, tests/faults/cell_well_on_input.patch (the
-transfer cell's well on its input, in schematic and layout alike, so LVS
-still matches) by headroom at ss_cold, and tests/faults/pump_units_5um.patch
-(the active pumping units drawn at 5 um a side in place of 15 um, again in
-both views) by model_vopen. The last one moves the model: a `signoff sim` of
-the model bench at ss_cold on a patched copy fitted the regulation branch at
-0.80 V and 886 kohm and the boost branch at 4.21 V and 668 kohm, against
-4.20 V and 481 kohm and 4.58 V and 302 kohm for the drawn core. Headroom
-does not catch that slip (3.51 V), because the boost branch alone still
-carries the load. The cell-well slip leaves a pump too collapsed for the
-fit (doc/notes.md, failure 45).
-
-The project row well_floor holds the lowest transfer-cell n-well above
--0.3 V over the sequence bench (figure vwell_min_v). Runs of the deck's first
-0.8 us gave -0.17 / -0.03 / -0.22 / -0.18 V at tt / ss_cold / ff_cold /
-ff_hot (doc/notes.md, section 3.2).
 
 ## 4 Use
 
@@ -225,13 +288,13 @@ Icarus, Magic, netgen, KLayout and the sign-off command installed):
 
 | Command | What it does |
 |---|---|
-| `make sequence` | builds the sequencer netlist and the core's layout and runs the sequence bench at typical, printing its figures (about 23 minutes of one core) |
-| `make test` | runs the project's own tests, builds everything and runs `signoff run` on signoff/milbo_core.toml and signoff/milbo.toml whole (about 62 minutes on 8 cores in the CI run of ff15efc) |
+| `make sequence` | builds the sequencer netlist and the core's layout and runs the sequence bench at typical, printing its figures (about 8 minutes of one core) |
+| `make test` | runs the project's own tests, builds everything and runs `signoff run` on signoff/milbo_core.toml and signoff/milbo.toml whole (about 38 minutes on 8 cores in the CI run of 0042e71) |
 
 `make bench BENCH=powerdown CORNER=ff_hot` runs any bench at one corner
 (model and logic among them), `make flow` runs the OpenROAD flow on the
-sequencer, `make plots RUN="..."` draws the datasheet curves from a whole
-sign-off run,
+sequencer, `make plots RUN="..."` draws the datasheet curves from the run folders of a
+whole sign-off run with gnuplot (Debian package gnuplot-nox),
 `make layout` draws the core into build/layout/, and `make crossings` runs the
 design benches at the crossings of bench/milbo_design.toml (outside CI).
 

@@ -24,13 +24,17 @@ requests. PGOOD is asserted after four consecutive power-good decisions.
 - 2.0 V nominal output, 1.88 to 2.12 V untrimmed over process, supply,
   temperature and mismatch
 - Wake-up from a discharged output in 0.83 to 2.89 us
-- Ripple at most 26 mV peak to peak at the specified load
-- 81 uA supply current in regulation at tt, 64 nA disabled at ff_hot with
+- Ripple at most 26 mV peak to peak at the specified load, 33 mV over
+  mismatch
+- 87 uA supply current in regulation at tt, 64 nA disabled at ff_hot with
   the clock running
+- Holds the regulation trip up to 15 uA at tt, and VOUT at or above 1.959 V
+  through a 2 to 10 uA step at ss_cold
 - Output discharged below 100 mV within 0.08 us of disable
 - No node or pumping capacitor above 3.3 V
 - Synthesised sequencer on the kit's standard cells
-- Real-number SystemVerilog model fitted per corner to the drawn pump core
+- Real-number SystemVerilog model fitted per corner to the drawn pump core,
+  checked against the transistors from 10 to 30 pF
 
 ## 3 Pins
 
@@ -122,63 +126,101 @@ The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C, capacitors bcs),
 ff_cold (1.32 V, -20 C, capacitors wcs) and ff_hot (1.32 V, 105 C, capacitors
 wcs).
 
+The rows hold at the 10 pF load. At 30 pF the transistors wake within
+4.49 us at ss_cold, the slowest corner, in the model bench of the CI run
+of section 7; the model is checked from 10 to 30 pF.
+
 ## 7 Electrical characteristics
 
-The table gives every row of the specification with its limit and the
-figure at each corner, under the conditions of section 6. The view column
-says what was simulated. Extracted means the whole macro on transistors with
-the drawn pump core extracted and the other blocks as schematics with
-estimated wiring, as the sign-off report marks "schematic". Every figure
-but the n-well row comes from the CI run of commit ff15efc on 2026-12-23
-(`signoff run signoff/milbo_core.toml` and `signoff run signoff/milbo.toml`
-in a fresh clone, both SIGNOFF PASS). The transistor figures equal those of
-the CI run of 7a11863, from which the wake-up and regulation curves are
-drawn. Mismatch figures are the range over 8 fixed seeds. The n-well row is
-a project row added later; its figures come from runs of the sequence deck's
-first 0.8 us, and the CI run judges it over the whole bench.
+The table gives every row of the specification and of the project with its
+limit and the figure at each corner, under the conditions of section 6. The
+view column says what was simulated. Extracted means the whole macro on
+transistors with the drawn pump core extracted and the other blocks as
+schematics with estimated wiring, as the sign-off report marks "schematic".
+Every figure comes from the CI run of commit 0042e71 on 2026-12-24 (`signoff run
+signoff/milbo_core.toml` and `signoff run signoff/milbo.toml` in a fresh
+clone, both SIGNOFF PASS). Mismatch figures are the range over 8 fixed seeds.
 
 | Row | Limit | tt | ss_cold | ff_cold | ff_hot | View |
 |---|---|---|---|---|---|---|
-| Mean output in regulation (V) | 1.88 to 2.12 | 1.9852 | 1.9815 | 1.9882 | 1.9885 | extracted |
-| Mean output, 8 mismatch seeds (V) | 1.88 to 2.12 | 1.9804 to 2.0002 | 1.9622 to 1.9757 | 1.9829 to 2.0007 | 1.9811 to 2.0005 | extracted |
-| Wake-up to PGOOD with VOUT in band (us) | at most 6 | 1.366 | 2.886 | 0.905 | 0.825 | extracted |
-| Ripple in regulation, peak to peak (mV) | at most 80 | 16.4 | 9.6 | 21.7 | 26.0 | extracted |
-| Disable to VOUT below 100 mV (us) | at most 1 | 0.040 | 0.079 | 0.021 | 0.030 | extracted |
-| Power-down supply current, CLK running (nA) | at most 500 | | | | 64.4 | extracted |
-| Supply current in regulation at 2 uA (uA) | at most 140 | 81.0 | | | | extracted |
-| Largest pump node or capacitor voltage (V) | at most 3.3 | 2.946 | 2.933 | 3.001 | 2.929 | extracted, judged at ff_cold |
-| Free-running output at 2 uA and the divider (V) | at least 2.4 | | 3.874 | | | extracted |
-| Free-running output of the core alone (V) | at least 2.4 | 5.035 | 3.646 | 5.781 | 6.654 | extracted |
-| Model wake-up against the transistors (%) | at most 15 | 8.83 | 11.12 | 4.46 | 4.90 | model and extracted |
-| Fitted Vopen of the weaker branch (V) | at least 2.4 | 6.32 | 4.20 | 7.35 | 8.35 | model, judged at ss_cold |
-| Lowest transfer-cell n-well, first 0.8 us (V) | at least -0.3 | -0.17 | -0.03 | -0.22 | -0.18 | extracted, `signoff sim` runs of the first 0.8 us of the sequence bench |
-| Sequencer bench failures | 0 | 0 | | | | model with the sequencer RTL |
-| Unknown outputs after reset | 0 | 0 | | | | RTL and kit-cell netlist |
-| Routing violations of the sequencer | 0 | 0 | | | | flow |
-| Setup slack, slow and fast Liberty, 5 % derate (ns) | at least 0 | 5.901 | | | | flow |
-| Hold slack, slow and fast Liberty, 5 % derate (ns) | at least 0 | 0.126 | | | | flow |
-| Wake-up, stretch (us) | at most 3 | 1.366 | 2.886 | 0.905 | 0.825 | extracted, met |
-| Efficiency at 2 uA, stretch (%) | at least 8 | 4.08 | | | | extracted, missed |
+| function_tt, function (1 = done) | at least 1 | 1 | 1 | 1 | 1 | extracted |
+| wake (us) | at most 6 | 1.366 | 2.886 | 0.905 | 0.825 | extracted |
+| vout_mean (V) | 1.88 to 2.12 | 1.9808 | 1.9801 | 1.9833 | 1.9832 | extracted |
+| vout_mean_mismatch, 8 samples (V) | 1.88 to 2.12 | 1.9771 to 2.0064 | 1.9751 to 2.0022 | 1.9794 to 2.0101 | 1.9809 to 2.0122 | extracted |
+| ripple (mV) | at most 80 | 17.4 | 9.1 | 22.1 | 26.2 | extracted |
+| power_down (us) | at most 1.0 | 0.040 | 0.079 | 0.021 | 0.029 | extracted |
+| idd_regulation (uA) | at most 140 | 87.4 |  |  |  | extracted |
+| idd_power_down (nA) | at most 500 |  |  |  | 64.3 | extracted |
+| oxide_stress (V) | at most 3.3 | 3.020 | 2.992 | 2.996 | 2.933 | extracted, judged at ff_cold |
+| headroom (V) | at least 2.4 |  | 3.868 |  |  | extracted |
+| core_headroom, drawn core alone (V) | at least 2.4 | 4.947 | 3.655 | 5.611 | 6.459 | extracted core alone |
+| model_wake, 10 pF (%) | at most 15 | 7.28 | 4.82 | 8.79 | 9.64 | model and extracted |
+| model_wake_load, 30 pF (%) | at most 15 |  | 6.66 |  | 8.26 | model and extracted |
+| model_vopen (V) | at least 2.4 |  | 4.153 |  |  | model fit of the extracted core |
+| well_floor (V) | at least -0.3 | -0.142 | -0.030 | -0.221 | -0.176 | extracted |
+| load_step, lowest VOUT (V) | at least 1.88 |  | 1.9586 |  |  | extracted |
+| load_step_pgood, PGOOD low (ns) | at most 0 |  | 0 |  |  | extracted |
+| logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 |  |  |  | model with the sequencer RTL; RTL and kit-cell netlist |
+| flow_violations, flow_setup (ns), flow_hold (ns) | 0, at least 0, at least 0 | 0, 5.886, 0.126 |  |  |  | flow, slow and fast Liberty |
+| wake_fast, stretch (us) | at most 3.0 | 1.366 | 2.886 | 0.905 | 0.825 | extracted, met |
+| efficiency, stretch (%) | at least 8 | 3.78 |  |  |  | extracted, missed |
+| load_efficiency, stretch, 2 / 5 / 10 / 15 uA (%) | at least 8 | 4.07 / 5.75 / 6.11 / 6.15 |  |  |  | extracted, missed |
 
-The fitted branch sources follow. Rout is fitted to each branch charging the
-output from a discharged state, and Vopen to the branch running free into
-the divider.
+In regulation from a preset state (regulate bench), the 8 mismatch seeds at
+each corner give the figures below.
+
+| Figure over 8 samples | tt | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|
+| Mean over the window (V) | 1.9771 to 2.0064 | 1.9751 to 2.0022 | 1.9794 to 2.0101 | 1.9809 to 2.0122 |
+| Mean of the first 100 ns (V) | 1.9779 to 2.0053 | 1.9756 to 2.0018 | 1.9751 to 2.0082 | 1.9751 to 2.0140 |
+| Mean of the last 100 ns (V) | 1.9767 to 2.0063 | 1.9751 to 2.0030 | 1.9802 to 2.0077 | 1.9801 to 2.0075 |
+| Last less first 100 ns (mV) | -4.1 to 1.0 | -3.3 to 1.9 | -5.9 to 5.7 | -12.8 to 5.0 |
+| Ripple, peak to peak (mV) | 14.2 to 19.0 | 7.3 to 13.2 | 19.0 to 24.0 | 25.5 to 32.9 |
+| First high regulation decision (us into the run) | 0.007 to 0.067 | 0.008 to 0.108 | 0.006 to 0.046 | 0.007 to 0.027 |
+| Supply current (uA) | 75.4 to 92.3 | 96.4 to 111.7 | 77.4 to 93.2 | 81.4 to 103.7 |
+
+At tt the regulate bench gives the following figures against load.
+
+| Load | Mean VOUT | First 100 ns | Last 100 ns | Ripple | Supply current | Efficiency |
+|---|---|---|---|---|---|---|
+| 2 uA | 1.9887 V | 1.9883 V | 1.9883 V | 14.3 mV | 81.4 uA | 4.07 % |
+| 5 uA | 1.9859 V | 1.9870 V | 1.9857 V | 15.2 mV | 144.0 uA | 5.75 % |
+| 10 uA | 1.9860 V | 1.9881 V | 1.9910 V | 41.9 mV | 271.1 uA | 6.11 % |
+| 15 uA | 1.9727 V | 1.9731 V | 1.9748 V | 40.2 mV | 400.9 uA | 6.15 % |
+
+A load step from 2 to 10 uA and back at ss_cold (load_step bench) keeps VOUT
+at or above 1.9586 V and PGOOD high; VOUT averages 1.9742 V at 10 uA.
+
+The model's parameters follow, fitted by the model bench to the extracted
+core at each corner. Vopen is the asymptote of each branch running free into
+the divider, Rout is fitted to each branch charging the discharged output at
+10 pF, and each branch's pump charge C_pump is gamma times its pumping
+capacitance in the extracted netlist, with gamma fitted to a run of both
+branches charging together.
 
 | Figure | tt | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|
-| Regulation branch Vopen (V) | 6.323 | 4.201 | 7.345 | 8.350 |
-| Regulation branch Rout (kohm) | 396.7 | 481.1 | 326.9 | 322.6 |
-| Boost branch Vopen (V) | 6.496 | 4.579 | 7.567 | 8.560 |
-| Boost branch Rout (kohm) | 214.3 | 302.3 | 155.6 | 164.2 |
+| Regulation branch Vopen (V) | 6.180 | 4.153 | 7.275 | 8.253 |
+| Regulation branch Rout (kohm) | 349.2 | 435.5 | 290.7 | 288.6 |
+| Regulation branch pump charge C_pump_reg (pF) | 2.43 | 2.11 | 2.59 | 2.34 |
+| Boost branch Vopen (V) | 6.355 | 4.495 | 7.419 | 8.368 |
+| Boost branch Rout (kohm) | 134.3 | 200.8 | 96.0 | 104.6 |
+| Boost branch pump charge C_pump_boost (pF) | 12.14 | 10.53 | 12.95 | 11.71 |
+| gamma | 0.357 | 0.344 | 0.347 | 0.313 |
 | Output capacitance without the load (pF) | 10.20 | 9.18 | 11.21 | 11.21 |
 | Divider resistance (Mohm) | 3.967 | 5.515 | 3.314 | 2.482 |
 | Discharge switch on resistance (ohm) | 1504 | 3200 | 749 | 992 |
-| EN rising to the sequencer's reset release (ns) | 81.5 | 135.8 | 59.8 | 55.3 |
-| Model wake-up (us) | 1.245 | 2.565 | 0.865 | 0.785 |
+| EN rising to the sequencer reset release (ns) | 81.5 | 135.8 | 59.8 | 55.3 |
+| Model wake-up at 10 pF (us) | 1.465 | 3.025 | 0.985 | 0.905 |
+| Transistor wake-up at 10 pF (us) | 1.366 | 2.886 | 0.905 | 0.825 |
+| Model against transistors at 10 pF (%) | 7.28 | 4.82 | 8.79 | 9.64 |
+| Model wake-up at 30 pF (us) |  | 4.785 |  | 1.305 |
+| Transistor wake-up at 30 pF (us) |  | 4.486 |  | 1.205 |
+| Model against transistors at 30 pF (%) |  | 6.66 |  | 8.26 |
 
-The model wakes 4 to 11 % early. Each branch's own nodes take charge in
-proportion to how fast VOUT rises, which is faster with both branches running
-than in the single-branch runs that the fit uses.
+The model wakes later than the transistors, by at most 9.6 % at
+10 pF and at 30 pF. It does not model the ripple within a period, the supply
+current or the pump's internal nodes (section 10).
 
 ## 8 Typical curves
 
@@ -186,18 +228,18 @@ The curves below are drawn by committed scripts from the run folders of a
 sign-off run (`make plots RUN=...`).
 
 Wake-up at the four corners, from EN rising at 0.2 us (scripts/plot_wake.gp,
-CI run of 7a11863):
+CI run of 0042e71):
 
 ![Wake-up](wake.png)
 
 VOUT in regulation over the window of the sequence bench, with a detail of
-the pulse skipping (scripts/plot_regulation.tcl, CI run of @RUN@):
+the pulse skipping (scripts/plot_regulation.tcl, CI run of 0042e71):
 
 ![Regulation](regulation.png)
 
 Supply current, efficiency and mean VOUT at tt against load, from the
 load_efficiency runs of the regulate bench (scripts/plot_load.tcl, CI run
-of @RUN@). The boost branch joins on the fourth consecutive request in
+of 0042e71). The boost branch joins on the fourth consecutive request in
 regulation, so VOUT holds the regulation trip up to 15 uA:
 
 ![Load](load.png)
@@ -216,7 +258,7 @@ when the condition is met, not a mode that it detects.
 | Condition | Behaviour |
 |---|---|
 | CLK stops while EN is high | No comparator evaluates and nothing pumps, so PGOOD stays asserted while the load and the divider discharge VOUT at about 0.12 V/us (20 pF, 2.5 uA). The logic bench shows a fall from 1.98 to 1.74 V over 2 us with PGOOD high, and regulation and power good resume with the clock. PGOOD is valid only while CLK runs. |
-| VREF floating, high or wrong while EN is high | The loop regulates at 3.31 times VREF, so VOUT leaves the 1.88 to 2.12 V band for VREF outside 0.568 to 0.640 V. A VREF above the free-running output divided by 3.31 keeps both comparators low and the pump runs open loop towards that output, 3.65 V at ss_cold to 6.65 V at ff_hot for the drawn core into the 2 uA load and the divider (core_headroom), past the 3.3 V rating of the pump nodes and of the footer gates. Power good has no upper threshold, so PGOOD can be asserted again with VOUT above the band (in the run of finding E7 at ff_cold, with VREF stepped to VDD, PGOOD rose again with VOUT at 4.4 V). In the model bench, VREF at 1.2 V gives 3.97 V at tt, ff_cold and ff_hot after 5 us, and 2.90 V at ss_cold, still rising. VREF must be driven at its level while EN is high. |
+| VREF floating, high or wrong while EN is high | The loop regulates at 3.31 times VREF, so VOUT leaves the 1.88 to 2.12 V band for VREF outside 0.568 to 0.640 V. A VREF above the free-running output divided by 3.31 keeps both comparators low and the pump runs open loop towards that output, 3.65 V at ss_cold to 6.46 V at ff_hot for the drawn core into the 2 uA load and the divider (core_headroom), past the 3.3 V rating of the pump nodes and of the footer gates. Power good has no upper threshold, so PGOOD can be asserted again with VOUT above the band (in the run of finding E7 at ff_cold, with VREF stepped to VDD, PGOOD rose again with VOUT at 4.4 V). In the model bench, VREF at 1.2 V gives 3.97 to 3.98 V at tt, ff_cold and ff_hot after 5 us, and 2.65 V at ss_cold, still rising. VREF must be driven at its level while EN is high. |
 | VREF below its level when EN rises | Both comparators read high once the divider taps turn their input devices on, so PGOOD can rise with VOUT far below the band and the pump stops. In the run of finding E2 (doc/design_review.rst), at tt with VREF held at 0 V until 1.8 us after EN and ramped to 0.6 V over the next 0.5 us, PGOOD was high with VOUT at 0.70 V, falling to 0.57 V, for 1.7 us, and the macro woke normally once VREF arrived. VREF must be settled before EN rises. |
 | VDD ramping with EN high | The rail detector compares the switched rail with VDD itself, so it holds nothing during a supply ramp, and the sequencer leaves reset near 0.5 V of VDD with its flip-flops in an undefined state. EN must stay low until VDD is within its operating range. |
 | Enable from a discharged pump | About 0.15 us after enable the first phase edges push the lowest pump node of a discharged chain 0.19 to 0.55 V below VSS. Each transfer cell's n-well follows the higher of the cell's two nodes and fell to at most 0.22 V below VSS in the first 0.8 us of the sequence bench at the four corners, where the well junction passes some femtocoulombs. The well junction is not in the simulated netlists, so its current and capacitance are estimates (doc/notes.md, section 3). |

@@ -72,15 +72,15 @@ models, by hand or through `signoff sim`, made while designing.
 | 62 | benches | Not adopted: the 0.1 ns step cap at the fast corners. regulate at ff_cold stopped with "timestep too small" at 26.3 ns in sample 1, and at ff_hot at 26.6 ns in sample 5 | Failure 24: at 1.32 V a 0.1 ns step can span a latch decision | The fast corners keep 50 ps |
 | 63 | benches | Not adopted: other integration settings for regulate at tt against 81 s of CPU with the trapezoidal rule and 0.1 ns. Gear with 0.4 ns: 66 s; gear with a 1 ns cap: 58 s; gear with 0.2 ns and the trapezoidal rule with 0.2 ns stopped with "timestep too small" at 0.147 and 0.156 us. abstol 1e-9 and vntol 1e-4: 74 s, ripple 17.46 against 16.65 mV; reltol 3e-3: 75 s | The step cap binds at almost every step (4881 accepted points in 0.437 us), so only a larger cap saves much, and which larger cap diverges is not predictable; gear at ff_cold also moved the supply current from 79.3 to 92.7 uA | The trapezoidal rule and the caps of failure 56 stay |
 | 64 | model/model_bench.tcl | The free runs of the fit took 110 s of CPU at ss_cold | Each ran 1 us from a preset that is already near its asymptote | Free runs of 0.5 us: asymptotes within 0.5 % at every corner and the same wake-up errors, refitted from the tables of the CI run of 6172379. Not adopted: charging runs of 1.2 and 1.5 us, which raised the wake-up error at ss_cold and 30 pF from 6.7 % to 12.0 and 9.3 % |
-| 65 | model/model_bench.tcl | In the CI run of 6172379 the planted pump-unit fault left model_vopen with no value instead of failing it | With the regulation branch's pump units shrunk, that branch no longer pumped (asymptote 0.69 V), no gamma fitted the joint charging curve, and the bench exited before printing any figure | When a branch runs free below the 2 V top of the wake-up span, or no gamma fits, the bench prints the free-run figures (vopen_reg_v, vopen_boost_v, vopen_min_v) and ends, so that model_vopen fails on its figure and the other rows read as not measured; refitted from that run's tables, the bench printed vopen_min_v = 0.694 V and left the charging runs out |
+| 65 | model/model_bench.tcl | In the CI run of 6172379 the planted pump-unit fault left model_vopen with no value instead of failing it | With the regulation branch's pump units shrunk, that branch no longer pumped (asymptote 0.69 V), no gamma fitted the joint charging curve, and the bench exited before printing any figure | When a branch runs free below the 2 V top of the wake-up span, or no gamma fits, the bench prints the free-run figures (vopen_reg_v, vopen_boost_v, vopen_min_v) and ends, so that model_vopen fails on its figure and the other rows read as not measured; refitted from that run's tables, the bench printed vopen_min_v = 0.694 V and left the charging runs out; in the CI run of 0042e71, with free runs of 0.5 us, it printed -0.35 V, the asymptote of a falling output, and model_vopen failed |
 | 66 | benches | Not adopted: a 0.2 ns step cap at ss_cold, the corner whose latches decide slowest. regulate at ss_cold stopped with "timestep too small" in 7 of its 8 samples, the first at 0.228 us | Failure 57 reaches ss_cold as well once the mismatch samples are run | ss_cold keeps 0.1 ns |
-| 67 | benches | The CI run of 5d529e3 took 207 core-minutes of bench CPU, past the 200 that a two-core machine allows, and the fast corners' runs cost a quarter more than those at tt | The 50 ps step cap at 1.32 V | A 75 ps cap at the fast corners. `signoff sim` of regulate at ff_cold and ff_hot (16 samples) ran 86 to 111 s against 116 to 142 s with 50 ps, with no "timestep too small", and the sample means within 1.3 mV of those of 50 ps; sequence at ff_cold and ff_hot gave the same wake-up (0.905 and 0.825 us), means within 0.4 mV and oxide stress 2.996 against 3.001 V |
+| 67 | benches | The CI run of 5d529e3 took 207 core-minutes of bench CPU, past the 200 that a two-core machine allows, and the fast corners' runs cost a quarter more than those at tt | The 50 ps step cap at 1.32 V | A 75 ps cap at the fast corners. `signoff sim` of regulate at ff_cold and ff_hot (16 samples) ran 86 to 111 s against 116 to 142 s with 50 ps, with no "timestep too small", and the sample means within 1.3 mV of those of 50 ps; sequence at ff_cold and ff_hot gave the same wake-up (0.905 and 0.825 us), means within 0.4 mV and oxide stress 2.996 against 3.001 V. The CI run of 0042e71 then took 186 core-minutes |
 
 ## 2 Runs of the plan's review
 
 The review of the plan (doc/design_review.rst) asks for one run of each case
 below. Unless stated otherwise the figure comes from the CI run of commit
-0bdc980 on 2026-12-23 (README, section 3), with the drawn core extracted, read
+0bdc980 on 2026-12-23 (section 3 of the README at that commit), with the drawn core extracted, read
 from its run folders with the procedures of bench/measure.tcl or, for the
 peaks, from the same waveform tables.
 
