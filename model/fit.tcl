@@ -122,18 +122,6 @@ proc fit::charge_curve {vopen rout capacitance sink divider times} {
     return $curve
 }
 
-# rms error of charge_curve against samples, in one pass
-proc fit::charge_rms {vopen rout capacitance sink divider times samples} {
-    set conductance [expr {1.0 / $rout + 1.0 / $divider}]
-    set final [expr {($vopen / $rout - $sink) / $conductance}]
-    set rate [expr {-$conductance / $capacitance}]
-    set sum 0.0
-    foreach time $times sample $samples {
-        set sum [expr {$sum + ($final * (1.0 - exp($rate * max($time, 0.0))) - $sample) ** 2}]
-    }
-    return [expr {sqrt($sum / [llength $samples])}]
-}
-
 proc fit::rms_error {curve samples} {
     set sum 0.0
     foreach model $curve sample $samples {
@@ -155,7 +143,7 @@ proc fit::rout {vopen capacitance sink divider times samples {worst 0.05} {low 1
     set span [expr {max([tcl::mathfunc::max {*}$samples] - $first, $first - [tcl::mathfunc::min {*}$samples])}]
     if {$span <= 0} { fail "the charging curve never moves" }
     set cost [lambda {logarithm} {
-        fit::charge_rms $vopen [expr {exp($logarithm)}] $capacitance $sink $divider $times $samples
+        fit::rms_error [fit::charge_curve $vopen [expr {exp($logarithm)}] $capacitance $sink $divider $times] $samples
     } vopen $vopen capacitance $capacitance sink $sink divider $divider times $times samples $samples]
     lassign [minimise $cost [expr {log($low)}] [expr {log($high)}] $grid_points $golden_steps] logarithm edge
     set rout [expr {exp($logarithm)}]
