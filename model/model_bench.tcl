@@ -397,8 +397,13 @@ proc bench::free_figures {finals reason} {
                                vopen_min_v [expr {min($vopen_reg, $vopen_boost)}]] {
         puts [format "%s = %.6g" $name $value]
     }
-    puts stderr "model bench: $reason; the fit and wake-up figures are not printed"
     log "no fit: $reason"
+    stop_early "$reason; the fit and wake-up figures are not printed"
+}
+
+# The bench ends with the figures printed so far and the reason on stderr
+proc bench::stop_early {reason} {
+    puts stderr "model bench: $reason"
     log [format "bench CPU %.1f s" [cpu_seconds all]]
     exit 0
 }
@@ -517,14 +522,10 @@ proc bench::main {} {
     # A macro that never wakes leaves the wake-up figures unprinted, so the
     # model_wake row reads as not measured; the fits above still stand.
     if {!$wakes} {
-        puts stderr [format "model bench: the fitted pump settles at %.4f V, below the power-good trip of %.4f V; wake-up figures not printed" $settled $trip]
-        log [format "bench CPU %.1f s" [cpu_seconds all]]
-        exit 0
+        stop_early [format "the fitted pump settles at %.4f V, below the power-good trip of %.4f V; wake-up figures not printed" $settled $trip]
     }
     if {[catch {transistor_wake} measured] && [regexp {wake: (PGOOD never rises|VOUT is outside)} $measured]} {
-        puts stderr "model bench: no transistor wake-up at this corner ($measured); wake-up figures not printed"
-        log [format "bench CPU %.1f s" [cpu_seconds all]]
-        exit 0
+        stop_early "no transistor wake-up at this corner ($measured); wake-up figures not printed"
     } elseif {![dict exists $measured wake]} {
         fail $measured
     }
