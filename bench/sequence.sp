@@ -42,11 +42,8 @@ cpgood pgood 0  5f
 .csparam decided={0.9 * vdd}
 .csparam high={vdd}
 
-* Step cap: 75 ps at the fast corners, the only ones at 1.32 V, whose
-* latches can span a decision at 0.1 ns (doc/notes.md, failures 24, 62 and
-* 67); 0.1 ns elsewhere, where regulate at tt gave the figures of 50 ps to
-* four digits in 62 % of the CPU (failure 56)
-.csparam step_cap={vdd > 1.3 ? 75e-12 : 100e-12}
+* Step cap of the macro benches
+.include step_cap.spice
 
 * KLU: the same waveforms as the default solver in less CPU
 .option klu

@@ -168,13 +168,12 @@ proc bench::write_decks {} {
     set common [common_fields]
     set cells [file join [setting PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 
-    # Macro wake-up at the row's load, with the step cap of the macro benches:
-    # 75 ps at the fast corners. The run stops once PGOOD has settled high: a
+    # Macro wake-up at the row's load, with the step cap of the macro benches
+    # (bench/step_cap.spice). The run stops once PGOOD has settled high: a
     # run stopped halfway through a transition and resumed diverged
     # (doc/notes.md, failure 61).
-    set step [expr {[setting SIGNOFF_PROCESS] eq "ff" ? "75p" : "0.1n"}]
     set jobs [list wake [write_deck wake.sp wake [concat $common [list \
-        @CELLS@ $cells @STEP@ $step @LENGTH@ [number $wake_length] @AFTER@ [number $after_pgood] \
+        @CELLS@ $cells @LENGTH@ [number $wake_length] @AFTER@ [number $after_pgood] \
         @LOAD@ [number [wake_load]] @SETTLED@ [number [expr {0.9 * [setting SIGNOFF_VDD]}]] \
         @ENABLE@ [number $enable] @TABLE@ [file join $folder wake.dat]]]]]
 

@@ -36,13 +36,16 @@ cpgood pgood 0  5f
 * KLU: the same waveforms as the default solver in less CPU
 .option klu
 
+* Step cap of the macro benches
+.include @ROOT@/bench/step_cap.spice
+
 .control
 save v(vout) v(pgood) v(en) v(xdut.rst_n)
 
 * The run stops a fixed interval after PGOOD has risen, or at its length
 * when PGOOD never rises. The step cap is that of the macro benches.
 stop when v(pgood) > @SETTLED@ when time > @ENABLE@
-tran 1n @LENGTH@ 0 @STEP@ uic
+tran 1n @LENGTH@ 0 $&step_cap uic
 let pgood_time = time[length(time) - 1]
 if pgood_time < @LENGTH@
   delete all
