@@ -228,8 +228,10 @@ within the 200 that a two-core machine's 120-minute limit allows with the
 tests and builds. Decks that did not change between the CI runs of 5d529e3
 and 0042e71 took up to a fifth more or less CPU from one run to the other
 (regulate at tt: 77 to 103 s a sample in the first, 64 to 81 s in the
-second), so the margin to 200 core-minutes is of that order. The benches'
-seconds follow.
+second), so the margin to 200 core-minutes is of that order: the CI run of 1ef05b9,
+whose decks give the same figures to the last digit of values.csv, took 195
+core-minutes and 42 minutes. The benches' seconds in the CI run of 0042e71
+follow.
 
 | Bench | Runs | CPU seconds a run | CPU seconds in all |
 |---|---|---|---|
