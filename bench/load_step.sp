@@ -8,6 +8,9 @@
 .include ../ip/milbo_clkgen.spice
 .include ../ip/milbo_divider.spice
 .include ../ip/milbo_comparator.spice
+.include ../ip/milbo_power_on.spice
+.include ../ip/milbo_reference_check.spice
+.include ../ip/milbo_clock_monitor.spice
 .include ../build/rtl/milbo_sequencer.spice
 
 * ------------------------------------------------------------------------------

@@ -45,19 +45,23 @@ file mkdir $work
 # regulation branch barely holds the load, so its boost branch joins on the
 # fourth request in regulation. The loaded pump is the strong one into 15 uA,
 # where its regulation branch alone settles near 0.6 V, so only the boost
-# branch joining on requests holds the regulation trip.
+# branch joining on requests holds the regulation trip. The reference window
+# is wide enough for the VREF steps that force decisions.
 
 set common {
-    milbo_c_out        10e-12
-    milbo_c_load       10e-12
-    milbo_c_pump_reg   0
-    milbo_c_pump_boost 0
-    milbo_i_load       2e-6
-    milbo_r_divider    4e6
-    milbo_ratio_reg    0.3020833
-    milbo_ratio_pg     0.3125
-    milbo_r_discharge  200
-    milbo_t_reset      50e-9
+    milbo_c_out           10e-12
+    milbo_c_load          10e-12
+    milbo_c_pump_reg      0
+    milbo_c_pump_boost    0
+    milbo_i_load          2e-6
+    milbo_r_divider       4e6
+    milbo_ratio_reg       0.3020833
+    milbo_ratio_pg        0.3125
+    milbo_r_discharge     200
+    milbo_t_reset         50e-9
+    milbo_vref_present    0.2
+    milbo_vref_high       1.1
+    milbo_t_clock_missing 300e-9
 }
 
 set pumps {

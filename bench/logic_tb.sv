@@ -21,6 +21,7 @@ module logic_tb;
     localparam real VREF_HIGH    = 0.3;
     localparam real VREF_LOW     = 1.0;
     localparam real VREF_REQUEST = 0.612;
+    localparam real VREF_FAULT   = 1.2;
 
     logic  CLK;
     logic  EN = 1'b0;
@@ -77,6 +78,11 @@ module logic_tb;
     end
 
     always @(posedge dut.cmp_clk) decisions_taken = decisions_taken + 1;
+
+    integer reg_pulses = 0;
+    integer boost_pulses = 0;
+    always @(posedge dut.gclk_reg)   reg_pulses = reg_pulses + 1;
+    always @(posedge dut.gclk_boost) boost_pulses = boost_pulses + 1;
 
     // ------------------------------------------------------------------------------
     // Reference sequencer
@@ -219,7 +225,7 @@ module logic_tb;
             rise_runs = $sformatf("%s %0d", rise_runs, high_run);
             if (high_run != 4) rise_ok = 1'b0;
         end
-        if (EN === 1'b1 && pgood_before === 1'b1 && PGOOD === 1'b0) begin
+        if (EN === 1'b1 && dut.rst_n === 1'b1 && pgood_before === 1'b1 && PGOOD === 1'b0) begin
             fall_runs = $sformatf("%s %0d", fall_runs, low_run);
             if (low_run != 4) fall_ok = 1'b0;
         end
@@ -264,6 +270,19 @@ module logic_tb;
             if (PGOOD !== 1'b1) pgood_held = 1'b0;
         end
         mean_v = sum_v / count;
+    endtask
+
+    // Whether PGOOD is ever high over a span, and the highest VOUT
+    task automatic watch_low(input real span_ns, output bit pgood_seen, output real high_v);
+        real start_ns;
+        start_ns   = $realtime;
+        pgood_seen = 1'b0;
+        high_v     = VOUT;
+        while ($realtime - start_ns < span_ns) begin
+            #0.25;
+            if (PGOOD !== 1'b0) pgood_seen = 1'b1;
+            if (VOUT > high_v)  high_v = VOUT;
+        end
     endtask
 
     // Settled VOUT of the regulation branch alone, pumping every period
@@ -337,6 +356,11 @@ module logic_tb;
         integer joins_before;
         integer joins_request;
         integer joins_regulation;
+        integer pulses_before;
+        integer pulses;
+        bit    pgood_seen;
+        real   stop_ns;
+        real   fall_ns;
 
         void'($value$plusargs("logic_pump=%s", pump));
 
@@ -423,22 +447,67 @@ module logic_tb;
                 choose(wake_ns > 0.0, $sformatf("woke %.3f us after EN, %0d boost pulses on a high power-good decision before the fourth request", 1e-3 * wake_ns, early_boosts),
                        "PGOOD or VOUT not there within 6 us"));
 
-        // CLK stopped with EN high
-        watch(1000, low_v, high_v, mean_v, held);
+        // VREF missing at enable: no pulse and PGOOD low until it arrives
+        disable_macro(pgood_low, discharging, off_ns);
+        #500;
+        VREF = 0.0;
+        pulses_before = reg_pulses + boost_pulses;
+        EN = 1'b1;
+        watch_low(1000, pgood_seen, high_v);
+        pulses = reg_pulses + boost_pulses - pulses_before;
+        pass = !pgood_seen && pulses == 0 && high_v < OFF_LEVEL;
+        VREF = VREF_NOMINAL;
+        wake(WAKE_LIMIT_NS, wake_ns);
+        #1000;
+        verdict("late_vref", pass && wake_ns > 0.0,
+                $sformatf("VREF at 0 V for 1 us after EN: PGOOD %s, %0d pump pulses, VOUT at most %.4f V; %s",
+                          choose(pgood_seen, "rose", "low"), pulses, high_v,
+                          choose(wake_ns > 0.0, $sformatf("woke %.3f us after VREF", 1e-3 * wake_ns), "no wake-up after VREF")));
+
+        // VREF stepped above its window in regulation: PGOOD low at once, no
+        // new pulse, and regulation again once it returns. A pulse under way
+        // ends with its clock phase.
+        VREF = VREF_FAULT;
+        #0.5;
+        pgood_low = PGOOD === 1'b0;
+        @(negedge CLK);
+        #1;
+        pulses_before = reg_pulses + boost_pulses;
+        stop_v = VOUT;
+        watch_low(1000, pgood_seen, high_v);
+        pulses = reg_pulses + boost_pulses - pulses_before;
+        pass = pgood_low && !pgood_seen && pulses == 0 && high_v <= stop_v;
+        VREF = VREF_NOMINAL;
+        wake(WAKE_LIMIT_NS, wake_ns);
+        #1000;
+        verdict("vref_fault", pass && wake_ns > 0.0,
+                $sformatf("VREF at %.1f V for 1 us: PGOOD %s, %0d pump pulses, VOUT at most %.4f V from %.4f V; %s",
+                          VREF_FAULT, choose(pgood_low && !pgood_seen, "low within 0.5 ns", "not held low"),
+                          pulses, high_v, stop_v,
+                          choose(wake_ns > 0.0, "back in regulation", "not back in regulation")));
+
+        // CLK stopped with EN high: PGOOD falls within 1 us, and the macro
+        // wakes again when CLK returns
         @(negedge CLK);
         clock_on = 1'b0;
-        #1;
+        stop_ns = $realtime;
         stop_v = VOUT;
+        #1;
         decisions_before = decisions_taken;
-        watch(2000, low_v, high_v, mean_v, held);
-        $display("info %s clock_stop: VOUT %.4f to %.4f V over 2 us with CLK stopped (%.4f V/us), PGOOD %s",
-                 pump, stop_v, VOUT, (VOUT - stop_v) / 2.0, choose(held, "held high", "fell"));
-        pass = held && VOUT < stop_v - 0.1 && decisions_taken == decisions_before;
+        fall_ns = -1.0;
+        while ($realtime - stop_ns < 2000.0) begin
+            #1;
+            if (fall_ns < 0.0 && PGOOD !== 1'b1) fall_ns = $realtime - stop_ns;
+        end
+        $display("info %s clock_stop: VOUT %.4f to %.4f V over 2 us with CLK stopped, PGOOD %s",
+                 pump, stop_v, VOUT, choose(fall_ns >= 0.0, $sformatf("fell after %.0f ns", fall_ns), "held high"));
+        pass = fall_ns >= 0.0 && fall_ns <= 1000.0 && PGOOD === 1'b0 && decisions_taken == decisions_before;
         clock_on = 1'b1;
         wake(WAKE_LIMIT_NS, wake_ns);
         verdict("clock_stop", pass && wake_ns > 0.0,
-                $sformatf("PGOOD %s while VOUT decays with no decision, %s after the clock returns",
-                          choose(held, "stays high", "fell"), choose(wake_ns > 0.0, "back in regulation", "not back in regulation")));
+                $sformatf("PGOOD %s with no decision while CLK is stopped, %s after the clock returns",
+                          choose(fall_ns >= 0.0 && fall_ns <= 1000.0, "falls within 1 us", "does not fall within 1 us"),
+                          choose(wake_ns > 0.0, "back in regulation", "not back in regulation")));
 
         // Over the whole run
         disable_macro(pgood_low, discharging, off_ns);

@@ -1,7 +1,8 @@
 # ==============================================================================
 # measure.tcl  --  Figures of the macro benches from waveform tables
 # ==============================================================================
-# Usage: tclsh bench/measure.tcl sequence|regulate|load_step|powerdown TABLE
+# Usage: tclsh bench/measure.tcl KIND TABLE, KIND one of sequence, regulate,
+# load_step, powerdown, late_vref, vdd_ramp, vref_fault, clock_stop
 # TABLE is written by the deck's wrdata with wr_singlescale and wr_vecnames:
 # a header line of names, then one row of numbers a time point.
 
@@ -377,14 +378,129 @@ proc measure::powerdown {table} {
     return $figures
 }
 
+# ------------------------------------------------------------------------------
+# Protections
+# ------------------------------------------------------------------------------
+
+# Time that PGOOD is high while VOUT is outside the band. PGOOD counts as high
+# above half of the supply of the moment, once the supply is above 0.1 V.
+proc measure::out_of_band_time {table} {
+    variable band_low
+    variable band_high
+    set times [dict get $table time]
+    set total 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
+            vout [lrange [dict get $table vout] 0 end-1] pgood [lrange [dict get $table pgood] 0 end-1] \
+            vdd [lrange [dict get $table vdd] 0 end-1] {
+        if {$vdd > 0.1 && $pgood > 0.5 * $vdd && ($vout < $band_low || $vout > $band_high)} {
+            set total [expr {$total + $t1 - $t0}]
+        }
+    }
+    return $total
+}
+
+# Reference arriving after EN: the out-of-band time, and the wake-up counted
+# from VREF settled, its first rise through 95 % of its final value. The
+# comparators' kickback dips the pin by about 15 mV, so a tighter band would
+# not hold.
+proc measure::late_vref {table} {
+    variable band_low
+    variable band_high
+    set times [dict get $table time]
+    lassign [enable_edges $table] level en_rise
+    set vref [dict get $table vref]
+    if {[lindex $vref end] < 0.3} { fail "VREF never arrives" }
+    if {[lindex $vref 0] > 0.1} { fail "VREF is there at the start" }
+    set settled [edge_after $times $vref [expr {0.95 * [lindex $vref end]}] rising [lindex $times 0]]
+    set figures [dict create pgood_out_of_band_ns [expr {1e9 * [out_of_band_time $table]}]]
+    dict set figures vref_settled_us [expr {1e6 * $settled}]
+    set pg_rise [edge_after $times [dict get $table pgood] $level rising [lindex $times 0]]
+    set entry [band_entry $times [dict get $table vout] $band_low $band_high $settled [lindex $times end]]
+    if {$pg_rise ne "" && $entry ne ""} {
+        dict set figures wake_vref_us [expr {1e6 * (max($pg_rise, $entry) - $settled)}]
+    }
+    return $figures
+}
+
+# Supply ramp with EN tied high: the supply at which reset is last released,
+# the out-of-band time and the stress
+proc measure::vdd_ramp {table} {
+    set times [dict get $table time]
+    set vdd [dict get $table vdd]
+    if {[lindex $vdd 0] > 0.1} { fail "the supply does not ramp from 0 V" }
+    if {[lindex $vdd end] < 1.0} { fail "the supply never reaches 1 V" }
+    set release [lindex $times 0]
+    set below 0
+    foreach time $times reset [dict get $table rst] supply $vdd {
+        if {$reset < 0.5 * $supply} {
+            set below 1
+        } elseif {$below} {
+            set release $time
+            set below 0
+        }
+    }
+    if {$below} { fail "reset is never released" }
+    return [dict create \
+        vdd_release_v        [at $times $vdd $release] \
+        pgood_out_of_band_ns [expr {1e9 * [out_of_band_time $table]}] \
+        vstress_max_v        [tcl::mathfunc::max {*}[dict get $table stress]]]
+}
+
+# VREF stepped to the supply in regulation: the highest VOUT, the stress and
+# the out-of-band time
+proc measure::vref_fault {table} {
+    set times [dict get $table time]
+    enable_held $table
+    set vref [dict get $table vref]
+    if {[lindex $vref 0] > 0.7 || [lindex $vref end] < 0.9 * [lindex [dict get $table vdd] end]} {
+        fail "VREF does not step from its level to the supply"
+    }
+    return [dict create \
+        vout_max_v           [tcl::mathfunc::max {*}[dict get $table vout]] \
+        vstress_max_v        [tcl::mathfunc::max {*}[dict get $table stress]] \
+        pgood_out_of_band_ns [expr {1e9 * [out_of_band_time $table]}]]
+}
+
+# CLK stopped and restarted in regulation: PGOOD's fall after the last edge,
+# its return after the first edge, the lowest VOUT and the out-of-band time
+proc measure::clock_stop {table} {
+    variable settle
+    set times [dict get $table time]
+    set level [enable_held $table]
+    set edges [crossings $times [dict get $table clk] $level]
+    set stop ""
+    foreach previous [lrange $edges 0 end-1] next [lrange $edges 1 end] {
+        if {$next - $previous > $settle} {
+            set stop $previous
+            set restart $next
+            break
+        }
+    }
+    if {$stop eq ""} { fail "CLK never stops for more than [expr {1e9 * $settle}] ns" }
+    set pgood [dict get $table pgood]
+    if {[at $times $pgood $stop] < $level} { fail "PGOOD is low when CLK stops" }
+    set figures [dict create \
+        vout_min_v           [tcl::mathfunc::min {*}[dict get $table vout]] \
+        pgood_out_of_band_ns [expr {1e9 * [out_of_band_time $table]}]]
+    set fall [edge_after $times $pgood $level falling $stop]
+    if {$fall ne "" && $fall < $restart} { dict set figures pgood_fall_ns [expr {1e9 * ($fall - $stop)}] }
+    set back [edge_after $times $pgood $level rising $restart]
+    if {$back ne ""} { dict set figures pgood_back_ns [expr {1e9 * ($back - $restart)}] }
+    return $figures
+}
+
 proc measure::main {arguments} {
-    if {[llength $arguments] != 2} { fail "usage: measure.tcl sequence|regulate|load_step|powerdown TABLE" }
+    if {[llength $arguments] != 2} { fail "usage: measure.tcl KIND TABLE" }
     lassign $arguments kind path
     set wanted [dict get {
-        sequence  {vout pgood en vdd idd stress floor wells}
-        regulate  {vout pgood en vdd idd load decision run armed pgood_state streak_0 streak_1 pg_count_0 pg_count_1}
-        load_step {vout pgood en load run armed pgood_state streak_0 streak_1 pg_count_0 pg_count_1}
-        powerdown {idd}
+        sequence   {vout pgood en vdd idd stress floor wells}
+        regulate   {vout pgood en vdd idd load decision run armed pgood_state streak_0 streak_1 pg_count_0 pg_count_1}
+        load_step  {vout pgood en load run armed pgood_state streak_0 streak_1 pg_count_0 pg_count_1}
+        powerdown  {idd}
+        late_vref  {vout pgood en vdd vref}
+        vdd_ramp   {vout pgood vdd rst stress}
+        vref_fault {vout pgood en vdd vref stress}
+        clock_stop {vout pgood en vdd clk}
     } $kind]
     set figures [$kind [read_table $path $wanted]]
     dict for {name value} $figures {

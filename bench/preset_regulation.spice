@@ -47,3 +47,6 @@
 .ic v(xdut.xsequencer.xgate_boost.int_gate) = 0        v(xdut.xsequencer.xgate_boost.net1) = {vdd}
 .ic v(xdut.xcmp_reg.q) = 0                             v(xdut.xcmp_reg.qb) = {vdd}
 .ic v(xdut.xcmp_pg.q) = {vdd}                          v(xdut.xcmp_pg.qb) = 0
+
+* Clock monitor: both ramps as the running clock leaves them with CLK high
+.ic v(xdut.xclock_mon.ramp_low) = 0                    v(xdut.xclock_mon.ramp_high) = {vdd}

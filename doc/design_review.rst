@@ -95,16 +95,22 @@ The table lists every finding that held for the plan.
    * - R11
      - A stopped clock leaves PGOOD asserted while VOUT decays.
      - medium
-     - PGOOD is valid only while CLK runs; stated in the datasheet.
-     - Known limitation, stated in the datasheet; the logic bench
-       (bench/logic_tb.sv) stops CLK with EN high and checks that PGOOD stays
-       high while VOUT decays at 0.12 V/us.
+     - A clock monitor (ip/milbo_clock_monitor.spice) holds the sequencer
+       in reset and PGOOD low once CLK has had no edge for 130 to 560 ns,
+       stopped high or low, and releases it within 2 ns of the first edge
+       back.
+     - The logic bench's clock_stop case in CI (PGOOD low within 1 us, back
+       in regulation when CLK returns); the design bench clock_stop at tt
+       (CLK stopped for 0.5 us in regulation), run once before CI.
    * - R12
      - A floating or wrong VREF runs the pump open loop towards 7 to 10 V.
      - medium
-     - VREF must be driven while EN is high; stated in the datasheet.
-     - Known limitation, stated in the datasheet; the model bench runs the
-       model with VREF at 1.2 V and prints vout_vref_high_v.
+     - An open VREF pin is pulled to VSS and reads as missing, and VREF above
+       the reference check's high threshold resets the sequencer; a VREF
+       between 0.64 V and that threshold is a datasheet rule (E7).
+     - vref_fault at ff_cold in CI; the model bench runs the model with VREF
+       at 1.2 V, above its window, and prints vout_vref_high_v (0 V, held in
+       reset).
    * - S1
      - No run of the whole macro uses the extracted pump core, so the binding
        rows could pass on the schematic alone while layout parasitics lower
@@ -224,10 +230,14 @@ The table lists every finding that held for the plan.
      - With VREF arriving after EN, both comparators read high and PGOOD
        rose with VOUT at 0.70 V.
      - high
-     - Held by the protections part of the design (a reference-present
-       qualification); the datasheet's known limitations state the rule
-       meanwhile, and signoff/pending lists it (reference_present).
-     - The late-VREF bench of the protections part; not run here.
+     - A reference check (ip/milbo_reference_check.spice) holds the
+       sequencer in reset and PGOOD low while VREF is below 0.29 to 0.39 V;
+       an open pin is pulled to VSS. The datasheet states the rule for a VREF
+       that rises slower than the wake-up.
+     - late_vref at tt in CI (rows late_vref and late_vref_wake: EN at
+       0.1 us, VREF from 1.1 us); the logic bench's late_vref case. In the
+       design run before CI, PGOOD was high out of band for 0 ns and the
+       macro woke 1.29 us after VREF settled.
    * - E3
      - Between the first high power-good and the first high regulation
        decision the boost branch was locked out, so a load beyond the
@@ -258,10 +268,14 @@ The table lists every finding that held for the plan.
      - The rail detector compares VDDS with VDD, so a supply ramp with EN
        high released reset near 0.5 V.
      - medium
-     - Held by the protections part of the design (a power-on detector);
-       the datasheet states the rule meanwhile, and signoff/pending lists it
-       (power_on_reset).
-     - The supply-ramp bench of the protections part; not run here.
+     - A power-on detector (ip/milbo_power_on.spice) on VDDS, whose trip is
+       a VDDS level (0.72 to 0.91 V over the corners and crossings), replaces
+       the rail detector; the sequencer's flip-flop works down to 0.59 V at
+       ss_cold (doc/notes.md, section 6.1).
+     - vdd_ramp at ss_cold in CI (rows vdd_ramp_release, vdd_ramp_pgood and
+       vdd_ramp_stress: VDD from 0 V over 2 us, EN tied to VDD). In the design
+       run before CI, reset was released at VDD 0.928 V, PGOOD was never high
+       out of band and the pump nodes stayed below 1.54 V.
    * - E6
      - The efficiency bound in signoff/pending rested on design choices.
      - medium
@@ -272,10 +286,18 @@ The table lists every finding that held for the plan.
      - Any loop fault ran the pump open loop past 3.3 V, and PGOOD rose again
        at 4.4 V.
      - high
-     - Held by the protections part of the design (an over-voltage stop and
-       PGOOD low above the band); the datasheet states the rule meanwhile,
-       and signoff/pending lists it (overvoltage_stop).
-     - The VREF-fault bench of the protections part; not run here.
+     - In part. The reference check also resets the sequencer while VREF is
+       above its high threshold (0.74 to 1.06 V over the corners). An
+       over-voltage comparator against a divider tap, for a divider or
+       comparator fault and for PGOOD above the band, is not built; an
+       absolute threshold does not fit the window (doc/notes.md, section
+       6.5). signoff/pending lists it (overvoltage_stop), and the datasheet
+       states the rule.
+     - vref_fault at ff_cold in CI (rows vref_fault_stress, vref_fault_vout
+       and vref_fault_pgood: VREF stepped to VDD in regulation), and the
+       planted fault reference_check_unconnected on vref_fault_stress; the
+       logic bench's vref_fault case. In the design run before CI, VOUT
+       stayed at most 2.003 V and the pump nodes at most 2.92 V.
    * - E8
      - CI needed about 300 core-minutes, past a 2-core machine's 120
        minutes.

@@ -2,7 +2,8 @@
 * milbo_top.spice  --  Milbo charge-pump macro, 2.0 V gate rail
 * ==============================================================================
 * Blocks are included by the benches: milbo_pump_cell, milbo_pump_core,
-* milbo_clkgen, milbo_divider, milbo_comparator and the synthesised
+* milbo_clkgen, milbo_divider, milbo_comparator, milbo_power_on,
+* milbo_reference_check, milbo_clock_monitor and the synthesised
 * milbo_sequencer.
 
 .subckt milbo_top VDD VSS CLK EN VREF VOUT PGOOD
@@ -22,12 +23,13 @@ cpar_ref    VREF  VSS  50f
 xpin_gate   clk_n CLK EN        VDD VSS  sg13g2_nand2_1
 * header gate through the soft-start resistor, and the rail clamp
 xenable_inv enb   EN            VDD VSS  sg13g2_inv_1
-* reset held while EN is low or the switched rail is not up
-xreset_gate rst_n enb rail_low  VDD VSS  sg13g2_nor2_1
+* Reset while EN is low, the switched rail is below the power-on trip, VREF
+* is outside its window or CLK has stopped
+xreset_gate rst_n enb rail_low ref_bad clock_missing  VDD VSS  sg13g2_nor4_1
 * DIS high while EN is low; a re-enable keeps the charge left on VOUT
 xdis_gate   dis   EN            VDD VSS  sg13g2_inv_1
-* PGOOD low at once on EN low
-xpg_gate    PGOOD EN pgood_seq  VDD VSS  sg13g2_and2_1
+* PGOOD low at once on reset, whatever state the sequencer holds
+xpg_gate    PGOOD rst_n pgood_seq  VDD VSS  sg13g2_and2_1
 
 * ------------------------------------------------------------------------------
 * Switched rail VDDS for the thin-oxide logic
@@ -47,16 +49,14 @@ xrail_decap VDDS VSS             cap_cmim      w=15u  l=15u  m=20
 cpar_vdds   VDDS VSS 200f
 
 * ------------------------------------------------------------------------------
-* Rail detector
+* Protections on VDDS
 * ------------------------------------------------------------------------------
-* rail_low stays high until VDDS passes 0.86 to 0.98 V (0.78 V at ff, 105 C,
-* 1.08 V), so no flip-flop leaves reset and no clock edge arrives while the kit
-* cells are below their working supply. The thick-oxide threshold tracks the
-* thin-oxide one over the corners. While disabled VDDS is clamped to VSS, so
-* the sense device is off and the detector draws only leakage.
-* 1/16 um against 1/16 um: trip near 0.9 V, 0.26 uA at tt when up
-xrail_sense rail_low VDDS VSS  VSS  sg13_hv_nmos  w=1u  l=16u
-xrail_load  rail_low VSS  VDD  VDD  sg13_hv_pmos  w=1u  l=16u
+* Each holds the sequencer in reset and PGOOD low through xreset_gate. VDDS
+* follows VDD while EN is high, so the power-on trip on VDDS covers both a
+* supply ramp with EN high and the rail ramp at enable.
+xpower_on   VDD VDDS VSS rail_low            milbo_power_on
+xref_check  VREF VDDS VSS ref_bad            milbo_reference_check
+xclock_mon  clk_n VDDS VSS clock_missing     milbo_clock_monitor
 
 * ------------------------------------------------------------------------------
 * Sequencer and comparators on VDDS

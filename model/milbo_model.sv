@@ -29,8 +29,14 @@ module milbo_model (
     real ratio_pg;
     real r_discharge;
     real t_reset;
+    real vref_present;
+    real vref_high;
+    real t_clock_missing;
 
     logic rail_up = 1'b0;
+    logic reference_ok = 1'b0;
+    logic clock_missing = 1'b0;
+    real  clock_edge_ns = 0.0;
     logic rst_n;
     logic clk_seq;
     logic dis;
@@ -84,6 +90,9 @@ module milbo_model (
         ratio_pg    = setting("milbo_ratio_pg");
         r_discharge = setting("milbo_r_discharge");
         t_reset     = setting("milbo_t_reset");
+        vref_present    = setting("milbo_vref_present");
+        vref_high       = setting("milbo_vref_high");
+        t_clock_missing = setting("milbo_t_clock_missing");
 
         if (!(rout_reg > 0 && rout_boost > 0 && r_divider > 0 && r_discharge > 0))
             $fatal(1, "milbo_model: every resistance must be positive");
@@ -91,6 +100,8 @@ module milbo_model (
             $fatal(1, "milbo_model: c_out must be positive, c_load, i_load and t_reset not negative");
         if (!(c_pump_reg >= 0 && c_pump_boost >= 0))
             $fatal(1, "milbo_model: pump charge capacitances must not be negative");
+        if (!(vref_present > 0 && vref_high > vref_present && t_clock_missing > 0))
+            $fatal(1, "milbo_model: the reference window must be ordered and positive, the clock time-out positive");
         if (!(ratio_reg > 0 && ratio_reg < 1 && ratio_pg > 0 && ratio_pg < 1))
             $fatal(1, "milbo_model: divider ratios must lie between 0 and 1");
     end
@@ -101,11 +112,11 @@ module milbo_model (
 
     // always_comb runs once after every flop waits, so rst_n falls from X
     // at time zero and the RTL flops see their reset edge
-    always_comb rst_n   = EN & rail_up;
+    always_comb rst_n   = EN & rail_up & reference_ok & ~clock_missing;
     always_comb clk_seq = CLK & EN & rail_up;
 
     assign dis   = ~EN;
-    assign PGOOD = EN & pgood_seq;
+    assign PGOOD = rst_n & pgood_seq;
 
     // Rail up t_reset after EN rises, down at once with EN
     always @(negedge EN) rail_up = 1'b0;
@@ -116,6 +127,18 @@ module milbo_model (
             @(negedge EN);
         join_any
         disable rail_wait;
+    end
+
+    // ------------------------------------------------------------------------------
+    // Reference check and clock monitor
+    // ------------------------------------------------------------------------------
+    // VREF outside its window, or no CLK edge for t_clock_missing, holds the
+    // sequencer in reset and PGOOD low. An unknown VREF reads as outside.
+    always @(CLK) clock_edge_ns = $realtime;
+
+    always #(STEP_NS) begin
+        reference_ok  = VREF > vref_present && VREF < vref_high;
+        clock_missing = EN && ($realtime - clock_edge_ns > 1e9 * t_clock_missing);
     end
 
     // ------------------------------------------------------------------------------

@@ -15,6 +15,12 @@ namespace eval bench {
     variable i_load        2e-6
     variable vref          0.6
     variable vref_high     1.2
+    # Reference window and clock time-out of the reference check and the
+    # clock monitor at tt, from their design benches (doc/notes.md). They act
+    # only on a faulty VREF or CLK, which no wake-up run here has.
+    variable vref_present    0.35
+    variable vref_top        0.88
+    variable clock_timeout   240e-9
     variable span_top      2.0
     # A charging run ends at 2 V or after 2 us. The fitted Rout moves by less
     # than 3 % between a 2 us and a 3.2 us run at tt and ss_cold, and the
@@ -421,6 +427,9 @@ proc bench::main {} {
     variable i_load
     variable vref
     variable vref_high
+    variable vref_present
+    variable vref_top
+    variable clock_timeout
     variable model_stop
     variable open_stop
     variable span_top
@@ -538,15 +547,16 @@ proc bench::main {} {
         +milbo_c_pump_reg=[number [dict get $fits reg c_pump]]   +milbo_c_pump_boost=[number [dict get $fits boost c_pump]] \
         +milbo_c_out=[number $c_out] +milbo_c_load=[number $c_load] +milbo_i_load=[number $i_load] \
         +milbo_r_divider=[number $r_divider] +milbo_ratio_reg=[number $ratio_reg] +milbo_ratio_pg=[number $ratio_pg] \
-        +milbo_r_discharge=[number $r_discharge] +milbo_t_reset=[number [dict get $measured reset]]]
+        +milbo_r_discharge=[number $r_discharge] +milbo_t_reset=[number [dict get $measured reset]] \
+        +milbo_vref_present=$vref_present +milbo_vref_high=$vref_top +milbo_t_clock_missing=$clock_timeout]
     log "model: $plusargs"
     lassign [run_model $image [concat $plusargs +milbo_vref=$vref +milbo_stop=[number $model_stop]]] status output
     log $output
     if {$status} { fail "the model run failed: [lindex [split $output \n] end]" }
     set model_wake [expr {1e-6 * [model_figure $output model_wake_us]}]
 
-    # With VREF high the loop never closes, PGOOD stays low and the bench
-    # stops with VOUT in its message
+    # With VREF at 1.2 V, above the reference window, the sequencer stays in
+    # reset, PGOOD stays low and the bench stops with VOUT in its message
     lassign [run_model $image [concat $plusargs +milbo_vref=$vref_high +milbo_stop=[number $open_stop]]] status output
     log $output
     if {$status == 0} {

@@ -10,6 +10,9 @@
 .include @ROOT@/ip/milbo_clkgen.spice
 .include @ROOT@/ip/milbo_divider.spice
 .include @ROOT@/ip/milbo_comparator.spice
+.include @ROOT@/ip/milbo_power_on.spice
+.include @ROOT@/ip/milbo_reference_check.spice
+.include @ROOT@/ip/milbo_clock_monitor.spice
 .include @ROOT@/build/rtl/milbo_sequencer.spice
 
 * ------------------------------------------------------------------------------

@@ -291,6 +291,121 @@ test powerdown-rails {the mean current of each rail over the last microsecond} -
     list [near [dict get $figures idd_pd_na] 300.0 1e-6] [near [dict get $figures idd_rail_pd_na] 10.0 1e-6]
 } -result {1 1}
 
+
+# ------------------------------------------------------------------------------
+# Protections
+# ------------------------------------------------------------------------------
+
+# 1 ns grid over 0 to 2 us
+proc grid {} {
+    set times {}
+    for {set i 0} {$i <= 2000} {incr i} { lappend times [expr {$i * 1e-9}] }
+    return $times
+}
+
+test out-of-band-below {PGOOD high for 300 ns with VOUT below the band} -body {
+    set times [grid]
+    set table [dict create time $times \
+        vout  [pwl {0 1.0 0.5e-6 1.0 0.5e-6 2.0 2e-6 2.0} $times] \
+        pgood [pwl {0 0 0.2e-6 0 0.2e-6 1.2 2e-6 1.2} $times] \
+        vdd   [lrepeat [llength $times] 1.2]]
+    near [expr {1e9 * [measure::out_of_band_time $table]}] 300 2
+} -result 1
+
+test out-of-band-above {PGOOD high for 500 ns with VOUT above the band, low while it is out} -body {
+    set times [grid]
+    set table [dict create time $times \
+        vout  [pwl {0 2.0 1e-6 2.0 1e-6 2.5 2e-6 2.5} $times] \
+        pgood [pwl {0 1.2 1.5e-6 1.2 1.5e-6 0 2e-6 0} $times] \
+        vdd   [lrepeat [llength $times] 1.2]]
+    near [expr {1e9 * [measure::out_of_band_time $table]}] 500 2
+} -result 1
+
+test out-of-band-supply {PGOOD counts as high against the supply of the moment, above 0.1 V} -body {
+    set times [grid]
+    set table [dict create time $times \
+        vout  [lrepeat [llength $times] 0.0] \
+        pgood [pwl {0 0 2e-6 0.5} $times] \
+        vdd   [pwl {0 0 2e-6 1.2} $times]]
+    list [measure::out_of_band_time $table] \
+         [near [expr {1e9 * [measure::out_of_band_time [dict replace $table pgood [pwl {0 0 2e-6 0.7} $times]]]}] 1833 2]
+} -result {0.0 1}
+
+test vdd-ramp-release {reset released at the last rise above half the supply} -body {
+    set times [grid]
+    set vdd [pwl {0 0 2e-6 1.2} $times]
+    set rst {}
+    foreach time $times supply $vdd {
+        lappend rst [expr {($time < 0.3e-6 || ($time > 0.8e-6 && $time < 1.5e-6)) ? 0.0 : $supply}]
+    }
+    set table [dict create time $times vout [lrepeat [llength $times] 0.0] pgood [lrepeat [llength $times] 0.0] \
+                   vdd $vdd rst $rst stress [pwl {0 0 1e-6 2.9 2e-6 2.5} $times]]
+    set figures [measure::vdd_ramp $table]
+    list [near [dict get $figures vdd_release_v] 0.9 0.002] [dict get $figures vstress_max_v] [dict get $figures pgood_out_of_band_ns]
+} -result {1 2.9 0.0}
+
+test vdd-ramp-held {reset never released fails} -body {
+    set times [grid]
+    measure::vdd_ramp [dict create time $times vout [lrepeat [llength $times] 0.0] pgood [lrepeat [llength $times] 0.0] \
+                           vdd [pwl {0 0 2e-6 1.2} $times] rst [lrepeat [llength $times] 0.0] stress [lrepeat [llength $times] 0.0]]
+} -returnCodes error -match glob -result {*never released*}
+
+test late-vref-wake {wake-up from VREF settled, the later of PGOOD and band entry} -body {
+    set times [grid]
+    set table [dict create time $times \
+        en    [pwl {0 0 0.1e-6 0 0.1e-6 1.2 2e-6 1.2} $times] \
+        vdd   [lrepeat [llength $times] 1.2] \
+        vref  [pwl {0 0 0.5e-6 0 0.6e-6 0.6 2e-6 0.6} $times] \
+        vout  [pwl {0 0 0.6e-6 0 1.6e-6 2.0 2e-6 2.0} $times] \
+        pgood [pwl {0 0 1.7e-6 0 1.7e-6 1.2 2e-6 1.2} $times]]
+    set figures [measure::late_vref $table]
+    list [near [dict get $figures vref_settled_us] 0.595 0.002] [near [dict get $figures wake_vref_us] 1.105 0.002] \
+         [dict get $figures pgood_out_of_band_ns]
+} -result {1 1 0.0}
+
+test late-vref-early {VREF present at the start fails} -body {
+    set times [grid]
+    measure::late_vref [dict create time $times en [pwl {0 0 0.1e-6 0 0.1e-6 1.2 2e-6 1.2} $times] vdd [lrepeat [llength $times] 1.2] \
+                            vref [lrepeat [llength $times] 0.6] vout [lrepeat [llength $times] 2.0] pgood [lrepeat [llength $times] 1.2]]
+} -returnCodes error -match glob -result {*there at the start*}
+
+test vref-fault-figures {highest VOUT, stress and out-of-band time after a VREF step} -body {
+    set times [grid]
+    set table [dict create time $times \
+        en    [lrepeat [llength $times] 1.2] \
+        vdd   [lrepeat [llength $times] 1.32] \
+        vref  [pwl {0 0.6 0.2e-6 0.6 0.201e-6 1.32 2e-6 1.32} $times] \
+        vout  [pwl {0 2.0 0.3e-6 2.2 2e-6 2.0} $times] \
+        pgood [pwl {0 1.2 0.25e-6 1.2 0.25e-6 0 2e-6 0} $times] \
+        stress [pwl {0 2.9 0.3e-6 3.1 2e-6 2.4} $times]]
+    set figures [measure::vref_fault $table]
+    list [dict get $figures vout_max_v] [dict get $figures vstress_max_v] [near [dict get $figures pgood_out_of_band_ns] 70 2]
+} -result {2.2 3.1 1}
+
+test vref-fault-no-step {a VREF that never reaches the supply fails} -body {
+    set times [grid]
+    measure::vref_fault [dict create time $times en [lrepeat [llength $times] 1.2] vdd [lrepeat [llength $times] 1.32] \
+                             vref [lrepeat [llength $times] 0.6] vout [lrepeat [llength $times] 2.0] \
+                             pgood [lrepeat [llength $times] 1.2] stress [lrepeat [llength $times] 2.9]]
+} -returnCodes error -match glob -result {*does not step*}
+
+test clock-stop-figures {PGOOD fall after the last edge and return after the first} -body {
+    set times [grid]
+    set clk {}
+    foreach time $times {
+        set running [expr {$time < 0.3e-6 || $time >= 0.8e-6}]
+        lappend clk [expr {$running && (int(round($time * 1e9)) / 10) % 2 ? 1.2 : 0.0}]
+    }
+    set table [dict create time $times clk $clk \
+        en    [lrepeat [llength $times] 1.2] \
+        vdd   [lrepeat [llength $times] 1.2] \
+        vout  [pwl {0 1.98 0.8e-6 1.93 2e-6 1.99} $times] \
+        pgood [pwl {0 1.2 0.55e-6 1.2 0.55e-6 0 0.95e-6 0 0.95e-6 1.2 2e-6 1.2} $times]]
+    set figures [measure::clock_stop $table]
+    list [near [dict get $figures pgood_fall_ns] 250 2] [near [dict get $figures pgood_back_ns] 141 2] \
+         [dict get $figures vout_min_v]
+} -result {1 1 1.93}
+
 # ------------------------------------------------------------------------------
 # Tables
 # ------------------------------------------------------------------------------

@@ -31,7 +31,10 @@ requests. PGOOD is asserted after four consecutive power-good decisions.
 - Holds the regulation trip up to 15 uA at tt, and VOUT at or above 1.959 V
   through a 2 to 10 uA step at ss_cold
 - Output discharged below 100 mV within 0.08 us of disable
-- No node or pumping capacitor above 3.3 V
+- No node or pumping capacitor above 3.3 V, with VREF stepped to VDD as well
+- Power-on detector, reference check and clock monitor: PGOOD is low and the
+  pump stopped while VDD is below 0.72 to 0.91 V, VREF is missing or high, or
+  CLK has stopped
 - Synthesised sequencer on the kit's standard cells
 - Real-number SystemVerilog model fitted per corner to the drawn pump core,
   checked against the transistors from 10 to 30 pF
@@ -46,9 +49,9 @@ The macro has the following pins.
 | VSS | ground | 0 V | ground and substrate |
 | CLK | input | VDD | 50 MHz clock, may run while disabled |
 | EN | input | VDD | enable, asynchronous, active high |
-| VREF | input | 0.6 V | reference, must be driven while EN is high |
+| VREF | input | 0.6 V | reference; an open pin reads as missing |
 | VOUT | output | 0 to 2.12 V | gate rail |
-| PGOOD | output | VDD | power good, active high, valid while CLK runs |
+| PGOOD | output | VDD | power good, active high, low while CLK is stopped |
 
 ## 4 Block diagram
 
@@ -71,8 +74,8 @@ is synthesised to the kit's standard cells.
                         ^ gclk_reg       ^ gclk_boost                                                                 |
   CLK --NAND2(EN)--> milbo_sequencer (kit cells on switched rail VDDS) <------------- decisions ------------------------+
                         ^               |
-                        |               +--> pgood --> always-on AND2 (EN) --> PGOOD
-  VDDS rail detector ---+ reset and sequencer clock held until VDDS is up
+                        |               +--> pgood --> always-on AND2 (reset) --> PGOOD
+  reset NOR4 -----------+ EN low, power-on detector (VDDS), reference check (VREF), clock monitor (CLK)
   EN --> always-on inverter --> DIS
 ```
 
@@ -81,8 +84,8 @@ is synthesised to the kit's standard cells.
 While EN is low, a static NAND2 at the CLK pin stops the clock ahead of
 every other gate, the switched rail VDDS is off, DIS holds the discharge
 switch on and PGOOD is low. When EN rises, the rail header turns on and a
-rail detector holds the sequencer in reset, with its clock stopped, until
-VDDS passes about 0.9 V. Two clock edges later the sequencer runs.
+power-on detector holds the sequencer in reset, with its clock stopped, until
+VDDS passes 0.72 to 0.91 V. Two clock edges later the sequencer runs.
 
 The comparators evaluate while CLK is low. Their decisions reach the two
 clock gates through logic only, so each decision acts on the next pump
@@ -96,7 +99,8 @@ regulation branch alone cannot carry therefore brings the boost branch in,
 and the loop holds the regulation trip.
 
 PGOOD rises after four consecutive high power-good decisions and falls after
-four consecutive low ones, or at once when EN falls. When EN falls, DIS turns
+four consecutive low ones, or at once when EN falls or a protection resets
+the sequencer (section 6). When EN falls, DIS turns
 the discharge switch on and VOUT falls below 100 mV within 0.1 us.
 
 The sequencer's registers are listed below.
@@ -109,7 +113,45 @@ The sequencer's registers are listed below.
 | pg_count | 2 | consecutive power-good decisions against the present PGOOD |
 | pgood | 1 | power good, before the always-on output gate |
 
-## 6 Operating conditions
+## 6 Protections
+
+Three blocks on the switched rail hold the sequencer in reset, and PGOOD low,
+through the reset gate. Reset stops the pump within the clock phase under way.
+When the condition clears, the macro wakes up as after EN, from the charge left
+on VOUT.
+
+| Protection | Holds reset while |
+|---|---|
+| Power-on detector | VDDS is below its trip; VDDS follows VDD while EN is high, so this covers a supply ramp with EN high |
+| Reference check | VREF is below the presence threshold or above the high threshold; an open VREF pin is pulled to VSS and reads as missing |
+| Clock monitor | CLK has had no edge for the detect time, stopped high or low |
+
+The thresholds and delays at the four corners are given below, from the
+blocks' design benches (doc/notes.md, section 6). The power-on trip is taken
+on a 2 us ramp of VDD and VDDS together.
+
+| Figure | tt | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|
+| Power-on trip, rising VDDS | 0.809 V | 0.877 V | 0.797 V | 0.731 V |
+| Power-on release, falling VDDS | 0.656 V | 0.690 V | 0.655 V | 0.602 V |
+| VREF presence threshold | 0.346 V | 0.307 V | 0.384 V | 0.389 V |
+| VREF high threshold | 0.876 V | 0.740 V | 0.981 V | 1.061 V |
+| Clock monitor detect, CLK stopped high | 229 ns | 476 ns | 152 ns | 152 ns |
+| Clock monitor detect, CLK stopped low | 251 ns | 466 ns | 153 ns | 186 ns |
+
+The sequencer's flip-flop works down to 0.59 V at ss_cold, so the power-on
+trip clears it by 130 mV or more. The protections' rows are run on the whole
+macro in CI and listed below, with the figures of the design runs of the
+benches at their corners (the CI figures are in the README, section 3).
+
+| Bench | Corner | Case | Figures |
+|---|---|---|---|
+| late_vref | tt | EN at 0.1 us, VREF at 0 V until 1.1 us and at 0.6 V from 1.2 us | PGOOD high out of band 0 ns; wake-up 1.29 us from VREF settled |
+| vdd_ramp | ss_cold | VDD from 0 V over 2 us with EN tied to VDD | reset released at VDD 0.928 V; PGOOD high out of band 0 ns; pump nodes at most 1.54 V |
+| vref_fault | ff_cold | VREF stepped from 0.6 V to VDD in regulation | VOUT at most 2.003 V; pump nodes at most 2.92 V; PGOOD high out of band 0 ns |
+| clock_stop (design bench) | tt | CLK stopped low for 0.5 us in regulation | PGOOD low 214 ns after the last edge; PGOOD high again 116 ns after CLK returns; VOUT at least 1.922 V; PGOOD high out of band 0 ns |
+
+## 7 Operating conditions
 
 The macro is specified under the following conditions.
 
@@ -128,12 +170,12 @@ wcs).
 
 The rows hold at the 10 pF load. At 30 pF the transistors wake within
 4.49 us at ss_cold, the slowest corner, in the model bench of the CI run
-of section 7; the model is checked from 10 to 30 pF.
+of section 8; the model is checked from 10 to 30 pF.
 
-## 7 Electrical characteristics
+## 8 Electrical characteristics
 
 The table gives every row of the specification and of the project with its
-limit and the figure at each corner, under the conditions of section 6. The
+limit and the figure at each corner, under the conditions of section 7. The
 view column says what was simulated. Extracted means the whole macro on
 transistors with the drawn pump core extracted and the other blocks as
 schematics with estimated wiring, as the sign-off report marks "schematic".
@@ -220,9 +262,9 @@ branches charging together.
 
 The model wakes later than the transistors, by at most 9.6 % at
 10 pF and at 30 pF. It does not model the ripple within a period, the supply
-current or the pump's internal nodes (section 10).
+current or the pump's internal nodes (section 11).
 
-## 8 Typical curves
+## 9 Typical curves
 
 The curves below are drawn by committed scripts from the run folders of a
 sign-off run (`make plots RUN=...`).
@@ -250,24 +292,19 @@ outer ring is dummies (scripts/plot_layout.py, from `make layout`):
 
 ![Pump core layout](pump_core_layout.png)
 
-## 9 Known limitations
+## 10 Known limitations
 
 The macro has the following known limitations. Each is what the macro does
 when the condition is met, not a mode that it detects.
 
 | Condition | Behaviour |
 |---|---|
-| CLK stops while EN is high | No comparator evaluates and nothing pumps, so PGOOD stays asserted while the load and the divider discharge VOUT at about 0.12 V/us (20 pF, 2.5 uA). The logic bench shows a fall from 1.98 to 1.74 V over 2 us with PGOOD high, and regulation and power good resume with the clock. PGOOD is valid only while CLK runs. |
-| VREF floating, high or wrong while EN is high | The loop regulates at 3.31 times VREF, so VOUT leaves the 1.88 to 2.12 V band for VREF outside 0.568 to 0.640 V. A VREF above the free-running output divided by 3.31 keeps both comparators low and the pump runs open loop towards that output, 3.65 V at ss_cold to 6.46 V at ff_hot for the drawn core into the 2 uA load and the divider (core_headroom), past the 3.3 V rating of the pump nodes and of the footer gates. Power good has no upper threshold, so PGOOD can be asserted again with VOUT above the band (in the run of finding E7 at ff_cold, with VREF stepped to VDD, PGOOD rose again with VOUT at 4.4 V). In the model bench, VREF at 1.2 V gives 3.97 to 3.98 V at tt, ff_cold and ff_hot after 5 us, and 2.65 V at ss_cold, still rising. VREF must be driven at its level while EN is high. |
-| VREF below its level when EN rises | Both comparators read high once the divider taps turn their input devices on, so PGOOD can rise with VOUT far below the band and the pump stops. In the run of finding E2 (doc/design_review.rst), at tt with VREF held at 0 V until 1.8 us after EN and ramped to 0.6 V over the next 0.5 us, PGOOD was high with VOUT at 0.70 V, falling to 0.57 V, for 1.7 us, and the macro woke normally once VREF arrived. VREF must be settled before EN rises. |
-| VDD ramping with EN high | The rail detector compares the switched rail with VDD itself, so it holds nothing during a supply ramp, and the sequencer leaves reset near 0.5 V of VDD with its flip-flops in an undefined state. EN must stay low until VDD is within its operating range. |
+| VREF between 0.64 V and the high threshold | The loop regulates at 3.31 times VREF, so VOUT sits above the 1.88 to 2.12 V band, and PGOOD stays high, since power good has no upper threshold. At 1.06 V, the high threshold at ff_hot, the loop would regulate near 3.5 V, past the 3.3 V rating of the pump nodes and of the footer gates. VREF must stay within 0.568 to 0.640 V while EN is high. |
+| A divider or comparator fault | With VREF right, a broken divider or a regulation comparator stuck low runs the pump open loop, towards 3.65 V at ss_cold and 6.46 V at ff_hot for the drawn core into the 2 uA load (core_headroom). No over-voltage comparator is built. |
+| VREF rising slower than the wake-up | The reference check releases reset at the presence threshold (0.29 to 0.39 V), and power good compares with VREF as it is, so PGOOD can rise with VOUT below the band if VREF is still rising when the wake-up ends (0.8 us at the fast corners). VREF must pass from 0.4 V to 0.59 V within 0.8 us, or settle before EN rises. |
 | Enable from a discharged pump | About 0.15 us after enable the first phase edges push the lowest pump node of a discharged chain 0.19 to 0.55 V below VSS. Each transfer cell's n-well follows the higher of the cell's two nodes and fell to at most 0.22 V below VSS in the first 0.8 us of the sequence bench at the four corners, where the well junction passes some femtocoulombs. The well junction is not in the simulated netlists, so its current and capacitance are estimates (doc/notes.md, section 3). |
 
-A missing-clock detector, an over-voltage stop against a fraction of VDD, a
-reference-present qualification and a power-on reset would cover the first
-four conditions. None is built.
-
-## 10 Integration
+## 11 Integration
 
 Three views of the macro are delivered.
 
@@ -279,7 +316,7 @@ Three views of the macro are delivered.
 
 The model's pins are CLK, EN, VREF (real), VOUT (real) and PGOOD. Every
 parameter is a required plusarg in SI units. The fitted ones come from the
-model bench at the corner to be simulated (section 7), and the load is the
+model bench at the corner to be simulated (section 8), and the load is the
 chip's own.
 
 | Plusarg | Meaning | Source |
@@ -300,7 +337,7 @@ high, and on_b is 1 through each clock period in which branch b's gated
 clock passes. C_pump_b is gamma times the pumping capacitance of branch b in
 the extracted core, with gamma fitted to a run with both branches charging
 the output. The model is checked against the transistors at 10 pF at the
-four corners and at 30 pF at ss_cold and ff_hot (section 7), so C_load from
+four corners and at 30 pF at ss_cold and ff_hot (section 8), so C_load from
 10 to 30 pF is its range. It does not model ripple within a period, supply
 current or the pump's internal nodes.
 

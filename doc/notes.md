@@ -75,6 +75,10 @@ models, by hand or through `signoff sim`, made while designing.
 | 65 | model/model_bench.tcl | In the CI run of 6172379 the planted pump-unit fault left model_vopen with no value instead of failing it | With the regulation branch's pump units shrunk, that branch no longer pumped (asymptote 0.69 V), no gamma fitted the joint charging curve, and the bench exited before printing any figure | When a branch runs free below the 2 V top of the wake-up span, or no gamma fits, the bench prints the free-run figures (vopen_reg_v, vopen_boost_v, vopen_min_v) and ends, so that model_vopen fails on its figure and the other rows read as not measured; refitted from that run's tables, the bench printed vopen_min_v = 0.694 V and left the charging runs out; in the CI run of 0042e71, with free runs of 0.5 us, it printed -0.35 V, the asymptote of a falling output, and model_vopen failed |
 | 66 | benches | Not adopted: a 0.2 ns step cap at ss_cold, the corner whose latches decide slowest. regulate at ss_cold stopped with "timestep too small" in 7 of its 8 samples, the first at 0.228 us | Failure 57 reaches ss_cold as well once the mismatch samples are run | ss_cold keeps 0.1 ns |
 | 67 | benches | The CI run of 5d529e3 took 207 core-minutes of bench CPU, past the 200 that a two-core machine allows, and the fast corners' runs cost a quarter more than those at tt | The 50 ps step cap at 1.32 V | A 75 ps cap at the fast corners. `signoff sim` of regulate at ff_cold and ff_hot (16 samples) ran 86 to 111 s against 116 to 142 s with 50 ps, with no "timestep too small", and the sample means within 1.3 mV of those of 50 ps; sequence at ff_cold and ff_hot gave the same wake-up (0.905 and 0.825 us), means within 0.4 mV and oxide stress 2.996 against 3.001 V. The CI run of 0042e71 then took 186 core-minutes |
+| 68 | milbo_power_on | The first stage of the output would not switch at low VDD | Its inverters were skewed with long channels on the weak side, and in this kit the long device has the lower threshold (reverse short-channel effect), so the skew worked backwards | The long channel sits on the strong side |
+| 69 | milbo_power_on | On a 2 us ramp RAIL_LOW fell below half of VDD early at some corners | The body capacitance of the 800 um resistor chain, 75 fF on VSS, made the sense node lag the ramp | The resistor body is tied to VDD |
+| 70 | milbo_clock_monitor | CLOCK_MISSING reached 0.7 V at enable | The capacitor of the clock-stopped-high ramp was returned to VSS, so that node started low while VDDS rose | The capacitor is returned to VDDS and its node rises with the rail |
+| 71 | bench/measure.tcl | late_vref at tt gave a wake-up of 0 us from VREF settled | VREF counted as settled only within 1 % of its final value, and the comparators' kickback dips the pin by about 15 mV, so it settled only at the end of the run | VREF is settled at its first rise through 95 % of its final value (1.196 us in that run), and the wake-up is 1.29 us |
 
 ## 2 Runs of the plan's review
 
@@ -223,3 +227,118 @@ Every block works at every crossing and every figure meets the row that it
 feeds: the regulate means lie inside 1.88 to 2.12 V, core_headroom is above
 2.4 V, and the smallest gap, 0.58 ns at ff_passive_slow, is 0.02 ns below the
 smallest at the four corners. No crossing needed a row of its own.
+
+## 6 Protections
+
+Three small blocks on the switched rail hold the sequencer in reset and PGOOD
+low through one NOR4 gate on VDD: a power-on detector, a reference check and a
+clock monitor. The figures below are from the blocks' design benches in
+bench/milbo_design.toml, run once at each corner and crossing with
+`signoff sim` while designing, and from the deck bench/flop_supply.sp.
+
+### 6.1 Working supply of the sequencer's flip-flop
+
+The synthesised sequencer uses sg13g2_dfrbpq_1. bench/flop_supply.sp runs it
+as a divide-by-two at 50 MHz, with clock and reset through sg13g2_buf_1, at
+supplies from 0.35 to 0.65 V in 10 mV steps. The lowest working supply is
+listed below.
+
+| Corner | Lowest working supply | First failing supply | Clock to Q at the limit |
+|---|---|---|---|
+| ss_cold | 0.59 V | 0.58 V | 9.7 ns |
+| tt | 0.49 V | 0.48 V | 9.0 ns |
+
+The asynchronous reset holds Q low down to 0.35 V at both corners. The row
+vdd_ramp_release therefore bars release below 0.59 V at ss_cold.
+
+### 6.2 Power-on detector
+
+A thick-oxide NMOS (1/6 um) with its gate on VDDS sinks the current of a
+2.6 Mohm rhigh chain from VDD, so its trip is a VDDS level and does not follow
+VDD. The chain's resistance falls where the NMOS threshold falls, and the two
+largely cancel. A PMOS that shorts part of the chain while RAIL_LOW is high
+gives hysteresis. The trips on a 2 us ramp of VDD and VDDS together are given
+below (bench/power_on.sp).
+
+| Corner | Trip | Release | Current, EN high | Leakage, EN low |
+|---|---|---|---|---|
+| tt | 0.809 V | 0.656 V | 0.45 uA | 0.8 nA |
+| ss_cold | 0.877 V | 0.690 V | 0.29 uA | 0.1 nA |
+| ff_cold | 0.797 V | 0.655 V | 0.60 uA | 3.1 nA |
+| ff_hot | 0.731 V | 0.602 V | 0.87 uA | 9.8 nA |
+| ss_hot | 0.798 V | 0.645 V | 0.39 uA | 0.2 nA |
+| ff_hot_low | 0.723 V | 0.611 V | 0.74 uA | 4.7 nA |
+| ss_passive_fast | 0.914 V | 0.776 V | 0.47 uA | 0.1 nA |
+| ff_passive_slow | 0.765 V | 0.577 V | 0.36 uA | 3.1 nA |
+
+Most of the 110 to 190 mV between trip and release on a 2 us ramp is the
+chain's RC lag; on a 20 us ramp it is 31 to 41 mV. The lowest trip, 0.72 V, is
+130 mV above the flip-flop's 0.59 V, and the highest, 0.914 V, stays below the
+1.05 V that VDDS reaches at 1.08 V.
+
+### 6.3 Reference check
+
+An inverter with a weak long thin-oxide pull-down detects VREF present, and an
+inverter with a strong thin-oxide pull-up and a weak long thick-oxide
+pull-down detects VREF high. Three long thick-oxide NMOS in series, gated by
+VDDS, pull an open VREF pin to VSS, so it reads as missing. The thresholds,
+each the mean of the rising and falling crossing in a 0.275 V/us sweep, are
+listed below (bench/reference_check.sp).
+
+| Corner | Presence | High |
+|---|---|---|
+| tt | 0.346 V | 0.876 V |
+| ss_cold | 0.307 V | 0.740 V |
+| ff_cold | 0.384 V | 0.981 V |
+| ff_hot | 0.389 V | 1.061 V |
+| ss_hot | 0.311 V | 0.802 V |
+| ff_hot_low | 0.293 V | 0.859 V |
+| ss_passive_fast | 0.307 V | 0.740 V |
+| ff_passive_slow | 0.384 V | 0.981 V |
+
+With VREF at 0.6 V the block draws 22 nA from VDDS at tt (3 nA at ss_cold,
+279 nA at ff_hot), and the pull-down 29 nA from VREF (11 to 53 nA), which is
+30 uV across the 1 kohm source of the benches.
+
+The high threshold sits a nearly fixed step below VDDS, so it spans 0.74 to
+1.06 V over the corners. VREF stepped to VDD sets REF_BAD within 10 ns at every
+corner, and VREF arriving clears it within 5 ns. An open pin reads as missing
+7 to 49 us after it is released at 0.6 V.
+
+### 6.4 Clock monitor
+
+Two 25 to 33 fF ramps, each charged by a weak thick-oxide source and reset by
+CLK in opposite phases, detect a clock stopped low or high. The detect time,
+from the last CLK edge to CLOCK_MISSING high, and the release after the first
+edge back are listed below (bench/clock_monitor.sp).
+
+| Corner | Stopped high | Stopped low | Release | Current, CLK running |
+|---|---|---|---|---|
+| tt | 229 ns | 251 ns | 0.8 ns | 0.17 uA |
+| ss_cold | 476 ns | 466 ns | 1.1 ns | 0.08 uA |
+| ff_cold | 152 ns | 153 ns | 0.6 ns | 0.33 uA |
+| ff_hot | 152 ns | 186 ns | 0.6 ns | 0.33 uA |
+| ss_passive_fast | 556 ns | 549 ns | 1.1 ns | 0.08 uA |
+| ff_passive_slow | 130 ns | 130 ns | 0.5 ns | 0.33 uA |
+
+While VDDS is below about 0.45 V at enable the output rises part way with the
+rail; the power-on detector holds reset there.
+
+### 6.5 Over-voltage stop
+
+The pump nodes reach 3.3 V at ff_cold with VOUT near 2.3 V, and VOUT in
+regulation peaks near 2.03 V, so a stop threshold must sit between about 2.15
+and 2.3 V at every corner. A threshold from device thresholds alone, a divided
+VOUT against an NMOS threshold or a diode stack, spreads by 0.1 to 0.15 V of
+threshold over the corners, which is 0.3 to 0.5 V at VOUT, twice that window.
+A VOUT threshold against a fraction of VDD moves by 20 % over 1.08 to 1.32 V.
+Neither fits, so the stop checks VREF instead: VREF above the reference
+check's high threshold holds the sequencer in reset, and the pump stops within
+one clock phase. In the vref_fault bench at ff_cold, VREF stepped from 0.6 V to
+VDD in regulation leaves VOUT at most 2.003 V and the pump nodes at most
+2.92 V (design run before the CI run). What this stop does not cover is a VREF
+between 0.64 V, where regulation leaves the band, and the high threshold
+(0.74 to 1.06 V), and a fault of the divider or a comparator with VREF right:
+the loop then regulates above the band or runs open loop, and PGOOD has no
+upper threshold. An over-voltage comparator on a divider tap against VREF
+would cover the second and take PGOOD low above the band; it is not built.
