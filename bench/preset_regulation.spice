@@ -50,3 +50,12 @@
 
 * Clock monitor: both ramps as the running clock leaves them with CLK high
 .ic v(xdut.xclock_mon.ramp_low) = 0                    v(xdut.xclock_mon.ramp_high) = {vdd}
+
+* Protections as regulation leaves them: power-on detector tripped, VREF in
+* its window, clock present. The power-on detector's hysteresis makes it
+* bistable, and without these the operating point at ss_cold found no
+* solution in one mismatch sample.
+.ic v(xdut.xpower_on.sense) = 0                        v(xdut.xpower_on.detect) = {vdd}
+.ic v(xdut.rail_low) = 0                               v(xdut.ref_bad) = 0
+.ic v(xdut.xref_check.missing) = 0                     v(xdut.xref_check.present) = {vdd}
+.ic v(xdut.xref_check.in_range) = {vdd}                v(xdut.clock_missing) = 0

@@ -23,12 +23,12 @@ requests. PGOOD is asserted after four consecutive power-good decisions.
 
 - 2.0 V nominal output, 1.88 to 2.12 V untrimmed over process, supply,
   temperature and mismatch
-- Wake-up from a discharged output in 0.83 to 2.89 us
-- Ripple at most 26 mV peak to peak at the specified load, 33 mV over
+- Wake-up from a discharged output in 0.81 to 2.89 us
+- Ripple at most 29 mV peak to peak at the specified load, 30 mV over
   mismatch
-- 87 uA supply current in regulation at tt, 64 nA disabled at ff_hot with
+- 88 uA supply current in regulation at tt, 73 nA disabled at ff_hot with
   the clock running
-- Holds the regulation trip up to 15 uA at tt, and VOUT at or above 1.959 V
+- Holds the regulation trip up to 15 uA at tt, and VOUT at or above 1.956 V
   through a 2 to 10 uA step at ss_cold
 - Output discharged below 100 mV within 0.08 us of disable
 - No node or pumping capacitor above 3.3 V, with VREF stepped to VDD as well
@@ -179,59 +179,71 @@ limit and the figure at each corner, under the conditions of section 7. The
 view column says what was simulated. Extracted means the whole macro on
 transistors with the drawn pump core extracted and the other blocks as
 schematics with estimated wiring, as the sign-off report marks "schematic".
-Every figure comes from the CI run of commit 0042e71 on 2026-12-24 (`signoff run
+Every figure comes from the CI run of commit f0581f4 on 2026-12-24 (`signoff run
 signoff/milbo_core.toml` and `signoff run signoff/milbo.toml` in a fresh
-clone, both SIGNOFF PASS). Mismatch figures are the range over 8 fixed seeds.
+clone; milbo_core SIGNOFF PASS, milbo SIGNOFF FAIL because regulate at
+ss_cold sample 2 found no operating point, which the README, section 3,
+describes). Mismatch figures are the range over 8 fixed seeds, 7 at ss_cold.
 
 | Row | Limit | tt | ss_cold | ff_cold | ff_hot | View |
 |---|---|---|---|---|---|---|
 | function_tt, function (1 = done) | at least 1 | 1 | 1 | 1 | 1 | extracted |
-| wake (us) | at most 6 | 1.366 | 2.886 | 0.905 | 0.825 | extracted |
-| vout_mean (V) | 1.88 to 2.12 | 1.9808 | 1.9801 | 1.9833 | 1.9832 | extracted |
-| vout_mean_mismatch, 8 samples (V) | 1.88 to 2.12 | 1.9771 to 2.0064 | 1.9751 to 2.0022 | 1.9794 to 2.0101 | 1.9809 to 2.0122 | extracted |
-| ripple (mV) | at most 80 | 17.4 | 9.1 | 22.1 | 26.2 | extracted |
-| power_down (us) | at most 1.0 | 0.040 | 0.079 | 0.021 | 0.029 | extracted |
-| idd_regulation (uA) | at most 140 | 87.4 |  |  |  | extracted |
-| idd_power_down (nA) | at most 500 |  |  |  | 64.3 | extracted |
-| oxide_stress (V) | at most 3.3 | 3.020 | 2.992 | 2.996 | 2.933 | extracted, judged at ff_cold |
+| wake (us) | at most 6 | 1.366 | 2.886 | 0.905 | 0.805 | extracted |
+| vout_mean (V) | 1.88 to 2.12 | 1.9809 | 1.9800 | 1.9833 | 1.9842 | extracted |
+| vout_mean_mismatch, 8 samples (V) | 1.88 to 2.12 | 1.9802 to 1.9964 | 1.9772 to 1.9956 | 1.9838 to 1.9996 | 1.9869 to 2.0014 | extracted |
+| ripple (mV) | at most 80 | 16.7 | 8.8 | 22.3 | 29.3 | extracted |
+| power_down (us) | at most 1.0 | 0.040 | 0.079 | 0.021 | 0.030 | extracted |
+| idd_regulation (uA) | at most 140 | 87.9 |  |  |  | extracted |
+| idd_power_down (nA) | at most 500 |  |  |  | 73.4 | extracted |
+| oxide_stress (V) | at most 3.3 | 3.020 | 2.995 | 2.997 | 2.932 | extracted, judged at ff_cold |
 | headroom (V) | at least 2.4 |  | 3.868 |  |  | extracted |
 | core_headroom, drawn core alone (V) | at least 2.4 | 4.947 | 3.655 | 5.611 | 6.459 | extracted core alone |
-| model_wake, 10 pF (%) | at most 15 | 7.28 | 4.82 | 8.79 | 9.64 | model and extracted |
-| model_wake_load, 30 pF (%) | at most 15 |  | 6.66 |  | 8.26 | model and extracted |
+| model_wake, 10 pF (%) | at most 15 | 5.81 | 4.13 | 6.58 | 9.88 | model and extracted |
+| model_wake_load, 30 pF (%) | at most 15 |  | 6.22 |  | 8.40 | model and extracted |
 | model_vopen (V) | at least 2.4 |  | 4.153 |  |  | model fit of the extracted core |
-| well_floor (V) | at least -0.3 | -0.142 | -0.030 | -0.221 | -0.176 | extracted |
-| load_step, lowest VOUT (V) | at least 1.88 |  | 1.9586 |  |  | extracted |
+| well_floor (V) | at least -0.3 | -0.146 | -0.030 | -0.220 | -0.175 | extracted |
+| load_step, lowest VOUT (V) | at least 1.88 |  | 1.9565 |  |  | extracted |
 | load_step_pgood, PGOOD low (ns) | at most 0 |  | 0 |  |  | extracted |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 |  |  |  | model with the sequencer RTL; RTL and kit-cell netlist |
 | flow_violations, flow_setup (ns), flow_hold (ns) | 0, at least 0, at least 0 | 0, 5.886, 0.126 |  |  |  | flow, slow and fast Liberty |
-| wake_fast, stretch (us) | at most 3.0 | 1.366 | 2.886 | 0.905 | 0.825 | extracted, met |
-| efficiency, stretch (%) | at least 8 | 3.78 |  |  |  | extracted, missed |
-| load_efficiency, stretch, 2 / 5 / 10 / 15 uA (%) | at least 8 | 4.07 / 5.75 / 6.11 / 6.15 |  |  |  | extracted, missed |
+| wake_fast, stretch (us) | at most 3.0 | 1.366 | 2.886 | 0.905 | 0.805 | extracted, met |
+| efficiency, stretch (%) | at least 8 | 3.76 |  |  |  | extracted, missed |
+| load_efficiency, stretch, 2 / 5 / 10 / 15 uA (%) | at least 8 | 4.05 / 5.73 / 6.09 / 6.14 |  |  |  | extracted, missed |
+| regulate_pgood, PGOOD low in regulation, 8 samples (ns) | at most 0 | 0 | 0 | 0 | 0 | extracted |
+| late_vref, PGOOD high out of band (ns) | at most 0 | 0 |  |  |  | extracted |
+| late_vref_wake, from VREF settled (us) | at most 6 | 1.290 |  |  |  | extracted |
+| vdd_ramp_release, VDD at reset release (V) | at least 0.59 |  | 0.928 |  |  | extracted |
+| vdd_ramp_pgood, PGOOD high out of band (ns) | at most 0 |  | 0 |  |  | extracted |
+| vdd_ramp_stress (V) | at most 3.3 |  | 1.538 |  |  | extracted |
+| vref_fault_stress (V) | at most 3.3 |  |  | 2.924 |  | extracted |
+| vref_fault_vout (V) | at most 2.3 |  |  | 2.0035 |  | extracted |
+| vref_fault_pgood, PGOOD high out of band (ns) | at most 0 |  |  | 0 |  | extracted |
+| late_vref | 1 | tt 482 | 482 | extracted |
 
 In regulation from a preset state (regulate bench), the 8 mismatch seeds at
 each corner give the figures below.
 
 | Figure over 8 samples | tt | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|
-| Mean over the window (V) | 1.9771 to 2.0064 | 1.9751 to 2.0022 | 1.9794 to 2.0101 | 1.9809 to 2.0122 |
-| Mean of the first 100 ns (V) | 1.9779 to 2.0053 | 1.9756 to 2.0018 | 1.9751 to 2.0082 | 1.9751 to 2.0140 |
-| Mean of the last 100 ns (V) | 1.9767 to 2.0063 | 1.9751 to 2.0030 | 1.9802 to 2.0077 | 1.9801 to 2.0075 |
-| Last less first 100 ns (mV) | -4.1 to 1.0 | -3.3 to 1.9 | -5.9 to 5.7 | -12.8 to 5.0 |
-| Ripple, peak to peak (mV) | 14.2 to 19.0 | 7.3 to 13.2 | 19.0 to 24.0 | 25.5 to 32.9 |
-| First high regulation decision (us into the run) | 0.007 to 0.067 | 0.008 to 0.108 | 0.006 to 0.046 | 0.007 to 0.027 |
-| Supply current (uA) | 75.4 to 92.3 | 96.4 to 111.7 | 77.4 to 93.2 | 81.4 to 103.7 |
+| Mean over the window (V) | 1.9802 to 1.9964 | 1.9772 to 1.9956 | 1.9838 to 1.9996 | 1.9869 to 2.0014 |
+| Mean of the first 100 ns (V) | 1.9811 to 1.9945 | 1.9772 to 1.9957 | 1.9844 to 1.9988 | 1.9869 to 1.9989 |
+| Mean of the last 100 ns (V) | 1.9806 to 1.9967 | 1.9776 to 1.9958 | 1.9797 to 1.9979 | 1.9865 to 2.0050 |
+| Last less first 100 ns (mV) | -1.2 to 2.2 | -0.0 to 2.3 | -6.0 to 1.5 | -12.3 to 6.0 |
+| Ripple, peak to peak (mV) | 14.2 to 17.3 | 8.2 to 8.9 | 19.0 to 23.5 | 25.5 to 30.4 |
+| First high regulation decision (us into the run) | 0.007 to 0.027 | 0.008 to 0.088 | 0.006 to 0.026 | 0.007 to 0.027 |
+| Supply current (uA) | 80.3 to 92.7 | 102.6 to 112.5 | 80.1 to 100.1 | 82.7 to 102.8 |
 
 At tt the regulate bench gives the following figures against load.
 
 | Load | Mean VOUT | First 100 ns | Last 100 ns | Ripple | Supply current | Efficiency |
 |---|---|---|---|---|---|---|
-| 2 uA | 1.9887 V | 1.9883 V | 1.9883 V | 14.3 mV | 81.4 uA | 4.07 % |
-| 5 uA | 1.9859 V | 1.9870 V | 1.9857 V | 15.2 mV | 144.0 uA | 5.75 % |
-| 10 uA | 1.9860 V | 1.9881 V | 1.9910 V | 41.9 mV | 271.1 uA | 6.11 % |
-| 15 uA | 1.9727 V | 1.9731 V | 1.9748 V | 40.2 mV | 400.9 uA | 6.15 % |
+| 2 uA | 1.9887 V | 1.9883 V | 1.9883 V | 14.3 mV | 81.9 uA | 4.05 % |
+| 5 uA | 1.9859 V | 1.9870 V | 1.9858 V | 15.3 mV | 144.4 uA | 5.73 % |
+| 10 uA | 1.9862 V | 1.9882 V | 1.9912 V | 42.1 mV | 271.6 uA | 6.09 % |
+| 15 uA | 1.9729 V | 1.9732 V | 1.9750 V | 40.4 mV | 401.4 uA | 6.14 % |
 
 A load step from 2 to 10 uA and back at ss_cold (load_step bench) keeps VOUT
-at or above 1.9586 V and PGOOD high; VOUT averages 1.9742 V at 10 uA.
+at or above 1.9565 V and PGOOD high; VOUT averages 1.9736 V at 10 uA.
 
 The model's parameters follow, fitted by the model bench to the extracted
 core at each corner. Vopen is the asymptote of each branch running free into
@@ -252,15 +264,15 @@ branches charging together.
 | Output capacitance without the load (pF) | 10.20 | 9.18 | 11.21 | 11.21 |
 | Divider resistance (Mohm) | 3.967 | 5.515 | 3.314 | 2.482 |
 | Discharge switch on resistance (ohm) | 1504 | 3200 | 749 | 992 |
-| EN rising to the sequencer reset release (ns) | 81.5 | 135.8 | 59.8 | 55.3 |
-| Model wake-up at 10 pF (us) | 1.465 | 3.025 | 0.985 | 0.905 |
-| Transistor wake-up at 10 pF (us) | 1.366 | 2.886 | 0.905 | 0.825 |
-| Model against transistors at 10 pF (%) | 7.28 | 4.82 | 8.79 | 9.64 |
-| Model wake-up at 30 pF (us) |  | 4.785 |  | 1.305 |
-| Transistor wake-up at 30 pF (us) |  | 4.486 |  | 1.205 |
-| Model against transistors at 30 pF (%) |  | 6.66 |  | 8.26 |
+| EN rising to the sequencer reset release (ns) | 73.3 | 129.8 | 53.0 | 44.5 |
+| Model wake-up at 10 pF (us) | 1.445 | 3.005 | 0.965 | 0.885 |
+| Transistor wake-up at 10 pF (us) | 1.366 | 2.886 | 0.905 | 0.805 |
+| Model against transistors at 10 pF (%) | 5.81 | 4.13 | 6.58 | 9.88 |
+| Model wake-up at 30 pF (us) |  | 4.765 |  | 1.285 |
+| Transistor wake-up at 30 pF (us) |  | 4.486 |  | 1.185 |
+| Model against transistors at 30 pF (%) |  | 6.22 |  | 8.40 |
 
-The model wakes later than the transistors, by at most 9.6 % at
+The model wakes later than the transistors, by at most 9.9 % at
 10 pF and at 30 pF. It does not model the ripple within a period, the supply
 current or the pump's internal nodes (section 11).
 
@@ -270,18 +282,18 @@ The curves below are drawn by committed scripts from the run folders of a
 sign-off run (`make plots RUN=...`).
 
 Wake-up at the four corners, from EN rising at 0.2 us (scripts/plot_wake.gp,
-CI run of 0042e71):
+CI run of f0581f4):
 
 ![Wake-up](wake.png)
 
 VOUT in regulation over the window of the sequence bench, with a detail of
-the pulse skipping (scripts/plot_regulation.tcl, CI run of 0042e71):
+the pulse skipping (scripts/plot_regulation.tcl, CI run of f0581f4):
 
 ![Regulation](regulation.png)
 
 Supply current, efficiency and mean VOUT at tt against load, from the
 load_efficiency runs of the regulate bench (scripts/plot_load.tcl, CI run
-of 0042e71). The boost branch joins on the fourth consecutive request in
+of f0581f4). The boost branch joins on the fourth consecutive request in
 regulation, so VOUT holds the regulation trip up to 15 uA:
 
 ![Load](load.png)

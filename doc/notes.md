@@ -79,6 +79,7 @@ models, by hand or through `signoff sim`, made while designing.
 | 69 | milbo_power_on | On a 2 us ramp RAIL_LOW fell below half of VDD early at some corners | The body capacitance of the 800 um resistor chain, 75 fF on VSS, made the sense node lag the ramp | The resistor body is tied to VDD |
 | 70 | milbo_clock_monitor | CLOCK_MISSING reached 0.7 V at enable | The capacitor of the clock-stopped-high ramp was returned to VSS, so that node started low while VDDS rose | The capacitor is returned to VDDS and its node rises with the rail |
 | 71 | bench/measure.tcl | late_vref at tt gave a wake-up of 0 us from VREF settled | VREF counted as settled only within 1 % of its final value, and the comparators' kickback dips the pin by about 15 mV, so it settled only at the end of the run | VREF is settled at its first rise through 95 % of its final value (1.196 us in that run), and the wake-up is 1.29 us |
+| 72 | bench/preset_regulation.spice | In the CI run of f0581f4, regulate at ss_cold sample 2 found no operating point: a singular matrix at the power-on detector's resistor, then "timestep too small" | The detector's hysteresis makes it bistable, and the preset left its nodes and those of the reference check and the clock monitor free | The preset also sets the power-on detector tripped, VREF in its window and the clock present |
 
 ## 2 Runs of the plan's review
 
