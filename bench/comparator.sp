@@ -23,7 +23,7 @@ vout   vout   0      pwl(0 {vstart} 40n {vstart} {40n+tramp} {vstop})
 * ------------------------------------------------------------------------------
 * Divider and comparators
 * ------------------------------------------------------------------------------
-xdiv   vout   tappg  tapreg 0 milbo_divider
+xdiv   vout   tappg  tapreg tapov 0 milbo_divider
 xreg   tapreg vref   clk    outreg vdd 0 milbo_comparator
 xpg    tappg  vref   clk    outpg  vdd 0 milbo_comparator
 

@@ -33,10 +33,10 @@ xcore_high       vdd   vout_high  ph1_reg_high  ph2_reg_high  ph1_boost_high  ph
 
 vhold_low    vout_low   0  2.4
 iload_low    vout_low   0  2u
-xdivider_low vout_low   tap_pg_low   tap_reg_low   0  milbo_divider
+xdivider_low vout_low   tap_pg_low   tap_reg_low   tap_ov_low   0  milbo_divider
 vhold_high   vout_high  0  3.0
 iload_high   vout_high  0  2u
-xdivider_high vout_high tap_pg_high  tap_reg_high  0  milbo_divider
+xdivider_high vout_high tap_pg_high  tap_reg_high  tap_ov_high  0  milbo_divider
 
 * ------------------------------------------------------------------------------
 * Preset state

@@ -30,10 +30,11 @@ rref   ref_src  vref 1k
 xdut   vdd 0 clk en vref vout pgood  milbo_top
 
 * ------------------------------------------------------------------------------
-* Load: 10 pF, a sink stepped from 2 to 10 uA at 0.5 us and back at 1.5 us
+* Load: 10 pF, a sink stepped from 2 to 10 uA at 0.2 us and back at 1.2 us;
+* the preset state settles within a few periods, well before the step
 * ------------------------------------------------------------------------------
 cload  vout  0  10p
-iload  vout  0  pwl(0 2u 0.5u 2u 0.51u 10u 1.5u 10u 1.51u 2u)
+iload  vout  0  pwl(0 2u 0.2u 2u 0.21u 10u 1.2u 10u 1.21u 2u)
 cpgood pgood 0  5f
 
 * ------------------------------------------------------------------------------
@@ -53,7 +54,7 @@ save v(vout) v(pgood) v(en) v(xdut.cmp_reg) @iload[current]
 + v(xdut.xsequencer.pg_count_0) v(xdut.xsequencer.pg_count_1)
 * The internal step is capped: an uncapped step can span a whole latch
 * decision, and Newton does not recover from the diverged point.
-tran 1n 2.5u 0 $&step_cap
+tran 1n 2.2u 0 $&step_cap
 
 * Figures from the table: bench/measure.tcl load_step
 let vout     = v(vout)

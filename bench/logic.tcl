@@ -57,6 +57,7 @@ set common {
     milbo_r_divider       4e6
     milbo_ratio_reg       0.3020833
     milbo_ratio_pg        0.3125
+    milbo_ratio_ov        0.291667
     milbo_r_discharge     200
     milbo_t_reset         50e-9
     milbo_vref_present    0.2

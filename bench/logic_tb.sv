@@ -126,7 +126,9 @@ module logic_tb;
     always @(negedge dut.clk_seq) begin
         #2;
         run_seen = dut.run;
-        reg_seen = dut.cmp_reg;
+        // The sequencer sees the regulation decision and the over-voltage
+        // decision together: either stops both branches
+        reg_seen = dut.cmp_stop;
         pg_seen  = dut.cmp_pg;
     end
 
@@ -204,7 +206,7 @@ module logic_tb;
             boost_errors = boost_errors + 1;
             if (boost_error_ns < 0.0) boost_error_ns = $realtime;
         end
-        if (PGOOD !== (EN & pgood_expected)) begin
+        if (PGOOD !== (EN & pgood_expected & ~dut.cmp_ov)) begin
             pgood_errors = pgood_errors + 1;
             if (pgood_error_ns < 0.0) pgood_error_ns = $realtime;
         end
@@ -291,8 +293,12 @@ module logic_tb;
     endfunction
 
     // One decision per comparator sample, set by VREF; PGOOD after each edge
+    // The over-voltage decision is held low meanwhile: a VREF step that reads
+    // high on the power-good tap also reads high on the over-voltage tap, and
+    // the pattern tests the power-good count alone
     task automatic decisions(input string pattern, output string trace);
         trace = "";
+        force dut.cmp_ov = 1'b0;
         @(posedge dut.cmp_clk);
         #2;
         for (int index = 0; index < pattern.len(); index++) begin
@@ -303,6 +309,7 @@ module logic_tb;
             trace = {trace, (PGOOD === 1'b1) ? "1" : (PGOOD === 1'b0) ? "0" : "x"};
         end
         VREF = VREF_NOMINAL;
+        release dut.cmp_ov;
     endtask
 
     real en_fall_ns = 0.0;
@@ -341,6 +348,9 @@ module logic_tb;
         real   high_v;
         real   mean_v;
         real   stop_v;
+        real   fall_v;
+        real   load_before;
+        real   out_of_band_ns;
         real   reg_trip_v;
         real   pg_trip_v;
         real   branch_v;
@@ -507,6 +517,27 @@ module logic_tb;
         verdict("clock_stop", pass && wake_ns > 0.0,
                 $sformatf("PGOOD %s with no decision while CLK is stopped, %s after the clock returns",
                           choose(fall_ns >= 0.0 && fall_ns <= 1000.0, "falls within 1 us", "does not fall within 1 us"),
+                          choose(wake_ns > 0.0, "back in regulation", "not back in regulation")));
+
+        // VOUT driven above the band from outside, 15 uA into VOUT for 0.5 us:
+        // PGOOD never high with VOUT out of band, and regulation again once
+        // the drive ends
+        load_before = dut.i_load;
+        dut.i_load = -15e-6;
+        out_of_band_ns = 0.0;
+        high_v = VOUT;
+        fall_v = -1.0;
+        repeat (500) begin
+            #1;
+            if (PGOOD === 1'b1 && (VOUT > BAND_HIGH || VOUT < BAND_LOW)) out_of_band_ns = out_of_band_ns + 1.0;
+            if (VOUT > high_v) high_v = VOUT;
+            if (fall_v < 0.0 && PGOOD !== 1'b1) fall_v = VOUT;
+        end
+        dut.i_load = load_before;
+        wake(WAKE_LIMIT_NS, wake_ns);
+        verdict("over_voltage", out_of_band_ns == 0.0 && high_v > BAND_HIGH && fall_v > 0.0 && wake_ns > 0.0,
+                $sformatf("VOUT driven to %.4f V: PGOOD %s, out of band with PGOOD high for %.0f ns; %s",
+                          high_v, choose(fall_v > 0.0, $sformatf("fell at %.4f V", fall_v), "never fell"), out_of_band_ns,
                           choose(wake_ns > 0.0, "back in regulation", "not back in regulation")));
 
         // Over the whole run

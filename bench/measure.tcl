@@ -2,7 +2,7 @@
 # measure.tcl  --  Figures of the macro benches from waveform tables
 # ==============================================================================
 # Usage: tclsh bench/measure.tcl KIND TABLE, KIND one of sequence, regulate,
-# load_step, powerdown, late_vref, vdd_ramp, vref_fault, clock_stop
+# load_step, powerdown, late_vref, vdd_ramp, vref_fault, overdrive, clock_stop
 # TABLE is written by the deck's wrdata with wr_singlescale and wr_vecnames:
 # a header line of names, then one row of numbers a time point.
 
@@ -280,6 +280,12 @@ proc measure::regulate {table} {
     dict set figures reg_high_us [expr {1e6 * ($first_high - $start)}]
     dict set figures window_us [expr {1e6 * ($to - $from)}]
     dict set figures pgood_low_ns [expr {1e9 * [time_below $times [dict get $table pgood] $level $start $to]}]
+    # Time a protection holds the sequencer in reset: the power-on detector,
+    # the reference check or the clock monitor
+    dict set figures reset_low_ns [expr {1e9 * [time_below $times [dict get $table reset] $level $start $to]}]
+    # Time the over-voltage decision stands high
+    set over_negated [lmap value [dict get $table over] {expr {-$value}}]
+    dict set figures over_high_ns [expr {1e9 * [time_below $times $over_negated [expr {-$level}] $start $to]}]
 
     # Supply current and efficiency at the deck's own load
     set load [mean $times [dict get $table load] $from $to]
@@ -461,6 +467,26 @@ proc measure::vref_fault {table} {
         pgood_out_of_band_ns [expr {1e9 * [out_of_band_time $table]}]]
 }
 
+# VOUT driven above the band from outside in regulation: the highest VOUT,
+# VOUT at the first over-voltage decision and at PGOOD's fall, and the
+# out-of-band time
+proc measure::overdrive {table} {
+    variable band_high
+    set times [dict get $table time]
+    set level [enable_held $table]
+    set vout [dict get $table vout]
+    set high [tcl::mathfunc::max {*}$vout]
+    if {$high <= $band_high} { fail [format "VOUT reaches %.4f V and never leaves the band" $high] }
+    set pgood [dict get $table pgood]
+    if {[lindex $pgood 0] < $level} { fail "PGOOD is low at the start" }
+    set figures [dict create vout_max_v $high pgood_out_of_band_ns [expr {1e9 * [out_of_band_time $table]}]]
+    set over [edge_after $times [dict get $table over] $level rising [lindex $times 0]]
+    if {$over ne ""} { dict set figures vout_over_v [at $times $vout $over] }
+    set fall [edge_after $times $pgood $level falling [lindex $times 0]]
+    if {$fall ne ""} { dict set figures vout_pgood_fall_v [at $times $vout $fall] }
+    return $figures
+}
+
 # CLK stopped and restarted in regulation: PGOOD's fall after the last edge,
 # its return after the first edge, the lowest VOUT and the out-of-band time
 proc measure::clock_stop {table} {
@@ -494,12 +520,13 @@ proc measure::main {arguments} {
     lassign $arguments kind path
     set wanted [dict get {
         sequence   {vout pgood en vdd idd stress floor wells}
-        regulate   {vout pgood en vdd idd load decision run armed pgood_state streak_0 streak_1 pg_count_0 pg_count_1}
+        regulate   {vout pgood en vdd idd load decision reset over run armed pgood_state streak_0 streak_1 pg_count_0 pg_count_1}
         load_step  {vout pgood en load run armed pgood_state streak_0 streak_1 pg_count_0 pg_count_1}
         powerdown  {idd}
         late_vref  {vout pgood en vdd vref}
         vdd_ramp   {vout pgood vdd rst stress}
         vref_fault {vout pgood en vdd vref stress}
+        overdrive  {vout pgood en vdd over}
         clock_stop {vout pgood en vdd clk}
     } $kind]
     set figures [$kind [read_table $path $wanted]]

@@ -42,11 +42,13 @@
 .ic v(xdut.xsequencer.xpg_count_1_reg.net4) = 0        v(xdut.xsequencer.xpg_count_1_reg.net6) = {vdd}
 
 * Clock gates closed (their latches hold with CLK high); comparator outputs
-* as the preset VOUT decides them: regulation low, power good high
+* as the preset VOUT decides them: regulation low, power good high,
+* over-voltage low
 .ic v(xdut.xsequencer.xgate_reg.int_gate) = 0          v(xdut.xsequencer.xgate_reg.net1) = {vdd}
 .ic v(xdut.xsequencer.xgate_boost.int_gate) = 0        v(xdut.xsequencer.xgate_boost.net1) = {vdd}
 .ic v(xdut.xcmp_reg.q) = 0                             v(xdut.xcmp_reg.qb) = {vdd}
 .ic v(xdut.xcmp_pg.q) = {vdd}                          v(xdut.xcmp_pg.qb) = 0
+.ic v(xdut.xcmp_ov.q) = 0                              v(xdut.xcmp_ov.qb) = {vdd}
 
 * Clock monitor: both ramps as the running clock leaves them with CLK high
 .ic v(xdut.xclock_mon.ramp_low) = 0                    v(xdut.xclock_mon.ramp_high) = {vdd}

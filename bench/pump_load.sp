@@ -30,7 +30,7 @@ xcore        vdd   vout  ph1_reg    ph2_reg    ph1_boost  ph2_boost  0  0  milbo
 xreservoir   vout  0       cap_cmim  w=15u  l=15u  m=30
 cload        vout  0       10p
 iload        vout  0       2u
-xdivider     vout  tap_pg  tap_reg   0  milbo_divider
+xdivider     vout  tap_pg  tap_reg  tap_ov  0  milbo_divider
 * estimated output wiring
 cwire_vout   vout  0       100f
 

@@ -56,7 +56,7 @@ cpgood pgood 0  5f
 .option klu
 
 .control
-save v(vout) v(pgood) v(en) v(vdd) i(vvdd) v(xdut.cmp_reg)
+save v(vout) v(pgood) v(en) v(vdd) i(vvdd) v(xdut.cmp_reg) v(xdut.rst_n) v(xdut.cmp_ov)
 + v(xdut.run) v(xdut.xsequencer.armed) v(xdut.pgood_seq) v(xdut.xsequencer.streak_0) v(xdut.xsequencer.streak_1)
 + v(xdut.xsequencer.pg_count_0) v(xdut.xsequencer.pg_count_1)
 * The run stops 0.41 us after the first high regulation decision, so that
@@ -82,6 +82,8 @@ let vdd   = v(vdd)
 let idd   = -i(vvdd)
 let load  = 0 * v(vout) + @iload[dc]
 let decision = v(xdut.cmp_reg)
+let reset    = v(xdut.rst_n)
+let over     = v(xdut.cmp_ov)
 let run      = v(xdut.run)
 let armed    = v(xdut.xsequencer.armed)
 let pgood_state = v(xdut.pgood_seq)
@@ -92,7 +94,7 @@ let pg_count_1 = v(xdut.xsequencer.pg_count_1)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata regulate.dat vout pgood en vdd idd load decision run armed pgood_state
+wrdata regulate.dat vout pgood en vdd idd load decision reset over run armed pgood_state
 + streak_0 streak_1 pg_count_0 pg_count_1
 .endc
 

@@ -14,7 +14,7 @@
 .include ../build/rtl/milbo_sequencer.spice
 
 * ------------------------------------------------------------------------------
-* Stimulus: EN at 0.2 us; EN low 1 us after regulation is reached
+* Stimulus: EN at 0.1 us; EN low 1 us after regulation is reached
 * ------------------------------------------------------------------------------
 vvdd   vdd      0  {vdd}
 * Clock and enable reach the pins from kit buffers, as on chip. The buffers
@@ -23,7 +23,7 @@ vbuf   vbuf     0  {vdd}
 vclk   clk_src  0  pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 xclk   clk clk_src vbuf 0  sg13g2_buf_4
 * The control section sets the falling edge once the run reaches regulation
-ven    en_src   0  pwl(0 0 0.2u 0 0.2001u {vdd})
+ven    en_src   0  pwl(0 0 0.1u 0 0.1001u {vdd})
 xen    en  en_src  vbuf 0  sg13g2_buf_2
 vref   ref_src  0  0.6
 rref   ref_src  vref 1k
@@ -69,7 +69,7 @@ if reached < 6.2u
   let fall = reached + 1.01u
   let fall_end = fall + 0.1n
   let stop_time = fall + 0.2u
-  alter @ven[pwl] = [ 0 0 0.2u 0 0.2001u $&high $&fall $&high $&fall_end 0 ]
+  alter @ven[pwl] = [ 0 0 0.1u 0 0.1001u $&high $&fall $&high $&fall_end 0 ]
   delete all
   stop when time > $&stop_time
   resume

@@ -33,11 +33,11 @@ vouth  vouth   0      {vfinal}
 * ------------------------------------------------------------------------------
 * Divider and comparators
 * ------------------------------------------------------------------------------
-xdiv   vout    tappg   tapreg  0 milbo_divider
+xdiv   vout    tappg   tapreg  tapov  0 milbo_divider
 xreg   tapreg  vref    clk     outreg   vdd 0 milbo_comparator
 xpg    tappg   vref    clk     outpg    vdd 0 milbo_comparator
 
-xdivh  vouth   tappgh  tapregh 0 milbo_divider
+xdivh  vouth   tappgh  tapregh tapovh 0 milbo_divider
 xregh  tapregh vref    clkh    outregh  vdd 0 milbo_comparator
 xpgh   tappgh  vref    clkh    outpgh   vdd 0 milbo_comparator
 

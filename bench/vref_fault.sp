@@ -14,7 +14,7 @@
 .include ../build/rtl/milbo_sequencer.spice
 
 * ------------------------------------------------------------------------------
-* Stimulus: EN high, CLK high at the start, VREF to VDD at 0.2 us
+* Stimulus: EN high, CLK high at the start, VREF to VDD at 0.1 us
 * ------------------------------------------------------------------------------
 vvdd   vdd      0  {vdd}
 * Clock and enable reach the pins from kit buffers on a supply of their own
@@ -23,7 +23,7 @@ vclk   clk_src  0  pulse({vdd} 0 5n 100p 100p 9.9n 20n)
 xclk   clk clk_src vbuf 0  sg13g2_buf_4
 ven    en_src   0  {vdd}
 xen    en  en_src  vbuf 0  sg13g2_buf_2
-vref   ref_src  0  pwl(0 0.6 0.2u 0.6 0.201u {vdd})
+vref   ref_src  0  pwl(0 0.6 0.1u 0.6 0.101u {vdd})
 rref   ref_src  vref 1k
 
 xdut   vdd 0 clk en vref vout pgood  milbo_top
@@ -51,8 +51,8 @@ save v(vout) v(pgood) v(en) v(vdd) v(vref)
 + v(xdut.ph1_reg) v(xdut.ph2_reg) v(xdut.xcore.reg1) v(xdut.xcore.reg2) v(xdut.xcore.reg3) v(xdut.xcore.reg4) v(xdut.xcore.reg5) v(xdut.xcore.reg6) v(xdut.xcore.reg7) v(xdut.xcore.reg8) v(xdut.xcore.reg9)
 + v(xdut.ph1_boost) v(xdut.ph2_boost) v(xdut.xcore.boost1) v(xdut.xcore.boost2) v(xdut.xcore.boost3) v(xdut.xcore.boost4) v(xdut.xcore.boost5) v(xdut.xcore.boost6) v(xdut.xcore.boost7) v(xdut.xcore.boost8) v(xdut.xcore.boost9)
 * Without a stop the output passes 2.12 V about 0.1 us after the step, and
-* the pump nodes pass 3.3 V within 0.2 us
-tran 1n 0.7u 0 $&step_cap
+* the pump nodes pass 3.3 V within 0.2 us; the run ends 0.35 us after it
+tran 1n 0.45u 0 $&step_cap
 
 * Figures from the table: bench/measure.tcl vref_fault
 let vout  = v(vout)

@@ -107,8 +107,10 @@ The table lists every finding that held for the plan.
      - medium
      - An open VREF pin is pulled to VSS and reads as missing, and VREF above
        the reference check's high threshold resets the sequencer; a VREF
-       between 0.64 V and that threshold is a datasheet rule (E7).
-     - vref_fault at ff_cold in CI; the model bench runs the model with VREF
+       between 0.64 V and that threshold is a datasheet rule; an
+       over-voltage comparator stops a loop whose regulation comparator
+       fails (E7).
+     - vref_fault and overdrive in CI; the model bench runs the model with VREF
        at 1.2 V, above its window, and prints vout_vref_high_v (0 V, held in
        reset).
    * - S1
@@ -261,8 +263,9 @@ The table lists every finding that held for the plan.
        capacitors in the extracted netlist and gamma fitted from a charging
        run with both branches (model/fit.tcl, fit::pump_charge); the fits
        stay at 10 pF.
-     - model at every corner (model_wake, 10 pF) and at 30 pF at ss_cold and
-       ff_hot (project row model_wake_load), in CI; tests/fit.test (pump
+     - model at every corner (model_wake, 10 pF) and, in the same runs with
+       the same fits, at 30 pF at ss_cold and ff_hot (project row
+       model_wake_load), in CI; tests/fit.test (pump
        charge recovered from synthetic curves, netlist capacitors found).
    * - E5
      - The rail detector compares VDDS with VDD, so a supply ramp with EN
@@ -286,18 +289,22 @@ The table lists every finding that held for the plan.
      - Any loop fault ran the pump open loop past 3.3 V, and PGOOD rose again
        at 4.4 V.
      - high
-     - In part. The reference check also resets the sequencer while VREF is
-       above its high threshold (0.74 to 1.06 V over the corners). An
-       over-voltage comparator against a divider tap, for a divider or
-       comparator fault and for PGOOD above the band, is not built; an
-       absolute threshold does not fit the window (doc/notes.md, section
-       6.5). signoff/pending lists it (overvoltage_stop), and the datasheet
-       states the rule.
+     - The reference check also resets the sequencer while VREF is above its
+       high threshold (0.74 to 1.06 V over the corners). A third comparator
+       decides the divider's 28/96 tap against VREF (trip 2.057 V); a high
+       decision stops both branches and takes PGOOD low at once, so a
+       regulation comparator that never decides high leaves VOUT near
+       2.06 V and PGOOD is low above the band (doc/notes.md, section 6.5).
+       A divider fault that pulls every tap low is not covered, since the
+       comparators share the divider (signoff/pending, divider_fault), and
+       a VREF between 0.64 V and the high threshold is a datasheet rule.
      - vref_fault at ff_cold in CI (rows vref_fault_stress, vref_fault_vout
-       and vref_fault_pgood: VREF stepped to VDD in regulation), and the
-       planted fault reference_check_unconnected on vref_fault_stress; the
-       logic bench's vref_fault case. In the design run before CI, VOUT
-       stayed at most 2.003 V and the pump nodes at most 2.92 V.
+       and vref_fault_pgood: VREF stepped to VDD in regulation); overdrive at
+       ss_cold in CI (rows overdrive_pgood and overdrive_trip: 15 uA driven
+       into VOUT in regulation); regulate_over and regulate_reset at every
+       corner and sample (no trip in regulation); the planted faults
+       reference_check_unconnected and over_voltage_tap_low; the logic
+       bench's vref_fault and over_voltage cases.
    * - E8
      - CI needed about 300 core-minutes, past a 2-core machine's 120
        minutes.

@@ -1,15 +1,16 @@
 * ==============================================================================
-* milbo_divider.spice  --  Output divider with regulation and power-good taps
+* milbo_divider.spice  --  Output divider with regulation, power-good and over-voltage taps
 * ==============================================================================
 
-.subckt milbo_divider VOUT TAPPG TAPREG VSS
+.subckt milbo_divider VOUT TAPPG TAPREG TAPOV VSS
 
 * ------------------------------------------------------------------------------
 * Resistor string
 * ------------------------------------------------------------------------------
 * 96 equal units of 41.3 kohm, 3.97 Mohm in all. A unit of 56 um2 has 0.6 %
 * mismatch sigma, which keeps the tap ratio within 6 mV at VOUT (3 sigma).
-* Node nK sits K units above VSS. TAPREG is 29/96 and TAPPG 30/96 of VOUT.
+* Node nK sits K units above VSS. TAPREG is 29/96, TAPPG 30/96 and TAPOV
+* 28/96 of VOUT.
 *
 * Each unit carries 7.3 fF of body capacitance, 0.7 pF along the string. Left
 * on the substrate it makes the taps lag a 2 V/us ramp by about 0.3 V at VOUT,
@@ -85,8 +86,8 @@ xr33  n33     n32     VOUT rhigh w=1.4u l=40u
 xr32  n32     n31     VSS  rhigh w=1.4u l=40u
 xr31  n31     TAPPG   VSS  rhigh w=1.4u l=40u
 xr30  TAPPG   TAPREG  VOUT rhigh w=1.4u l=40u
-xr29  TAPREG  n28     VSS  rhigh w=1.4u l=40u
-xr28  n28     n27     VSS  rhigh w=1.4u l=40u
+xr29  TAPREG  TAPOV   VSS  rhigh w=1.4u l=40u
+xr28  TAPOV   n27     VSS  rhigh w=1.4u l=40u
 xr27  n27     n26     VSS  rhigh w=1.4u l=40u
 xr26  n26     n25     VOUT rhigh w=1.4u l=40u
 xr25  n25     n24     VSS  rhigh w=1.4u l=40u
@@ -138,8 +139,12 @@ xcomp29   VOUT    TAPREG  VOUT VOUT sg13_hv_pmos w=3.35u l=3.35u ng=1 ; 29/67 of
 xctop30   TAPPG   VOUT    cap_cmim w=12.885u l=12.885u                ; 251 fF, area 30/96 of the pair
 xcbot30   TAPPG   VSS     cap_cmim w=19.11u  l=19.11u                 ; 551 fF, area 66/96 of the pair
 xcomp30   VOUT    TAPPG   VOUT VOUT sg13_hv_pmos w=3.43u l=3.43u ng=1 ; 30/66 of the fixed load, 53 fF inverted
+xctop28   TAPOV   VOUT    cap_cmim w=12.532u l=12.532u                ; 238 fF, area 28/96 of the pair
+xcbot28   TAPOV   VSS     cap_cmim w=19.53u  l=19.53u                 ; 575 fF, area 68/96 of the pair
+xcomp28   VOUT    TAPOV   VOUT VOUT sg13_hv_pmos w=3.27u l=3.27u ng=1 ; 28/68 of the fixed load, 48 fF inverted
 cwire_reg TAPREG  VSS     15f                                         ; route to comparator, estimate
 cwire_pg  TAPPG   VSS     15f                                         ; route to comparator, estimate
+cwire_ov  TAPOV   VSS     15f                                         ; route to comparator, estimate
 cpar_vout VOUT    VSS     250f                                        ; resistor n-well and bottom plates, estimate
 
 .ends milbo_divider

@@ -29,7 +29,7 @@ xcore        vdd  vout  ph1_reg  ph2_reg  ph1_boost  ph2_boost  0  0  milbo_pump
 * ------------------------------------------------------------------------------
 * Divider alone as load
 * ------------------------------------------------------------------------------
-xdivider     vout  tap_pg  tap_reg  0  milbo_divider
+xdivider     vout  tap_pg  tap_reg  tap_ov  0  milbo_divider
 * estimated output wiring, as in milbo_top
 cwire_vout   vout  0  100f
 

@@ -27,6 +27,7 @@ module milbo_model (
     real r_divider;
     real ratio_reg;
     real ratio_pg;
+    real ratio_ov;
     real r_discharge;
     real t_reset;
     real vref_present;
@@ -42,6 +43,8 @@ module milbo_model (
     logic dis;
     logic cmp_reg = 1'b0;
     logic cmp_pg = 1'b0;
+    logic cmp_ov = 1'b0;
+    logic cmp_stop;
     logic gclk_reg;
     logic gclk_boost;
     logic cmp_clk;
@@ -88,6 +91,7 @@ module milbo_model (
         r_divider   = setting("milbo_r_divider");
         ratio_reg   = setting("milbo_ratio_reg");
         ratio_pg    = setting("milbo_ratio_pg");
+        ratio_ov    = setting("milbo_ratio_ov");
         r_discharge = setting("milbo_r_discharge");
         t_reset     = setting("milbo_t_reset");
         vref_present    = setting("milbo_vref_present");
@@ -102,7 +106,7 @@ module milbo_model (
             $fatal(1, "milbo_model: pump charge capacitances must not be negative");
         if (!(vref_present > 0 && vref_high > vref_present && t_clock_missing > 0))
             $fatal(1, "milbo_model: the reference window must be ordered and positive, the clock time-out positive");
-        if (!(ratio_reg > 0 && ratio_reg < 1 && ratio_pg > 0 && ratio_pg < 1))
+        if (!(ratio_reg > 0 && ratio_reg < 1 && ratio_pg > 0 && ratio_pg < 1 && ratio_ov > 0 && ratio_ov < 1))
             $fatal(1, "milbo_model: divider ratios must lie between 0 and 1");
     end
 
@@ -116,7 +120,10 @@ module milbo_model (
     always_comb clk_seq = CLK & EN & rail_up;
 
     assign dis   = ~EN;
-    assign PGOOD = rst_n & pgood_seq;
+    // An over-voltage decision takes PGOOD low at once and stops both
+    // branches as a high regulation decision does
+    assign PGOOD    = rst_n & pgood_seq & ~cmp_ov;
+    assign cmp_stop = cmp_reg | cmp_ov;
 
     // Rail up t_reset after EN rises, down at once with EN
     always @(negedge EN) rail_up = 1'b0;
@@ -148,7 +155,7 @@ module milbo_model (
     milbo_sequencer sequencer (
         .clk        (clk_seq),
         .rst_n      (rst_n),
-        .cmp_reg    (cmp_reg),
+        .cmp_reg    (cmp_stop),
         .cmp_pg     (cmp_pg),
         .gclk_reg   (gclk_reg),
         .gclk_boost (gclk_boost),
@@ -171,10 +178,12 @@ module milbo_model (
         if (!EN) begin
             cmp_reg <= 1'b0;
             cmp_pg  <= 1'b0;
+            cmp_ov  <= 1'b0;
         end else begin
             advance();
             cmp_reg <= decide(VOUT * ratio_reg, VREF);
             cmp_pg  <= decide(VOUT * ratio_pg,  VREF);
+            cmp_ov  <= decide(VOUT * ratio_ov,  VREF);
         end
     end
 

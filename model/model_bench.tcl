@@ -9,9 +9,13 @@ source [file join $root bench measure.tcl]
 namespace eval bench {
     variable period        20e-9
     variable clock_start   5e-9
-    # The fitting runs always charge 10 pF, whatever load a row gives the
-    # wake-up runs, so that another load checks the model where it was not fitted
+    # The fitting runs and the first wake-up run charge 10 pF. At the corners
+    # of the slowest and the fastest wake-up a second wake-up run charges
+    # 30 pF, which checks the model's pump-charge term where it was not
+    # fitted, with the same fits.
     variable fit_load      10e-12
+    variable check_load    30e-12
+    variable check_corners {ss_cold ff_hot}
     variable i_load        2e-6
     variable vref          0.6
     variable vref_high     1.2
@@ -30,7 +34,7 @@ namespace eval bench {
     # corner, and the same wake-up error
     variable free_length   0.5e-6
     variable free_skip     10
-    variable enable        0.2e-6
+    variable enable        0.1e-6
     variable wake_length   6.2e-6
     variable after_pgood   0.05e-6
     variable model_stop    10e-6
@@ -76,14 +80,15 @@ proc bench::number {value} {
     return [format %.9g $value]
 }
 
-# Output load of the wake-up runs: a row's c_load, else the fitting load
-proc bench::wake_load {} {
+# Loads of the wake-up runs at this corner: the fitting load, and the check
+# load at the check corners
+proc bench::wake_loads {} {
     variable fit_load
-    if {![info exists ::env(SIGNOFF_C_LOAD)] || $::env(SIGNOFF_C_LOAD) eq ""} { return $fit_load }
-    if {[catch {fit::spice_number $::env(SIGNOFF_C_LOAD)} value] || $value < 0} {
-        fail "SIGNOFF_C_LOAD = '$::env(SIGNOFF_C_LOAD)' is no capacitance"
-    }
-    return $value
+    variable check_load
+    variable check_corners
+    set loads [list wake $fit_load]
+    if {[setting SIGNOFF_CORNER] in $check_corners} { lappend loads wake_check $check_load }
+    return $loads
 }
 
 # ------------------------------------------------------------------------------
@@ -174,14 +179,18 @@ proc bench::write_decks {} {
     set common [common_fields]
     set cells [file join [setting PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 
-    # Macro wake-up at the row's load, with the step cap of the macro benches
+    # Macro wake-up at each load, with the step cap of the macro benches
     # (bench/step_cap.spice). The run stops once PGOOD has settled high: a
     # run stopped halfway through a transition and resumed diverged
     # (doc/notes.md, failure 61).
-    set jobs [list wake [write_deck wake.sp wake [concat $common [list \
-        @CELLS@ $cells @LENGTH@ [number $wake_length] @AFTER@ [number $after_pgood] \
-        @LOAD@ [number [wake_load]] @SETTLED@ [number [expr {0.9 * [setting SIGNOFF_VDD]}]] \
-        @ENABLE@ [number $enable] @TABLE@ [file join $folder wake.dat]]]]]
+    set jobs {}
+    foreach {name load} [wake_loads] {
+        lappend jobs $name [write_deck wake.sp $name [concat $common [list \
+            @CELLS@ $cells @LENGTH@ [number $wake_length] @AFTER@ [number $after_pgood] \
+            @LOAD@ [number $load] @SETTLED@ [number [expr {0.9 * [setting SIGNOFF_VDD]}]] \
+            @ENABLE@ [number $enable] @ENABLE_END@ [number [expr {$enable + 0.1e-9}]] \
+            @TABLE@ [file join $folder $name.dat]]]]
+    }
 
     lappend jobs network [write_deck network.sp network [concat $common [pumping_lines]]]
     lappend jobs discharge [write_deck discharge.sp discharge $common]
@@ -341,17 +350,17 @@ proc bench::charge_samples {run} {
 # Transistor wake-up
 # ------------------------------------------------------------------------------
 
-proc bench::transistor_wake {} {
+proc bench::transistor_wake {name} {
     variable folder
-    set table [measure::read_table [file join $folder wake.dat] {vout pgood en rst_n}]
+    set table [measure::read_table [file join $folder $name.dat] {vout pgood en rst_n}]
     set times [dict get $table time]
     lassign [measure::enable_edges $table] level en_rise -
     set pg_rise [measure::edge_after $times [dict get $table pgood] $level rising $en_rise]
-    if {$pg_rise eq ""} { fail "wake: PGOOD never rises" }
+    if {$pg_rise eq ""} { fail "$name: PGOOD never rises" }
     set entry [measure::band_entry $times [dict get $table vout] $measure::band_low $measure::band_high $en_rise [lindex $times end]]
-    if {$entry eq ""} { fail "wake: VOUT is outside the band at the end of the run" }
+    if {$entry eq ""} { fail "$name: VOUT is outside the band at the end of the run" }
     set reset [measure::edge_after $times [dict get $table rst_n] $level rising $en_rise]
-    if {$reset eq ""} { fail "wake: the sequencer's reset is never released" }
+    if {$reset eq ""} { fail "$name: the sequencer's reset is never released" }
     return [dict create wake [expr {max($pg_rise, $entry) - $en_rise}] reset [expr {$reset - $en_rise}]]
 }
 
@@ -426,23 +435,21 @@ proc bench::main {} {
     variable fit_load
     variable i_load
     variable vref
-    variable vref_high
     variable vref_present
     variable vref_top
     variable clock_timeout
-    variable model_stop
-    variable open_stop
     variable span_top
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD} { setting $name }
     file delete [file join $folder model_bench.log]
-    set c_load [wake_load]
-    log [format "corner %s, wake-up load %.4g pF" [setting SIGNOFF_CORNER] [expr {1e12 * $c_load}]]
+    set loads [wake_loads]
+    log [format "corner %s, wake-up loads %s pF" [setting SIGNOFF_CORNER] \
+             [join [lmap {name load} $loads {format %.4g [expr {1e12 * $load}]}] " and "]]
 
     # Output network and free runs first, then the charging runs
     set first {}
     set second {}
     foreach {name deck} [write_decks] {
-        if {$name eq "wake" || [string match charge_* $name]} {
+        if {[string match wake* $name] || [string match charge_* $name]} {
             lappend second $name $deck
         } else {
             lappend first $name $deck
@@ -455,6 +462,7 @@ proc bench::main {} {
     set r_divider   [log_figure network r_divider_ohm]
     set ratio_reg   [log_figure network ratio_reg]
     set ratio_pg    [log_figure network ratio_pg]
+    set ratio_ov    [log_figure network ratio_ov]
     set r_discharge [log_figure discharge r_discharge_ohm]
     set capacitance [expr {$c_out + $fit_load}]
 
@@ -470,8 +478,8 @@ proc bench::main {} {
                                       $branch $final $span_top]
         }
     }
-    set wake_job [list wake [dict get $second wake]]
-    run_decks [dict remove $second wake]
+    set wake_jobs [dict filter $second key wake*]
+    run_decks [dict remove $second {*}[dict keys $wake_jobs]]
 
     # Branch fits with the pump charge of each branch
     set curves [dict create]
@@ -503,7 +511,7 @@ proc bench::main {} {
     set trip [expr {$vref / $ratio_pg}]
     set wakes [expr {$settled >= $trip}]
     if {$wakes} {
-        run_decks $wake_job
+        run_decks $wake_jobs
     } else {
         log [format "fitted pump settles at %.4f V, below the power-good trip of %.4f V: no macro run" $settled $trip]
     }
@@ -519,65 +527,85 @@ proc bench::main {} {
         gamma              [dict get $joint gamma] \
         vopen_min_v        [expr {min([dict get $fits reg vopen], [dict get $fits boost vopen])}] \
         c_out_pf           [expr {1e12 * $c_out}] \
-        c_load_pf          [expr {1e12 * $c_load}] \
+        c_load_pf          [expr {1e12 * $fit_load}] \
         r_divider_mohm     [expr {1e-6 * $r_divider}] \
         r_discharge_ohm    $r_discharge]
     foreach {name value} $figures {
         puts [format "%s = %.6g" $name $value]
     }
 
-    # Transistor wake-up and start-up
-    # A macro that never wakes leaves the wake-up figures unprinted, so the
-    # model_wake row reads as not measured; the fits above still stand.
+    # Transistor and model wake-up
     if {!$wakes} {
         stop_early [format "the fitted pump settles at %.4f V, below the power-good trip of %.4f V; wake-up figures not printed" $settled $trip]
     }
-    if {[catch {transistor_wake} measured] && [regexp {wake: (PGOOD never rises|VOUT is outside)} $measured]} {
+    set fit_args [list \
+        +milbo_vopen_reg=[number [dict get $fits reg vopen]]     +milbo_rout_reg=[number [dict get $fits reg rout]] \
+        +milbo_vopen_boost=[number [dict get $fits boost vopen]] +milbo_rout_boost=[number [dict get $fits boost rout]] \
+        +milbo_c_pump_reg=[number [dict get $fits reg c_pump]]   +milbo_c_pump_boost=[number [dict get $fits boost c_pump]] \
+        +milbo_c_out=[number $c_out] +milbo_i_load=[number $i_load] \
+        +milbo_r_divider=[number $r_divider] +milbo_ratio_reg=[number $ratio_reg] +milbo_ratio_pg=[number $ratio_pg] \
+        +milbo_ratio_ov=[number $ratio_ov] \
+        +milbo_r_discharge=[number $r_discharge] \
+        +milbo_vref_present=$vref_present +milbo_vref_high=$vref_top +milbo_t_clock_missing=$clock_timeout]
+    set image [compile_model]
+    foreach {name load} $loads {
+        model_wake $image $name $load $fit_args
+    }
+    log [format "bench CPU %.1f s" [cpu_seconds all]]
+}
+
+# Transistor and model wake-up of one wake run, its figures printed: those of
+# the fitting load as wake_error_pct and the like, those of the check load as
+# wake_load_error_pct and the like. With the fitting load, a model run with
+# VREF at 1.2 V follows.
+proc bench::model_wake {image name load fit_args} {
+    variable vref
+    variable vref_high
+    variable model_stop
+    variable open_stop
+    variable fit_load
+    set suffix [expr {$name eq "wake" ? "" : "_load"}]
+    # A macro that never wakes leaves the wake-up figures unprinted, so the
+    # model_wake row reads as not measured; the fits above still stand.
+    if {[catch {transistor_wake $name} measured] && [regexp "$name: (PGOOD never rises|VOUT is outside)" $measured]} {
         stop_early "no transistor wake-up at this corner ($measured); wake-up figures not printed"
     } elseif {![dict exists $measured wake]} {
         fail $measured
     }
     set transistor_wake [dict get $measured wake]
 
-    # Model wake-up, closed loop and with VREF high
-    set image [compile_model]
-    set plusargs [list \
-        +milbo_vopen_reg=[number [dict get $fits reg vopen]]     +milbo_rout_reg=[number [dict get $fits reg rout]] \
-        +milbo_vopen_boost=[number [dict get $fits boost vopen]] +milbo_rout_boost=[number [dict get $fits boost rout]] \
-        +milbo_c_pump_reg=[number [dict get $fits reg c_pump]]   +milbo_c_pump_boost=[number [dict get $fits boost c_pump]] \
-        +milbo_c_out=[number $c_out] +milbo_c_load=[number $c_load] +milbo_i_load=[number $i_load] \
-        +milbo_r_divider=[number $r_divider] +milbo_ratio_reg=[number $ratio_reg] +milbo_ratio_pg=[number $ratio_pg] \
-        +milbo_r_discharge=[number $r_discharge] +milbo_t_reset=[number [dict get $measured reset]] \
-        +milbo_vref_present=$vref_present +milbo_vref_high=$vref_top +milbo_t_clock_missing=$clock_timeout]
-    log "model: $plusargs"
+    # Model wake-up, closed loop
+    set plusargs [concat $fit_args [list +milbo_c_load=[number $load] +milbo_t_reset=[number [dict get $measured reset]]]]
+    log "model, $name: $plusargs"
     lassign [run_model $image [concat $plusargs +milbo_vref=$vref +milbo_stop=[number $model_stop]]] status output
     log $output
-    if {$status} { fail "the model run failed: [lindex [split $output \n] end]" }
+    if {$status} { fail "the model run of $name failed: [lindex [split $output \n] end]" }
     set model_wake [expr {1e-6 * [model_figure $output model_wake_us]}]
+
+    set figures [list \
+        wake${suffix}_error_pct     [expr {100.0 * abs($model_wake - $transistor_wake) / $transistor_wake}] \
+        model_wake${suffix}_us      [expr {1e6 * $model_wake}] \
+        transistor_wake${suffix}_us [expr {1e6 * $transistor_wake}] \
+        t_reset${suffix}_ns         [expr {1e9 * [dict get $measured reset]}]]
+    if {$suffix ne ""} { lappend figures c_load_check_pf [expr {1e12 * $load}] }
 
     # With VREF at 1.2 V, above the reference window, the sequencer stays in
     # reset, PGOOD stays low and the bench stops with VOUT in its message
-    lassign [run_model $image [concat $plusargs +milbo_vref=$vref_high +milbo_stop=[number $open_stop]]] status output
-    log $output
-    if {$status == 0} {
-        set vout_high [model_figure $output model_vout_end_v]
-    } elseif {![regexp {PGOOD never rose \(VOUT ([-0-9.eE+]+) V at the end|VOUT ([-0-9.eE+]+) V lies outside} $output -> first second]} {
-        fail "the model run with VREF high failed: [lindex [split $output \n] end]"
-    } else {
-        set vout_high [expr {$first ne "" ? $first : $second}]
+    if {$load == $fit_load} {
+        lassign [run_model $image [concat $plusargs +milbo_vref=$vref_high +milbo_stop=[number $open_stop]]] status output
+        log $output
+        if {$status == 0} {
+            set vout_high [model_figure $output model_vout_end_v]
+        } elseif {![regexp {PGOOD never rose \(VOUT ([-0-9.eE+]+) V at the end|VOUT ([-0-9.eE+]+) V lies outside} $output -> first second]} {
+            fail "the model run with VREF high failed: [lindex [split $output \n] end]"
+        } else {
+            set vout_high [expr {$first ne "" ? $first : $second}]
+        }
+        lappend figures vout_vref_high_v $vout_high
     }
-
-    # Wake-up figures
-    set figures [list \
-        wake_error_pct     [expr {100.0 * abs($model_wake - $transistor_wake) / $transistor_wake}] \
-        model_wake_us      [expr {1e6 * $model_wake}] \
-        transistor_wake_us [expr {1e6 * $transistor_wake}] \
-        t_reset_ns         [expr {1e9 * [dict get $measured reset]}] \
-        vout_vref_high_v   $vout_high]
-    foreach {name value} $figures {
-        puts [format "%s = %.6g" $name $value]
+    foreach {figure value} $figures {
+        puts [format "%s = %.6g" $figure $value]
     }
-    log [format "bench CPU %.1f s" [cpu_seconds all]]
 }
 
 if {[catch {bench::main} message]} {

@@ -17,7 +17,7 @@ xreservoir  reservoir  0  cap_cmim  w=15u  l=15u  m=30
 * Divider, VOUT held at 2 V
 * ------------------------------------------------------------------------------
 vdivider    vout_div   0  2
-xdivider    vout_div   tap_pg  tap_reg  0  milbo_divider
+xdivider    vout_div   tap_pg  tap_reg  tap_ov  0  milbo_divider
 
 * ------------------------------------------------------------------------------
 * Pumping capacitors of each branch, as extracted, in parallel
@@ -29,9 +29,11 @@ op
 let r_divider = -v(vout_div) / i(vdivider)
 let ratio_reg = v(tap_reg) / v(vout_div)
 let ratio_pg  = v(tap_pg) / v(vout_div)
+let ratio_ov  = v(tap_ov) / v(vout_div)
 echo "r_divider_ohm = $&r_divider"
 echo "ratio_reg = $&ratio_reg"
 echo "ratio_pg = $&ratio_pg"
+echo "ratio_ov = $&ratio_ov"
 
 * 1 MHz: the cap's series resistance is negligible there
 ac lin 1 1meg 1meg

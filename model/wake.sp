@@ -16,13 +16,14 @@
 .include @ROOT@/build/rtl/milbo_sequencer.spice
 
 * ------------------------------------------------------------------------------
-* Stimulus as bench/sequence.sp: EN at 0.2 us, held high
+* Stimulus as bench/sequence.sp: EN at 0.1 us (the bench's enable time), held
+* high
 * ------------------------------------------------------------------------------
 vvdd   vdd      0  {vdd}
 vbuf   vbuf     0  {vdd}
 vclk   clk_src  0  pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 xclk   clk clk_src vbuf 0  sg13g2_buf_4
-ven    en_src   0  pwl(0 0 0.2u 0 0.2001u {vdd})
+ven    en_src   0  pwl(0 0 @ENABLE@ 0 @ENABLE_END@ {vdd})
 xen    en  en_src  vbuf 0  sg13g2_buf_2
 vref   ref_src  0  0.6
 rref   ref_src  vref 1k

@@ -12,7 +12,7 @@ table(corner) = sprintf("%s/%s/sequence.dat", folder, corner)
 
 set terminal pngcairo size 800,560 font ",10" noenhanced
 set output "doc/wake.png"
-set multiplot layout 2,1 title sprintf("Wake-up from EN at 0.2 us (%s)", run)
+set multiplot layout 2,1 title sprintf("Wake-up from EN at 0.1 us (%s)", run)
 
 # Output
 set grid

@@ -150,7 +150,7 @@ test enable-swapped {an EN that falls and never rises fails} -body {
 # A regulate run from its preset state: EN high throughout, 0.6 us long. VOUT
 # sits at 1.95 V until the first high regulation decision at 0.1 us, then
 # ramps from 1.97 to 2.01 V.
-proc regulate_table {decision_points en_points {pgood_points {0 1.2 0.6e-6 1.2}}} {
+proc regulate_table {decision_points en_points {pgood_points {0 1.2 0.6e-6 1.2}} {reset_points {0 1.2 0.6e-6 1.2}} {over_points {0 0 0.6e-6 0}}} {
     set times {}
     for {set i 0} {$i <= 600} {incr i} { lappend times [expr {$i * 1e-9}] }
     set table [dict create time $times]
@@ -161,6 +161,8 @@ proc regulate_table {decision_points en_points {pgood_points {0 1.2 0.6e-6 1.2}}
     dict set table idd   [pwl {0 100e-6 0.6e-6 100e-6} $times]
     dict set table load  [pwl {0 2e-6 0.6e-6 2e-6} $times]
     dict set table decision [pwl $decision_points $times]
+    dict set table reset [pwl $reset_points $times]
+    dict set table over  [pwl $over_points $times]
     foreach {name value} {run 1.2 armed 1.2 pgood_state 1.2 streak_0 0 streak_1 1.2 pg_count_0 1.2 pg_count_1 0} {
         dict set table $name [lrepeat [llength $times] $value]
     }
@@ -207,6 +209,23 @@ test regulate-state-between {a state that starts between the rails fails} -body 
 test regulate-pgood-low {the time PGOOD spends low} -body {
     set figures [measure::regulate [regulate_table $decision_at_100ns $enable_high {0 1.2 0.3e-6 1.2 0.30001e-6 0 0.35e-6 0 0.35001e-6 1.2 0.6e-6 1.2}]]
     near [dict get $figures pgood_low_ns] 50.0 0.05
+} -result 1
+
+test regulate-reset-low {the time a protection holds the sequencer in reset} -body {
+    set low {0 1.2 0.4e-6 1.2 0.40001e-6 0 0.42e-6 0 0.42001e-6 1.2 0.6e-6 1.2}
+    set figures [measure::regulate [regulate_table $decision_at_100ns $enable_high $low $low]]
+    list [near [dict get $figures reset_low_ns] 20.0 0.05] [near [dict get $figures pgood_low_ns] 20.0 0.05]
+} -result {1 1}
+
+test regulate-reset-high {no reset or over-voltage time while the protections hold still} -body {
+    set figures [measure::regulate [regulate_table $decision_at_100ns $enable_high]]
+    list [dict get $figures reset_low_ns] [dict get $figures over_high_ns]
+} -result {0.0 0.0}
+
+test regulate-over-high {the time the over-voltage decision stands high} -body {
+    set over {0 0 0.3e-6 0 0.30001e-6 1.2 0.33e-6 1.2 0.33001e-6 0 0.6e-6 0}
+    set figures [measure::regulate [regulate_table $decision_at_100ns $enable_high {0 1.2 0.6e-6 1.2} {0 1.2 0.6e-6 1.2} $over]]
+    near [dict get $figures over_high_ns] 30.0 0.05
 } -result 1
 
 test regulate-no-decision {no window without a high regulation decision} -body {
@@ -388,6 +407,41 @@ test vref-fault-no-step {a VREF that never reaches the supply fails} -body {
                              vref [lrepeat [llength $times] 0.6] vout [lrepeat [llength $times] 2.0] \
                              pgood [lrepeat [llength $times] 1.2] stress [lrepeat [llength $times] 2.9]]
 } -returnCodes error -match glob -result {*does not step*}
+
+# VOUT ramps from 2.0 V at 0.1 us to 2.2 V at 0.3 us, 1 V/us: it crosses 2.06 V
+# at 0.16 us and the band's top at 0.22 us
+proc overdrive_table {pgood_points} {
+    set times [grid]
+    return [dict create time $times \
+        en    [lrepeat [llength $times] 1.2] \
+        vdd   [lrepeat [llength $times] 1.2] \
+        vout  [pwl {0 2.0 0.1e-6 2.0 0.3e-6 2.2 2e-6 2.2} $times] \
+        over  [pwl {0 0 0.16e-6 0 0.16e-6 1.2 2e-6 1.2} $times] \
+        pgood [pwl $pgood_points $times]]
+}
+
+test overdrive-figures {highest VOUT, VOUT at the over-voltage decision and at PGOOD's fall} -body {
+    set figures [measure::overdrive [overdrive_table {0 1.2 0.17e-6 1.2 0.17e-6 0 2e-6 0}]]
+    list [dict get $figures vout_max_v] [near [dict get $figures vout_over_v] 2.06 0.002] \
+         [near [dict get $figures vout_pgood_fall_v] 2.07 0.002] [dict get $figures pgood_out_of_band_ns]
+} -result {2.2 1 1 0.0}
+
+test overdrive-late-fall {PGOOD falling after VOUT leaves the band counts out of band} -body {
+    set figures [measure::overdrive [overdrive_table {0 1.2 0.25e-6 1.2 0.25e-6 0 2e-6 0}]]
+    near [dict get $figures pgood_out_of_band_ns] 30 2
+} -result 1
+
+test overdrive-no-fall {PGOOD that never falls leaves no fall voltage} -body {
+    set figures [measure::overdrive [overdrive_table {0 1.2 2e-6 1.2}]]
+    list [dict exists $figures vout_pgood_fall_v] [expr {[dict get $figures pgood_out_of_band_ns] > 1000}]
+} -result {0 1}
+
+test overdrive-in-band {a drive that leaves VOUT in the band fails} -body {
+    set times [grid]
+    measure::overdrive [dict create time $times en [lrepeat [llength $times] 1.2] vdd [lrepeat [llength $times] 1.2] \
+                            vout [lrepeat [llength $times] 2.05] over [lrepeat [llength $times] 0] \
+                            pgood [lrepeat [llength $times] 1.2]]
+} -returnCodes error -match glob -result {*never leaves the band*}
 
 test clock-stop-figures {PGOOD fall after the last edge and return after the first} -body {
     set times [grid]

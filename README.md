@@ -28,13 +28,14 @@ monitor hold the sequencer in reset and PGOOD low while VDD is below about
                   +-----------------------------------+     |
                       ^ PH1/PH2            ^ PH1/PH2        +-- milbo_divider --+-- TAPPG --> milbo_comparator (pg) --+
                   +------------+    +-------------+                            +-- TAPREG -> milbo_comparator (reg) -+
+                  |            |    |             |                            +-- TAPOV --> milbo_comparator (ov) --+
                   |milbo_clkgen|    | milbo_clkgen|                                                                   |
                   |  drive=1   |    |   drive=5   |                                                                   |
                   +------------+    +-------------+                                                                   |
                         ^ gclk_reg       ^ gclk_boost                                                                 |
   CLK --NAND2(EN)--> milbo_sequencer (kit cells on switched rail VDDS) <------------- decisions ------------------------+
                         ^               |
-                        |               +--> pgood --> always-on AND2 (reset) --> PGOOD
+                        |               +--> pgood --> always-on AND3 (reset, over-voltage) --> PGOOD
   reset NOR4 -----------+ EN low, power-on detector (VDDS), reference check (VREF), clock monitor (CLK)
   EN --> always-on inverter --> DIS
 ```

@@ -68,13 +68,14 @@ is synthesised to the kit's standard cells.
                   +-----------------------------------+     |
                       ^ PH1/PH2            ^ PH1/PH2        +-- milbo_divider --+-- TAPPG --> milbo_comparator (pg) --+
                   +------------+    +-------------+                            +-- TAPREG -> milbo_comparator (reg) -+
+                  |            |    |             |                            +-- TAPOV --> milbo_comparator (ov) --+
                   |milbo_clkgen|    | milbo_clkgen|                                                                   |
                   |  drive=1   |    |   drive=5   |                                                                   |
                   +------------+    +-------------+                                                                   |
                         ^ gclk_reg       ^ gclk_boost                                                                 |
   CLK --NAND2(EN)--> milbo_sequencer (kit cells on switched rail VDDS) <------------- decisions ------------------------+
                         ^               |
-                        |               +--> pgood --> always-on AND2 (reset) --> PGOOD
+                        |               +--> pgood --> always-on AND3 (reset, over-voltage) --> PGOOD
   reset NOR4 -----------+ EN low, power-on detector (VDDS), reference check (VREF), clock monitor (CLK)
   EN --> always-on inverter --> DIS
 ```
@@ -99,8 +100,8 @@ regulation branch alone cannot carry therefore brings the boost branch in,
 and the loop holds the regulation trip.
 
 PGOOD rises after four consecutive high power-good decisions and falls after
-four consecutive low ones, or at once when EN falls or a protection resets
-the sequencer (section 6). When EN falls, DIS turns
+four consecutive low ones, or at once when EN falls, a protection resets
+the sequencer, or the over-voltage comparator decides high (section 6). When EN falls, DIS turns
 the discharge switch on and VOUT falls below 100 mV within 0.1 us.
 
 The sequencer's registers are listed below.
@@ -140,7 +141,17 @@ on a 2 us ramp of VDD and VDDS together.
 | Clock monitor detect, CLK stopped low | 251 ns | 466 ns | 153 ns | 186 ns |
 
 The sequencer's flip-flop works down to 0.59 V at ss_cold, so the power-on
-trip clears it by 130 mV or more. The protections' rows are run on the whole
+trip clears it by 130 mV or more.
+
+A fourth protection acts on VOUT. A third comparator decides the divider's
+28/96 tap against VREF on the comparators' clock, a trip at 2.057 V with VREF
+at 0.6 V, 71 mV above the regulation trip and 63 mV under the band's top. A
+high decision stops both branches as a high regulation decision does, and
+takes PGOOD low at once, without the count of four. The trip is a ratio of
+the divider, so it moves with mismatch only: 2.028 to 2.086 V at four sigma
+(doc/notes.md, section 6.5). A regulation comparator that never decides high
+therefore leaves VOUT near 2.06 V, in the band, and a VOUT driven above the
+band from outside reads as not good. The protections' rows are run on the whole
 macro in CI and listed below, with the figures of the design runs of the
 benches at their corners (the CI figures are in the README, section 3).
 
@@ -148,7 +159,8 @@ benches at their corners (the CI figures are in the README, section 3).
 |---|---|---|---|
 | late_vref | tt | EN at 0.1 us, VREF at 0 V until 1.1 us and at 0.6 V from 1.2 us | PGOOD high out of band 0 ns; wake-up 1.29 us from VREF settled |
 | vdd_ramp | ss_cold | VDD from 0 V over 2 us with EN tied to VDD | reset released at VDD 0.928 V; PGOOD high out of band 0 ns; pump nodes at most 1.54 V |
-| vref_fault | ff_cold | VREF stepped from 0.6 V to VDD in regulation | VOUT at most 2.003 V; pump nodes at most 2.92 V; PGOOD high out of band 0 ns |
+| vref_fault | ff_cold | VREF stepped from 0.6 V to VDD in regulation | VOUT at most 2.001 V; pump nodes at most 2.91 V; PGOOD high out of band 0 ns |
+| overdrive | ss_cold | 15 uA driven into VOUT from outside, in regulation | over-voltage decision and PGOOD's fall at VOUT 2.061 V; PGOOD high out of band 0 ns |
 | clock_stop (design bench) | tt | CLK stopped low for 0.5 us in regulation | PGOOD low 214 ns after the last edge; PGOOD high again 116 ns after CLK returns; VOUT at least 1.922 V; PGOOD high out of band 0 ns |
 
 ## 7 Operating conditions
@@ -281,7 +293,7 @@ current or the pump's internal nodes (section 11).
 The curves below are drawn by committed scripts from the run folders of a
 sign-off run (`make plots RUN=...`).
 
-Wake-up at the four corners, from EN rising at 0.2 us (scripts/plot_wake.gp,
+Wake-up at the four corners, from EN rising at 0.1 us (scripts/plot_wake.gp,
 CI run of f0581f4):
 
 ![Wake-up](wake.png)
@@ -311,8 +323,8 @@ when the condition is met, not a mode that it detects.
 
 | Condition | Behaviour |
 |---|---|
-| VREF between 0.64 V and the high threshold | The loop regulates at 3.31 times VREF, so VOUT sits above the 1.88 to 2.12 V band, and PGOOD stays high, since power good has no upper threshold. At 1.06 V, the high threshold at ff_hot, the loop would regulate near 3.5 V, past the 3.3 V rating of the pump nodes and of the footer gates. VREF must stay within 0.568 to 0.640 V while EN is high. |
-| A divider or comparator fault | With VREF right, a broken divider or a regulation comparator stuck low runs the pump open loop, towards 3.65 V at ss_cold and 6.46 V at ff_hot for the drawn core into the 2 uA load (core_headroom). No over-voltage comparator is built. |
+| VREF between 0.64 V and the high threshold | Every trip scales with VREF: the loop regulates at 3.31 times VREF, so VOUT sits above the 1.88 to 2.12 V band, and the over-voltage trip (3.43 times VREF) lies above it, so PGOOD stays high. At 1.06 V, the high threshold at ff_hot, the loop would regulate near 3.5 V, past the 3.3 V rating of the pump nodes and of the footer gates. VREF must stay within 0.568 to 0.640 V while EN is high. |
+| A divider fault that pulls the taps low | With VREF right, an open top resistor or a tap shorted to VSS reads low on all three comparators and runs the pump open loop, towards 3.65 V at ss_cold and 6.46 V at ff_hot for the drawn core into the 2 uA load (core_headroom). The over-voltage comparator shares the divider. A fault that lifts the taps, or a regulation comparator that never decides high, is stopped (section 6). |
 | VREF rising slower than the wake-up | The reference check releases reset at the presence threshold (0.29 to 0.39 V), and power good compares with VREF as it is, so PGOOD can rise with VOUT below the band if VREF is still rising when the wake-up ends (0.8 us at the fast corners). VREF must pass from 0.4 V to 0.59 V within 0.8 us, or settle before EN rises. |
 | Enable from a discharged pump | About 0.15 us after enable the first phase edges push the lowest pump node of a discharged chain 0.19 to 0.55 V below VSS. Each transfer cell's n-well follows the higher of the cell's two nodes and fell to at most 0.22 V below VSS in the first 0.8 us of the sequence bench at the four corners, where the well junction passes some femtocoulombs. The well junction is not in the simulated netlists, so its current and capacitance are estimates (doc/notes.md, section 3). |
 
@@ -337,7 +349,7 @@ chip's own.
 | +milbo_vopen_boost, +milbo_rout_boost | boost branch Thevenin source | model bench fit |
 | +milbo_c_pump_reg, +milbo_c_pump_boost | each branch's own pump charge, per volt of VOUT, while it runs | model bench fit |
 | +milbo_c_out | reservoir and output wiring | model bench, measured |
-| +milbo_r_divider, +milbo_ratio_reg, +milbo_ratio_pg | divider | model bench, measured |
+| +milbo_r_divider, +milbo_ratio_reg, +milbo_ratio_pg, +milbo_ratio_ov | divider | model bench, measured |
 | +milbo_r_discharge | discharge switch on resistance | model bench, measured |
 | +milbo_t_reset | EN rising to the sequencer's reset release | model bench, measured |
 | +milbo_c_load, +milbo_i_load | load at VOUT | the chip |

@@ -328,18 +328,40 @@ rail; the power-on detector holds reset there.
 ### 6.5 Over-voltage stop
 
 The pump nodes reach 3.3 V at ff_cold with VOUT near 2.3 V, and VOUT in
-regulation peaks near 2.03 V, so a stop threshold must sit between about 2.15
-and 2.3 V at every corner. A threshold from device thresholds alone, a divided
-VOUT against an NMOS threshold or a diode stack, spreads by 0.1 to 0.15 V of
-threshold over the corners, which is 0.3 to 0.5 V at VOUT, twice that window.
-A VOUT threshold against a fraction of VDD moves by 20 % over 1.08 to 1.32 V.
-Neither fits, so the stop checks VREF instead: VREF above the reference
-check's high threshold holds the sequencer in reset, and the pump stops within
-one clock phase. In the vref_fault bench at ff_cold, VREF stepped from 0.6 V to
-VDD in regulation leaves VOUT at most 2.003 V and the pump nodes at most
-2.92 V (design run before the CI run). What this stop does not cover is a VREF
-between 0.64 V, where regulation leaves the band, and the high threshold
-(0.74 to 1.06 V), and a fault of the divider or a comparator with VREF right:
-the loop then regulates above the band or runs open loop, and PGOOD has no
-upper threshold. An over-voltage comparator on a divider tap against VREF
-would cover the second and take PGOOD low above the band; it is not built.
+regulation peaks near 2.02 V (ff_hot, highest mismatch sample), so a stop
+must act between about 2.05 and 2.3 V, and PGOOD must fall before VOUT passes
+the band's top at 2.12 V. That window is the crux of the stop.
+
+A threshold from device thresholds alone, a divided VOUT against an NMOS
+threshold or a diode stack, spreads by 0.1 to 0.15 V of threshold over the
+corners, which is 0.3 to 0.5 V at VOUT, twice the window. A VOUT threshold
+against a fraction of VDD moves by 20 % over 1.08 to 1.32 V. Neither fits.
+The stop therefore has two parts:
+
+- VREF itself is checked against device thresholds (section 6.3): above the
+  high threshold, 0.74 to 1.06 V, or below the presence threshold, the
+  sequencer is held in reset and the pump stops within one clock phase.
+- With VREF in its window, a third comparator, the same StrongARM cell as the
+  other two, decides the divider's 28/96 tap against VREF on the same clock.
+  Its trip is 0.6 V x 96/28 = 2.057 V. A ratio of the one string moves with
+  no corner, so its spread is that of mismatch: the pair's 2.0 mV sigma at the
+  tap is 6.9 mV at VOUT, 28 mV at four sigma, and the resistor units add 8 mV
+  at four sigma (milbo_divider), 29 mV together. The trip then lies between
+  2.028 and 2.086 V at four sigma: above the highest regulation peak, about
+  2.016 V, and at least 34 mV under the band's top. A high decision stops both branches as a high regulation decision does
+  (an OR2 ahead of the sequencer's regulation input) and takes PGOOD low at
+  once through the PGOOD gate, with no count of four.
+
+The comparator covers a regulation comparator that never decides high, and a
+divider fault that lifts the taps. It does not cover a divider fault that
+pulls every tap low (the top resistor open, or a tap shorted to VSS): all
+three comparators then read low and the pump runs open loop. It does not
+cover a VREF between 0.64 V and the reference check's high threshold either:
+every trip scales with VREF, so regulation and PGOOD then sit above the band.
+The datasheet states both as limitations.
+
+Design runs of the overdrive bench (`signoff sim overdrive --corner ss_cold`),
+15 uA driven into VOUT from 50 ns: the over-voltage decision and PGOOD's fall
+at VOUT 2.0607 and 2.0608 V, no time with PGOOD high above the band. With the
+tap moved two units low (tests/faults/over_voltage_tap_low.patch, trip near
+2.215 V) PGOOD stayed high above the band for 86 ns.
