@@ -31,7 +31,8 @@ xdut   vdd 0 clk en vref vout pgood  milbo_top
 
 * ------------------------------------------------------------------------------
 * Load: 10 pF, a sink stepped from 2 to 10 uA at 0.2 us and back at 1.2 us;
-* the preset state settles within a few periods, well before the step
+* the preset state settles within a few periods, well before the step, and
+* the run ends 0.5 us after the step back, past the peak that follows it
 * ------------------------------------------------------------------------------
 cload  vout  0  10p
 iload  vout  0  pwl(0 2u 0.2u 2u 0.21u 10u 1.2u 10u 1.21u 2u)
@@ -54,7 +55,7 @@ save v(vout) v(pgood) v(en) v(xdut.cmp_reg) @iload[current]
 + v(xdut.xsequencer.pg_count_0) v(xdut.xsequencer.pg_count_1)
 * The internal step is capped: an uncapped step can span a whole latch
 * decision, and Newton does not recover from the diverged point.
-tran 1n 2.2u 0 $&step_cap
+tran 1n 1.7u 0 $&step_cap
 
 * Figures from the table: bench/measure.tcl load_step
 let vout     = v(vout)

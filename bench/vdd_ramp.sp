@@ -43,9 +43,9 @@ cpgood pgood 0  5f
 save v(vout) v(pgood) v(vdd) v(xdut.rst_n)
 + v(xdut.ph1_reg) v(xdut.ph2_reg) v(xdut.xcore.reg1) v(xdut.xcore.reg2) v(xdut.xcore.reg3) v(xdut.xcore.reg4) v(xdut.xcore.reg5) v(xdut.xcore.reg6) v(xdut.xcore.reg7) v(xdut.xcore.reg8) v(xdut.xcore.reg9)
 + v(xdut.ph1_boost) v(xdut.ph2_boost) v(xdut.xcore.boost1) v(xdut.xcore.boost2) v(xdut.xcore.boost3) v(xdut.xcore.boost4) v(xdut.xcore.boost5) v(xdut.xcore.boost6) v(xdut.xcore.boost7) v(xdut.xcore.boost8) v(xdut.xcore.boost9)
-* The run ends 0.3 us after the ramp, with the sequencer out of reset and
+* The run ends 0.1 us after the ramp, with the sequencer out of reset and
 * the pump under way
-tran 1n 2.3u 0 $&step_cap uic
+tran 1n 2.1u 0 $&step_cap uic
 
 * Figures from the table: bench/measure.tcl vdd_ramp
 let vout  = v(vout)

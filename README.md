@@ -15,7 +15,8 @@ decision of a clocked StrongARM comparator (pulse skipping), and the boost
 branch joins when the power-good comparator reads low or after four
 consecutive requests. A power-on detector, a reference check and a clock
 monitor hold the sequencer in reset and PGOOD low while VDD is below about
-0.8 V, VREF is missing or high, or CLK has stopped.
+0.8 V, VREF is missing or high, or CLK has stopped, and a third comparator
+stops the pump and takes PGOOD low while VOUT is above 2.057 V.
 
 ## 1 Block diagram
 

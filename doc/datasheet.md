@@ -35,6 +35,8 @@ requests. PGOOD is asserted after four consecutive power-good decisions.
 - Power-on detector, reference check and clock monitor: PGOOD is low and the
   pump stopped while VDD is below 0.72 to 0.91 V, VREF is missing or high, or
   CLK has stopped
+- Over-voltage comparator: PGOOD low and the pump stopped while VOUT is above
+  2.057 V (2.028 to 2.086 V at four sigma), under the band's top
 - Synthesised sequencer on the kit's standard cells
 - Real-number SystemVerilog model fitted per corner to the drawn pump core,
   checked against the transistors from 10 to 30 pF
