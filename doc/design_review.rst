@@ -315,10 +315,14 @@ The table lists every finding that held for the plan.
        1 us window and disable; every macro run stopped and resumed only at
        a settled decision (failure 61); one ngspice at a time in the model
        bench, with free runs of 0.5 us (failure 64); powerdown and
-       core_headroom without the step cap, having no latch that decides.
+       core_headroom without the step cap, having no latch that decides;
+       the model's 30 pF check in its 10 pF bench run with the same fits,
+       EN at 0.1 us, and shorter vref_fault, load_step and vdd_ramp runs
+       (failure 73). Open: signoff/pending, ci_cpu.
      - The CI log's bench total (scripts/signoff_run.sh): 186
-       core-minutes, and 38 minutes on 8 cores, in the CI run of
-       0042e71 (README, section 3.5).
+       core-minutes in the CI run of 0042e71, 218 in that of f0581f4, and
+       279 in that of 8e017d1 on a host that ran the unchanged flow 1.36
+       times slower, 182 to 205 scaled back (README, section 3.5).
    * - E9
      - signoff/milbo_design.toml sat in signoff/ although CI never ran it.
      - low

@@ -53,7 +53,7 @@ The macro has the following pins.
 | EN    | input     | VDD            | enable, asynchronous, active high               |
 | VREF  | input     | 0.6 V          | reference; an open pin reads as missing         |
 | VOUT  | output    | 0 to 2.12 V    | gate rail, 10 pF and 2 uA load                  |
-| PGOOD | output    | VDD            | power good, active high, low while CLK stops    |
+| PGOOD | output    | VDD            | power good, active high, low while CLK stops or VOUT is over 2.057 V |
 
 ## 3 Results
 
@@ -62,72 +62,69 @@ discharge switch) is drawn by layout/milbo_pump_core.tcl, passes the kit's DRC
 and LVS in signoff/milbo_core.toml, and every macro bench simulates its
 capacitance-only extraction. The clock generators, divider, comparators and
 the top level are hand-written subcircuits of kit devices with estimated
-wiring, and the sequencer is the kit's standard cells. In the CI run of
-commit f0581f4 on 2026-12-24, milbo_core ended SIGNOFF PASS and milbo ended
-SIGNOFF FAIL. One of its 180 runs, regulate at ss_cold sample 2, found no
-operating point (a singular matrix at the power-on detector's resistor), so
-vout_mean_mismatch and regulate_pgood have no value for that sample. Every
-other binding transistor row, and every model, logic, flow and project row,
-is met at its corners in that run, and every planted fault was caught. The
-preset of bench/preset_regulation.spice now also sets the states of the
-three protection blocks (doc/notes.md, failure 72); see section 3.2 for the
-run that checks it. The efficiency stretch rows are missed and gate nothing;
-signoff/pending lists them with the other open items.
+wiring, and the sequencer is the kit's standard cells. Every binding transistor
+row of the specification is met at its corners, and so are the model, logic,
+flow and project rows. Both configurations end SIGNOFF PASS in the CI run of
+commit 8e017d1 on 2026-12-24. The efficiency stretch rows are missed and gate
+nothing; signoff/pending lists them with the other open items.
 doc/datasheet.md is the macro's datasheet.
 
 ### 3.1 Rows
 
 The figures below come from one CI run, `HOME=$(mktemp -d) CI=true bash
-.ci/run` in a fresh clone of commit f0581f4 on 2026-12-24, which ran `make
-test`: `signoff run signoff/milbo_core.toml` ended SIGNOFF PASS and `signoff
-run signoff/milbo.toml` SIGNOFF FAIL, for the one run above. They are read from the reports
+.ci/run` in a fresh clone of commit 8e017d1 on 2026-12-24, which ran `make
+test`: `signoff run signoff/milbo_core.toml` and `signoff run
+signoff/milbo.toml` both ended SIGNOFF PASS. They are read from the reports
 (build/signoff/NAME/spec/table.md and values.csv) and the run folders. The
 sign-off table marks the macro rows "schematic" because blocks other than the
 core are schematics; the cells.spice of every macro run holds the core as
-extracted by Magic. Mismatch figures are the range over 8 fixed seeds, 7 at
-ss_cold, where sample 2 gave no value.
+extracted by Magic. Mismatch figures are the range over 8 fixed seeds.
 
 | Row | Limit | tt | ss_cold | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | function_tt, function (1 = done) | at least 1 | 1 | 1 | 1 | 1 | met |
 | wake (us) | at most 6 | 1.366 | 2.886 | 0.905 | 0.805 | met |
-| vout_mean (V) | 1.88 to 2.12 | 1.9809 | 1.9800 | 1.9833 | 1.9842 | met |
-| vout_mean_mismatch, 8 samples (V) | 1.88 to 2.12 | 1.9802 to 1.9964 | 1.9772 to 1.9956 | 1.9838 to 1.9996 | 1.9869 to 2.0014 | met |
-| ripple (mV) | at most 80 | 16.7 | 8.8 | 22.3 | 29.3 | met |
+| vout_mean (V) | 1.88 to 2.12 | 1.9762 | 1.9760 | 1.9836 | 1.9797 | met |
+| vout_mean_mismatch, 8 samples (V) | 1.88 to 2.12 | 1.9761 to 2.0032 | 1.9741 to 1.9989 | 1.9795 to 2.0053 | 1.9809 to 2.0073 | met |
+| ripple (mV) | at most 80 | 17.8 | 10.2 | 40.1 | 28.6 | met |
 | power_down (us) | at most 1.0 | 0.040 | 0.079 | 0.021 | 0.030 | met |
-| idd_regulation (uA) | at most 140 | 87.9 |  |  |  | met |
-| idd_power_down (nA) | at most 500 |  |  |  | 73.4 | met |
-| oxide_stress (V) | at most 3.3 | 3.020 | 2.995 | 2.997 | 2.932 | met at ff_cold, where it is judged |
+| idd_regulation (uA) | at most 140 | 103.5 |  |  |  | met |
+| idd_power_down (nA) | at most 500 |  |  |  | 73.3 | met |
+| oxide_stress (V) | at most 3.3 | 3.011 | 2.987 | 3.087 | 2.920 | met at ff_cold, where it is judged |
 | headroom (V) | at least 2.4 |  | 3.868 |  |  | met |
 | core_headroom, drawn core alone (V) | at least 2.4 | 4.947 | 3.655 | 5.611 | 6.459 | met (milbo_core) |
-| model_wake, 10 pF (%) | at most 15 | 5.81 | 4.13 | 6.58 | 9.88 | met |
-| model_wake_load, 30 pF (%) | at most 15 |  | 6.22 |  | 8.40 | met |
-| model_vopen (V) | at least 2.4 |  | 4.153 |  |  | met |
-| well_floor (V) | at least -0.3 | -0.146 | -0.030 | -0.220 | -0.175 | met |
-| load_step, lowest VOUT (V) | at least 1.88 |  | 1.9565 |  |  | met |
+| model_wake, 10 pF (%) | at most 15 | 7.28 | 4.82 | 8.79 | 9.87 | met |
+| model_wake_load, 30 pF (%) | at most 15 |  | 6.67 |  | 10.08 | met |
+| model_vopen (V) | at least 2.4 |  | 4.159 |  |  | met |
+| well_floor (V) | at least -0.3 | -0.158 | -0.030 | -0.221 | -0.180 | met |
+| load_step, lowest VOUT (V) | at least 1.88 |  | 1.9578 |  |  | met |
 | load_step_pgood, PGOOD low (ns) | at most 0 |  | 0 |  |  | met |
 | regulate_pgood, PGOOD low in regulation, 8 samples (ns) | at most 0 | 0 | 0 | 0 | 0 | met |
+| regulate_reset, a protection's reset in regulation, 8 samples (ns) | at most 0 | 0 | 0 | 0 | 0 | met |
+| regulate_over, over-voltage decision high in regulation, 8 samples (ns) | at most 0 | 0 | 0 | 0 | 0 | met |
 | late_vref, PGOOD high out of band (ns) | at most 0 | 0 |  |  |  | met |
-| late_vref_wake, from VREF settled (us) | at most 6 | 1.290 |  |  |  | met |
+| late_vref_wake, from VREF settled (us) | at most 6 | 1.289 |  |  |  | met |
 | vdd_ramp_release, VDD at reset release (V) | at least 0.59 |  | 0.928 |  |  | met |
 | vdd_ramp_pgood, PGOOD high out of band (ns) | at most 0 |  | 0 |  |  | met |
-| vdd_ramp_stress (V) | at most 3.3 |  | 1.538 |  |  | met |
-| vref_fault_stress (V) | at most 3.3 |  |  | 2.924 |  | met |
-| vref_fault_vout (V) | at most 2.3 |  |  | 2.0035 |  | met |
+| vdd_ramp_stress (V) | at most 3.3 |  | 1.351 |  |  | met |
+| vref_fault_stress (V) | at most 3.3 |  |  | 2.909 |  | met |
+| vref_fault_vout (V) | at most 2.3 |  |  | 2.0012 |  | met |
 | vref_fault_pgood, PGOOD high out of band (ns) | at most 0 |  |  | 0 |  | met |
+| overdrive_pgood, PGOOD high out of band (ns) | at most 0 |  | 0 |  |  | met |
+| overdrive_trip, VOUT at PGOOD's fall (V) | at most 2.12 |  | 2.0608 |  |  | met |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 |  |  |  | met |
 | flow_violations, flow_setup (ns), flow_hold (ns) | 0, at least 0, at least 0 | 0, 5.886, 0.126 |  |  |  | met |
 | wake_fast, stretch (us) | at most 3.0 | 1.366 | 2.886 | 0.905 | 0.805 | met |
-| efficiency, stretch (%) | at least 8 | 3.76 |  |  |  | missed |
-| load_efficiency, stretch, 2 / 5 / 10 / 15 uA (%) | at least 8 | 4.05 / 5.73 / 6.09 / 6.14 |  |  |  | missed |
+| efficiency, stretch (%) | at least 8 | 3.18 |  |  |  | missed |
+| load_efficiency, stretch, 2 / 5 / 10 / 15 uA (%) | at least 8 | 3.59 / 5.31 / 5.89 / 6.00 |  |  |  | missed |
 
 ### 3.2 Benches
 
-The sequence bench enables at 0.2 us from a discharged macro, stops at the
+The sequence bench enables at 0.1 us from a discharged macro, stops at the
 first high regulation decision with PGOOD high, lets EN fall 1.01 us later,
 and ends 0.2 us after that. It averages VOUT, the ripple and the supply
 current over the microsecond before EN falls. The VOUT peak within 1 us of
-PGOOD is 1.990 / 1.984 / 1.995 / 1.999 V, and the lowest pump node, about 0.15 us after enable, is
+PGOOD is 1.986 / 1.981 / 2.013 / 1.994 V, and the lowest pump node, about 0.15 us after enable, is
 -0.39 / -0.17 / -0.55 / -0.54 V at tt / ss_cold / ff_cold / ff_hot. The n-wells, which follow the
 higher node of each cell, stay higher; the row well_floor holds them above
 -0.3 V (doc/notes.md, section 3.2). The oxide-stress figure is the envelope
@@ -145,13 +142,13 @@ the window's first and last 100 ns differ by less than the ripple.
 
 | Figure over 8 samples | tt | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|
-| Mean over the window (V) | 1.9802 to 1.9964 | 1.9772 to 1.9956 | 1.9838 to 1.9996 | 1.9869 to 2.0014 |
-| Mean of the first 100 ns (V) | 1.9811 to 1.9945 | 1.9772 to 1.9957 | 1.9844 to 1.9988 | 1.9869 to 1.9989 |
-| Mean of the last 100 ns (V) | 1.9806 to 1.9967 | 1.9776 to 1.9958 | 1.9797 to 1.9979 | 1.9865 to 2.0050 |
-| Last less first 100 ns (mV) | -1.2 to 2.2 | -0.0 to 2.3 | -6.0 to 1.5 | -12.3 to 6.0 |
-| Ripple, peak to peak (mV) | 14.2 to 17.3 | 8.2 to 8.9 | 19.0 to 23.5 | 25.5 to 30.4 |
-| First high regulation decision (us into the run) | 0.007 to 0.027 | 0.008 to 0.088 | 0.006 to 0.026 | 0.007 to 0.027 |
-| Supply current (uA) | 80.3 to 92.7 | 102.6 to 112.5 | 80.1 to 100.1 | 82.7 to 102.8 |
+| Mean over the window (V) | 1.9761 to 2.0032 | 1.9741 to 1.9989 | 1.9795 to 2.0053 | 1.9809 to 2.0073 |
+| Mean of the first 100 ns (V) | 1.9745 to 2.0015 | 1.9756 to 1.9981 | 1.9752 to 2.0049 | 1.9751 to 2.0050 |
+| Mean of the last 100 ns (V) | 1.9749 to 2.0045 | 1.9734 to 1.9996 | 1.9810 to 2.0074 | 1.9801 to 2.0089 |
+| Last less first 100 ns (mV) | -3.9 to 3.0 | -2.3 to 2.7 | -5.9 to 5.8 | -12.6 to 5.0 |
+| Ripple, peak to peak (mV) | 14.5 to 18.1 | 7.4 to 10.3 | 19.4 to 24.4 | 25.7 to 33.0 |
+| First high regulation decision (us into the run) | 0.007 to 0.047 | 0.008 to 0.089 | 0.006 to 0.026 | 0.007 to 0.027 |
+| Supply current (uA) | 86.2 to 103.8 | 97.4 to 121.3 | 90.3 to 112.2 | 97.0 to 117.4 |
 
 The load_efficiency row runs the same bench at tt with 2, 5, 10 and 15 uA.
 Once the boost rule is armed, a load beyond the regulation branch's reach
@@ -160,29 +157,27 @@ the regulation trip up to 15 uA.
 
 | Load | Mean VOUT | First 100 ns | Last 100 ns | Ripple | Supply current | Efficiency |
 |---|---|---|---|---|---|---|
-| 2 uA | 1.9887 V | 1.9883 V | 1.9883 V | 14.3 mV | 81.9 uA | 4.05 % |
-| 5 uA | 1.9859 V | 1.9870 V | 1.9858 V | 15.3 mV | 144.4 uA | 5.73 % |
-| 10 uA | 1.9862 V | 1.9882 V | 1.9912 V | 42.1 mV | 271.6 uA | 6.09 % |
-| 15 uA | 1.9729 V | 1.9732 V | 1.9750 V | 40.4 mV | 401.4 uA | 6.14 % |
+| 2 uA | 1.9886 V | 1.9882 V | 1.9882 V | 14.5 mV | 92.3 uA | 3.59 % |
+| 5 uA | 1.9849 V | 1.9847 V | 1.9858 V | 16.3 mV | 155.9 uA | 5.31 % |
+| 10 uA | 1.9861 V | 1.9881 V | 1.9911 V | 42.0 mV | 281.1 uA | 5.89 % |
+| 15 uA | 1.9729 V | 1.9732 V | 1.9750 V | 40.3 mV | 411.3 uA | 6.00 % |
 
 The load_step bench starts from the same preset at ss_cold, the weakest
-pump, steps the load from 2 to 10 uA at 0.5 us and back to 2 uA at 1.5 us,
-and ends at 2.5 us. VOUT stays at or above 1.9565 V, averages 1.9736 V
-at 10 uA and peaks at 1.9940 V after the step back; PGOOD never falls.
-
-After that CI run, `signoff sim signoff/milbo.toml regulate --corner ss_cold`
-of the next commit, with the protection states in the preset, gave all 8
-samples at ss_cold: means 1.9772 to 1.9957 V and PGOOD never low, sample 2 at
-1.9824 V. The whole CI has not been rerun on it.
+pump, steps the load from 2 to 10 uA at 0.2 us and back to 2 uA at 1.2 us,
+and ends at 1.7 us. VOUT stays at or above 1.9578 V, averages 1.9737 V
+at 10 uA and peaks at 1.9908 V after the step back; PGOOD never falls.
 
 The protection benches run the whole macro. late_vref at tt raises EN at
 0.1 us with VREF at 0 V and ramps VREF to 0.6 V over 1.1 to 1.2 us; VREF is
-settled at 1.196 us, its first rise through 95 % of its
+settled at 1.197 us, its first rise through 95 % of its
 final value, and the run ends 0.1 us after the first high regulation decision
 with PGOOD high. vdd_ramp at ss_cold ramps VDD from 0 V over 2 us with EN tied
-to VDD and ends at 2.3 us; reset counts as released at the last rise of the
+to VDD and ends at 2.1 us; reset counts as released at the last rise of the
 reset gate's output through half of VDD. vref_fault at ff_cold starts from the
-regulate preset, steps VREF from 0.6 V to VDD at 0.2 us and ends at 0.7 us.
+regulate preset, steps VREF from 0.6 V to VDD at 0.1 us and ends at 0.45 us.
+overdrive at ss_cold starts from the same preset, drives 15 uA into VOUT from
+50 ns and ends at 0.35 us, with VOUT near 2.174 V; the
+over-voltage decision first stands high at VOUT 2.0607 V.
 PGOOD counts as high above half of the supply of the moment, and VOUT as out
 of band outside 1.88 to 2.12 V.
 
@@ -192,7 +187,7 @@ microsecond.
 
 | Rail | Current |
 |---|---|
-| VDD pin of the macro (idd_pd_na) | 73.4 nA |
+| VDD pin of the macro (idd_pd_na) | 73.3 nA |
 | switched rail VDDS, the header's channel (idd_vdds_pd_na) | 4.3 nA |
 | the bench's CLK and EN buffers, outside the macro (idd_buffers_pd_na) | 5147 nA |
 
@@ -209,27 +204,28 @@ from 0.5 us of running free into the divider from a preset state, Rout from
 branch's pumping capacitance that its own nodes take from VOUT while it runs,
 from a run with both branches charging. It then runs the model's wake-up
 with the real sequencer, and the transistors' wake-up in its own run of the
-macro, at 10 pF at every corner and at 30 pF at ss_cold and ff_hot.
+macro, at 10 pF at every corner and, with the same fits in the same bench
+run, at 30 pF at ss_cold and ff_hot.
 
 | Figure | tt | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|
-| Regulation branch Vopen (V) | 6.180 | 4.153 | 7.275 | 8.253 |
-| Regulation branch Rout (kohm) | 349.2 | 435.5 | 290.7 | 288.6 |
-| Regulation branch pump charge C_pump_reg (pF) | 2.43 | 2.11 | 2.59 | 2.34 |
-| Boost branch Vopen (V) | 6.355 | 4.495 | 7.419 | 8.368 |
-| Boost branch Rout (kohm) | 134.3 | 200.8 | 96.0 | 104.6 |
-| Boost branch pump charge C_pump_boost (pF) | 12.14 | 10.53 | 12.95 | 11.71 |
-| gamma | 0.357 | 0.344 | 0.347 | 0.313 |
+| Regulation branch Vopen (V) | 6.177 | 4.159 | 7.280 | 8.261 |
+| Regulation branch Rout (kohm) | 351.5 | 438.7 | 293.1 | 291.1 |
+| Regulation branch pump charge C_pump_reg (pF) | 2.41 | 2.10 | 2.58 | 2.33 |
+| Boost branch Vopen (V) | 6.355 | 4.498 | 7.422 | 8.371 |
+| Boost branch Rout (kohm) | 135.3 | 202.1 | 96.7 | 105.5 |
+| Boost branch pump charge C_pump_boost (pF) | 12.06 | 10.50 | 12.88 | 11.65 |
+| gamma | 0.355 | 0.343 | 0.345 | 0.312 |
 | Output capacitance without the load (pF) | 10.20 | 9.18 | 11.21 | 11.21 |
 | Divider resistance (Mohm) | 3.967 | 5.515 | 3.314 | 2.482 |
 | Discharge switch on resistance (ohm) | 1504 | 3200 | 749 | 992 |
-| EN rising to the sequencer reset release (ns) | 73.3 | 129.8 | 53.0 | 44.5 |
-| Model wake-up at 10 pF (us) | 1.445 | 3.005 | 0.965 | 0.885 |
+| EN rising to the sequencer reset release (ns) | 72.5 | 128.5 | 52.6 | 44.2 |
+| Model wake-up at 10 pF (us) | 1.465 | 3.025 | 0.985 | 0.885 |
 | Transistor wake-up at 10 pF (us) | 1.366 | 2.886 | 0.905 | 0.805 |
-| Model against transistors at 10 pF (%) | 5.81 | 4.13 | 6.58 | 9.88 |
-| Model wake-up at 30 pF (us) |  | 4.765 |  | 1.285 |
+| Model against transistors at 10 pF (%) | 7.28 | 4.82 | 8.79 | 9.87 |
+| Model wake-up at 30 pF (us) |  | 4.785 |  | 1.305 |
 | Transistor wake-up at 30 pF (us) |  | 4.486 |  | 1.185 |
-| Model against transistors at 30 pF (%) |  | 6.22 |  | 8.40 |
+| Model against transistors at 30 pF (%) |  | 6.67 |  | 10.08 |
 
 With VREF at 1.2 V, above the reference window, the model holds the
 sequencer in reset, and its output after 5 us is 0.00 / 0.00 / 0.00 / 0.00 V at tt /
@@ -253,42 +249,46 @@ that signoff applies to a copy.
 | header_gate_on_enable.patch | the rail header's gate on EN | idd_power_down |
 | pgood_three_decisions.patch | power good after three decisions | logic_bench |
 | cell_well_on_input.patch | every transfer cell's n-well tied to its input node | headroom |
-| reference_check_unconnected.patch | the reset gate's reference-check input tied to the power-on output | vref_fault_stress (pump nodes at 3.81 V, VOUT at 2.80 V within 0.5 us of the step) |
-| pump_units_5um.patch | the active pumping units drawn 5 um a side instead of 15 um | model_vopen (the regulation branch's free-run asymptote is -0.35 V; the bench prints its free-run figures and ends) |
+| reference_check_unconnected.patch | the reset gate's reference-check input tied to the power-on output | vref_fault_stress (pump nodes at 3.60 V, VOUT at 2.57 V within 0.35 us of the step) |
+| over_voltage_tap_low.patch | the over-voltage tap two units low on the divider, 26/96 | overdrive_pgood (PGOOD high with VOUT above the band for 86 ns) |
+| pump_units_5um.patch | the active pumping units drawn 5 um a side instead of 15 um | model_vopen (the regulation branch's free-run asymptote is -0.75 V; the bench prints its free-run figures and ends) |
 
 ### 3.5 CPU
 
-That CI run took 50 minutes on 8 cores; `signoff run` took 135 s
-for the core and 2289 s for the macro. Each ngspice run is one thread, so
+That CI run took 66 minutes on 8 cores; `signoff run` took 128 s
+for the core and 3734 s for the macro. Each ngspice run is one thread, so
 a bench run's wall time is also its CPU time. scripts/signoff_run.sh prints
-each run folder's seconds and the total: 218 core-minutes of bench CPU,
-past the 200 that a two-core machine's 120-minute limit allows with the
-tests and builds. The CI run of 0042e71 took 186. The three protection
-benches and their planted fault add 1173 s (20 core-minutes), and the macro
-decks, which now hold the three protection blocks, took about 6 % more than
-in that run (regulate at tt 92 to 100 s a sample against 64 to 81 s). Decks
-that did not change between earlier CI runs took up to a fifth more or less
-CPU from one run to the other. The benches' seconds follow.
+each run folder's seconds and the total: 279 core-minutes of bench CPU,
+past the 200 that a two-core machine's 120-minute limit allows with the tests
+and builds. The host's speed varied between runs: the flow, whose inputs did
+not change, took 83 s against 61 s in the CI run of f0581f4, and the
+model's fitting runs of the pump core took 1.53 times their seconds in
+that run on average. Scaled by the flow's ratio (1.36) the total would be
+about 205 core-minutes at the speed of the run of f0581f4, and by the fitting
+runs' ratio about 182 (218 core-minutes were measured there). The limit is
+not shown met, and signoff/pending keeps it open (ci_cpu). The benches'
+seconds follow.
 
 | Bench | Runs | CPU seconds a run | CPU seconds in all |
 |---|---|---|---|
-| sequence | 4 | ff_cold 572, ff_hot 525, ss_cold 951, tt 591 | 2639 |
-| regulate | 36 | tt samples 92 to 100, ss_cold samples 32 to 123, ff_cold samples 88 to 106, ff_hot samples 81 to 89, tt loads 81 to 107 | 3414 |
-| model | 6 | ff_cold 493, ff_hot 445, ff_hot at 30 pF 521, ss_cold 959, ss_cold at 30 pF 1370, tt 593 | 4381 |
-| load_step | 1 | ss_cold 493 | 493 |
-| pump_load | 1 | ss_cold 115 | 115 |
-| powerdown | 1 | ff_hot 56 | 56 |
-| late_vref | 1 | tt 482 | 482 |
-| vdd_ramp | 1 | ss_cold 346 | 346 |
-| vref_fault | 1 | ff_cold 135 | 135 |
-| core_headroom | 4 | ff_cold 122, ff_hot 126, ss_cold 120, tt 125 | 493 |
-| flow | 1 | tt 61 | 61 |
-| logic | 1 | tt 3 | 3 |
-| planted faults | 5 | cell_well_on_input_headroom 144, header_gate_on_enable 65, pgood_three_decisions 4, pump_units_5um_model_vopen 46, reference_check_unconnected 210 | 469 |
-| all | 63 | | 13087 |
+| sequence | 4 | ff_cold 650, ff_hot 578, ss_cold 1253, tt 678 | 3159 |
+| regulate | 36 | tt samples 96 to 109, ss_cold samples 117 to 148, ff_cold samples 126 to 139, ff_hot samples 124 to 163, tt loads 121 to 170 | 4646 |
+| model | 4 | ff_cold 753, ff_hot 1143, ss_cold 2707, tt 962 | 5565 |
+| load_step | 1 | ss_cold 542 | 542 |
+| pump_load | 1 | ss_cold 171 | 171 |
+| powerdown | 1 | ff_hot 95 | 95 |
+| late_vref | 1 | tt 809 | 809 |
+| vdd_ramp | 1 | ss_cold 491 | 491 |
+| vref_fault | 1 | ff_cold 141 | 141 |
+| overdrive | 1 | ss_cold 108 | 108 |
+| core_headroom | 4 | ff_cold 113, ff_hot 109, ss_cold 117, tt 104 | 443 |
+| flow | 1 | tt 83 | 83 |
+| logic | 1 | tt 5 | 5 |
+| planted faults | 6 | cell_well_on_input_headroom 148, header_gate_on_enable 77, over_voltage_tap_low 85, pgood_three_decisions 4, pump_units_5um_model_vopen 47, reference_check_unconnected 158 | 519 |
+| all | 63 | | 16777 |
 
-doc/notes.md, failures 54 to 67, records the levers taken and those measured
-and not adopted.
+doc/notes.md, failures 54 to 67 and 73, records the levers taken and those
+measured and not adopted.
 
 ### 3.6 Design benches
 
@@ -311,7 +311,8 @@ edge at ss_cold is 1.36 ns, and with the macro disabled at ff_hot it draws
 7.1 nA (drive 1) and 21.3 nA (drive 5) from VDD. The comparators
 (bench/comparator.sp, with the divider) flip between 1.9856 and 1.9866 V
 (regulation) and 1.9186 and 1.9206 V (power good) over the corners, decide
-within 2.1 ns, and draw 16 to 29 uA together while clocked. After a 2 V/us
+within 2.1 ns, and draw 16 to 29 uA together while clocked (before the third,
+over-voltage, comparator of the same cell was added). After a 2 V/us
 ramp (bench/tap_ramp.sp) both taps are within 2.6 mV of a held divider,
 referred to VOUT, at the four corners.
 
@@ -339,8 +340,8 @@ Icarus, Magic, netgen, KLayout and the sign-off command installed):
 
 | Command | What it does |
 |---|---|
-| `make sequence` | builds the sequencer netlist and the core's layout and runs the sequence bench at typical, printing its figures (about 10 minutes of one core) |
-| `make test` | runs the project's own tests, builds everything and runs `signoff run` on signoff/milbo_core.toml and signoff/milbo.toml whole (about 50 minutes on 8 cores in the CI run of f0581f4) |
+| `make sequence` | builds the sequencer netlist and the core's layout and runs the sequence bench at typical, printing its figures (about 11 minutes of one core) |
+| `make test` | runs the project's own tests, builds everything and runs `signoff run` on signoff/milbo_core.toml and signoff/milbo.toml whole (about 66 minutes on 8 cores in the CI run of 8e017d1) |
 
 `make bench BENCH=powerdown CORNER=ff_hot` runs any bench at one corner
 (model and logic among them), `make flow` runs the OpenROAD flow on the

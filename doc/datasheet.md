@@ -24,11 +24,11 @@ requests. PGOOD is asserted after four consecutive power-good decisions.
 - 2.0 V nominal output, 1.88 to 2.12 V untrimmed over process, supply,
   temperature and mismatch
 - Wake-up from a discharged output in 0.81 to 2.89 us
-- Ripple at most 29 mV peak to peak at the specified load, 30 mV over
+- Ripple at most 40 mV peak to peak at the specified load, 33 mV over
   mismatch
-- 88 uA supply current in regulation at tt, 73 nA disabled at ff_hot with
+- 104 uA supply current in regulation at tt, 73 nA disabled at ff_hot with
   the clock running
-- Holds the regulation trip up to 15 uA at tt, and VOUT at or above 1.956 V
+- Holds the regulation trip up to 15 uA at tt, and VOUT at or above 1.958 V
   through a 2 to 10 uA step at ss_cold
 - Output discharged below 100 mV within 0.08 us of disable
 - No node or pumping capacitor above 3.3 V, with VREF stepped to VDD as well
@@ -53,7 +53,7 @@ The macro has the following pins.
 | EN | input | VDD | enable, asynchronous, active high |
 | VREF | input | 0.6 V | reference; an open pin reads as missing |
 | VOUT | output | 0 to 2.12 V | gate rail |
-| PGOOD | output | VDD | power good, active high, low while CLK is stopped |
+| PGOOD | output | VDD | power good, active high, low while CLK is stopped or VOUT is above the over-voltage trip |
 
 ## 4 Block diagram
 
@@ -153,16 +153,18 @@ takes PGOOD low at once, without the count of four. The trip is a ratio of
 the divider, so it moves with mismatch only: 2.028 to 2.086 V at four sigma
 (doc/notes.md, section 6.5). A regulation comparator that never decides high
 therefore leaves VOUT near 2.06 V, in the band, and a VOUT driven above the
-band from outside reads as not good. The protections' rows are run on the whole
-macro in CI and listed below, with the figures of the design runs of the
-benches at their corners (the CI figures are in the README, section 3).
+band from outside reads as not good.
+
+The protections' rows are run on the whole
+macro in CI and listed below, with their figures in the CI run of 8e017d1;
+the design bench clock_stop, outside CI, gives those of its design run.
 
 | Bench | Corner | Case | Figures |
 |---|---|---|---|
 | late_vref | tt | EN at 0.1 us, VREF at 0 V until 1.1 us and at 0.6 V from 1.2 us | PGOOD high out of band 0 ns; wake-up 1.29 us from VREF settled |
-| vdd_ramp | ss_cold | VDD from 0 V over 2 us with EN tied to VDD | reset released at VDD 0.928 V; PGOOD high out of band 0 ns; pump nodes at most 1.54 V |
+| vdd_ramp | ss_cold | VDD from 0 V over 2 us with EN tied to VDD | reset released at VDD 0.928 V; PGOOD high out of band 0 ns; pump nodes at most 1.35 V |
 | vref_fault | ff_cold | VREF stepped from 0.6 V to VDD in regulation | VOUT at most 2.001 V; pump nodes at most 2.91 V; PGOOD high out of band 0 ns |
-| overdrive | ss_cold | 15 uA driven into VOUT from outside, in regulation | over-voltage decision and PGOOD's fall at VOUT 2.061 V; PGOOD high out of band 0 ns |
+| overdrive | ss_cold | 15 uA driven into VOUT from outside, in regulation | over-voltage decision at VOUT 2.061 V and PGOOD's fall at 2.061 V; PGOOD high out of band 0 ns |
 | clock_stop (design bench) | tt | CLK stopped low for 0.5 us in regulation | PGOOD low 214 ns after the last edge; PGOOD high again 116 ns after CLK returns; VOUT at least 1.922 V; PGOOD high out of band 0 ns |
 
 ## 7 Operating conditions
@@ -193,71 +195,72 @@ limit and the figure at each corner, under the conditions of section 7. The
 view column says what was simulated. Extracted means the whole macro on
 transistors with the drawn pump core extracted and the other blocks as
 schematics with estimated wiring, as the sign-off report marks "schematic".
-Every figure comes from the CI run of commit f0581f4 on 2026-12-24 (`signoff run
+Every figure comes from the CI run of commit 8e017d1 on 2026-12-24 (`signoff run
 signoff/milbo_core.toml` and `signoff run signoff/milbo.toml` in a fresh
-clone; milbo_core SIGNOFF PASS, milbo SIGNOFF FAIL because regulate at
-ss_cold sample 2 found no operating point, which the README, section 3,
-describes). Mismatch figures are the range over 8 fixed seeds, 7 at ss_cold.
+clone, both SIGNOFF PASS). Mismatch figures are the range over 8 fixed seeds.
 
 | Row | Limit | tt | ss_cold | ff_cold | ff_hot | View |
 |---|---|---|---|---|---|---|
 | function_tt, function (1 = done) | at least 1 | 1 | 1 | 1 | 1 | extracted |
 | wake (us) | at most 6 | 1.366 | 2.886 | 0.905 | 0.805 | extracted |
-| vout_mean (V) | 1.88 to 2.12 | 1.9809 | 1.9800 | 1.9833 | 1.9842 | extracted |
-| vout_mean_mismatch, 8 samples (V) | 1.88 to 2.12 | 1.9802 to 1.9964 | 1.9772 to 1.9956 | 1.9838 to 1.9996 | 1.9869 to 2.0014 | extracted |
-| ripple (mV) | at most 80 | 16.7 | 8.8 | 22.3 | 29.3 | extracted |
+| vout_mean (V) | 1.88 to 2.12 | 1.9762 | 1.9760 | 1.9836 | 1.9797 | extracted |
+| vout_mean_mismatch, 8 samples (V) | 1.88 to 2.12 | 1.9761 to 2.0032 | 1.9741 to 1.9989 | 1.9795 to 2.0053 | 1.9809 to 2.0073 | extracted |
+| ripple (mV) | at most 80 | 17.8 | 10.2 | 40.1 | 28.6 | extracted |
 | power_down (us) | at most 1.0 | 0.040 | 0.079 | 0.021 | 0.030 | extracted |
-| idd_regulation (uA) | at most 140 | 87.9 |  |  |  | extracted |
-| idd_power_down (nA) | at most 500 |  |  |  | 73.4 | extracted |
-| oxide_stress (V) | at most 3.3 | 3.020 | 2.995 | 2.997 | 2.932 | extracted, judged at ff_cold |
+| idd_regulation (uA) | at most 140 | 103.5 |  |  |  | extracted |
+| idd_power_down (nA) | at most 500 |  |  |  | 73.3 | extracted |
+| oxide_stress (V) | at most 3.3 | 3.011 | 2.987 | 3.087 | 2.920 | extracted, judged at ff_cold |
 | headroom (V) | at least 2.4 |  | 3.868 |  |  | extracted |
 | core_headroom, drawn core alone (V) | at least 2.4 | 4.947 | 3.655 | 5.611 | 6.459 | extracted core alone |
-| model_wake, 10 pF (%) | at most 15 | 5.81 | 4.13 | 6.58 | 9.88 | model and extracted |
-| model_wake_load, 30 pF (%) | at most 15 |  | 6.22 |  | 8.40 | model and extracted |
-| model_vopen (V) | at least 2.4 |  | 4.153 |  |  | model fit of the extracted core |
-| well_floor (V) | at least -0.3 | -0.146 | -0.030 | -0.220 | -0.175 | extracted |
-| load_step, lowest VOUT (V) | at least 1.88 |  | 1.9565 |  |  | extracted |
+| model_wake, 10 pF (%) | at most 15 | 7.28 | 4.82 | 8.79 | 9.87 | model and extracted |
+| model_wake_load, 30 pF (%) | at most 15 |  | 6.67 |  | 10.08 | model and extracted |
+| model_vopen (V) | at least 2.4 |  | 4.159 |  |  | model fit of the extracted core |
+| well_floor (V) | at least -0.3 | -0.158 | -0.030 | -0.221 | -0.180 | extracted |
+| load_step, lowest VOUT (V) | at least 1.88 |  | 1.9578 |  |  | extracted |
 | load_step_pgood, PGOOD low (ns) | at most 0 |  | 0 |  |  | extracted |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 |  |  |  | model with the sequencer RTL; RTL and kit-cell netlist |
 | flow_violations, flow_setup (ns), flow_hold (ns) | 0, at least 0, at least 0 | 0, 5.886, 0.126 |  |  |  | flow, slow and fast Liberty |
 | wake_fast, stretch (us) | at most 3.0 | 1.366 | 2.886 | 0.905 | 0.805 | extracted, met |
-| efficiency, stretch (%) | at least 8 | 3.76 |  |  |  | extracted, missed |
-| load_efficiency, stretch, 2 / 5 / 10 / 15 uA (%) | at least 8 | 4.05 / 5.73 / 6.09 / 6.14 |  |  |  | extracted, missed |
+| efficiency, stretch (%) | at least 8 | 3.18 |  |  |  | extracted, missed |
+| load_efficiency, stretch, 2 / 5 / 10 / 15 uA (%) | at least 8 | 3.59 / 5.31 / 5.89 / 6.00 |  |  |  | extracted, missed |
 | regulate_pgood, PGOOD low in regulation, 8 samples (ns) | at most 0 | 0 | 0 | 0 | 0 | extracted |
+| regulate_reset, a protection's reset in regulation, 8 samples (ns) | at most 0 | 0 | 0 | 0 | 0 | extracted |
+| regulate_over, over-voltage decision high in regulation, 8 samples (ns) | at most 0 | 0 | 0 | 0 | 0 | extracted |
 | late_vref, PGOOD high out of band (ns) | at most 0 | 0 |  |  |  | extracted |
-| late_vref_wake, from VREF settled (us) | at most 6 | 1.290 |  |  |  | extracted |
+| late_vref_wake, from VREF settled (us) | at most 6 | 1.289 |  |  |  | extracted |
 | vdd_ramp_release, VDD at reset release (V) | at least 0.59 |  | 0.928 |  |  | extracted |
 | vdd_ramp_pgood, PGOOD high out of band (ns) | at most 0 |  | 0 |  |  | extracted |
-| vdd_ramp_stress (V) | at most 3.3 |  | 1.538 |  |  | extracted |
-| vref_fault_stress (V) | at most 3.3 |  |  | 2.924 |  | extracted |
-| vref_fault_vout (V) | at most 2.3 |  |  | 2.0035 |  | extracted |
+| vdd_ramp_stress (V) | at most 3.3 |  | 1.351 |  |  | extracted |
+| vref_fault_stress (V) | at most 3.3 |  |  | 2.909 |  | extracted |
+| vref_fault_vout (V) | at most 2.3 |  |  | 2.0012 |  | extracted |
 | vref_fault_pgood, PGOOD high out of band (ns) | at most 0 |  |  | 0 |  | extracted |
-| late_vref | 1 | tt 482 | 482 | extracted |
+| overdrive_pgood, PGOOD high out of band (ns) | at most 0 |  | 0 |  |  | extracted |
+| overdrive_trip, VOUT at PGOOD's fall (V) | at most 2.12 |  | 2.0608 |  |  | extracted |
 
 In regulation from a preset state (regulate bench), the 8 mismatch seeds at
 each corner give the figures below.
 
 | Figure over 8 samples | tt | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|
-| Mean over the window (V) | 1.9802 to 1.9964 | 1.9772 to 1.9956 | 1.9838 to 1.9996 | 1.9869 to 2.0014 |
-| Mean of the first 100 ns (V) | 1.9811 to 1.9945 | 1.9772 to 1.9957 | 1.9844 to 1.9988 | 1.9869 to 1.9989 |
-| Mean of the last 100 ns (V) | 1.9806 to 1.9967 | 1.9776 to 1.9958 | 1.9797 to 1.9979 | 1.9865 to 2.0050 |
-| Last less first 100 ns (mV) | -1.2 to 2.2 | -0.0 to 2.3 | -6.0 to 1.5 | -12.3 to 6.0 |
-| Ripple, peak to peak (mV) | 14.2 to 17.3 | 8.2 to 8.9 | 19.0 to 23.5 | 25.5 to 30.4 |
-| First high regulation decision (us into the run) | 0.007 to 0.027 | 0.008 to 0.088 | 0.006 to 0.026 | 0.007 to 0.027 |
-| Supply current (uA) | 80.3 to 92.7 | 102.6 to 112.5 | 80.1 to 100.1 | 82.7 to 102.8 |
+| Mean over the window (V) | 1.9761 to 2.0032 | 1.9741 to 1.9989 | 1.9795 to 2.0053 | 1.9809 to 2.0073 |
+| Mean of the first 100 ns (V) | 1.9745 to 2.0015 | 1.9756 to 1.9981 | 1.9752 to 2.0049 | 1.9751 to 2.0050 |
+| Mean of the last 100 ns (V) | 1.9749 to 2.0045 | 1.9734 to 1.9996 | 1.9810 to 2.0074 | 1.9801 to 2.0089 |
+| Last less first 100 ns (mV) | -3.9 to 3.0 | -2.3 to 2.7 | -5.9 to 5.8 | -12.6 to 5.0 |
+| Ripple, peak to peak (mV) | 14.5 to 18.1 | 7.4 to 10.3 | 19.4 to 24.4 | 25.7 to 33.0 |
+| First high regulation decision (us into the run) | 0.007 to 0.047 | 0.008 to 0.089 | 0.006 to 0.026 | 0.007 to 0.027 |
+| Supply current (uA) | 86.2 to 103.8 | 97.4 to 121.3 | 90.3 to 112.2 | 97.0 to 117.4 |
 
 At tt the regulate bench gives the following figures against load.
 
 | Load | Mean VOUT | First 100 ns | Last 100 ns | Ripple | Supply current | Efficiency |
 |---|---|---|---|---|---|---|
-| 2 uA | 1.9887 V | 1.9883 V | 1.9883 V | 14.3 mV | 81.9 uA | 4.05 % |
-| 5 uA | 1.9859 V | 1.9870 V | 1.9858 V | 15.3 mV | 144.4 uA | 5.73 % |
-| 10 uA | 1.9862 V | 1.9882 V | 1.9912 V | 42.1 mV | 271.6 uA | 6.09 % |
-| 15 uA | 1.9729 V | 1.9732 V | 1.9750 V | 40.4 mV | 401.4 uA | 6.14 % |
+| 2 uA | 1.9886 V | 1.9882 V | 1.9882 V | 14.5 mV | 92.3 uA | 3.59 % |
+| 5 uA | 1.9849 V | 1.9847 V | 1.9858 V | 16.3 mV | 155.9 uA | 5.31 % |
+| 10 uA | 1.9861 V | 1.9881 V | 1.9911 V | 42.0 mV | 281.1 uA | 5.89 % |
+| 15 uA | 1.9729 V | 1.9732 V | 1.9750 V | 40.3 mV | 411.3 uA | 6.00 % |
 
 A load step from 2 to 10 uA and back at ss_cold (load_step bench) keeps VOUT
-at or above 1.9565 V and PGOOD high; VOUT averages 1.9736 V at 10 uA.
+at or above 1.9578 V and PGOOD high; VOUT averages 1.9737 V at 10 uA.
 
 The model's parameters follow, fitted by the model bench to the extracted
 core at each corner. Vopen is the asymptote of each branch running free into
@@ -268,25 +271,25 @@ branches charging together.
 
 | Figure | tt | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|
-| Regulation branch Vopen (V) | 6.180 | 4.153 | 7.275 | 8.253 |
-| Regulation branch Rout (kohm) | 349.2 | 435.5 | 290.7 | 288.6 |
-| Regulation branch pump charge C_pump_reg (pF) | 2.43 | 2.11 | 2.59 | 2.34 |
-| Boost branch Vopen (V) | 6.355 | 4.495 | 7.419 | 8.368 |
-| Boost branch Rout (kohm) | 134.3 | 200.8 | 96.0 | 104.6 |
-| Boost branch pump charge C_pump_boost (pF) | 12.14 | 10.53 | 12.95 | 11.71 |
-| gamma | 0.357 | 0.344 | 0.347 | 0.313 |
+| Regulation branch Vopen (V) | 6.177 | 4.159 | 7.280 | 8.261 |
+| Regulation branch Rout (kohm) | 351.5 | 438.7 | 293.1 | 291.1 |
+| Regulation branch pump charge C_pump_reg (pF) | 2.41 | 2.10 | 2.58 | 2.33 |
+| Boost branch Vopen (V) | 6.355 | 4.498 | 7.422 | 8.371 |
+| Boost branch Rout (kohm) | 135.3 | 202.1 | 96.7 | 105.5 |
+| Boost branch pump charge C_pump_boost (pF) | 12.06 | 10.50 | 12.88 | 11.65 |
+| gamma | 0.355 | 0.343 | 0.345 | 0.312 |
 | Output capacitance without the load (pF) | 10.20 | 9.18 | 11.21 | 11.21 |
 | Divider resistance (Mohm) | 3.967 | 5.515 | 3.314 | 2.482 |
 | Discharge switch on resistance (ohm) | 1504 | 3200 | 749 | 992 |
-| EN rising to the sequencer reset release (ns) | 73.3 | 129.8 | 53.0 | 44.5 |
-| Model wake-up at 10 pF (us) | 1.445 | 3.005 | 0.965 | 0.885 |
+| EN rising to the sequencer reset release (ns) | 72.5 | 128.5 | 52.6 | 44.2 |
+| Model wake-up at 10 pF (us) | 1.465 | 3.025 | 0.985 | 0.885 |
 | Transistor wake-up at 10 pF (us) | 1.366 | 2.886 | 0.905 | 0.805 |
-| Model against transistors at 10 pF (%) | 5.81 | 4.13 | 6.58 | 9.88 |
-| Model wake-up at 30 pF (us) |  | 4.765 |  | 1.285 |
+| Model against transistors at 10 pF (%) | 7.28 | 4.82 | 8.79 | 9.87 |
+| Model wake-up at 30 pF (us) |  | 4.785 |  | 1.305 |
 | Transistor wake-up at 30 pF (us) |  | 4.486 |  | 1.185 |
-| Model against transistors at 30 pF (%) |  | 6.22 |  | 8.40 |
+| Model against transistors at 30 pF (%) |  | 6.67 |  | 10.08 |
 
-The model wakes later than the transistors, by at most 9.9 % at
+The model wakes later than the transistors, by at most 10.1 % at
 10 pF and at 30 pF. It does not model the ripple within a period, the supply
 current or the pump's internal nodes (section 11).
 
@@ -296,18 +299,18 @@ The curves below are drawn by committed scripts from the run folders of a
 sign-off run (`make plots RUN=...`).
 
 Wake-up at the four corners, from EN rising at 0.1 us (scripts/plot_wake.gp,
-CI run of f0581f4):
+CI run of 8e017d1):
 
 ![Wake-up](wake.png)
 
 VOUT in regulation over the window of the sequence bench, with a detail of
-the pulse skipping (scripts/plot_regulation.tcl, CI run of f0581f4):
+the pulse skipping (scripts/plot_regulation.tcl, CI run of 8e017d1):
 
 ![Regulation](regulation.png)
 
 Supply current, efficiency and mean VOUT at tt against load, from the
 load_efficiency runs of the regulate bench (scripts/plot_load.tcl, CI run
-of f0581f4). The boost branch joins on the fourth consecutive request in
+of 8e017d1). The boost branch joins on the fourth consecutive request in
 regulation, so VOUT holds the regulation trip up to 15 uA:
 
 ![Load](load.png)

@@ -80,6 +80,7 @@ models, by hand or through `signoff sim`, made while designing.
 | 70 | milbo_clock_monitor | CLOCK_MISSING reached 0.7 V at enable | The capacitor of the clock-stopped-high ramp was returned to VSS, so that node started low while VDDS rose | The capacitor is returned to VDDS and its node rises with the rail |
 | 71 | bench/measure.tcl | late_vref at tt gave a wake-up of 0 us from VREF settled | VREF counted as settled only within 1 % of its final value, and the comparators' kickback dips the pin by about 15 mV, so it settled only at the end of the run | VREF is settled at its first rise through 95 % of its final value (1.196 us in that run), and the wake-up is 1.29 us |
 | 72 | bench/preset_regulation.spice | In the CI run of f0581f4, regulate at ss_cold sample 2 found no operating point: a singular matrix at the power-on detector's resistor, then "timestep too small" | The detector's hysteresis makes it bistable, and the preset left its nodes and those of the reference check and the clock monitor free | The preset also sets the power-on detector tripped, VREF in its window and the clock present |
+| 73 | benches | The CI run of f0581f4 took 218 core-minutes of bench CPU, past the 200 that a two-core machine allows | The protection benches added 20 core-minutes (late_vref 482 s, vdd_ramp 346 s, vref_fault 135 s and its planted fault 210 s), the model bench fitted the core twice at ss_cold and ff_hot, once in its 10 pF run and again in its 30 pF run (465 s), and every wake-up run idled 0.2 us before EN | The 30 pF wake-up runs in the 10 pF bench run with the same fits; EN at 0.1 us in sequence and in the model's wake-up; vref_fault steps VREF at 0.1 us and ends at 0.45 us; load_step steps at 0.2 us and ends at 1.7 us; vdd_ramp ends at 2.1 us. Not enough to show: the CI runs of 8843a4a and 8e017d1, with the over-voltage comparator, took 267 and 279 core-minutes, but the flow, whose inputs did not change, took 80 and 83 s against 61 s, and the model's fitting runs of the pump core a mean 1.32 and 1.53 times their seconds in the run of f0581f4, so the host was a third to a half slower; scaled back, the run of 8e017d1 comes to 182 to 205 core-minutes. The limit stays open in signoff/pending (ci_cpu) |
 
 ## 2 Runs of the plan's review
 
@@ -359,6 +360,20 @@ three comparators then read low and the pump runs open loop. It does not
 cover a VREF between 0.64 V and the reference check's high threshold either:
 every trip scales with VREF, so regulation and PGOOD then sit above the band.
 The datasheet states both as limitations.
+
+The third comparator moved other figures in the CI runs of 8843a4a and
+8e017d1 against that of f0581f4, all rows still met. The supply current in regulation at tt
+rose from 87.9 to 103.5 uA, about 10 uA of it the comparator's own clocked
+charge (its kickback dummies and latch), so efficiency at tt fell from 3.76 to
+3.18 %. The sequence bench's mean fell by 4.5 mV at tt, ss_cold and ff_hot,
+and at ff_cold the wake-up ended higher, VOUT peaking at 2.013 V against
+1.995 V within 1 us of PGOOD, which raised the ripple over the window to
+40.1 mV and the oxide stress to 3.087 V (3.3 V limit). A design run of
+sequence at ff_cold with the taps saved showed the regulation and
+over-voltage taps 3.2 mV above their resistive share of VOUT in regulation.
+Its cause was not found; the over-voltage tap's compensation PMOS was sized
+from the other two taps, not on the extracted netlist, and bench/tap_ramp.sp
+has not yet been rerun with three taps.
 
 Design runs of the overdrive bench (`signoff sim overdrive --corner ss_cold`),
 15 uA driven into VOUT from 50 ns: the over-voltage decision and PGOOD's fall
