@@ -555,16 +555,16 @@ proc bench::main {} {
 }
 
 # Transistor and model wake-up of one wake run, its figures printed: those of
-# the fitting load as wake_error_pct and the like, those of the check load as
-# wake_load_error_pct and the like. With the fitting load, a model run with
-# VREF at 1.2 V follows.
+# the fitting load's run (wake) as wake_error_pct and the like, those of the
+# check load's run as wake_load_error_pct and the like. After the fitting
+# load's run, a model run with VREF at 1.2 V follows.
 proc bench::model_wake {image name load fit_args} {
     variable vref
     variable vref_high
     variable model_stop
     variable open_stop
-    variable fit_load
-    set suffix [expr {$name eq "wake" ? "" : "_load"}]
+    set fitting [expr {$name eq "wake"}]
+    set suffix [expr {$fitting ? "" : "_load"}]
     # A macro that never wakes leaves the wake-up figures unprinted, so the
     # model_wake row reads as not measured; the fits above still stand.
     if {[catch {transistor_wake $name} measured] && [regexp "$name: (PGOOD never rises|VOUT is outside)" $measured]} {
@@ -587,11 +587,11 @@ proc bench::model_wake {image name load fit_args} {
         model_wake${suffix}_us      [expr {1e6 * $model_wake}] \
         transistor_wake${suffix}_us [expr {1e6 * $transistor_wake}] \
         t_reset${suffix}_ns         [expr {1e9 * [dict get $measured reset]}]]
-    if {$suffix ne ""} { lappend figures c_load_check_pf [expr {1e12 * $load}] }
+    if {!$fitting} { lappend figures c_load_check_pf [expr {1e12 * $load}] }
 
     # With VREF at 1.2 V, above the reference window, the sequencer stays in
     # reset, PGOOD stays low and the bench stops with VOUT in its message
-    if {$load == $fit_load} {
+    if {$fitting} {
         lassign [run_model $image [concat $plusargs +milbo_vref=$vref_high +milbo_stop=[number $open_stop]]] status output
         log $output
         if {$status == 0} {
