@@ -81,6 +81,8 @@ models, by hand or through `signoff sim`, made while designing.
 | 71 | bench/measure.tcl | late_vref at tt gave a wake-up of 0 us from VREF settled | VREF counted as settled only within 1 % of its final value, and the comparators' kickback dips the pin by about 15 mV, so it settled only at the end of the run | VREF is settled at its first rise through 95 % of its final value (1.196 us in that run), and the wake-up is 1.29 us |
 | 72 | bench/preset_regulation.spice | In the CI run of f0581f4, regulate at ss_cold sample 2 found no operating point: a singular matrix at the power-on detector's resistor, then "timestep too small" | The detector's hysteresis makes it bistable, and the preset left its nodes and those of the reference check and the clock monitor free | The preset also sets the power-on detector tripped, VREF in its window and the clock present |
 | 73 | benches | The CI run of f0581f4 took 218 core-minutes of bench CPU, past the 200 that a two-core machine allows | The protection benches added 20 core-minutes (late_vref 482 s, vdd_ramp 346 s, vref_fault 135 s and its planted fault 210 s), the model bench fitted the core twice at ss_cold and ff_hot, once in its 10 pF run and again in its 30 pF run (465 s), and every wake-up run idled 0.2 us before EN | The 30 pF wake-up runs in the 10 pF bench run with the same fits; EN at 0.1 us in sequence and in the model's wake-up; vref_fault steps VREF at 0.1 us and ends at 0.45 us; load_step steps at 0.2 us and ends at 1.7 us; vdd_ramp ends at 2.1 us. Not enough to show: the CI runs of 8843a4a and 8e017d1, with the over-voltage comparator, took 267 and 279 core-minutes, but the flow, whose inputs did not change, took 80 and 83 s against 61 s, and the model's fitting runs of the pump core a mean 1.32 and 1.53 times their seconds in the run of f0581f4, so the host was a third to a half slower; scaled back, the run of 8e017d1 comes to 182 to 205 core-minutes. The limit stays open in signoff/pending (ci_cpu) |
+| 74 | bench/logic_tb.sv | With the over-voltage comparator in the model, the logic bench failed pgood_hold, pgood_steps and pgood_count for all three pumps | The pattern forced high decisions by dropping VREF to 0.3 V, which also drove the over-voltage decision high and PGOOD low at once; the PGOOD check expected the count of four alone | The pattern holds the over-voltage decision low, since it tests the count; the PGOOD check expects PGOOD low on every high over-voltage decision, and a new over_voltage case drives 15 uA into VOUT; failures 0 |
+| 75 | bench/measure.tcl | The test regulate-reset-high read an over-voltage time of 3e-12 ns for a decision that never rose | over_high_ns was the window less the time below the level, which rounds | It is the time below the level of the negated decision, exact 0 for a decision that stays low |
 
 ## 2 Runs of the plan's review
 
