@@ -277,6 +277,7 @@ proc measure::regulate {table} {
     dict set figures vout_last_v $last
     dict set figures drift_mv [expr {1e3 * ($last - $first)}]
     dict set figures ripple_mv [expr {1e3 * ($high - $low)}]
+    dict set figures vout_max_v $high
     dict set figures reg_high_us [expr {1e6 * ($first_high - $start)}]
     dict set figures window_us [expr {1e6 * ($to - $from)}]
     dict set figures pgood_low_ns [expr {1e9 * [time_below $times [dict get $table pgood] $level $start $to]}]
@@ -286,6 +287,8 @@ proc measure::regulate {table} {
     # Time the over-voltage decision stands high
     set over_negated [lmap value [dict get $table over] {expr {-$value}}]
     dict set figures over_high_ns [expr {1e9 * [time_below $times $over_negated [expr {-$level}] $start $to]}]
+    # High over-voltage decisions, each a rise of the latch output
+    dict set figures over_decisions [llength [crossings $times [dict get $table over] $level rising]]
 
     # Supply current and efficiency at the deck's own load
     set load [mean $times [dict get $table load] $from $to]

@@ -177,8 +177,9 @@ test regulate-window {the window runs from the first high regulation decision to
     list [near [dict get $figures vout_mean_v] 1.99 1e-4] \
          [near [dict get $figures reg_high_us] 0.1 0.001] \
          [near [dict get $figures window_us] 0.5 0.001] \
-         [near [dict get $figures ripple_mv] 40.0 0.1]
-} -result {1 1 1 1}
+         [near [dict get $figures ripple_mv] 40.0 0.1] \
+         [near [dict get $figures vout_max_v] 2.01 1e-4]
+} -result {1 1 1 1 1}
 
 test regulate-edges {the first and last 100 ns of a rising window, in order} -body {
     set figures [measure::regulate [regulate_table $decision_at_100ns $enable_high]]
@@ -219,14 +220,20 @@ test regulate-reset-low {the time a protection holds the sequencer in reset} -bo
 
 test regulate-reset-high {no reset or over-voltage time while the protections hold still} -body {
     set figures [measure::regulate [regulate_table $decision_at_100ns $enable_high]]
-    list [dict get $figures reset_low_ns] [dict get $figures over_high_ns]
-} -result {0.0 0.0}
+    list [dict get $figures reset_low_ns] [dict get $figures over_high_ns] [dict get $figures over_decisions]
+} -result {0.0 0.0 0}
 
 test regulate-over-high {the time the over-voltage decision stands high} -body {
     set over {0 0 0.3e-6 0 0.30001e-6 1.2 0.33e-6 1.2 0.33001e-6 0 0.6e-6 0}
     set figures [measure::regulate [regulate_table $decision_at_100ns $enable_high {0 1.2 0.6e-6 1.2} {0 1.2 0.6e-6 1.2} $over]]
     near [dict get $figures over_high_ns] 30.0 0.05
 } -result 1
+
+test regulate-over-count {each rise of the over-voltage decision counts once} -body {
+    set over {0 0 0.3e-6 0 0.30001e-6 1.2 0.32e-6 1.2 0.32001e-6 0 0.4e-6 0 0.40001e-6 1.2 0.42e-6 1.2 0.42001e-6 0 0.6e-6 0}
+    set figures [measure::regulate [regulate_table $decision_at_100ns $enable_high {0 1.2 0.6e-6 1.2} {0 1.2 0.6e-6 1.2} $over]]
+    list [dict get $figures over_decisions] [near [dict get $figures over_high_ns] 40.0 0.05]
+} -result {2 1}
 
 test regulate-no-decision {no window without a high regulation decision} -body {
     measure::regulate [regulate_table {0 0 0.6e-6 0} $enable_high]
