@@ -470,6 +470,27 @@ proc measure::vref_fault {table} {
         pgood_out_of_band_ns [expr {1e9 * [out_of_band_time $table]}]]
 }
 
+# VREF stepped to a level inside the reference window in regulation: the
+# level reached, VOUT at the end and at its highest, the stress, PGOOD at the
+# end and the out-of-band time
+proc measure::vref_window {table} {
+    variable edge_span
+    set times [dict get $table time]
+    set level [enable_held $table]
+    set end [lindex $times end]
+    set from [expr {$end - $edge_span}]
+    set vref [dict get $table vref]
+    set reached [mean $times $vref $from $end]
+    if {abs($reached - [lindex $vref 0]) < 0.01} { fail "VREF does not step from its level" }
+    return [dict create \
+        vref_v               $reached \
+        vout_end_v           [mean $times [dict get $table vout] $from $end] \
+        vout_max_v           [tcl::mathfunc::max {*}[dict get $table vout]] \
+        vstress_max_v        [tcl::mathfunc::max {*}[dict get $table stress]] \
+        pgood_end            [expr {[lindex [dict get $table pgood] end] >= $level}] \
+        pgood_out_of_band_ns [expr {1e9 * [out_of_band_time $table]}]]
+}
+
 # VOUT driven above the band from outside in regulation: the highest VOUT,
 # VOUT at the first over-voltage decision and at PGOOD's fall, and the
 # out-of-band time
@@ -529,6 +550,7 @@ proc measure::main {arguments} {
         late_vref  {vout pgood en vdd vref}
         vdd_ramp   {vout pgood vdd rst stress}
         vref_fault {vout pgood en vdd vref stress}
+        vref_window {vout pgood en vdd vref stress}
         overdrive  {vout pgood en vdd over}
         clock_stop {vout pgood en vdd clk}
     } $kind]

@@ -23,7 +23,11 @@ vclk   clk_src  0  pulse({vdd} 0 5n 100p 100p 9.9n 20n)
 xclk   clk clk_src vbuf 0  sg13g2_buf_4
 ven    en_src   0  {vdd}
 xen    en  en_src  vbuf 0  sg13g2_buf_2
-vref   ref_src  0  pwl(0 0.6 0.1u 0.6 0.101u {vdd})
+* The step's level and the run's end; design runs in the reference window
+* set both (bench/milbo_design.toml, vref_window)
+.param vref_step={vdd}
+.param fault_end=0.45u
+vref   ref_src  0  pwl(0 0.6 0.1u 0.6 0.101u {vref_step})
 rref   ref_src  vref 1k
 
 xdut   vdd 0 clk en vref vout pgood  milbo_top
@@ -42,6 +46,7 @@ cpgood pgood 0  5f
 
 * Step cap of the macro benches
 .include step_cap.spice
+.csparam fault_end={fault_end}
 
 * KLU: the same waveforms as the default solver in less CPU
 .option klu
@@ -52,7 +57,7 @@ save v(vout) v(pgood) v(en) v(vdd) v(vref)
 + v(xdut.ph1_boost) v(xdut.ph2_boost) v(xdut.xcore.boost1) v(xdut.xcore.boost2) v(xdut.xcore.boost3) v(xdut.xcore.boost4) v(xdut.xcore.boost5) v(xdut.xcore.boost6) v(xdut.xcore.boost7) v(xdut.xcore.boost8) v(xdut.xcore.boost9)
 * Without a stop the output passes 2.12 V about 0.1 us after the step, and
 * the pump nodes pass 3.3 V within 0.2 us; the run ends 0.35 us after it
-tran 1n 0.45u 0 $&step_cap
+tran 1n $&fault_end 0 $&step_cap
 
 * Figures from the table: bench/measure.tcl vref_fault
 let vout  = v(vout)

@@ -9,13 +9,11 @@ source [file join $root bench measure.tcl]
 namespace eval bench {
     variable period        20e-9
     variable clock_start   5e-9
-    # The fitting runs and the first wake-up run charge 10 pF. At the corners
-    # of the slowest and the fastest wake-up a second wake-up run charges
-    # 30 pF, which checks the model's pump-charge term where it was not
-    # fitted, with the same fits.
+    # The fitting runs charge 10 pF, and so does the wake-up run, unless the
+    # row sets another load (c_load). A wake-up run at 30 pF, with fits made
+    # again at 10 pF in the same job, checks the model's pump-charge term
+    # where it was not fitted.
     variable fit_load      10e-12
-    variable check_load    30e-12
-    variable check_corners {ss_cold ff_hot}
     variable i_load        2e-6
     variable vref          0.6
     variable vref_high     1.2
@@ -80,15 +78,15 @@ proc bench::number {value} {
     return [format %.9g $value]
 }
 
-# Loads of the wake-up runs at this corner: the fitting load, and the check
-# load at the check corners
+# Load of the wake-up run: the fitting load, or the row's own (c_load, in
+# farads with an optional SPICE suffix), whose figures take the suffix _load
 proc bench::wake_loads {} {
     variable fit_load
-    variable check_load
-    variable check_corners
-    set loads [list wake $fit_load]
-    if {[setting SIGNOFF_CORNER] in $check_corners} { lappend loads wake_check $check_load }
-    return $loads
+    if {![info exists ::env(SIGNOFF_C_LOAD)] || $::env(SIGNOFF_C_LOAD) eq ""} { return [list wake $fit_load] }
+    if {[catch {fit::spice_number $::env(SIGNOFF_C_LOAD)} load]} { fail "c_load: $load" }
+    if {$load <= 0} { fail "c_load = $::env(SIGNOFF_C_LOAD) is not a capacitance" }
+    if {abs($load - $fit_load) < 1e-3 * $fit_load} { return [list wake $fit_load] }
+    return [list wake_check $load]
 }
 
 # ------------------------------------------------------------------------------
@@ -442,8 +440,8 @@ proc bench::main {} {
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD} { setting $name }
     file delete [file join $folder model_bench.log]
     set loads [wake_loads]
-    log [format "corner %s, wake-up loads %s pF" [setting SIGNOFF_CORNER] \
-             [join [lmap {name load} $loads {format %.4g [expr {1e12 * $load}]}] " and "]]
+    log [format "corner %s, wake-up load %s pF" [setting SIGNOFF_CORNER] \
+             [join [lmap {name load} $loads {format %.4g [expr {1e12 * $load}]}]]]
 
     # Output network and free runs first, then the charging runs
     set first {}

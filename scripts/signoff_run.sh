@@ -19,6 +19,8 @@ cpu_seconds() {
 status=0
 total=0
 cpu=0
+longest=0
+longest_run=none
 for config in "$@"; do
     name=$(basename "$config" .toml)
     echo "== signoff run $config"
@@ -45,9 +47,12 @@ for config in "$@"; do
         last=$(find "$run" -type f -printf '%T@\n' | sort -n | tail -1 | cut -d. -f1)
         seconds=$(( last - first ))
         total=$(( total + seconds ))
+        if (( seconds > longest )); then longest=$seconds; longest_run="$name/${run#$folder/}"; fi
         printf '%-56s %6d\n' "${run#$folder/}" "$seconds"
     done < <(find "$folder" -name cells.spice | sort)
 done
 echo "== Bench runs in all: $(( total / 60 )) core-minutes"
+# An eighth of the total at most, so that eight workers finish together
+echo "== Longest bench run: $longest_run, $longest s, $(( total ? 100 * longest / total : 0 )) % of all"
 echo "== CPU of the sign-off runs in all: $(( cpu / 60 )) core-minutes"
 exit $status

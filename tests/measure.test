@@ -415,6 +415,37 @@ test vref-fault-no-step {a VREF that never reaches the supply fails} -body {
                              pgood [lrepeat [llength $times] 1.2] stress [lrepeat [llength $times] 2.9]]
 } -returnCodes error -match glob -result {*does not step*}
 
+# VREF stepped from 0.6 to 0.7 V at 0.2 us: VOUT rises from 2.0 V to 2.3 V by
+# 1 us and holds, with PGOOD high throughout
+proc vref_window_table {{vref_points {0 0.6 0.2e-6 0.6 0.201e-6 0.7 2e-6 0.7}}} {
+    set times [grid]
+    return [dict create time $times \
+        en     [lrepeat [llength $times] 1.2] \
+        vdd    [lrepeat [llength $times] 1.32] \
+        vref   [pwl $vref_points $times] \
+        vout   [pwl {0 2.0 0.2e-6 2.0 1e-6 2.3 2e-6 2.3} $times] \
+        pgood  [lrepeat [llength $times] 1.32] \
+        stress [pwl {0 2.9 1e-6 3.35 2e-6 3.35} $times]]
+}
+
+test vref-window-figures {level, end and peak of VOUT, stress, PGOOD and out-of-band time} -body {
+    set figures [measure::vref_window [vref_window_table]]
+    list [near [dict get $figures vref_v] 0.7 1e-6] [near [dict get $figures vout_end_v] 2.3 1e-6] \
+         [dict get $figures vout_max_v] [dict get $figures vstress_max_v] [dict get $figures pgood_end] \
+         [near [dict get $figures pgood_out_of_band_ns] 1480 2]
+} -result {1 1 2.3 3.35 1 1}
+
+test vref-window-pgood-low {PGOOD low at the end reads 0, and only its high time counts out of band} -body {
+    set table [vref_window_table]
+    dict set table pgood [pwl {0 1.32 0.6e-6 1.32 0.601e-6 0 2e-6 0} [dict get $table time]]
+    set figures [measure::vref_window $table]
+    list [dict get $figures pgood_end] [near [dict get $figures pgood_out_of_band_ns] 80 2]
+} -result {0 1}
+
+test vref-window-no-step {a VREF that never steps fails} -body {
+    measure::vref_window [vref_window_table {0 0.6 2e-6 0.6}]
+} -returnCodes error -match glob -result {*does not step*}
+
 # VOUT ramps from 2.0 V at 0.1 us to 2.2 V at 0.3 us, 1 V/us: it crosses 2.06 V
 # at 0.16 us and the band's top at 0.22 us
 proc overdrive_table {pgood_points} {
