@@ -34,6 +34,7 @@ module boost_rule_tb;
         .rst_n      (rst_n),
         .cmp_reg    (cmp_reg),
         .cmp_pg     (cmp_pg),
+        .cmp_ov     (1'b0),
         .gclk_reg   (gclk_reg),
         .gclk_boost (gclk_boost),
         .cmp_clk    (cmp_clk),

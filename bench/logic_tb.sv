@@ -16,6 +16,12 @@ module logic_tb;
     localparam real WAKE_LIMIT_NS = 6000.0;
     localparam real OFF_LIMIT_NS  = 1000.0;
 
+    // PGOOD falls at most 90 ns after VOUT crosses the power-good trip: the
+    // first low decision within a period, the fourth three periods later and
+    // the flop half a period after it
+    localparam real PG_FALL_LIMIT_NS = 100.0;
+    localparam real STUCK_NS         = 2000.0;
+
     // VREF steps: 0.3 V reads high and 1.0 V low for any VOUT from 1 to 3.2 V
     localparam real VREF_NOMINAL = 0.6;
     localparam real VREF_HIGH    = 0.3;
@@ -79,6 +85,11 @@ module logic_tb;
 
     always @(posedge dut.cmp_clk) decisions_taken = decisions_taken + 1;
 
+    integer pgood_edges = 0;
+    integer over_decisions = 0;
+    always @(PGOOD) pgood_edges = pgood_edges + 1;
+    always @(posedge dut.clk_seq) if (dut.cmp_ov === 1'b1) over_decisions = over_decisions + 1;
+
     integer reg_pulses = 0;
     integer boost_pulses = 0;
     always @(posedge dut.gclk_reg)   reg_pulses = reg_pulses + 1;
@@ -94,13 +105,16 @@ module logic_tb;
     logic   run_seen = 1'b0;
     logic   reg_seen = 1'b0;
     logic   pg_seen = 1'b0;
+    logic   ov_seen = 1'b0;
 
     bit     armed = 1'b0;            // a high power-good decision since reset
     integer requests = 0;            // consecutive low regulation decisions since then
     logic   pgood_expected = 1'b0;
     integer against = 0;             // consecutive decisions against pgood_expected
-    integer high_run = 0;            // consecutive high power-good decisions
+    bit     over = 1'b0;             // a high over-voltage decision since the last high regulation one
+    integer good_run = 0;            // consecutive high power-good decisions with over clear
     integer low_run = 0;             // consecutive low power-good decisions
+    bit     over_fall = 1'b0;        // the edge's decision was a second over-voltage one
 
     integer pulse_errors = 0;
     integer boost_errors = 0;
@@ -130,17 +144,20 @@ module logic_tb;
         // decision together: either stops both branches
         reg_seen = dut.cmp_stop;
         pg_seen  = dut.cmp_pg;
+        ov_seen  = dut.cmp_ov;
     end
 
     always @(negedge dut.rst_n) begin
         run_seen       = 1'b0;
         reg_seen       = 1'b0;
         pg_seen        = 1'b0;
+        ov_seen        = 1'b0;
         armed          = 1'b0;
         requests       = 0;
         pgood_expected = 1'b0;
         against        = 0;
-        high_run       = 0;
+        over           = 1'b0;
+        good_run       = 0;
         low_run        = 0;
     end
 
@@ -158,6 +175,7 @@ module logic_tb;
         logic running;
         logic reg_high;
         logic pg_high;
+        logic ov_high;
         logic pgood_before;
         logic expect_reg;
         logic expect_boost;
@@ -165,6 +183,7 @@ module logic_tb;
         running      = run_seen;
         reg_high     = reg_seen;
         pg_high      = pg_seen;
+        ov_high      = ov_seen;
         pgood_before = PGOOD;
 
         // One regulation pulse for each low decision; boost on a low
@@ -180,17 +199,26 @@ module logic_tb;
             else                    requests = requests + 1;
             if (pg_high) armed = 1'b1;
 
-            // Power good flips on the fourth decision against it
-            if (pg_high == pgood_expected) begin
+            // Power good falls on a second over-voltage decision with no high
+            // regulation decision between, and otherwise flips on the fourth
+            // decision against it. While over is set no decision counts for
+            // a rise; over clears on a high regulation decision, which is a
+            // high stop input with the over-voltage decision low.
+            over_fall = pgood_expected && ov_high && over;
+            over      = ov_high || (over && !reg_high);
+            if (over_fall) begin
+                pgood_expected = 1'b0;
+                against        = 0;
+            end else if (pgood_expected ? pg_high : !(pg_high && !over)) begin
                 against = 0;
             end else begin
                 against = against + 1;
                 if (against == 4) begin
-                    pgood_expected = pg_high;
+                    pgood_expected = !pgood_expected;
                     against        = 0;
                 end
             end
-            high_run = pg_high ? high_run + 1 : 0;
+            good_run = (pg_high && !over) ? good_run + 1 : 0;
             low_run  = pg_high ? 0 : low_run + 1;
 
             if (pg_high)  first_pg  = 1'b1;
@@ -206,7 +234,7 @@ module logic_tb;
             boost_errors = boost_errors + 1;
             if (boost_error_ns < 0.0) boost_error_ns = $realtime;
         end
-        if (PGOOD !== (EN & pgood_expected & ~dut.cmp_ov)) begin
+        if (PGOOD !== (EN & pgood_expected)) begin
             pgood_errors = pgood_errors + 1;
             if (pgood_error_ns < 0.0) pgood_error_ns = $realtime;
         end
@@ -224,12 +252,12 @@ module logic_tb;
 
         // Decisions behind each power-good edge
         if (EN === 1'b1 && pgood_before === 1'b0 && PGOOD === 1'b1) begin
-            rise_runs = $sformatf("%s %0d", rise_runs, high_run);
-            if (high_run != 4) rise_ok = 1'b0;
+            rise_runs = $sformatf("%s %0d", rise_runs, good_run);
+            if (good_run != 4) rise_ok = 1'b0;
         end
         if (EN === 1'b1 && dut.rst_n === 1'b1 && pgood_before === 1'b1 && PGOOD === 1'b0) begin
-            fall_runs = $sformatf("%s %0d", fall_runs, low_run);
-            if (low_run != 4) fall_ok = 1'b0;
+            fall_runs = {fall_runs, choose(over_fall, " ov", $sformatf(" %0d", low_run))};
+            if (!over_fall && low_run != 4) fall_ok = 1'b0;
         end
     end
 
@@ -371,6 +399,11 @@ module logic_tb;
         bit    pgood_seen;
         real   stop_ns;
         real   fall_ns;
+        real   cross_ns;
+        real   below_band_ns;
+        integer edges_before;
+        integer edges;
+        integer over_before;
 
         void'($value$plusargs("logic_pump=%s", pump));
 
@@ -540,6 +573,85 @@ module logic_tb;
                           high_v, choose(fall_v > 0.0, $sformatf("fell at %.4f V", fall_v), "never fell"), out_of_band_ns,
                           choose(wake_ns > 0.0, "back in regulation", "not back in regulation")));
 
+        // One high over-voltage decision with VOUT in the band: both branches
+        // skip a period and PGOOD stays high
+        #1000;
+        @(posedge dut.cmp_clk);
+        #1 force dut.cmp_ov = 1'b1;
+        stop_v = VOUT;
+        pass = PGOOD === 1'b1;
+        over_before = over_decisions;
+        @(posedge dut.clk_seq);
+        #1 release dut.cmp_ov;
+        watch(1000, low_v, high_v, mean_v, held);
+        verdict("over_voltage_once", pass && held && in_band(stop_v) && in_band(low_v) && in_band(high_v)
+                && over_decisions - over_before == 1,
+                $sformatf("%0d high over-voltage decision at VOUT %.4f V: PGOOD %s, VOUT %.4f to %.4f V over the next 1 us",
+                          over_decisions - over_before, stop_v, choose(pass && held, "held high", "not held high"), low_v, high_v));
+
+        // Regulation decision stuck low: the over-voltage decisions stop the
+        // pump near their trip, and PGOOD either stays high or falls once and
+        // stays low
+        @(posedge dut.cmp_clk);
+        #1 force dut.cmp_reg = 1'b0;
+        edges_before = pgood_edges;
+        over_before  = over_decisions;
+        stop_ns      = $realtime;
+        low_v        = VOUT;
+        high_v       = VOUT;
+        out_of_band_ns = 0.0;
+        while ($realtime - stop_ns < STUCK_NS) begin
+            #0.25;
+            if (VOUT < low_v)  low_v  = VOUT;
+            if (VOUT > high_v) high_v = VOUT;
+            if (PGOOD === 1'b1 && !in_band(VOUT)) out_of_band_ns = out_of_band_ns + 0.25;
+        end
+        edges = pgood_edges - edges_before;
+        held  = PGOOD === 1'b1;
+        pass  = edges <= 1 && out_of_band_ns == 0.0 && in_band(low_v) && in_band(high_v)
+                && (edges == 0 ? held : PGOOD === 1'b0);
+        $display("info %s regulation_stuck_low: %0d high over-voltage decisions, %0d PGOOD edges in %.0f us, PGOOD %s at the end",
+                 pump, over_decisions - over_before, edges, 1e-3 * STUCK_NS, choose(held, "high", "low"));
+        @(posedge dut.clk_seq);
+        #1 release dut.cmp_reg;
+        wake(WAKE_LIMIT_NS, wake_ns);
+        verdict("regulation_stuck_low", pass && wake_ns > 0.0,
+                $sformatf("VOUT %.4f to %.4f V over %.0f us, %0d PGOOD edges, PGOOD %s; %s",
+                          low_v, high_v, 1e-3 * STUCK_NS, edges,
+                          choose(held, "held high", choose(edges == 1, "fell once and held low", "not held")),
+                          choose(wake_ns > 0.0, "back in regulation once released", "not back in regulation")));
+
+        // Regulation decision stuck high: no pulse, VOUT falls at the load,
+        // and PGOOD falls on the fourth low power-good decision
+        #1000;
+        @(posedge dut.cmp_clk);
+        #1 force dut.cmp_reg = 1'b1;
+        stop_ns       = $realtime;
+        cross_ns      = -1.0;
+        fall_ns       = -1.0;
+        fall_v        = -1.0;
+        below_band_ns = 0.0;
+        while ($realtime - stop_ns < 3 * STUCK_NS && fall_ns < 0.0) begin
+            #0.25;
+            if (cross_ns < 0.0 && VOUT < pg_trip_v) cross_ns = $realtime;
+            if (PGOOD !== 1'b1) begin
+                fall_ns = $realtime;
+                fall_v  = VOUT;
+            end
+            if (PGOOD === 1'b1 && VOUT < BAND_LOW) below_band_ns = below_band_ns + 0.25;
+        end
+        $display("info %s regulation_stuck_high: PGOOD fell %.1f ns after VOUT crossed %.3f V, at VOUT %.4f V, %.1f ns high below the band",
+                 pump, fall_ns - cross_ns, pg_trip_v, fall_v, below_band_ns);
+        pass = cross_ns >= 0.0 && fall_ns >= cross_ns && fall_ns - cross_ns <= PG_FALL_LIMIT_NS;
+        @(posedge dut.clk_seq);
+        #1 release dut.cmp_reg;
+        wake(WAKE_LIMIT_NS, wake_ns);
+        verdict("regulation_stuck_high", pass && wake_ns > 0.0,
+                $sformatf("PGOOD %s; %s",
+                          choose(pass, $sformatf("fell %.1f ns after VOUT crossed the power-good trip", fall_ns - cross_ns),
+                                 $sformatf("not low within %.0f ns of VOUT crossing the power-good trip", PG_FALL_LIMIT_NS)),
+                          choose(wake_ns > 0.0, "back in regulation once released", "not back in regulation")));
+
         // Over the whole run
         disable_macro(pgood_low, discharging, off_ns);
         #1000;
@@ -553,12 +665,12 @@ module logic_tb;
                                                     joins_request, VREF_REQUEST, boost_joins),
                        $sformatf("%0d edges wrong, the first at %.1f ns", boost_errors, boost_error_ns)));
         verdict("pgood_count", pgood_errors == 0,
-                choose(pgood_errors == 0, "PGOOD follows the fourth decision against it",
+                choose(pgood_errors == 0, "PGOOD follows the fourth decision against it and the second over-voltage decision",
                        $sformatf("%0d edges wrong, the first at %.1f ns", pgood_errors, pgood_error_ns)));
         verdict("pgood_up", rise_ok && rise_runs != "",
-                $sformatf("rises after high decisions:%s", rise_runs));
+                $sformatf("rises after high power-good decisions with the over-voltage flag clear:%s", rise_runs));
         verdict("pgood_down", fall_ok && fall_runs != "",
-                $sformatf("falls with EN high after low decisions:%s", fall_runs));
+                $sformatf("falls with EN high after low decisions or a second over-voltage decision (ov):%s", fall_runs));
         verdict("known_outputs", unknown_samples == 0,
                 $sformatf("%0d samples with an unknown output", unknown_samples));
 

@@ -28,9 +28,8 @@ xenable_inv enb   EN            VDD VSS  sg13g2_inv_1
 xreset_gate rst_n enb rail_low ref_bad clock_missing  VDD VSS  sg13g2_nor4_1
 * DIS high while EN is low; a re-enable keeps the charge left on VOUT
 xdis_gate   dis   EN            VDD VSS  sg13g2_inv_1
-* PGOOD low at once on reset, whatever state the sequencer holds, and on
-* every over-voltage decision
-xpg_gate    PGOOD rst_n pgood_seq ov_n  VDD VSS  sg13g2_and3_1
+* PGOOD low at once on reset, whatever state the sequencer holds
+xpg_gate    PGOOD rst_n pgood_seq   VDD VSS  sg13g2_and2_1
 
 * ------------------------------------------------------------------------------
 * Switched rail VDDS for the thin-oxide logic
@@ -62,10 +61,10 @@ xclock_mon  clk_n VDDS VSS clock_missing     milbo_clock_monitor
 * ------------------------------------------------------------------------------
 * Sequencer and comparators on VDDS
 * ------------------------------------------------------------------------------
-* nor2_2: clock for eight flip-flops and two clock gates, held low until
+* nor2_2: clock for nine flip-flops and two clock gates, held low until
 * the rail is up
 xclk_gate   clk_seq clk_n rail_low VDDS VSS  sg13g2_nor2_2
-xsequencer  clk_seq rst_n cmp_stop cmp_pg gclk_reg gclk_boost cmp_clk pgood_seq run VDDS VSS  milbo_sequencer
+xsequencer  clk_seq rst_n cmp_stop cmp_pg cmp_ov gclk_reg gclk_boost cmp_clk pgood_seq run VDDS VSS  milbo_sequencer
 xcmp_reg    tap_reg VREF cmp_clk cmp_reg VDDS VSS  milbo_comparator
 xcmp_pg     tap_pg  VREF cmp_clk cmp_pg  VDDS VSS  milbo_comparator
 xdivider    VOUT tap_pg tap_reg tap_ov VSS          milbo_divider
@@ -77,10 +76,9 @@ xdivider    VOUT tap_pg tap_reg tap_ov VSS          milbo_divider
 * 71 mV over the regulation trip and 63 mV under the band's top. A high
 * decision stops both branches as a high regulation decision does, so a
 * regulation comparator that never decides high cannot run the pump open
-* loop, and takes PGOOD low through xpg_gate.
+* loop. The sequencer takes PGOOD low on the second high decision.
 xcmp_ov     tap_ov  VREF cmp_clk cmp_ov  VDDS VSS  milbo_comparator
 xstop_gate  cmp_stop cmp_reg cmp_ov     VDDS VSS  sg13g2_or2_1
-xov_inv     ov_n    cmp_ov              VDDS VSS  sg13g2_inv_1
 
 * ------------------------------------------------------------------------------
 * Pump core: regulation and boost branches, discharge switch

@@ -120,9 +120,9 @@ module milbo_model (
     always_comb clk_seq = CLK & EN & rail_up;
 
     assign dis   = ~EN;
-    // An over-voltage decision takes PGOOD low at once and stops both
-    // branches as a high regulation decision does
-    assign PGOOD    = rst_n & pgood_seq & ~cmp_ov;
+    // An over-voltage decision stops both branches as a high regulation
+    // decision does; the sequencer qualifies it for PGOOD
+    assign PGOOD    = rst_n & pgood_seq;
     assign cmp_stop = cmp_reg | cmp_ov;
 
     // Rail up t_reset after EN rises, down at once with EN
@@ -157,6 +157,7 @@ module milbo_model (
         .rst_n      (rst_n),
         .cmp_reg    (cmp_stop),
         .cmp_pg     (cmp_pg),
+        .cmp_ov     (cmp_ov),
         .gclk_reg   (gclk_reg),
         .gclk_boost (gclk_boost),
         .cmp_clk    (cmp_clk),
