@@ -52,7 +52,7 @@ cpgood pgood 0  5f
 .control
 save v(vout) v(pgood) v(en) v(xdut.cmp_reg) @iload[current]
 + v(xdut.run) v(xdut.xsequencer.armed) v(xdut.pgood_seq) v(xdut.xsequencer.streak_0) v(xdut.xsequencer.streak_1)
-+ v(xdut.xsequencer.pg_count_0) v(xdut.xsequencer.pg_count_1)
++ v(xdut.xsequencer.pg_count_0) v(xdut.xsequencer.pg_count_1) v(xdut.xsequencer.over)
 * The internal step is capped: an uncapped step can span a whole latch
 * decision, and Newton does not recover from the diverged point.
 tran 1n 1.7u 0 $&step_cap
@@ -70,11 +70,12 @@ let streak_0 = v(xdut.xsequencer.streak_0)
 let streak_1 = v(xdut.xsequencer.streak_1)
 let pg_count_0 = v(xdut.xsequencer.pg_count_0)
 let pg_count_1 = v(xdut.xsequencer.pg_count_1)
+let over_flag  = v(xdut.xsequencer.over)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata load_step.dat vout pgood en load decision run armed pgood_state
-+ streak_0 streak_1 pg_count_0 pg_count_1
++ streak_0 streak_1 pg_count_0 pg_count_1 over_flag
 .endc
 
 .end

@@ -341,7 +341,7 @@ proc measure::enable_held {table} {
 # that starts between the rails fails
 proc measure::preset_state {table level} {
     set bits [dict create]
-    foreach name {run armed pgood_state streak_0 streak_1 pg_count_0 pg_count_1} {
+    foreach name {run armed pgood_state streak_0 streak_1 pg_count_0 pg_count_1 over_flag} {
         set value [lindex [dict get $table $name] 0]
         if {abs($value - $level) < 0.5 * $level} { fail "the preset state $name starts at $value V, between the rails" }
         dict set bits $name [expr {$value > $level}]
@@ -351,7 +351,8 @@ proc measure::preset_state {table level} {
         state_armed    [dict get $bits armed] \
         state_pgood    [dict get $bits pgood_state] \
         state_streak   [expr {[dict get $bits streak_0] + 2 * [dict get $bits streak_1]}] \
-        state_pg_count [expr {[dict get $bits pg_count_0] + 2 * [dict get $bits pg_count_1]}]]
+        state_pg_count [expr {[dict get $bits pg_count_0] + 2 * [dict get $bits pg_count_1]}] \
+        state_over     [dict get $bits over_flag]]
 }
 
 # Time that values spend below level between two times

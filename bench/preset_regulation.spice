@@ -29,9 +29,9 @@
 .ic v(xdut.xcore.boost8) = 2.186
 .ic v(xdut.xcore.boost9) = 1.707
 
-* Sequencer: running, power good, boost rule armed, no count under way. With
-* CLK high each flip-flop's master latch holds its state (net4 = Q, net6 = not
-* Q) and the slave passes it.
+* Sequencer: running, power good, boost rule armed, no count under way,
+* over-voltage flag clear. With CLK high each flip-flop's master latch holds
+* its state (net4 = Q, net6 = not Q) and the slave passes it.
 .ic v(xdut.xsequencer.xsync_0_reg.net4) = {vdd}        v(xdut.xsequencer.xsync_0_reg.net6) = 0
 .ic v(xdut.xsequencer.xrun_reg.net4) = {vdd}           v(xdut.xsequencer.xrun_reg.net6) = 0
 .ic v(xdut.xsequencer.xpgood_reg.net4) = {vdd}         v(xdut.xsequencer.xpgood_reg.net6) = 0
@@ -40,6 +40,7 @@
 .ic v(xdut.xsequencer.xstreak_1_reg.net4) = 0          v(xdut.xsequencer.xstreak_1_reg.net6) = {vdd}
 .ic v(xdut.xsequencer.xpg_count_0_reg.net4) = 0        v(xdut.xsequencer.xpg_count_0_reg.net6) = {vdd}
 .ic v(xdut.xsequencer.xpg_count_1_reg.net4) = 0        v(xdut.xsequencer.xpg_count_1_reg.net6) = {vdd}
+.ic v(xdut.xsequencer.xover_reg.net4) = 0              v(xdut.xsequencer.xover_reg.net6) = {vdd}
 
 * Clock gates closed (their latches hold with CLK high); comparator outputs
 * as the preset VOUT decides them: regulation low, power good high,

@@ -58,7 +58,7 @@ cpgood pgood 0  5f
 .control
 save v(vout) v(pgood) v(en) v(vdd) i(vvdd) v(xdut.cmp_reg) v(xdut.rst_n) v(xdut.cmp_ov)
 + v(xdut.run) v(xdut.xsequencer.armed) v(xdut.pgood_seq) v(xdut.xsequencer.streak_0) v(xdut.xsequencer.streak_1)
-+ v(xdut.xsequencer.pg_count_0) v(xdut.xsequencer.pg_count_1)
++ v(xdut.xsequencer.pg_count_0) v(xdut.xsequencer.pg_count_1) v(xdut.xsequencer.over)
 * The run stops 0.41 us after the first high regulation decision, so that
 * the window holds at least 0.4 us. A run with no high decision ends at 1 us,
 * which the measurement fails.
@@ -91,11 +91,12 @@ let streak_0 = v(xdut.xsequencer.streak_0)
 let streak_1 = v(xdut.xsequencer.streak_1)
 let pg_count_0 = v(xdut.xsequencer.pg_count_0)
 let pg_count_1 = v(xdut.xsequencer.pg_count_1)
+let over_flag  = v(xdut.xsequencer.over)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata regulate.dat vout pgood en vdd idd load decision reset over run armed pgood_state
-+ streak_0 streak_1 pg_count_0 pg_count_1
++ streak_0 streak_1 pg_count_0 pg_count_1 over_flag
 .endc
 
 .end

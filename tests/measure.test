@@ -163,7 +163,7 @@ proc regulate_table {decision_points en_points {pgood_points {0 1.2 0.6e-6 1.2}}
     dict set table decision [pwl $decision_points $times]
     dict set table reset [pwl $reset_points $times]
     dict set table over  [pwl $over_points $times]
-    foreach {name value} {run 1.2 armed 1.2 pgood_state 1.2 streak_0 0 streak_1 1.2 pg_count_0 1.2 pg_count_1 0} {
+    foreach {name value} {run 1.2 armed 1.2 pgood_state 1.2 streak_0 0 streak_1 1.2 pg_count_0 1.2 pg_count_1 0 over_flag 0} {
         dict set table $name [lrepeat [llength $times] $value]
     }
     return $table
@@ -198,8 +198,8 @@ test regulate-efficiency {supply current and efficiency over the window} -body {
 
 test regulate-state {the preset state is read as logic levels, each bit in its place} -body {
     set figures [measure::regulate [regulate_table $decision_at_100ns $enable_high]]
-    lmap name {state_run state_armed state_pgood state_streak state_pg_count} { dict get $figures $name }
-} -result {1 1 1 2 1}
+    lmap name {state_run state_armed state_pgood state_streak state_pg_count state_over} { dict get $figures $name }
+} -result {1 1 1 2 1 0}
 
 test regulate-state-between {a state that starts between the rails fails} -body {
     set table [regulate_table $decision_at_100ns $enable_high]
@@ -262,7 +262,7 @@ proc load_step_table {first_dip second_dip {pgood_points {0 1.2 2.5e-6 1.2}}} {
     dict set table pgood [pwl $pgood_points $times]
     dict set table en    [pwl {0 1.2 2.5e-6 1.2} $times]
     dict set table load  [pwl {0 2e-6 0.5e-6 2e-6 0.51e-6 10e-6 1.5e-6 10e-6 1.51e-6 2e-6 2.5e-6 2e-6} $times]
-    foreach {name value} {run 1.2 armed 1.2 pgood_state 1.2 streak_0 0 streak_1 0 pg_count_0 0 pg_count_1 0} {
+    foreach {name value} {run 1.2 armed 1.2 pgood_state 1.2 streak_0 0 streak_1 0 pg_count_0 0 pg_count_1 0 over_flag 0} {
         dict set table $name [lrepeat [llength $times] $value]
     }
     return $table
