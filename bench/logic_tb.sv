@@ -618,7 +618,7 @@ module logic_tb;
         verdict("regulation_stuck_low", pass && wake_ns > 0.0,
                 $sformatf("VOUT %.4f to %.4f V over %.0f us, %0d PGOOD edges, PGOOD %s; %s",
                           low_v, high_v, 1e-3 * STUCK_NS, edges,
-                          choose(held, "held high", choose(edges == 1, "fell once and held low", "not held")),
+                          choose(edges == 0 && held, "held high", choose(edges == 1 && !held, "fell once and held low", "toggled")),
                           choose(wake_ns > 0.0, "back in regulation once released", "not back in regulation")));
 
         // Regulation decision stuck high: no pulse, VOUT falls at the load,
