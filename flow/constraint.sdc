@@ -22,15 +22,17 @@ set_timing_derate -late  -net_delay  1.05
 # ------------------------------------------------------------------------------
 set_driving_cell -lib_cell sg13g2_nor2_2 -pin Y [get_ports clk]
 set_driving_cell -lib_cell sg13g2_nor2_1 -pin Y [get_ports rst_n]
-set_driving_cell -lib_cell sg13g2_buf_1  -pin X [get_ports {cmp_reg cmp_pg}]
+set_driving_cell -lib_cell sg13g2_buf_1  -pin X [get_ports {cmp_pg cmp_ov}]
+# cmp_reg carries the stop: the regulation decision or-ed with over-voltage
+set_driving_cell -lib_cell sg13g2_or2_1  -pin X [get_ports cmp_reg]
 
 # ------------------------------------------------------------------------------
 # Loads in milbo_top, pin and estimated wire
 # ------------------------------------------------------------------------------
 # one clock generator input inverter each
 set_load 0.020 [get_ports {gclk_reg gclk_boost}]
-# two comparators: clock buffer, tail, dummies and four precharge devices
-set_load 0.040 [get_ports cmp_clk]
+# three comparators: clock buffer, tail, dummies and four precharge devices
+set_load 0.060 [get_ports cmp_clk]
 # always-on AND2 at the PGOOD pin
 set_load 0.010 [get_ports pgood]
 # run has no load in milbo_top
@@ -44,8 +46,11 @@ set_load 0.005 [get_ports run]
 # corner), the comparator's 2.1 ns at its slowest corner and margin. The
 # earliest is a fast decision with a large overdrive. The decisions reach
 # registers and the clock gates' GATE inputs, checked at the next rising edge.
-set_input_delay -clock clk -clock_fall -max 3.5 [get_ports {cmp_reg cmp_pg}]
-set_input_delay -clock clk -clock_fall -min 0.3 [get_ports {cmp_reg cmp_pg}]
+# The stop input comes through the OR2 in milbo_top, 0.4 ns later at the slow
+# corner; its earliest arrival is left at the comparators' own.
+set_input_delay -clock clk -clock_fall -max 3.5 [get_ports {cmp_pg cmp_ov}]
+set_input_delay -clock clk -clock_fall -max 3.9 [get_ports cmp_reg]
+set_input_delay -clock clk -clock_fall -min 0.3 [get_ports {cmp_reg cmp_pg cmp_ov}]
 
 # ------------------------------------------------------------------------------
 # Reset
