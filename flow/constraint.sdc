@@ -46,8 +46,9 @@ set_load 0.005 [get_ports run]
 # corner), the comparator's 2.1 ns at its slowest corner and margin. The
 # earliest is a fast decision with a large overdrive. The decisions reach
 # registers and the clock gates' GATE inputs, checked at the next rising edge.
-# The stop input comes through the OR2 in milbo_top, 0.4 ns later at the slow
-# corner; its earliest arrival is left at the comparators' own.
+# The stop input comes through the OR2 in milbo_top, allowed 0.4 ns more
+# (about 0.3 ns in the slow Liberty at its load); its earliest arrival is
+# left at the comparators' own.
 set_input_delay -clock clk -clock_fall -max 3.5 [get_ports {cmp_pg cmp_ov}]
 set_input_delay -clock clk -clock_fall -max 3.9 [get_ports cmp_reg]
 set_input_delay -clock clk -clock_fall -min 0.3 [get_ports {cmp_reg cmp_pg cmp_ov}]
