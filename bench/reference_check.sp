@@ -7,16 +7,16 @@
 * ------------------------------------------------------------------------------
 * Stimulus
 * ------------------------------------------------------------------------------
-* VREF comes through 1 kohm and a release switch, which opens only in the
+* VREF comes through a release switch and 1 kohm. The switch is a
+* thick-oxide NMOS with its gate driven to 3.3 V, and it opens only in the
 * floating-pin run. Every run below rewrites the PWL sources.
 .csparam supply={vdd}
 .csparam half={vdd/2}
-.model release_switch sw vt=0.5 vh=0.1 ron=1 roff=1e14
 
 vdds   vdds    0      pwl(0 {vdd})
 vsrc   vsrc    0      pwl(0 0)
-vhold  hold    0      pwl(0 1)
-srel   vsrc    vdrive hold 0 release_switch
+vhold  hold    0      pwl(0 3.3)
+xrel   vdrive  hold   vsrc  0  sg13_hv_nmos  w=2u l=0.45u
 rref   vdrive  vref   1k
 
 * ------------------------------------------------------------------------------
@@ -24,13 +24,16 @@ rref   vdrive  vref   1k
 * ------------------------------------------------------------------------------
 xdut   vref vdds 0 ref_bad  milbo_reference_check
 
-* comparator inputs behind 130 kohm each, and pin wiring
+* inputs of the three comparators, 130 kohm each, and pin wiring
 xrin1  vref    cin1   0     rhigh     w=0.5u  l=40u
 xcin1  cin1    0            cap_cmim  w=24.4u l=24.4u
 cwire1 cin1    0      5f
 xrin2  vref    cin2   0     rhigh     w=0.5u  l=40u
 xcin2  cin2    0            cap_cmim  w=24.4u l=24.4u
 cwire2 cin2    0      5f
+xrin3  vref    cin3   0     rhigh     w=0.5u  l=40u
+xcin3  cin3    0            cap_cmim  w=24.4u l=24.4u
+cwire3 cin3    0      5f
 cpin   vref    0      50f
 
 * reset gate of the macro
@@ -39,7 +42,7 @@ xreset nor_out ref_bad 0 0 vdds 0  sg13g2_nor3_1
 .option klu
 
 .control
-save v(vref) v(ref_bad) v(vdds) i(vdds) i(vsrc)
+save v(vref) v(cin1) v(ref_bad) v(vdds) i(vdds) i(vsrc)
 
 * ------------------------------------------------------------------------------
 * Thresholds from a slow sweep
@@ -109,12 +112,19 @@ echo "high_ns = $&high_ns"
 * Floating pin
 * ------------------------------------------------------------------------------
 * The switch opens at 0.2 us with the pin and the comparator inputs at 0.6 V.
-alter @vsrc[pwl] = [ 0 0.6 80u 0.6 ]
-alter @vhold[pwl] = [ 0 1 0.2u 1 0.21u 0 80u 0 ]
-tran 10n 80u 0 0.1n
+* The fall rate is taken at a comparator input over its first 50 mV, where
+* the over-voltage trip must overtake VOUT.
+alter @vsrc[pwl] = [ 0 0.6 4u 0.6 ]
+alter @vhold[pwl] = [ 0 3.3 0.2u 3.3 0.21u 0 4u 0 ]
+tran 1n 4u 0 0.1n
 meas tran t_float trig at=0.2u targ v(ref_bad) val=$&half rise=1
-let float_us = 1e6 * t_float
-echo "float_us = $&float_us"
+meas tran v_release find v(cin1) at=0.2u
+let v_first = v_release - 0.05
+meas tran t_first trig at=0.2u targ v(cin1) val=$&v_first fall=1
+let float_ns = 1e9 * t_float
+let fall_rate_v_per_us = 0.05 / (1e6 * t_first)
+echo "float_ns = $&float_ns"
+echo "fall_rate_v_per_us = $&fall_rate_v_per_us"
 .endc
 
 .end

@@ -7,11 +7,15 @@
 * ------------------------------------------------------------------------------
 * Pin pull-down
 * ------------------------------------------------------------------------------
-* An open VREF pin is discharged to VSS, so it reads as missing. The gates sit
-* on VDDS, so the pull-down is off and draws only leakage while disabled.
-xbleed1    VREF     VDDS  bleed1  VSS   sg13_hv_nmos w=0.3u l=50u  ; 150 um in all, 29 nA at tt and 53 nA at ff
-xbleed2    bleed1   VDDS  bleed2  VSS   sg13_hv_nmos w=0.3u l=50u  ; 150 um in all, 29 nA at tt and 53 nA at ff
-xbleed3    bleed2   VDDS  VSS     VSS   sg13_hv_nmos w=0.3u l=50u  ; 150 um in all, 29 nA at tt and 53 nA at ff
+* An open VREF pin must fall faster than VOUT can follow, so that the
+* over-voltage comparator trips ahead of the band's bottom. The sink draws
+* 1.0 to 1.7 uA from a driven pin. The resistor's negative tempco and the
+* thin NMOS's loss of mobility when hot cancel in part, so the current spreads
+* by 1.6 over the corners where either device alone spreads by 2.2 to 2.8.
+* The gate sits on VDDS, so the sink is off while disabled and draws nothing
+* from VDD.
+xsink_res  VREF     sink  VSS         rhigh        w=0.5u l=100u ; 270 kohm, sets most of the current
+xsink      sink     VDDS  VSS   VSS   sg13_lv_nmos w=0.15u l=6u  ; long, its hot loss offsets the resistor
 
 * ------------------------------------------------------------------------------
 * Presence detector
