@@ -2,7 +2,8 @@
 # measure.tcl  --  Figures of the macro benches from waveform tables
 # ==============================================================================
 # Usage: tclsh bench/measure.tcl KIND TABLE, KIND one of sequence, regulate,
-# load_step, powerdown, late_vref, vdd_ramp, vref_fault, overdrive, clock_stop
+# load_step, powerdown, late_vref, vdd_ramp, vref_fault, vref_open, overdrive,
+# clock_stop
 # TABLE is written by the deck's wrdata with wr_singlescale and wr_vecnames:
 # a header line of names, then one row of numbers a time point.
 
@@ -470,6 +471,29 @@ proc measure::vref_fault {table} {
         pgood_out_of_band_ns [expr {1e9 * [out_of_band_time $table]}]]
 }
 
+# VREF pin released in regulation: the time PGOOD is high out of band, PGOOD's
+# fall and the reset after the release, and the lowest VOUT up to the reset
+# (up to the end of the run when reset never comes)
+proc measure::vref_open {table} {
+    set times [dict get $table time]
+    set level [enable_held $table]
+    set release [dict get $table release]
+    set release_level [expr {0.5 * [lindex $release 0]}]
+    set released [edge_after $times $release $release_level falling [lindex $times 0]]
+    if {$released eq ""} { fail "the VREF source is never released" }
+    set pgood [dict get $table pgood]
+    if {[at $times $pgood $released] < $level} { fail "PGOOD is low when VREF is released" }
+
+    set figures [dict create pgood_out_of_band_ns [expr {1e9 * [out_of_band_time $table]}]]
+    set fall [edge_after $times $pgood $level falling $released]
+    if {$fall ne ""} { dict set figures pgood_fall_ns [expr {1e9 * ($fall - $released)}] }
+    set reset [edge_after $times [dict get $table rst] $level falling $released]
+    set to [expr {$reset eq "" ? [lindex $times end] : $reset}]
+    if {$reset ne ""} { dict set figures reset_ns [expr {1e9 * ($reset - $released)}] }
+    dict set figures vout_min_v [lindex [extremes $times [dict get $table vout] [lindex $times 0] $to] 0]
+    return $figures
+}
+
 # VOUT driven above the band from outside in regulation: the highest VOUT,
 # VOUT at the first over-voltage decision and at PGOOD's fall, and the
 # out-of-band time
@@ -530,6 +554,7 @@ proc measure::main {arguments} {
         vdd_ramp   {vout pgood vdd rst stress}
         vref_fault {vout pgood en vdd vref stress}
         overdrive  {vout pgood en vdd over}
+        vref_open  {vout pgood en vdd release rst}
         clock_stop {vout pgood en vdd clk}
     } $kind]
     set figures [$kind [read_table $path $wanted]]

@@ -467,6 +467,60 @@ test clock-stop-figures {PGOOD fall after the last edge and return after the fir
          [dict get $figures vout_min_v]
 } -result {1 1 1.93}
 
+# The VREF source is released at 0.1005 us, the middle of its gate's 1 ns step
+proc vref_open_table {vout_points pgood_points rst_points {release_points {0 3.3 0.1e-6 3.3 0.1e-6 0 2e-6 0}}} {
+    set times [grid]
+    return [dict create time $times \
+        en      [lrepeat [llength $times] 1.2] \
+        vdd     [lrepeat [llength $times] 1.08] \
+        vout    [pwl $vout_points $times] \
+        pgood   [pwl $pgood_points $times] \
+        rst     [pwl $rst_points $times] \
+        release [pwl $release_points $times]]
+}
+
+test vref-open-figures {PGOOD's fall, the reset and the lowest VOUT up to the reset} -body {
+    set figures [measure::vref_open [vref_open_table {0 1.98 0.1e-6 1.98 0.9e-6 1.90 1.1e-6 1.85 2e-6 1.85} \
+                                         {0 1.08 0.25e-6 1.08 0.25e-6 0 2e-6 0} {0 1.08 1e-6 1.08 1e-6 0 2e-6 0}]]
+    list [near [dict get $figures pgood_fall_ns] 150 2] [near [dict get $figures reset_ns] 900 2] \
+         [near [dict get $figures vout_min_v] 1.875 0.001] [dict get $figures pgood_out_of_band_ns]
+} -result {1 1 1 0.0}
+
+test vref-open-early-dip {a dip ahead of the reset is lower than VOUT at the reset} -body {
+    set figures [measure::vref_open [vref_open_table {0 1.98 0.3e-6 1.90 0.5e-6 1.95 2e-6 1.95} \
+                                         {0 1.08 0.25e-6 1.08 0.25e-6 0 2e-6 0} {0 1.08 1e-6 1.08 1e-6 0 2e-6 0}]]
+    near [dict get $figures vout_min_v] 1.90 0.001
+} -result 1
+
+test vref-open-late-fall {PGOOD falling 200 ns after VOUT leaves the band} -body {
+    set figures [measure::vref_open [vref_open_table {0 1.98 0.1e-6 1.98 0.8e-6 1.88 1e-6 1.86 2e-6 1.86} \
+                                         {0 1.08 1e-6 1.08 1e-6 0 2e-6 0} {0 1.08 1.5e-6 1.08 1.5e-6 0 2e-6 0}]]
+    list [near [dict get $figures pgood_out_of_band_ns] 200 2] [near [dict get $figures pgood_fall_ns] 900 2] \
+         [near [dict get $figures reset_ns] 1400 2]
+} -result {1 1 1}
+
+test vref-open-no-reset {a reset gate that rises is no reset, and the lowest VOUT spans the run} -body {
+    set figures [measure::vref_open [vref_open_table {0 1.98 1.5e-6 1.70 2e-6 1.75} \
+                                         {0 1.08 0.25e-6 1.08 0.25e-6 0 2e-6 0} {0 0 0.5e-6 0 0.5e-6 1.08 2e-6 1.08}]]
+    list [dict exists $figures reset_ns] [dict get $figures vout_min_v]
+} -result {0 1.7}
+
+test vref-open-never-released {a source that is never released fails} -body {
+    measure::vref_open [vref_open_table {0 1.98 2e-6 1.98} {0 1.08 2e-6 1.08} {0 1.08 2e-6 1.08} {0 3.3 2e-6 3.3}]
+} -returnCodes error -match glob -result {*never released*}
+
+test vref-open-pgood-low {PGOOD low at the release fails} -body {
+    measure::vref_open [vref_open_table {0 1.98 2e-6 1.98} {0 0 2e-6 0} {0 1.08 2e-6 1.08}]
+} -returnCodes error -match glob -result {*PGOOD is low*}
+
+test vref-open-missing-column {a table without the reset column fails} -body {
+    set path [makeFile {} vref_open_short.dat]
+    write_table $path [dict remove [vref_open_table {0 1.98 2e-6 1.98} {0 1.08 2e-6 1.08} {0 1.08 2e-6 1.08}] rst]
+    exec tclsh [file join [file dirname [info script]] .. bench measure.tcl] vref_open $path
+} -returnCodes error -match glob -result {*no column rst*} -cleanup {
+    removeFile vref_open_short.dat
+}
+
 # ------------------------------------------------------------------------------
 # Tables
 # ------------------------------------------------------------------------------
