@@ -490,8 +490,9 @@ proc measure::overdrive {table} {
     return $figures
 }
 
-# CLK stopped and restarted in regulation: PGOOD's fall after the last edge,
-# its return after the first edge, the lowest VOUT and the out-of-band time
+# CLK stopped and restarted in regulation: PGOOD's fall after the last edge
+# and VOUT then, its return after the first edge, the lowest VOUT and the
+# out-of-band time. A fall after the restart is no detect time.
 proc measure::clock_stop {table} {
     variable settle
     set times [dict get $table time]
@@ -512,7 +513,10 @@ proc measure::clock_stop {table} {
         vout_min_v           [tcl::mathfunc::min {*}[dict get $table vout]] \
         pgood_out_of_band_ns [expr {1e9 * [out_of_band_time $table]}]]
     set fall [edge_after $times $pgood $level falling $stop]
-    if {$fall ne "" && $fall < $restart} { dict set figures pgood_fall_ns [expr {1e9 * ($fall - $stop)}] }
+    if {$fall ne "" && $fall < $restart} {
+        dict set figures pgood_fall_ns [expr {1e9 * ($fall - $stop)}]
+        dict set figures vout_pgood_fall_v [at $times [dict get $table vout] $fall]
+    }
     set back [edge_after $times $pgood $level rising $restart]
     if {$back ne ""} { dict set figures pgood_back_ns [expr {1e9 * ($back - $restart)}] }
     return $figures

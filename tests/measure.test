@@ -450,22 +450,60 @@ test overdrive-in-band {a drive that leaves VOUT in the band fails} -body {
                             pgood [lrepeat [llength $times] 1.2]]
 } -returnCodes error -match glob -result {*never leaves the band*}
 
-test clock-stop-figures {PGOOD fall after the last edge and return after the first} -body {
+# CLK at 50 MHz, stopped from 0.3 to 0.8 us, with PGOOD and VOUT as given
+proc clock_stop_table {pgood vout} {
     set times [grid]
     set clk {}
     foreach time $times {
         set running [expr {$time < 0.3e-6 || $time >= 0.8e-6}]
         lappend clk [expr {$running && (int(round($time * 1e9)) / 10) % 2 ? 1.2 : 0.0}]
     }
-    set table [dict create time $times clk $clk \
+    dict create time $times clk $clk \
         en    [lrepeat [llength $times] 1.2] \
         vdd   [lrepeat [llength $times] 1.2] \
-        vout  [pwl {0 1.98 0.8e-6 1.93 2e-6 1.99} $times] \
-        pgood [pwl {0 1.2 0.55e-6 1.2 0.55e-6 0 0.95e-6 0 0.95e-6 1.2 2e-6 1.2} $times]]
-    set figures [measure::clock_stop $table]
+        vout  [pwl $vout $times] \
+        pgood [pwl $pgood $times]
+}
+
+test clock-stop-figures {PGOOD fall after the last edge and return after the first} -body {
+    set figures [measure::clock_stop [clock_stop_table \
+        {0 1.2 0.55e-6 1.2 0.55e-6 0 0.95e-6 0 0.95e-6 1.2 2e-6 1.2} {0 1.98 0.8e-6 1.93 2e-6 1.99}]]
     list [near [dict get $figures pgood_fall_ns] 250 2] [near [dict get $figures pgood_back_ns] 141 2] \
-         [dict get $figures vout_min_v]
-} -result {1 1 1.93}
+         [dict get $figures vout_min_v] [near [dict get $figures vout_pgood_fall_v] 1.9456 0.0005] \
+         [dict get $figures pgood_out_of_band_ns]
+} -result {1 1 1.93 1 0.0}
+
+test clock-stop-out-of-band {PGOOD high while VOUT is under the band counts} -body {
+    # VOUT crosses 1.88 V at 0.5 us, PGOOD falls at 0.6 us: 100 ns out of band
+    set figures [measure::clock_stop [clock_stop_table \
+        {0 1.2 0.6e-6 1.2 0.6e-6 0 2e-6 0} {0 1.98 0.3e-6 1.98 0.7e-6 1.78 2e-6 1.78}]]
+    list [near [dict get $figures pgood_out_of_band_ns] 100 2] [near [dict get $figures pgood_fall_ns] 300 2] \
+         [dict exists $figures pgood_back_ns]
+} -result {1 1 0}
+
+test clock-stop-late-fall {a PGOOD fall after the restart is no detect time} -body {
+    set figures [measure::clock_stop [clock_stop_table \
+        {0 1.2 0.85e-6 1.2 0.85e-6 0 2e-6 0} {0 1.98 2e-6 1.98}]]
+    dict exists $figures pgood_fall_ns
+} -result 0
+
+test clock-stop-running {a clock that never stops fails} -body {
+    set table [clock_stop_table {0 1.2 2e-6 1.2} {0 1.98 2e-6 1.98}]
+    set clk {}
+    foreach time [dict get $table time] { lappend clk [expr {(int(round($time * 1e9)) / 10) % 2 ? 1.2 : 0.0}] }
+    dict set table clk $clk
+    measure::clock_stop $table
+} -returnCodes error -match glob -result {*never stops*}
+
+test clock-stop-pgood-low {PGOOD low when CLK stops fails} -body {
+    measure::clock_stop [clock_stop_table {0 0 2e-6 0} {0 1.98 2e-6 1.98}]
+} -returnCodes error -match glob -result {*PGOOD is low when CLK stops*}
+
+test clock-stop-no-clk {a table without CLK fails} -setup {
+    set path [makeFile "time vout pgood en vdd\n0 1.98 1.2 1.2 1.2\n1e-9 1.98 1.2 1.2 1.2\n" measure_clock_stop.dat]
+} -body {
+    measure::main [list clock_stop $path]
+} -returnCodes error -match glob -result {*no column clk*}
 
 # ------------------------------------------------------------------------------
 # Tables
