@@ -21,11 +21,12 @@ ven        en        0  pwl(0 0 50n 0 50.1n {vdd})
 * ------------------------------------------------------------------------------
 * Clock at the pin
 * ------------------------------------------------------------------------------
-* The pin gate inverts, so the source is low while CLK is high.
+* ck is the pin's CLK. The pin gate inverts, so the monitor's input clk is
+* low while ck is high.
 *   0.05 to 1.0 us   running: 50 %, 45 %, 55 %, one 15 ns low and one 15 ns
-*                    high phase of CLK, then 50 % for the current
-*   1.01 us          stopped high, restarted at 2.02 us
-*   2.40 us          stopped low, restarted at 3.405 us
+*                    high phase, then 50 % for the current
+*   1.01 us          stopped low, restarted at 2.01 us
+*   2.40 us          stopped high, restarted at 3.40 us
 vp50       p50       0  pulse(0 {vdd} 0 100p 100p 9.9n  20n)
 vp45       p45       0  pulse(0 {vdd} 0 100p 100p 8.9n  20n)
 vp55       p55       0  pulse(0 {vdd} 0 100p 100p 10.9n 20n)
@@ -51,19 +52,30 @@ xload      reset_n  missing 0 0  vdds_load 0  sg13g2_nor3_1
 save v(clk) v(missing) v(xdut.ramp_low) v(xdut.ramp_high) i(vvdds) v(vdds)
 tran 0.1n 3.6u 0 0.1n
 
-* detect after the last edge, release after the first edge back
-meas tran tdet_high trig v(clk) val=$&half rise=1 td=1005n targ v(missing) val=$&halfs rise=1 td=1005n
-meas tran trel_high trig v(clk) val=$&half fall=1 td=2012n targ v(missing) val=$&halfs fall=1 td=2012n
-meas tran tdet_low  trig v(clk) val=$&half fall=1 td=2395n targ v(missing) val=$&halfs rise=1 td=2395n
-meas tran trel_low  trig v(clk) val=$&half rise=1 td=3400n targ v(missing) val=$&halfs fall=1 td=3400n
-let tdet_high_ns = tdet_high * 1e9
-let trel_high_ns = trel_high * 1e9
-let tdet_low_ns  = tdet_low * 1e9
-let trel_low_ns  = trel_low * 1e9
-echo "tdet_high_ns = $&tdet_high_ns"
-echo "trel_high_ns = $&trel_high_ns"
-echo "tdet_low_ns = $&tdet_low_ns"
-echo "trel_low_ns = $&trel_low_ns"
+* Detect after the last edge, release after the first edge back, named by
+* the level of the pin
+meas tran tdet_pin_low  trig v(clk) val=$&half rise=1 td=1005n targ v(missing) val=$&halfs rise=1 td=1005n
+meas tran trel_pin_low  trig v(clk) val=$&half fall=1 td=2012n targ v(missing) val=$&halfs fall=1 td=2012n
+meas tran tdet_pin_high trig v(clk) val=$&half fall=1 td=2395n targ v(missing) val=$&halfs rise=1 td=2395n
+meas tran trel_pin_high trig v(clk) val=$&half rise=1 td=3400n targ v(missing) val=$&halfs fall=1 td=3400n
+let tdet_pin_low_ns  = tdet_pin_low * 1e9
+let trel_pin_low_ns  = trel_pin_low * 1e9
+let tdet_pin_high_ns = tdet_pin_high * 1e9
+let trel_pin_high_ns = trel_pin_high * 1e9
+echo "tdet_pin_low_ns = $&tdet_pin_low_ns"
+echo "trel_pin_low_ns = $&trel_pin_low_ns"
+echo "tdet_pin_high_ns = $&tdet_pin_high_ns"
+echo "trel_pin_high_ns = $&trel_pin_high_ns"
+
+* Lowest quiet frequency of a 50 % clock. Each phase empties one ramp
+* completely (ramp_low_peak_mv below), so the monitor stays quiet while a
+* half period is shorter than the shorter detect time.
+let tdet_min = tdet_pin_low
+if tdet_pin_high < tdet_min
+  let tdet_min = tdet_pin_high
+end
+let f_quiet_mhz = 1e-6 / (2 * tdet_min)
+echo "f_quiet_mhz = $&f_quiet_mhz"
 
 * Output and ramps while the clock runs, enable included. Below about 0.45 V
 * on VDDS the kit gates have no gain and the output follows the rail part way,
