@@ -9,8 +9,11 @@ The plan of the macro was reviewed against the specification before circuit
 work, by working concrete cases through it: headroom, range, stability and
 start-up at the worst corner, the sequences of the logic and the CPU time of
 the longest run. A second review of the plan added the cases S1 to S3, and the
-review of the first circuit the cases C1 to C7, and the review of the
-signed-off macro the cases E1 to E9. Each finding below gives the
+review of the first circuit the cases C1 to C7, the review of the
+signed-off macro the cases E1 to E9, and the review of the protections the
+cases F1 to F8. That review's cases F9 to F13 bear on the efficiency part of
+the design, which takes them up; none of them is closed here. Each finding
+below gives the
 failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. The figures of those runs are in
 section 3 of the README and in doc/notes.md.
@@ -263,9 +266,9 @@ The table lists every finding that held for the plan.
        capacitors in the extracted netlist and gamma fitted from a charging
        run with both branches (model/fit.tcl, fit::pump_charge); the fits
        stay at 10 pF.
-     - model at every corner (model_wake, 10 pF) and, in the same runs with
-       the same fits, at 30 pF at ss_cold and ff_hot (project row
-       model_wake_load), in CI; tests/fit.test (pump
+     - model at every corner (model_wake, 10 pF) and, in runs of their own
+       that fit the same netlists again, at 30 pF at ss_cold and ff_hot
+       (project row model_wake_load), in CI; tests/fit.test (pump
        charge recovered from synthetic curves, netlist capacitors found).
    * - E5
      - The rail detector compares VDDS with VDD, so a supply ramp with EN
@@ -292,12 +295,13 @@ The table lists every finding that held for the plan.
      - The reference check also resets the sequencer while VREF is above its
        high threshold (0.74 to 1.06 V over the corners). A third comparator
        decides the divider's 28/96 tap against VREF (trip 2.057 V); a high
-       decision stops both branches and takes PGOOD low at once, so a
-       regulation comparator that never decides high leaves VOUT near
-       2.06 V and PGOOD is low above the band (doc/notes.md, section 6.5).
+       decision stops both branches at once, and PGOOD falls on the second
+       in a row (F3), so a regulation comparator that never decides high
+       leaves VOUT near 2.06 V with PGOOD low, and PGOOD is low above the
+       band (doc/notes.md, section 6.5).
        A divider fault that pulls every tap low is not covered, since the
        comparators share the divider (signoff/pending, divider_fault), and
-       a VREF between 0.64 V and the high threshold is a datasheet rule.
+       a VREF inside the window but off 0.6 V is a datasheet rule (F2, F7).
      - vref_fault at ff_cold in CI (rows vref_fault_stress, vref_fault_vout
        and vref_fault_pgood: VREF stepped to VDD in regulation); overdrive at
        ss_cold in CI (rows overdrive_pgood and overdrive_trip: 15 uA driven
@@ -328,3 +332,90 @@ The table lists every finding that held for the plan.
      - low
      - Moved to bench/milbo_design.toml, with scripts/crossings.sh.
      - The CI log runs every configuration in signoff/.
+   * - F1
+     - An open VREF pin in regulation fell at 14 mV/us through a 53 nA
+       pull-down, and VOUT followed it out of the band with PGOOD high.
+     - high
+     - A 270 kohm rhigh and a long thin-oxide NMOS gated by VDDS sink the pin
+       (1.04 to 1.65 uA at 0.6 V), so it falls at 0.33 to 0.44 V/us, faster
+       than VOUT can follow at 15 uA, and the over-voltage decision takes
+       PGOOD low; the sink is off while disabled. bench/reference_check.sp
+       loads the pin with the three comparators (doc/notes.md, section 6.3).
+     - vref_open at ss_cold in CI (rows vref_open and vref_open_reset: the
+       VREF source released through a switch at 0.1 us from the regulation
+       preset), CI run of CIHASH; design runs at tt, ff_hot and at 15 uA
+       (doc/notes.md, section 6.3); idd_power_down at ff_hot. No planted
+       fault guards the sink.
+   * - F2
+     - A VREF inside the reference window but high drives VOUT and the pump
+       nodes past their ratings with PGOOD high.
+     - high
+     - Not fixed: a reference of the macro's own comes after the efficiency
+       redesign, so that its current is budgeted (signoff/pending,
+       reference_monitor). The datasheet's limitations give VOUT, the largest
+       node voltage and PGOOD for VREF from 0.58 to 0.95 V.
+     - Design runs of vref_window at ff_cold (doc/notes.md, section 6.6): at
+       0.698 V VOUT settles at 2.316 V, the nodes reach 3.278 V and PGOOD
+       stays high; at 0.798 V the nodes reach 3.666 V.
+   * - F3
+     - One over-voltage decision took PGOOD low with VOUT in band, and with
+       the regulation decision stuck low PGOOD toggled; the margin left out
+       the regulation comparator's offset.
+     - medium
+     - The stop of both branches stays immediate. A high decision sets the
+       sequencer's flag over, which a high regulation decision with the
+       over-voltage decision low clears; PGOOD falls on a high decision while
+       the flag is set, and rises after four decisions with power good high
+       and the flag clear (doc/notes.md, section 6.5, failure 80).
+     - The logic bench's cases over_voltage_once, regulation_stuck_low and
+       regulation_stuck_high for three pumps; the planted fault
+       over_voltage_first_decision, caught by logic_bench; overdrive_trip and
+       overdrive_pgood at ss_cold, CI run of CIHASH; a design run of the
+       regulate deck at tt with the regulation input on VSS (one PGOOD fall,
+       VOUT 2.052 to 2.068 V); regulate at ff_cold and ff_hot over 32
+       samples (no over-voltage decision, highest VOUT 2.0141 V, margin 5.3
+       to 6.5 sigma, doc/notes.md, section 6.5).
+   * - F4
+     - The clock monitor had no CI row.
+     - low
+     - clock_stop runs in CI from the regulation preset.
+     - clock_stop at ss_cold in CI (rows clock_stop_detect and
+       clock_stop_pgood), CI run of CIHASH; the planted fault
+       clock_monitor_cap_tenfold, caught by clock_stop_pgood.
+   * - F5
+     - CI took 38 minutes on 8 cores; one model job of 1499 s set the wall
+       time.
+     - low
+     - The model's 30 pF check is a job of its own, run through the row's
+       c_load (model/model_bench.tcl), so each model job holds the fits and
+       one transistor wake-up.
+     - The CI log's wall time, bench CPU and longest job, CI run of CIHASH
+       (README, section 3.5).
+   * - F6
+     - With CLK stopped at 15 uA and tt, PGOOD stayed high for 94 ns out of
+       band before the monitor acted.
+     - medium
+     - A faster monitor: two cap_cmim ramps fed by one long thin-oxide PMOS
+       and its NMOS mirror detect a stopped clock in 56 to 88 ns (doc/notes.md,
+       section 6.4), against about 110 ns for VOUT to leave the band at 15 uA
+       and 160 ns at 10 uA; the datasheet's load limit at ss_cold is 10 uA.
+     - clock_stop at ss_cold and 10 uA in CI, CI run of CIHASH; design runs
+       at tt and ff_hot with 15 uA (PGOOD high out of band 0 ns).
+   * - F7
+     - The datasheet's VREF rule (0.568 to 0.640 V) came from the regulation
+       ratio alone.
+     - medium
+     - The rule is derived from the power-good and over-voltage ratios with
+       their four-sigma spread: 0.596 to 0.609 V, with the trips given as
+       3.200, 3.310 and 3.429 times VREF (doc/notes.md, section 6.6).
+     - The design runs of vref_window at 0.58 and 0.625 V with those of F2.
+   * - F8
+     - The flow's constraints loaded the comparator clock with two
+       comparators and PGOOD with an AND2, and the datasheet's plusarg table
+       lacked three required plusargs, set from tt at every corner.
+     - low
+     - flow/constraint.sdc matches milbo_top; the model bench sets the
+       reference window and the clock time-out per corner; the datasheet's
+       table lists every plusarg with its value at each corner.
+     - The flow rows in the CI run of CIHASH; the model run from the
+       datasheet's table alone at one corner (README, section 3.3).

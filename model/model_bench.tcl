@@ -17,12 +17,17 @@ namespace eval bench {
     variable i_load        2e-6
     variable vref          0.6
     variable vref_high     1.2
-    # Reference window and clock time-out of the reference check and the
-    # clock monitor at tt, from their design benches (doc/notes.md). They act
-    # only on a faulty VREF or CLK, which no wake-up run here has.
-    variable vref_present    0.35
-    variable vref_top        0.88
-    variable clock_timeout   240e-9
+    # Reference window and clock time-out at each corner: presence and high
+    # thresholds of the reference check, and the slower detect time of the
+    # clock monitor, from their design benches (doc/notes.md, sections 6.3
+    # and 6.4). They act only on a faulty VREF or CLK, which no wake-up run
+    # here has.
+    variable protections {
+        tt      {vref_present 0.346 vref_top 0.876 clock_timeout 78.6e-9}
+        ss_cold {vref_present 0.307 vref_top 0.740 clock_timeout 88.4e-9}
+        ff_cold {vref_present 0.384 vref_top 0.981 clock_timeout 57.1e-9}
+        ff_hot  {vref_present 0.389 vref_top 1.061 clock_timeout 87.6e-9}
+    }
     variable span_top      2.0
     # A charging run ends at 2 V or after 2 us. The fitted Rout moves by less
     # than 3 % between a 2 us and a 3.2 us run at tt and ss_cold, and the
@@ -433,11 +438,11 @@ proc bench::main {} {
     variable fit_load
     variable i_load
     variable vref
-    variable vref_present
-    variable vref_top
-    variable clock_timeout
+    variable protections
     variable span_top
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD} { setting $name }
+    if {![dict exists $protections [setting SIGNOFF_CORNER]]} { fail "no protection thresholds at [setting SIGNOFF_CORNER]" }
+    set guards [dict get $protections [setting SIGNOFF_CORNER]]
     file delete [file join $folder model_bench.log]
     set loads [wake_loads]
     log [format "corner %s, wake-up load %s pF" [setting SIGNOFF_CORNER] \
@@ -527,7 +532,10 @@ proc bench::main {} {
         c_out_pf           [expr {1e12 * $c_out}] \
         c_load_pf          [expr {1e12 * $fit_load}] \
         r_divider_mohm     [expr {1e-6 * $r_divider}] \
-        r_discharge_ohm    $r_discharge]
+        r_discharge_ohm    $r_discharge \
+        vref_present_v     [dict get $guards vref_present] \
+        vref_top_v         [dict get $guards vref_top] \
+        t_clock_missing_ns [expr {1e9 * [dict get $guards clock_timeout]}]]
     foreach {name value} $figures {
         puts [format "%s = %.6g" $name $value]
     }
@@ -544,7 +552,8 @@ proc bench::main {} {
         +milbo_r_divider=[number $r_divider] +milbo_ratio_reg=[number $ratio_reg] +milbo_ratio_pg=[number $ratio_pg] \
         +milbo_ratio_ov=[number $ratio_ov] \
         +milbo_r_discharge=[number $r_discharge] \
-        +milbo_vref_present=$vref_present +milbo_vref_high=$vref_top +milbo_t_clock_missing=$clock_timeout]
+        +milbo_vref_present=[dict get $guards vref_present] +milbo_vref_high=[dict get $guards vref_top] \
+        +milbo_t_clock_missing=[number [dict get $guards clock_timeout]]]
     set image [compile_model]
     foreach {name load} $loads {
         model_wake $image $name $load $fit_args

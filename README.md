@@ -36,7 +36,7 @@ stops the pump and takes PGOOD low while VOUT is above 2.057 V.
                         ^ gclk_reg       ^ gclk_boost                                                                 |
   CLK --NAND2(EN)--> milbo_sequencer (kit cells on switched rail VDDS) <------------- decisions ------------------------+
                         ^               |
-                        |               +--> pgood --> always-on AND3 (reset, over-voltage) --> PGOOD
+                        |               +--> pgood --> always-on AND2 (reset) --> PGOOD
   reset NOR4 -----------+ EN low, power-on detector (VDDS), reference check (VREF), clock monitor (CLK)
   EN --> always-on inverter --> DIS
 ```

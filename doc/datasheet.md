@@ -17,7 +17,8 @@ branch (2 unit capacitors a node) and a boost branch (10 units a node). Both
 run during wake-up. In regulation the regulation branch runs once for each
 low decision of a clocked comparator (pulse skipping), and the boost branch
 joins when the power-good comparator reads low or after four consecutive
-requests. PGOOD is asserted after four consecutive power-good decisions.
+requests. PGOOD is asserted after four consecutive power-good decisions with
+no over-voltage flag set.
 
 ## 2 Features
 
@@ -33,10 +34,11 @@ requests. PGOOD is asserted after four consecutive power-good decisions.
 - Output discharged below 100 mV within 0.08 us of disable
 - No node or pumping capacitor above 3.3 V, with VREF stepped to VDD as well
 - Power-on detector, reference check and clock monitor: PGOOD is low and the
-  pump stopped while VDD is below 0.72 to 0.91 V, VREF is missing or high, or
-  CLK has stopped
-- Over-voltage comparator: PGOOD low and the pump stopped while VOUT is above
-  2.057 V (2.028 to 2.086 V at four sigma), under the band's top
+  pump stopped while VDD is below 0.72 to 0.91 V, VREF is missing, open or
+  high, or CLK has had no edge for 56 to 88 ns
+- Over-voltage comparator: the pump stops at once while VOUT is above 2.057 V
+  (2.028 to 2.086 V at four sigma), under the band's top, and PGOOD falls on
+  the second high decision
 - Synthesised sequencer on the kit's standard cells
 - Real-number SystemVerilog model fitted per corner to the drawn pump core,
   checked against the transistors from 10 to 30 pF
@@ -51,9 +53,9 @@ The macro has the following pins.
 | VSS | ground | 0 V | ground and substrate |
 | CLK | input | VDD | 50 MHz clock, may run while disabled |
 | EN | input | VDD | enable, asynchronous, active high |
-| VREF | input | 0.6 V | reference; an open pin reads as missing |
+| VREF | input | 0.6 V | reference; draws 1.0 to 1.7 uA while enabled and at most 4 nA while disabled; an open pin is pulled to VSS and reads as missing |
 | VOUT | output | 0 to 2.12 V | gate rail |
-| PGOOD | output | VDD | power good, active high, low while CLK is stopped or VOUT is above the over-voltage trip |
+| PGOOD | output | VDD | power good, active high; low while CLK is stopped, and after two over-voltage decisions (VOUT above 2.057 V) |
 
 ## 4 Block diagram
 
@@ -77,7 +79,7 @@ is synthesised to the kit's standard cells.
                         ^ gclk_reg       ^ gclk_boost                                                                 |
   CLK --NAND2(EN)--> milbo_sequencer (kit cells on switched rail VDDS) <------------- decisions ------------------------+
                         ^               |
-                        |               +--> pgood --> always-on AND3 (reset, over-voltage) --> PGOOD
+                        |               +--> pgood --> always-on AND2 (reset) --> PGOOD
   reset NOR4 -----------+ EN low, power-on detector (VDDS), reference check (VREF), clock monitor (CLK)
   EN --> always-on inverter --> DIS
 ```
@@ -101,10 +103,11 @@ decision or from the last high regulation decision. A load that the
 regulation branch alone cannot carry therefore brings the boost branch in,
 and the loop holds the regulation trip.
 
-PGOOD rises after four consecutive high power-good decisions and falls after
-four consecutive low ones, or at once when EN falls, a protection resets
-the sequencer, or the over-voltage comparator decides high (section 6). When EN falls, DIS turns
-the discharge switch on and VOUT falls below 100 mV within 0.1 us.
+PGOOD rises after four consecutive high power-good decisions with the
+over-voltage flag clear, and falls after four consecutive low ones, on a high
+over-voltage decision while the flag is set (section 6), or at once when EN
+falls or a protection resets the sequencer. When EN falls, DIS turns the
+discharge switch on and VOUT falls below 100 mV within 0.1 us.
 
 The sequencer's registers are listed below.
 
@@ -114,6 +117,7 @@ The sequencer's registers are listed below.
 | armed | 1 | set at the first high power-good decision |
 | streak | 2 | consecutive low regulation decisions once armed, cleared by a high regulation decision, saturating at 3 |
 | pg_count | 2 | consecutive power-good decisions against the present PGOOD |
+| over | 1 | over-voltage flag, set by a high over-voltage decision, cleared by a high regulation decision with the over-voltage decision low |
 | pgood | 1 | power good, before the always-on output gate |
 
 ## 6 Protections
@@ -131,7 +135,8 @@ on VOUT.
 
 The thresholds and delays at the four corners are given below, from the
 blocks' design benches (doc/notes.md, section 6). The power-on trip is taken
-on a 2 us ramp of VDD and VDDS together.
+on a 2 us ramp of VDD and VDDS together, and the clock monitor's detect time
+from the last edge at the CLK pin.
 
 | Figure | tt | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|
@@ -139,33 +144,41 @@ on a 2 us ramp of VDD and VDDS together.
 | Power-on release, falling VDDS | 0.656 V | 0.690 V | 0.655 V | 0.602 V |
 | VREF presence threshold | 0.346 V | 0.307 V | 0.384 V | 0.389 V |
 | VREF high threshold | 0.876 V | 0.740 V | 0.981 V | 1.061 V |
-| Clock monitor detect, CLK stopped high | 229 ns | 476 ns | 152 ns | 152 ns |
-| Clock monitor detect, CLK stopped low | 251 ns | 466 ns | 153 ns | 186 ns |
+| VREF pin current at 0.6 V, enabled | 1.31 uA | 1.04 uA | 1.65 uA | 1.63 uA |
+| Open VREF pin, fall rate | 0.384 V/us | 0.334 V/us | 0.435 V/us | 0.443 V/us |
+| Clock monitor detect, CLK stopped high | 76.6 ns | 84.2 ns | 57.1 ns | 87.6 ns |
+| Clock monitor detect, CLK stopped low | 78.6 ns | 88.4 ns | 55.6 ns | 81.6 ns |
 
 The sequencer's flip-flop works down to 0.59 V at ss_cold, so the power-on
-trip clears it by 130 mV or more.
+trip clears it by 130 mV or more. The clock monitor never trips on a running
+clock of 50 % duty above 9 MHz, and draws 0.33 uA at tt.
+
+An open VREF pin falls faster than VOUT can follow at 15 uA, so the over-voltage
+comparator catches it before the presence threshold does. PGOOD falls 42 to
+83 ns after the pin is released at 2 uA, with VOUT at 1.972 V or above, and
+122 ns after it at 15 uA and tt, with VOUT at 1.905 V. The presence threshold
+then resets the sequencer 0.53 to 1.16 us after the release. The pin current
+drops VREF by 1.0 to 1.7 mV across a 1 kohm source, which lowers VOUT by 3.4
+to 5.6 mV.
 
 A fourth protection acts on VOUT. A third comparator decides the divider's
 28/96 tap against VREF on the comparators' clock, a trip at 2.057 V with VREF
 at 0.6 V, 71 mV above the regulation trip and 63 mV under the band's top. A
-high decision stops both branches as a high regulation decision does, and
-takes PGOOD low at once, without the count of four. The trip is a ratio of
-the divider, so it moves with mismatch only: 2.028 to 2.086 V at four sigma
-(doc/notes.md, section 6.5). A regulation comparator that never decides high
-therefore leaves VOUT near 2.06 V, in the band, and a VOUT driven above the
-band from outside reads as not good.
+high decision stops both branches at once, as a high regulation decision
+does, and sets the over-voltage flag, which the next high regulation decision
+clears. PGOOD falls on a high over-voltage decision while the flag is set,
+the second such decision at the earliest, and rises again after four
+decisions in a row with power good high and the flag clear. The trip is a
+ratio of the divider, so it moves with mismatch only: 2.028 to 2.086 V at four
+sigma (doc/notes.md, section 6.5). A regulation comparator that never
+decides high therefore leaves VOUT near 2.06 V, in the band, with PGOOD low
+as a flagged fault after one edge, until EN is cycled. A VOUT driven above
+the band from outside reads as not good.
 
-The protections' rows are run on the whole
-macro in CI and listed below, with their figures in the CI run of 8e017d1;
-the design bench clock_stop, outside CI, gives those of its design run.
+The protections' rows are run on the whole macro in CI and listed below,
+with their figures in the CI run of section 8.
 
-| Bench | Corner | Case | Figures |
-|---|---|---|---|
-| late_vref | tt | EN at 0.1 us, VREF at 0 V until 1.1 us and at 0.6 V from 1.2 us | PGOOD high out of band 0 ns; wake-up 1.29 us from VREF settled |
-| vdd_ramp | ss_cold | VDD from 0 V over 2 us with EN tied to VDD | reset released at VDD 0.928 V; PGOOD high out of band 0 ns; pump nodes at most 1.35 V |
-| vref_fault | ff_cold | VREF stepped from 0.6 V to VDD in regulation | VOUT at most 2.001 V; pump nodes at most 2.91 V; PGOOD high out of band 0 ns |
-| overdrive | ss_cold | 15 uA driven into VOUT from outside, in regulation | over-voltage decision at VOUT 2.061 V and PGOOD's fall at 2.061 V; PGOOD high out of band 0 ns |
-| clock_stop (design bench) | tt | CLK stopped low for 0.5 us in regulation | PGOOD low 214 ns after the last edge; PGOOD high again 116 ns after CLK returns; VOUT at least 1.922 V; PGOOD high out of band 0 ns |
+@PROTECTION_ROWS@
 
 ## 7 Operating conditions
 
@@ -175,16 +188,22 @@ The macro is specified under the following conditions.
 |---|---|---|---|---|
 | VDD | 1.08 | 1.20 | 1.32 | V |
 | Temperature | -20 | 27 | 105 | C |
-| CLK frequency | | 50 | | MHz |
-| VREF | | 0.600 | | V |
-| Load capacitance at VOUT | | 10 | | pF |
-| Load current at VOUT | | 2 | | uA |
+| CLK frequency | 10 | 50 | | MHz |
+| VREF, PGOOD true at four sigma (section 10) | 0.596 | 0.600 | 0.609 | V |
+| Load capacitance at VOUT | | 10 | 30 | pF |
+| Load current at VOUT, ss_cold | | 2 | 10 | uA |
+| Load current at VOUT, tt, ff_cold and ff_hot | | 2 | 15 | uA |
 
 The corners are tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C, capacitors bcs),
 ff_cold (1.32 V, -20 C, capacitors wcs) and ff_hot (1.32 V, 105 C, capacitors
 wcs).
 
-The rows hold at the 10 pF load. At 30 pF the transistors wake within
+The rows hold at the 10 pF load and 2 uA. The load-current limits are the
+loads up to which regulation holds and PGOOD stays true when CLK stops or the
+VREF pin opens: the load_step and clock_stop rows run 10 uA at ss_cold, and
+design runs at tt ran 15 uA (doc/notes.md, sections 6.3 and 6.4). The lowest
+CLK frequency keeps the clock monitor quiet at every corner. At 30 pF the
+transistors wake within
 4.49 us at ss_cold, the slowest corner, in the model bench of the CI run
 of section 8; the model is checked from 10 to 30 pF.
 
@@ -328,10 +347,43 @@ when the condition is met, not a mode that it detects.
 
 | Condition | Behaviour |
 |---|---|
-| VREF between 0.64 V and the high threshold | Every trip scales with VREF: the loop regulates at 3.31 times VREF, so VOUT sits above the 1.88 to 2.12 V band, and the over-voltage trip (3.43 times VREF) lies above it, so PGOOD stays high. At 1.06 V, the high threshold at ff_hot, the loop would regulate near 3.5 V, past the 3.3 V rating of the pump nodes and of the footer gates. VREF must stay within 0.568 to 0.640 V while EN is high. |
+| VREF inside the reference window but outside 0.596 to 0.609 V | Every trip scales with VREF, so regulation and power good follow it off the 1.88 to 2.12 V band and PGOOD can be high with VOUT out of band; from about 0.70 V at ff_cold the pump nodes pass their 3.3 V rating. The macro has no reference of its own to check VREF against. The rule and the runs follow this table. |
 | A divider fault that pulls the taps low | With VREF right, an open top resistor or a tap shorted to VSS reads low on all three comparators and runs the pump open loop, towards 3.65 V at ss_cold and 6.46 V at ff_hot for the drawn core into the 2 uA load (core_headroom). The over-voltage comparator shares the divider. A fault that lifts the taps, or a regulation comparator that never decides high, is stopped (section 6). |
 | VREF rising slower than the wake-up | The reference check releases reset at the presence threshold (0.29 to 0.39 V), and power good compares with VREF as it is, so PGOOD can rise with VOUT below the band if VREF is still rising when the wake-up ends (0.8 us at the fast corners). VREF must pass from 0.4 V to 0.59 V within 0.8 us, or settle before EN rises. |
 | Enable from a discharged pump | About 0.15 us after enable the first phase edges push the lowest pump node of a discharged chain 0.19 to 0.55 V below VSS. Each transfer cell's n-well follows the higher of the cell's two nodes and fell to at most 0.22 V below VSS in the first 0.8 us of the sequence bench at the four corners, where the well junction passes some femtocoulombs. The well junction is not in the simulated netlists, so its current and capacitance are estimates (doc/notes.md, section 3). |
+
+The VREF rule follows from the divider's taps. The three trips are fixed
+multiples of VREF, listed below with their values at 0.6 V and their
+four-sigma spread at VOUT from mismatch (doc/notes.md, sections 6.5 and 6.6).
+
+| Trip | Multiple of VREF | At VREF 0.6 V | Four-sigma spread |
+|---|---|---|---|
+| Power good, rising VOUT counts as good | 3.200 | 1.920 V | 27 mV |
+| Regulation | 3.310 | 1.986 V | 28 mV |
+| Over-voltage, PGOOD low from the second decision | 3.429 | 2.057 V | 29 mV |
+
+PGOOD high means VOUT above the power-good trip and, from the second high
+over-voltage decision on, below the over-voltage trip. That interval lies
+inside 1.88 to 2.12 V for VREF from 0.5875 to 0.6183 V before mismatch, and
+from 0.596 to 0.609 V at four sigma. VREF must stay within 0.596 to 0.609 V
+while EN is high for PGOOD to be true.
+
+Design runs at ff_cold, the stress corner, from regulation with 10 pF and
+2 uA at VOUT, stepped VREF from 0.6 V to each level below and ran 1.9 us
+after the step (vref_window in bench/milbo_design.toml, on the netlists of
+commit 07071d6 with the drawn core extracted). VREF is read at the pin.
+
+| VREF | VOUT at the end | Highest VOUT | Largest node or capacitor voltage | PGOOD at the end | PGOOD high out of band |
+|---|---|---|---|---|---|
+| 0.578 V | 1.9216 V | 2.0012 V | 2.911 V | high | 0 ns |
+| 0.623 V | 2.0695 V | 2.0793 V | 3.002 V | high | 0 ns |
+| 0.638 V | 2.1153 V | 2.1291 V | 3.136 V | high | 543 ns |
+| 0.698 V | 2.3160 V | 2.3261 V | 3.278 V | high | 1782 ns |
+| 0.798 V | 2.6435 V | 2.6539 V | 3.666 V | high | 1516 ns |
+| 0.947 V | 3.1417 V | 3.1505 V | 4.142 V | high | 1156 ns |
+
+At 0.798 and 0.947 V PGOOD falls while VOUT climbs through the scaled
+power-good trip and rises again above it.
 
 ## 11 Integration
 
@@ -357,7 +409,16 @@ chip's own.
 | +milbo_r_divider, +milbo_ratio_reg, +milbo_ratio_pg, +milbo_ratio_ov | divider | model bench, measured |
 | +milbo_r_discharge | discharge switch on resistance | model bench, measured |
 | +milbo_t_reset | EN rising to the sequencer's reset release | model bench, measured |
+| +milbo_vref_present, +milbo_vref_high | reference check's window | model bench, from the reference check's design bench |
+| +milbo_t_clock_missing | clock monitor's detect time, the slower of CLK stopped high and low | model bench, from the clock monitor's design bench |
 | +milbo_c_load, +milbo_i_load | load at VOUT | the chip |
+
+The model's wake-up testbench (model/milbo_wake_tb.sv) also requires
++milbo_vref, the reference in volts, and +milbo_stop, the end of the run in
+seconds. The values that the model bench gave at each corner in the CI run
+of section 8 follow; the model runs from this table alone.
+
+@PLUSARG_TABLE@
 
 The model integrates
 (C_out + C_load + on_reg C_pump_reg + on_boost C_pump_boost) dVOUT/dt = i_reg + i_boost - I_load - VOUT/R_divider - DIS VOUT/R_discharge,

@@ -83,6 +83,15 @@ models, by hand or through `signoff sim`, made while designing.
 | 73 | benches | The CI run of f0581f4 took 218 core-minutes of bench CPU, past the 200 that a two-core machine allows | The protection benches added 20 core-minutes (late_vref 482 s, vdd_ramp 346 s, vref_fault 135 s and its planted fault 210 s), the model bench fitted the core twice at ss_cold and ff_hot, once in its 10 pF run and again in its 30 pF run (465 s), and every wake-up run idled 0.2 us before EN | The 30 pF wake-up runs in the 10 pF bench run with the same fits; EN at 0.1 us in sequence and in the model's wake-up; vref_fault steps VREF at 0.1 us and ends at 0.45 us; load_step steps at 0.2 us and ends at 1.7 us; vdd_ramp ends at 2.1 us. Not enough to show: the CI runs of 8843a4a and 8e017d1, with the over-voltage comparator, took 267 and 279 core-minutes, but the flow, whose inputs did not change, took 80 and 83 s against 61 s, and the model's fitting runs of the pump core a mean 1.32 and 1.53 times their seconds in the run of f0581f4, so the host was a third to a half slower; scaled back, the run of 8e017d1 comes to 182 to 205 core-minutes. The limit stays open in signoff/pending (ci_cpu) |
 | 74 | bench/logic_tb.sv | With the over-voltage comparator in the model, the logic bench failed pgood_hold, pgood_steps and pgood_count for all three pumps | The pattern forced high decisions by dropping VREF to 0.3 V, which also drove the over-voltage decision high and PGOOD low at once; the PGOOD check expected the count of four alone | The pattern holds the over-voltage decision low, since it tests the count; the PGOOD check expects PGOOD low on every high over-voltage decision, and a new over_voltage case drives 15 uA into VOUT; failures 0 |
 | 75 | bench/measure.tcl | The test regulate-reset-high read an over-voltage time of 3e-12 ns for a decision that never rose | over_high_ns was the window less the time below the level, which rounds | It is the time below the level of the negated decision, exact 0 for a decision that stays low |
+| 76 | ip/milbo_reference_check.spice | With the VREF source released in regulation at ff_hot, PGOOD stayed high for 7.28 us while VOUT followed the pin down to 1.565 V | The pin's bleed drew 11 to 53 nA, so the pin fell at about 14 mV/us, slower than VOUT falls at its load, and the loop tracked it; bench/reference_check.sp loaded the pin with two comparators where the macro has three | A 270 kohm rhigh in series with a long thin-oxide NMOS gated by VDDS sinks 1.0 to 1.7 uA (section 6.3); the bench carries three comparator inputs, and the vref_open rows run the case at ss_cold |
+| 77 | ip/milbo_clock_monitor.spice | Not adopted: an rhigh RC ramp reset on each clock phase | Such a ramp draws about VDDS/R all the time, and above about 1.8 Mohm the resistor's own capacitance (about 32 aF a kohm) becomes the timing capacitance at 100 ns, so the monitor would draw 0.65 uA or more | A thin-oxide PMOS current charges each ramp (section 6.4) |
+| 78 | ip/milbo_clock_monitor.spice | A bias current set by an NMOS gate across a 3.8 Mohm rhigh, with a start-up capacitor, never started at tt: 4 to 5 nA and no detection | The start-up kick overshot, the sense NMOS pulled the second gate to VSS, and the reference decayed through about 120 fF of resistor capacitance into the state with no current | The loop is gone: a long thin-oxide PMOS with its gate on VSS sets each ramp current |
+| 79 | ip/milbo_clock_monitor.spice | With an NMOS sink gated by VDDS, a clock stopped with the pin low took 96 ns to detect at ff_hot against 44 ns at ff_cold | The NMOS mobility falls when hot, and the PMOS sources do not fall as much | The sink mirrors a PMOS copy of the source through an NMOS diode |
+| 80 | rtl/milbo_sequencer.sv | Not adopted: PGOOD low on two consecutive high over-voltage decisions and high again after four good ones. With the regulation decision stuck low the logic bench counted 21 and 27 PGOOD edges in 2 us for the weak and loaded pumps | With the regulation comparator dead, runs of four requests come before the boost branch brings VOUT back over the trip, so the four good decisions recur | A flag set by a high over-voltage decision is cleared only by a high regulation decision; PGOOD falls on a high over-voltage decision while the flag is set and rises after four decisions with power good high and the flag clear (section 6.5) |
+| 81 | bench/logic_tb.sv | The stuck-low case printed two PGOOD edges in its verdict and one in its information line | The verdict counted the edges after the release, including the wake-up that follows it | The count is taken before the release |
+| 82 | tests/faults | pgood_three_decisions.patch applied only with fuzz 2 and reference_check_unconnected.patch with fuzz 1 after the PGOOD change | The power-good block and the comment of the PGOOD gate changed under their context | Context refreshed; both apply with no fuzz and the three-decision fault is still caught |
+| 83 | model/model_bench.tcl | In the CI run of 189f9c0 the model bench at ss_cold ran 1499 s as one job against 9112 s of bench CPU in all, so it set the wall time of the sign-off run | Failure 73 joined the 30 pF check to the 10 pF run to save the second fit | The 30 pF check is a job of its own (the row model_wake_load sets c_load = 30p) and fits again; at ff_hot the two jobs took 330 and 398 CPU-s, the fits 136 s of each (`signoff sim model --corner ff_hot`, same figures as the CI run of 8e017d1) |
+| 84 | model/model_bench.tcl | The model took the reference window and the clock time-out of tt at every corner | One set of plusargs was written when the protections were added | The bench holds them for each corner from the design benches and prints them with the fits |
 
 ## 2 Runs of the plan's review
 
@@ -284,10 +293,9 @@ chain's RC lag; on a 20 us ramp it is 31 to 41 mV. The lowest trip, 0.72 V, is
 
 An inverter with a weak long thin-oxide pull-down detects VREF present, and an
 inverter with a strong thin-oxide pull-up and a weak long thick-oxide
-pull-down detects VREF high. Three long thick-oxide NMOS in series, gated by
-VDDS, pull an open VREF pin to VSS, so it reads as missing. The thresholds,
-each the mean of the rising and falling crossing in a 0.275 V/us sweep, are
-listed below (bench/reference_check.sp).
+pull-down detects VREF high. The thresholds, each the mean of the rising and
+falling crossing in a 0.275 V/us sweep, are listed below
+(bench/reference_check.sp).
 
 | Corner | Presence | High |
 |---|---|---|
@@ -300,33 +308,94 @@ listed below (bench/reference_check.sp).
 | ss_passive_fast | 0.307 V | 0.740 V |
 | ff_passive_slow | 0.384 V | 0.981 V |
 
-With VREF at 0.6 V the block draws 22 nA from VDDS at tt (3 nA at ss_cold,
-279 nA at ff_hot), and the pull-down 29 nA from VREF (11 to 53 nA), which is
-30 uV across the 1 kohm source of the benches.
-
 The high threshold sits a nearly fixed step below VDDS, so it spans 0.74 to
 1.06 V over the corners. VREF stepped to VDD sets REF_BAD within 10 ns at every
-corner, and VREF arriving clears it within 5 ns. An open pin reads as missing
-7 to 49 us after it is released at 0.6 V.
+corner, and VREF arriving clears it within 5 ns.
+
+An open pin must fall faster than VOUT can follow, or the loop tracks it out
+of the band with PGOOD high (failure 76). VOUT, with about 20 pF, falls at
+most about 0.75 V/us at 15 uA, and the over-voltage trip falls at 3.43 times
+the pin's rate, so the pin must fall faster than about 0.25 V/us. A 270 kohm
+rhigh in series with a long thin-oxide NMOS (0.15/6 um) gated by VDDS sinks the
+pin. The resistor's negative temperature coefficient and the NMOS's loss of
+mobility when hot partly cancel, so the current spreads 1.6 times over the
+corners, against 2.2 to 2.8 times for either device alone in DC sweeps. The
+sink is off while disabled and has no path from VDD. The bench loads the pin
+with the three comparator inputs (about 3.4 pF in all) and releases the
+source through a thick-oxide NMOS. The figures below are from those runs,
+one at each corner.
+
+| Corner | Pin current at 0.6 V | Fall rate | Release to reset | Pin current, disabled | Current from VDDS |
+|---|---|---|---|---|---|
+| tt | 1.31 uA | 0.384 V/us | 702 ns | 70 pA | 21.8 nA |
+| ss_cold | 1.04 uA | 0.334 V/us | 1051 ns | 7 pA | 0.9 nA |
+| ff_cold | 1.65 uA | 0.435 V/us | 473 ns | 147 pA | 91.8 nA |
+| ff_hot | 1.63 uA | 0.443 V/us | 479 ns | 4.0 nA | 285.7 nA |
+
+The pin current drops 1.0 to 1.7 mV across the 1 kohm source of the benches,
+which lowers VOUT by 3.4 to 5.6 mV. ss_cold has the weakest sink, so the rows
+vref_open and vref_open_reset run there. Design runs of bench/vref_open.sp
+before the qualified over-voltage flag (section 6.5) gave the figures below,
+with 10 pF at VOUT.
+
+| Corner, load | Release to PGOOD low | VOUT at PGOOD's fall | Release to reset | Lowest VOUT before reset | PGOOD high out of band |
+|---|---|---|---|---|---|
+| ss_cold, 2 uA | 83.0 ns | 1.972 V | 1155 ns | 1.848 V | 0 ns |
+| tt, 2 uA | 62.1 ns | 1.978 V | 772 ns | 1.894 V | 0 ns |
+| ff_hot, 2 uA | 41.9 ns | 1.992 V | 528 ns | 1.930 V | 0 ns |
+| tt, 15 uA | 122.1 ns | 1.905 V | 770 ns | 1.435 V | 0 ns |
+
+VOUT falls below the band only after PGOOD has fallen, while the pump is
+stopped. At 15 uA and tt one more period before PGOOD falls leaves VOUT at
+1.890 V, 10 mV above the band's bottom, so 15 uA is the heaviest load at
+which an open pin is flagged in band.
 
 ### 6.4 Clock monitor
 
-Two 25 to 33 fF ramps, each charged by a weak thick-oxide source and reset by
-CLK in opposite phases, detect a clock stopped low or high. The detect time,
-from the last CLK edge to CLOCK_MISSING high, and the release after the first
-edge back are listed below (bench/clock_monitor.sp).
+With CLK stopped the comparators stop deciding, so PGOOD holds its state
+until the clock monitor acts while the load discharges VOUT. The detect time
+must be shorter than the time VOUT takes from its lowest regulation level,
+about 1.965 V, to 1.88 V at the heaviest load the datasheet allows: about
+110 ns at 15 uA and 160 ns at 10 uA. The first monitor, a weak thick-oxide
+source on each ramp, took 152 to 476 ns, and at 15 uA and tt PGOOD stayed
+high for 94 ns with VOUT down to 1.812 V.
 
-| Corner | Stopped high | Stopped low | Release | Current, CLK running |
-|---|---|---|---|---|
-| tt | 229 ns | 251 ns | 0.8 ns | 0.17 uA |
-| ss_cold | 476 ns | 466 ns | 1.1 ns | 0.08 uA |
-| ff_cold | 152 ns | 153 ns | 0.6 ns | 0.33 uA |
-| ff_hot | 152 ns | 186 ns | 0.6 ns | 0.33 uA |
-| ss_passive_fast | 556 ns | 549 ns | 1.1 ns | 0.08 uA |
-| ff_passive_slow | 130 ns | 130 ns | 0.5 ns | 0.33 uA |
+Each of two 2 x 2 um cap_cmim ramps is charged while CLK holds one level and
+emptied by the other. A long thin-oxide PMOS (0.15/48 um, gate on VSS)
+charges ramp_low. A PMOS copy feeds a 0.5/4 um NMOS diode, and a 0.5/6.5 um
+NMOS mirror discharges ramp_high, so both ramps follow the same PMOS current
+(failure 79). An inverter on VDDS senses each ramp, and a NAND2 sets
+CLOCK_MISSING. The detect time, from the last edge at the CLK pin to
+CLOCK_MISSING high, the release after the first edge back, the current with
+CLK running and the lowest 50 % clock that never trips the monitor are listed
+below (bench/clock_monitor.sp, one run at each corner).
 
-While VDDS is below about 0.45 V at enable the output rises part way with the
-rail; the power-on detector holds reset there.
+| Corner | CLK stopped high | CLK stopped low | Release | Current, CLK running | Lowest quiet clock |
+|---|---|---|---|---|---|
+| tt | 76.6 ns | 78.6 ns | 0.4 ns | 0.328 uA | 6.5 MHz |
+| ss_cold | 84.2 ns | 88.4 ns | 0.6 ns | 0.242 uA | 5.9 MHz |
+| ff_cold | 57.1 ns | 55.6 ns | 0.3 ns | 0.559 uA | 9.0 MHz |
+| ff_hot | 87.6 ns | 81.6 ns | 0.3 ns | 0.425 uA | 6.1 MHz |
+
+The lowest quiet clock is one over twice the shorter detect time, since each
+phase empties its ramp completely; no slow-clock run checks it. The shortest
+detect time, 55.6 ns at ff_cold, is 2.8 periods of the 50 MHz clock. The first
+monitor drew 0.172 uA at tt, so the new one adds 0.156 uA. Disabled, it leaks
+0.02 to 0.10 nA.
+
+Design runs of bench/clock_stop.sp, from the regulation preset with CLK
+stopped low at the pin, before the qualified over-voltage flag, gave the
+figures below. The lowest VOUT comes after PGOOD has fallen, while reset holds
+the pump.
+
+| Corner, load | Detect | VOUT at PGOOD's fall | PGOOD back after CLK returns | Lowest VOUT | PGOOD high out of band |
+|---|---|---|---|---|---|
+| ss_cold, 10 uA | 102.3 ns | 1.909 V | 561 ns | 1.799 V | 0 ns |
+| tt, 15 uA | 81.8 ns | 1.918 V | 241 ns | 1.748 V | 0 ns |
+| ff_hot, 15 uA | 81.9 ns | 1.920 V | not recorded | 1.755 V | 0 ns |
+
+A ramp capacitor about ten times too large (tests/faults/clock_monitor_cap_tenfold.patch)
+left PGOOD high out of band for 120.9 ns at ss_cold.
 
 ### 6.5 Over-voltage stop
 
@@ -351,17 +420,61 @@ The stop therefore has two parts:
   tap is 6.9 mV at VOUT, 28 mV at four sigma, and the resistor units add 8 mV
   at four sigma (milbo_divider), 29 mV together. The trip then lies between
   2.028 and 2.086 V at four sigma: above the highest regulation peak, about
-  2.016 V, and at least 34 mV under the band's top. A high decision stops both branches as a high regulation decision does
-  (an OR2 ahead of the sequencer's regulation input) and takes PGOOD low at
-  once through the PGOOD gate, with no count of four.
+  2.016 V, and at least 34 mV under the band's top. A high decision stops
+  both branches at once, as a high regulation decision does (an OR2 ahead of
+  the sequencer's regulation input).
+
+PGOOD follows the decision through the sequencer, which qualifies it. A high
+decision sets a flag (the flip-flop `over`), which the next high regulation
+decision taken with the over-voltage decision low clears. PGOOD falls on a
+high over-voltage decision while the flag is set, which is the second such
+decision in a row at the earliest, and rises again only after four decisions
+in a row with power good high and the flag clear. The first design took PGOOD
+low at once on every high decision through the PGOOD gate, so one decision
+took it low with VOUT in band, and with the regulation decision tied low at
+tt VOUT rode the trip at 2.052 to 2.068 V while PGOOD toggled 22 times in
+1 us. A flag cleared by good decisions alone still toggled (failure 80).
+With the regulation input of the sequencer on VSS (a design run of the
+regulate deck at tt, 1.2 us from the preset) the over-voltage decision rose
+at 107.8 and 147.1 ns, PGOOD fell once at 155.9 ns with VOUT at 2.0615 V and
+stayed low, and VOUT stayed at 2.052 to 2.068 V after 0.2 us with 12 high
+decisions. The logic bench's cases (bench/logic_tb.sv) give the same
+for the model's three pumps: one PGOOD edge with 67, 45 and 28 high
+decisions in the stuck-low case. The overdrive bench at ss_cold, 15 uA
+driven into VOUT, now gives the over-voltage decision at 2.0607 V and PGOOD's
+fall at 2.078 V, one period later, with no time high above the band.
+
+The margin between the highest regulation peak and the over-voltage trip
+comes from a design run of regulate at ff_cold and ff_hot over 32 mismatch
+samples each (`signoff sim signoff/milbo.toml regulate --corner
+ff_cold,ff_hot --samples 32`, on the netlists of commit 07071d6, 2026-12-25,
+125.8 CPU-minutes in 26.1 minutes with five workers). No sample took a high over-voltage decision
+(over_decisions 0 in all 64). The peak VOUT of each sample's 0.41 us window,
+which carries the regulation comparator's offset and the divider's, is
+listed below.
+
+| Corner | Peak VOUT, mean of the samples | Sigma | Highest sample | Mean VOUT, mean and sigma |
+|---|---|---|---|---|
+| ff_cold | 1.9997 V | 5.1 mV | 2.0100 V | 1.9879 V, 6.4 mV |
+| ff_hot | 2.0047 V | 5.0 mV | 2.0141 V | 1.9893 V, 6.1 mV |
+
+The over-voltage trip is 2.057 V with VREF at 0.6 V, with a sigma at VOUT of
+about 7.2 mV: 6.9 mV from the comparator pair and 2 mV from the divider's
+units. The gap from the mean peak to the trip, 52.3 mV at ff_hot and 57.3 mV
+at ff_cold, is then 5.9 and 6.5 sigma of the two spreads together (8.8 mV).
+Taking the regulation comparator's spread at its computed 6.9 mV in place of
+the 5.0 mV measured (9.8 mV together), the gap is 5.3 sigma at ff_hot. The
+highest sample, 2.0141 V, lies 14 mV under the trip's four-sigma low end of
+2.028 V. One high decision in regulation would still leave PGOOD high; the
+second in a row takes it low.
 
 The comparator covers a regulation comparator that never decides high, and a
 divider fault that lifts the taps. It does not cover a divider fault that
 pulls every tap low (the top resistor open, or a tap shorted to VSS): all
 three comparators then read low and the pump runs open loop. It does not
-cover a VREF between 0.64 V and the reference check's high threshold either:
-every trip scales with VREF, so regulation and PGOOD then sit above the band.
-The datasheet states both as limitations.
+cover a VREF inside the reference check's window but off 0.6 V either: every
+trip scales with VREF, so regulation and PGOOD then sit off the band (section
+6.6). The datasheet states both as limitations.
 
 The third comparator moved other figures in the CI runs of 8843a4a and
 8e017d1 against that of f0581f4, all rows still met. The supply current in regulation at tt
@@ -378,7 +491,51 @@ from the other two taps, not on the extracted netlist, and bench/tap_ramp.sp
 has not yet been rerun with three taps.
 
 Design runs of the overdrive bench (`signoff sim overdrive --corner ss_cold`),
-15 uA driven into VOUT from 50 ns: the over-voltage decision and PGOOD's fall
-at VOUT 2.0607 and 2.0608 V, no time with PGOOD high above the band. With the
+15 uA driven into VOUT from 50 ns, with the first, unqualified design: the
+over-voltage decision and PGOOD's fall at VOUT 2.0607 and 2.0608 V, no time
+with PGOOD high above the band. With the
 tap moved two units low (tests/faults/over_voltage_tap_low.patch, trip near
 2.215 V) PGOOD stayed high above the band for 86 ns.
+
+### 6.6 VREF off 0.6 V inside the reference window
+
+The regulation, power-good and over-voltage taps sit at 29, 30 and 28 of the
+divider's 96 units, so the three trips are 3.310, 3.200 and 3.429 times VREF:
+1.986, 1.920 and 2.057 V at 0.6 V. A VREF inside the reference check's window
+(section 6.3) but off 0.6 V moves all three with it. PGOOD high then means
+VOUT above 3.200 VREF and, from the second high over-voltage decision on,
+below 3.429 VREF. Before mismatch that lies inside 1.88 to 2.12 V only for
+VREF from 1.88/3.200 = 0.5875 V to 2.12/3.429 = 0.6183 V. At four sigma the
+power-good trip lies 27 mV lower (6.7 mV sigma at VOUT) and the over-voltage
+trip 29 mV higher (section 6.5), which narrows the range to
+(1.88 + 0.027)/3.200 = 0.596 V up to (2.12 - 0.029)/3.429 = 0.609 V. The
+datasheet's VREF rule is that range (section 10 of the datasheet).
+
+Design runs of vref_window (bench/milbo_design.toml, the vref_fault deck
+with the step's level and the run's end as parameters) at ff_cold, the
+stress corner, start from the regulation preset with 10 pF and 2 uA at VOUT,
+step VREF from 0.6 V at 0.1 us and end at 2 us (`signoff sim
+bench/milbo_design.toml vref_window --corner ff_cold --at
+vref_step=0.58,0.625,0.64,0.70,0.80,0.95 --at fault_end=2u`, on the netlists
+of commit 07071d6 with the drawn core extracted, 2026-12-25, 48.3
+CPU-minutes). VREF is read at the pin, after the 1 kohm source and the pin's
+sink.
+
+| VREF at the pin | VOUT at 2 us | Highest VOUT | Largest node or capacitor voltage | PGOOD at 2 us | PGOOD high out of band |
+|---|---|---|---|---|---|
+| 0.578 V | 1.9216 V | 2.0012 V | 2.911 V | high | 0 ns |
+| 0.623 V | 2.0695 V | 2.0793 V | 3.002 V | high | 0 ns |
+| 0.638 V | 2.1153 V | 2.1291 V | 3.136 V | high | 543 ns |
+| 0.698 V | 2.3160 V | 2.3261 V | 3.278 V | high | 1782 ns |
+| 0.798 V | 2.6435 V | 2.6539 V | 3.666 V | high | 1516 ns |
+| 0.947 V | 3.1417 V | 3.1505 V | 4.142 V | high | 1156 ns |
+
+VOUT settles at 3.31 VREF as the ratio says, and PGOOD never falls for good
+while the pump holds it there. At 0.638 V VOUT peaks 9 mV above the band on
+the way up and PGOOD stays high through it. At 0.798 and 0.947 V PGOOD falls
+while VOUT climbs through the scaled power-good trip and rises again once it
+is past, so its time out of band is shorter than at 0.698 V. The pump nodes
+pass 3.3 V between 0.70 and 0.80 V of VREF, about 0.70 V on the line between
+the two runs. At 0.58 V VOUT sits 42 mV above the band's bottom and PGOOD is
+true. Only a reference of the macro's own would catch these cases
+(signoff/pending, reference_monitor).
