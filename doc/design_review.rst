@@ -322,11 +322,13 @@ The table lists every finding that held for the plan.
        core_headroom without the step cap, having no latch that decides;
        the model's 30 pF check in its 10 pF bench run with the same fits,
        EN at 0.1 us, and shorter vref_fault, load_step and vdd_ramp runs
-       (failure 73). Open: signoff/pending, ci_cpu.
+       (failure 73); the 30 pF check as a job of its own (F5). Open:
+       signoff/pending, ci_cpu.
      - The CI log's bench total (scripts/signoff_run.sh): 186
-       core-minutes in the CI run of 0042e71, 218 in that of f0581f4, and
+       core-minutes in the CI run of 0042e71, 218 in that of f0581f4,
        279 in that of 8e017d1 on a host that ran the unchanged flow 1.36
-       times slower, 182 to 205 scaled back (README, section 3.5).
+       times slower, and 240 in that of 1eeea52, with the rows vref_open
+       and clock_stop added (README, section 3.5).
    * - E9
      - signoff/milbo_design.toml sat in signoff/ although CI never ran it.
      - low
@@ -343,7 +345,9 @@ The table lists every finding that held for the plan.
        loads the pin with the three comparators (doc/notes.md, section 6.3).
      - vref_open at ss_cold in CI (rows vref_open and vref_open_reset: the
        VREF source released through a switch at 0.1 us from the regulation
-       preset), CI run of CIHASH; design runs at tt, ff_hot and at 15 uA
+       preset): PGOOD high out of band 0 ns, PGOOD low 111 ns and reset
+       1156 ns after the release, in the CI run of 1eeea52; design runs at
+       tt, ff_hot and at 15 uA
        (doc/notes.md, section 6.3); idd_power_down at ff_hot. No planted
        fault guards the sink.
    * - F2
@@ -370,7 +374,8 @@ The table lists every finding that held for the plan.
      - The logic bench's cases over_voltage_once, regulation_stuck_low and
        regulation_stuck_high for three pumps; the planted fault
        over_voltage_first_decision, caught by logic_bench; overdrive_trip and
-       overdrive_pgood at ss_cold, CI run of CIHASH; a design run of the
+       overdrive_pgood at ss_cold (PGOOD's fall at VOUT 2.0734 V, 0 ns high
+       out of band, CI run of 1eeea52); a design run of the
        regulate deck at tt with the regulation input on VSS (one PGOOD fall,
        VOUT 2.052 to 2.068 V); regulate at ff_cold and ff_hot over 32
        samples (no over-voltage decision, highest VOUT 2.0141 V, margin 5.3
@@ -380,8 +385,9 @@ The table lists every finding that held for the plan.
      - low
      - clock_stop runs in CI from the regulation preset.
      - clock_stop at ss_cold in CI (rows clock_stop_detect and
-       clock_stop_pgood), CI run of CIHASH; the planted fault
-       clock_monitor_cap_tenfold, caught by clock_stop_pgood.
+       clock_stop_pgood): detect 102.4 ns, PGOOD high out of band 0 ns, in
+       the CI run of 1eeea52; the planted fault clock_monitor_cap_tenfold,
+       caught by clock_stop_pgood (121.1 ns).
    * - F5
      - CI took 38 minutes on 8 cores; one model job of 1499 s set the wall
        time.
@@ -389,8 +395,10 @@ The table lists every finding that held for the plan.
      - The model's 30 pF check is a job of its own, run through the row's
        c_load (model/model_bench.tcl), so each model job holds the fits and
        one transistor wake-up.
-     - The CI log's wall time, bench CPU and longest job, CI run of CIHASH
-       (README, section 3.5).
+     - The CI run of 1eeea52: the longest job, the 30 pF check at ss_cold,
+       took 1380 s, 9.6 % of the bench CPU. The run took 41.7 minutes on 8
+       cores and 240 core-minutes, past the 200 budget, so signoff/pending
+       keeps ci_cpu open (README, section 3.5; doc/notes.md, failure 85).
    * - F6
      - With CLK stopped at 15 uA and tt, PGOOD stayed high for 94 ns out of
        band before the monitor acted.
@@ -399,7 +407,7 @@ The table lists every finding that held for the plan.
        and its NMOS mirror detect a stopped clock in 56 to 88 ns (doc/notes.md,
        section 6.4), against about 110 ns for VOUT to leave the band at 15 uA
        and 160 ns at 10 uA; the datasheet's load limit at ss_cold is 10 uA.
-     - clock_stop at ss_cold and 10 uA in CI, CI run of CIHASH; design runs
+     - clock_stop at ss_cold and 10 uA in CI, CI run of 1eeea52; design runs
        at tt and ff_hot with 15 uA (PGOOD high out of band 0 ns).
    * - F7
      - The datasheet's VREF rule (0.568 to 0.640 V) came from the regulation
@@ -417,5 +425,7 @@ The table lists every finding that held for the plan.
      - flow/constraint.sdc matches milbo_top; the model bench sets the
        reference window and the clock time-out per corner; the datasheet's
        table lists every plusarg with its value at each corner.
-     - The flow rows in the CI run of CIHASH; the model run from the
-       datasheet's table alone at one corner (README, section 3.3).
+     - The flow rows in the CI run of 1eeea52 (no violation, setup slack
+       5.481 ns, hold slack 0.119 ns); the model run in Icarus from the
+       datasheet's table alone at tt woke in 1.465 us, as the model bench's
+       own run (README, section 3.3).

@@ -16,7 +16,8 @@ branch joins when the power-good comparator reads low or after four
 consecutive requests. A power-on detector, a reference check and a clock
 monitor hold the sequencer in reset and PGOOD low while VDD is below about
 0.8 V, VREF is missing or high, or CLK has stopped, and a third comparator
-stops the pump and takes PGOOD low while VOUT is above 2.057 V.
+stops the pump while VOUT is above 2.057 V and takes PGOOD low from its second
+high decision.
 
 ## 1 Block diagram
 
@@ -51,9 +52,9 @@ The macro has the following pins.
 | VSS   | ground    | 0 V            | ground and substrate                            |
 | CLK   | input     | VDD            | 50 MHz clock, may run while disabled            |
 | EN    | input     | VDD            | enable, asynchronous, active high               |
-| VREF  | input     | 0.6 V          | reference; an open pin reads as missing         |
+| VREF  | input     | 0.596 to 0.609 V | reference, 1.0 to 1.7 uA into the pin; an open pin falls faster than VOUT, and PGOOD falls 111 ns after the release at ss_cold with VOUT in band (datasheet, section 6) |
 | VOUT  | output    | 0 to 2.12 V    | gate rail, 10 pF and 2 uA load                  |
-| PGOOD | output    | VDD            | power good, active high, low while CLK stops or VOUT is over 2.057 V |
+| PGOOD | output    | VDD            | power good, active high; low 102 ns after CLK stops at ss_cold and 10 uA, with VOUT in band, and from the second over-voltage decision (VOUT above 2.057 V) |
 
 ## 3 Results
 
@@ -65,14 +66,15 @@ the top level are hand-written subcircuits of kit devices with estimated
 wiring, and the sequencer is the kit's standard cells. Every binding transistor
 row of the specification is met at its corners, and so are the model, logic,
 flow and project rows. Both configurations end SIGNOFF PASS in the CI run of
-commit 8e017d1 on 2026-12-24. The efficiency stretch rows are missed and gate
-nothing; signoff/pending lists them with the other open items.
+commit 1eeea52 on 2026-12-25. The efficiency stretch rows are missed and gate
+nothing; signoff/pending lists them with the other open items, among them
+the CI's bench CPU, 240 core-minutes against 200 (section 3.5).
 doc/datasheet.md is the macro's datasheet.
 
 ### 3.1 Rows
 
 The figures below come from one CI run, `HOME=$(mktemp -d) CI=true bash
-.ci/run` in a fresh clone of commit 8e017d1 on 2026-12-24, which ran `make
+.ci/run` in a fresh clone of commit 1eeea52 on 2026-12-25, which ran `make
 test`: `signoff run signoff/milbo_core.toml` and `signoff run
 signoff/milbo.toml` both ended SIGNOFF PASS. They are read from the reports
 (build/signoff/NAME/spec/table.md and values.csv) and the run folders. The
@@ -84,39 +86,43 @@ extracted by Magic. Mismatch figures are the range over 8 fixed seeds.
 |---|---|---|---|---|---|---|
 | function_tt, function (1 = done) | at least 1 | 1 | 1 | 1 | 1 | met |
 | wake (us) | at most 6 | 1.366 | 2.886 | 0.905 | 0.805 | met |
-| vout_mean (V) | 1.88 to 2.12 | 1.9762 | 1.9760 | 1.9836 | 1.9797 | met |
-| vout_mean_mismatch, 8 samples (V) | 1.88 to 2.12 | 1.9761 to 2.0032 | 1.9741 to 1.9989 | 1.9795 to 2.0053 | 1.9809 to 2.0073 | met |
-| ripple (mV) | at most 80 | 17.8 | 10.2 | 40.1 | 28.6 | met |
+| vout_mean (V) | 1.88 to 2.12 | 1.9720 | 1.9724 | 1.9738 | 1.9744 | met |
+| vout_mean_mismatch, 8 samples (V) | 1.88 to 2.12 | 1.9777 to 1.9908 | 1.9751 to 1.9923 | 1.9812 to 1.9924 | 1.9845 to 1.9942 | met |
+| ripple (mV) | at most 80 | 17.2 | 10.0 | 22.6 | 29.8 | met |
 | power_down (us) | at most 1.0 | 0.040 | 0.079 | 0.021 | 0.030 | met |
-| idd_regulation (uA) | at most 140 | 103.5 |  |  |  | met |
-| idd_power_down (nA) | at most 500 |  |  |  | 73.3 | met |
-| oxide_stress (V) | at most 3.3 | 3.011 | 2.987 | 3.087 | 2.920 | met at ff_cold, where it is judged |
+| idd_regulation (uA) | at most 140 | 99.3 |  |  |  | met |
+| idd_power_down (nA) | at most 500 |  |  |  | 73.4 | met |
+| oxide_stress (V) | at most 3.3 | 3.011 | 2.988 | 2.988 | 2.921 | met at ff_cold, where it is judged |
 | headroom (V) | at least 2.4 |  | 3.868 |  |  | met |
 | core_headroom, drawn core alone (V) | at least 2.4 | 4.947 | 3.655 | 5.611 | 6.459 | met (milbo_core) |
-| model_wake, 10 pF (%) | at most 15 | 7.28 | 4.82 | 8.79 | 9.87 | met |
-| model_wake_load, 30 pF (%) | at most 15 |  | 6.67 |  | 10.08 | met |
+| model_wake, 10 pF (%) | at most 15 | 7.28 | 4.82 | 8.79 | 9.88 | met |
+| model_wake_load, 30 pF (%) | at most 15 |  | 6.66 |  | 10.09 | met |
 | model_vopen (V) | at least 2.4 |  | 4.159 |  |  | met |
-| well_floor (V) | at least -0.3 | -0.158 | -0.030 | -0.221 | -0.180 | met |
-| load_step, lowest VOUT (V) | at least 1.88 |  | 1.9578 |  |  | met |
+| well_floor (V) | at least -0.3 | -0.158 | -0.029 | -0.221 | -0.181 | met |
+| load_step, lowest VOUT (V) | at least 1.88 |  | 1.9548 |  |  | met |
 | load_step_pgood, PGOOD low (ns) | at most 0 |  | 0 |  |  | met |
 | regulate_pgood, PGOOD low in regulation, 8 samples (ns) | at most 0 | 0 | 0 | 0 | 0 | met |
 | regulate_reset, a protection's reset in regulation, 8 samples (ns) | at most 0 | 0 | 0 | 0 | 0 | met |
 | regulate_over, over-voltage decision high in regulation, 8 samples (ns) | at most 0 | 0 | 0 | 0 | 0 | met |
 | late_vref, PGOOD high out of band (ns) | at most 0 | 0 |  |  |  | met |
 | late_vref_wake, from VREF settled (us) | at most 6 | 1.289 |  |  |  | met |
-| vdd_ramp_release, VDD at reset release (V) | at least 0.59 |  | 0.928 |  |  | met |
+| vdd_ramp_release, VDD at reset release (V) | at least 0.59 |  | 0.927 |  |  | met |
 | vdd_ramp_pgood, PGOOD high out of band (ns) | at most 0 |  | 0 |  |  | met |
-| vdd_ramp_stress (V) | at most 3.3 |  | 1.351 |  |  | met |
-| vref_fault_stress (V) | at most 3.3 |  |  | 2.909 |  | met |
+| vdd_ramp_stress (V) | at most 3.3 |  | 1.349 |  |  | met |
+| vref_fault_stress (V) | at most 3.3 |  |  | 2.911 |  | met |
 | vref_fault_vout (V) | at most 2.3 |  |  | 2.0012 |  | met |
 | vref_fault_pgood, PGOOD high out of band (ns) | at most 0 |  |  | 0 |  | met |
 | overdrive_pgood, PGOOD high out of band (ns) | at most 0 |  | 0 |  |  | met |
-| overdrive_trip, VOUT at PGOOD's fall (V) | at most 2.12 |  | 2.0608 |  |  | met |
+| overdrive_trip, VOUT at PGOOD's fall (V) | at most 2.12 |  | 2.0734 |  |  | met |
+| vref_open, PGOOD high out of band (ns) | at most 0 |  | 0 |  |  | met |
+| vref_open_reset, release to reset (ns) | at most 2000 |  | 1156 |  |  | met |
+| clock_stop_detect, last CLK edge to CLOCK_MISSING (ns) | at most 1000 |  | 102.4 |  |  | met |
+| clock_stop_pgood, PGOOD high out of band (ns) | at most 0 |  | 0 |  |  | met |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 |  |  |  | met |
-| flow_violations, flow_setup (ns), flow_hold (ns) | 0, at least 0, at least 0 | 0, 5.886, 0.126 |  |  |  | met |
+| flow_violations, flow_setup (ns), flow_hold (ns) | 0, at least 0, at least 0 | 0, 5.481, 0.119 |  |  |  | met |
 | wake_fast, stretch (us) | at most 3.0 | 1.366 | 2.886 | 0.905 | 0.805 | met |
-| efficiency, stretch (%) | at least 8 | 3.18 |  |  |  | missed |
-| load_efficiency, stretch, 2 / 5 / 10 / 15 uA (%) | at least 8 | 3.59 / 5.31 / 5.89 / 6.00 |  |  |  | missed |
+| efficiency, stretch (%) | at least 8 | 3.31 |  |  |  | missed |
+| load_efficiency, stretch, 2 / 5 / 10 / 15 uA (%) | at least 8 | 3.61 / 5.36 / 5.84 / 5.97 |  |  |  | missed |
 
 ### 3.2 Benches
 
@@ -124,7 +130,7 @@ The sequence bench enables at 0.1 us from a discharged macro, stops at the
 first high regulation decision with PGOOD high, lets EN fall 1.01 us later,
 and ends 0.2 us after that. It averages VOUT, the ripple and the supply
 current over the microsecond before EN falls. The VOUT peak within 1 us of
-PGOOD is 1.986 / 1.981 / 2.013 / 1.994 V, and the lowest pump node, about 0.15 us after enable, is
+PGOOD is 1.981 / 1.977 / 1.986 / 1.991 V, and the lowest pump node, about 0.15 us after enable, is
 -0.39 / -0.17 / -0.55 / -0.54 V at tt / ss_cold / ff_cold / ff_hot. The n-wells, which follow the
 higher node of each cell, stay higher; the row well_floor holds them above
 -0.3 V (doc/notes.md, section 3.2). The oxide-stress figure is the envelope
@@ -142,13 +148,13 @@ the window's first and last 100 ns differ by less than the ripple.
 
 | Figure over 8 samples | tt | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|
-| Mean over the window (V) | 1.9761 to 2.0032 | 1.9741 to 1.9989 | 1.9795 to 2.0053 | 1.9809 to 2.0073 |
-| Mean of the first 100 ns (V) | 1.9745 to 2.0015 | 1.9756 to 1.9981 | 1.9752 to 2.0049 | 1.9751 to 2.0050 |
-| Mean of the last 100 ns (V) | 1.9749 to 2.0045 | 1.9734 to 1.9996 | 1.9810 to 2.0074 | 1.9801 to 2.0089 |
-| Last less first 100 ns (mV) | -3.9 to 3.0 | -2.3 to 2.7 | -5.9 to 5.8 | -12.6 to 5.0 |
-| Ripple, peak to peak (mV) | 14.5 to 18.1 | 7.4 to 10.3 | 19.4 to 24.4 | 25.7 to 33.0 |
-| First high regulation decision (us into the run) | 0.007 to 0.047 | 0.008 to 0.089 | 0.006 to 0.026 | 0.007 to 0.027 |
-| Supply current (uA) | 86.2 to 103.8 | 97.4 to 121.3 | 90.3 to 112.2 | 97.0 to 117.4 |
+| Mean over the window (V) | 1.9777 to 1.9908 | 1.9751 to 1.9923 | 1.9812 to 1.9924 | 1.9845 to 1.9942 |
+| Mean of the first 100 ns (V) | 1.9779 to 1.9906 | 1.9756 to 1.9945 | 1.9798 to 1.9941 | 1.9811 to 1.9988 |
+| Mean of the last 100 ns (V) | 1.9766 to 1.9902 | 1.9752 to 1.9921 | 1.9799 to 1.9954 | 1.9860 to 1.9904 |
+| Last less first 100 ns (mV) | -1.6 to 0.7 | -2.4 to 2.5 | -6.1 to 1.4 | -12.6 to 9.0 |
+| Ripple, peak to peak (mV) | 14.5 to 18.3 | 7.8 to 12.1 | 19.7 to 23.9 | 27.0 to 30.5 |
+| First high regulation decision (us into the run) | 0.007 to 0.027 | 0.008 to 0.088 | 0.006 to 0.026 | 0.007 to 0.027 |
+| Supply current (uA) | 87.7 to 103.9 | 104.5 to 122.0 | 90.8 to 108.0 | 98.4 to 118.1 |
 
 The load_efficiency row runs the same bench at tt with 2, 5, 10 and 15 uA.
 Once the boost rule is armed, a load beyond the regulation branch's reach
@@ -157,15 +163,15 @@ the regulation trip up to 15 uA.
 
 | Load | Mean VOUT | First 100 ns | Last 100 ns | Ripple | Supply current | Efficiency |
 |---|---|---|---|---|---|---|
-| 2 uA | 1.9886 V | 1.9882 V | 1.9882 V | 14.5 mV | 92.3 uA | 3.59 % |
-| 5 uA | 1.9849 V | 1.9847 V | 1.9858 V | 16.3 mV | 155.9 uA | 5.31 % |
-| 10 uA | 1.9861 V | 1.9881 V | 1.9911 V | 42.0 mV | 281.1 uA | 5.89 % |
-| 15 uA | 1.9729 V | 1.9732 V | 1.9750 V | 40.3 mV | 411.3 uA | 6.00 % |
+| 2 uA | 1.9854 V | 1.9874 V | 1.9858 V | 15.8 mV | 91.6 uA | 3.61 % |
+| 5 uA | 1.9818 V | 1.9828 V | 1.9816 V | 16.1 mV | 153.9 uA | 5.36 % |
+| 10 uA | 1.9793 V | 1.9763 V | 1.9747 V | 39.3 mV | 282.5 uA | 5.84 % |
+| 15 uA | 1.9729 V | 1.9732 V | 1.9750 V | 40.3 mV | 413.0 uA | 5.97 % |
 
 The load_step bench starts from the same preset at ss_cold, the weakest
 pump, steps the load from 2 to 10 uA at 0.2 us and back to 2 uA at 1.2 us,
-and ends at 1.7 us. VOUT stays at or above 1.9578 V, averages 1.9737 V
-at 10 uA and peaks at 1.9908 V after the step back; PGOOD never falls.
+and ends at 1.7 us. VOUT stays at or above 1.9548 V, averages 1.9708 V
+at 10 uA and peaks at 1.9875 V after the step back; PGOOD never falls.
 
 The protection benches run the whole macro. late_vref at tt raises EN at
 0.1 us with VREF at 0 V and ramps VREF to 0.6 V over 1.1 to 1.2 us; VREF is
@@ -176,8 +182,18 @@ to VDD and ends at 2.1 us; reset counts as released at the last rise of the
 reset gate's output through half of VDD. vref_fault at ff_cold starts from the
 regulate preset, steps VREF from 0.6 V to VDD at 0.1 us and ends at 0.45 us.
 overdrive at ss_cold starts from the same preset, drives 15 uA into VOUT from
-50 ns and ends at 0.35 us, with VOUT near 2.174 V; the
-over-voltage decision first stands high at VOUT 2.0607 V.
+50 ns and ends at 0.35 us, with VOUT near 2.169 V; the
+over-voltage decision first stands high at VOUT 2.0562 V, and PGOOD falls
+on the second, at 2.0734 V. vref_open at ss_cold, the weakest pin sink,
+starts from the regulate preset and releases the VREF source through a
+thick-oxide NMOS at 0.1 us: PGOOD falls 111 ns later, VOUT is at least
+1.848 V until reset, and reset follows 1156 ns after the release.
+clock_stop at ss_cold, the monitor's slowest corner, starts from the same
+preset with 10 uA at VOUT, the heaviest load the datasheet allows there,
+and stops CLK low at the pin from 0.2 to 0.45 us: PGOOD falls 102.4 ns
+after the last edge, with VOUT at 1.909 V, and is high again 521 ns after
+the clock returns; the lowest VOUT, 1.799 V, comes while reset holds the
+pump.
 PGOOD counts as high above half of the supply of the moment, and VOUT as out
 of band outside 1.88 to 2.12 V.
 
@@ -204,8 +220,8 @@ from 0.5 us of running free into the divider from a preset state, Rout from
 branch's pumping capacitance that its own nodes take from VOUT while it runs,
 from a run with both branches charging. It then runs the model's wake-up
 with the real sequencer, and the transistors' wake-up in its own run of the
-macro, at 10 pF at every corner and, with the same fits in the same bench
-run, at 30 pF at ss_cold and ff_hot.
+macro, at 10 pF at every corner and, in a job of its own that fits the core
+again, at 30 pF at ss_cold and ff_hot.
 
 | Figure | tt | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|
@@ -222,14 +238,19 @@ run, at 30 pF at ss_cold and ff_hot.
 | EN rising to the sequencer reset release (ns) | 72.5 | 128.5 | 52.6 | 44.2 |
 | Model wake-up at 10 pF (us) | 1.465 | 3.025 | 0.985 | 0.885 |
 | Transistor wake-up at 10 pF (us) | 1.366 | 2.886 | 0.905 | 0.805 |
-| Model against transistors at 10 pF (%) | 7.28 | 4.82 | 8.79 | 9.87 |
+| Model against transistors at 10 pF (%) | 7.28 | 4.82 | 8.79 | 9.88 |
 | Model wake-up at 30 pF (us) |  | 4.785 |  | 1.305 |
 | Transistor wake-up at 30 pF (us) |  | 4.486 |  | 1.185 |
-| Model against transistors at 30 pF (%) |  | 6.67 |  | 10.08 |
+| Model against transistors at 30 pF (%) |  | 6.66 |  | 10.09 |
 
 With VREF at 1.2 V, above the reference window, the model holds the
 sequencer in reset, and its output after 5 us is 0.00 / 0.00 / 0.00 / 0.00 V at tt /
 ss_cold / ff_cold / ff_hot (vout_vref_high_v).
+
+The datasheet's plusarg table (section 11) holds the values of this run to
+four digits. The model run from that table alone, compiled with iverilog
+and run with vvp at tt outside the sign-off, with 10 pF and 2 uA, woke in
+1.465 us, as in the model bench's own run.
 
 ### 3.4 Layout and planted faults
 
@@ -250,44 +271,49 @@ that signoff applies to a copy.
 | pgood_three_decisions.patch | power good after three decisions | logic_bench |
 | cell_well_on_input.patch | every transfer cell's n-well tied to its input node | headroom |
 | reference_check_unconnected.patch | the reset gate's reference-check input tied to the power-on output | vref_fault_stress (pump nodes at 3.60 V, VOUT at 2.57 V within 0.35 us of the step) |
-| over_voltage_tap_low.patch | the over-voltage tap two units low on the divider, 26/96 | overdrive_pgood (PGOOD high with VOUT above the band for 86 ns) |
+| over_voltage_tap_low.patch | the over-voltage tap two units low on the divider, 26/96 | overdrive_pgood (PGOOD high with VOUT above the band for 78.9 ns) |
+| over_voltage_first_decision.patch | PGOOD falls on the first high over-voltage decision, without the flag | logic_bench (9 failures) |
+| clock_monitor_cap_tenfold.patch | the clock monitor's ramp_high capacitor about ten times too large | clock_stop_pgood (PGOOD high with VOUT out of band for 121.1 ns) |
 | pump_units_5um.patch | the active pumping units drawn 5 um a side instead of 15 um | model_vopen (the regulation branch's free-run asymptote is -0.75 V; the bench prints its free-run figures and ends) |
 
 ### 3.5 CPU
 
-That CI run took 66 minutes on 8 cores; `signoff run` took 128 s
-for the core and 3734 s for the macro. Each ngspice run is one thread, so
-a bench run's wall time is also its CPU time. scripts/signoff_run.sh prints
-each run folder's seconds and the total: 279 core-minutes of bench CPU,
-past the 200 that a two-core machine's 120-minute limit allows with the tests
-and builds. The host's speed varied between runs: the flow, whose inputs did
-not change, took 83 s against 61 s in the CI run of f0581f4, and the
-model's fitting runs of the pump core took 1.53 times their seconds in
-that run on average. Scaled by the flow's ratio (1.36) the total would be
-about 205 core-minutes at the speed of the run of f0581f4, and by the fitting
-runs' ratio about 182 (218 core-minutes were measured there). The limit is
-not shown met, and signoff/pending keeps it open (ci_cpu). The benches'
-seconds follow.
+That CI run took 41.7 minutes on 8 cores; `signoff run` took 118 s for the
+core and 2278 s for the macro, of which the rows took 2167 s and the planted
+faults 110 s. Each ngspice run is one thread, so a bench run's wall time is
+also its CPU time. scripts/signoff_run.sh prints each run folder's seconds,
+the total and the longest run: 240 core-minutes of bench CPU, past the 200
+that a two-core machine's 120-minute limit allows with the tests and builds,
+and the longest run, the model's 30 pF check at ss_cold, 1380 s, 9.6 % of
+the total, within an eighth. In that run the jobs started in the order of
+the rows, so
+the model's jobs start about 13 minutes into the macro's run and that check
+ends last. The flow, whose inputs did not change, took 66 s against 61 s in
+the CI run of f0581f4, so this host ran at about the speed of that run's
+(218 core-minutes). The limit is not met, and signoff/pending keeps it open
+(ci_cpu). The benches' seconds follow.
 
 | Bench | Runs | CPU seconds a run | CPU seconds in all |
 |---|---|---|---|
-| sequence | 4 | ff_cold 650, ff_hot 578, ss_cold 1253, tt 678 | 3159 |
-| regulate | 36 | tt samples 96 to 109, ss_cold samples 117 to 148, ff_cold samples 126 to 139, ff_hot samples 124 to 163, tt loads 121 to 170 | 4646 |
-| model | 4 | ff_cold 753, ff_hot 1143, ss_cold 2707, tt 962 | 5565 |
-| load_step | 1 | ss_cold 542 | 542 |
-| pump_load | 1 | ss_cold 171 | 171 |
-| powerdown | 1 | ff_hot 95 | 95 |
-| late_vref | 1 | tt 809 | 809 |
-| vdd_ramp | 1 | ss_cold 491 | 491 |
-| vref_fault | 1 | ff_cold 141 | 141 |
-| overdrive | 1 | ss_cold 108 | 108 |
-| core_headroom | 4 | ff_cold 113, ff_hot 109, ss_cold 117, tt 104 | 443 |
-| flow | 1 | tt 83 | 83 |
+| sequence | 4 | ff_cold 602, ff_hot 560, ss_cold 1058, tt 635 | 2855 |
+| regulate | 36 | tt samples 97 to 118, ss_cold samples 111 to 136, ff_cold samples 93 to 121, ff_hot samples 92 to 114, tt loads 89 to 106 | 3902 |
+| model | 6 | ff_cold 537, ff_hot 435, ss_cold 1028, tt 654; 30 pF: ff_hot 583, ss_cold 1380 | 4617 |
+| load_step | 1 | ss_cold 370 | 370 |
+| pump_load | 1 | ss_cold 120 | 120 |
+| powerdown | 1 | ff_hot 62 | 62 |
+| late_vref | 1 | tt 551 | 551 |
+| vdd_ramp | 1 | ss_cold 369 | 369 |
+| vref_fault | 1 | ff_cold 148 | 148 |
+| vref_open | 1 | ss_cold 255 | 255 |
+| overdrive | 1 | ss_cold 69 | 69 |
+| clock_stop | 1 | ss_cold 208 | 208 |
+| core_headroom | 4 | ff_cold 101, ff_hot 103, ss_cold 99, tt 107 | 410 |
+| flow | 1 | tt 66 | 66 |
 | logic | 1 | tt 5 | 5 |
-| planted faults | 6 | cell_well_on_input_headroom 148, header_gate_on_enable 77, over_voltage_tap_low 85, pgood_three_decisions 4, pump_units_5um_model_vopen 47, reference_check_unconnected 158 | 519 |
-| all | 63 | | 16777 |
+| planted faults | 8 | cell_well_on_input_headroom 103, clock_monitor_cap_tenfold 78, header_gate_on_enable 52, over_voltage_first_decision 3, over_voltage_tap_low 56, pgood_three_decisions 2, pump_units_5um_model_vopen 32, reference_check_unconnected 105 | 431 |
+| all | 69 | | 14438 |
 
-doc/notes.md, failures 54 to 67 and 73, records the levers taken and those
+doc/notes.md, failures 54 to 67, 73, 83 and 85, records the levers taken and those
 measured and not adopted.
 
 ### 3.6 Design benches
@@ -321,9 +347,10 @@ bench/reference_check.sp, bench/clock_monitor.sp), run at the four corners and
 the crossings through `signoff sim bench/milbo_design.toml`, and
 bench/flop_supply.sp gives the sequencer flip-flop's lowest working supply,
 0.59 V at ss_cold. doc/notes.md, section 6, holds their figures. The design
-bench clock_stop at tt stops CLK low for 0.5 us in regulation: PGOOD fell
-214 ns after the last edge and rose again 116 ns after CLK returned, with
-VOUT at least 1.922 V and PGOOD never high out of band.
+bench vref_window runs the vref_fault deck with VREF stepped to levels inside
+the reference window, at ff_cold (doc/notes.md, section 6.6), and regulate
+was run over 32 mismatch samples at ff_cold and ff_hot for the over-voltage
+margin (doc/notes.md, section 6.5).
 
 doc/transfer_tt.png, drawn by scripts/plot_transfer.gp (`make plots`) from
 the transfer table of the CI run's sequence at tt, shows a regulation-branch
@@ -341,7 +368,7 @@ Icarus, Magic, netgen, KLayout and the sign-off command installed):
 | Command | What it does |
 |---|---|
 | `make sequence` | builds the sequencer netlist and the core's layout and runs the sequence bench at typical, printing its figures (about 11 minutes of one core) |
-| `make test` | runs the project's own tests, builds everything and runs `signoff run` on signoff/milbo_core.toml and signoff/milbo.toml whole (about 66 minutes on 8 cores in the CI run of 8e017d1) |
+| `make test` | runs the project's own tests, builds everything and runs `signoff run` on signoff/milbo_core.toml and signoff/milbo.toml whole (about 42 minutes on 8 cores in the CI run of 1eeea52) |
 
 `make bench BENCH=powerdown CORNER=ff_hot` runs any bench at one corner
 (model and logic among them), `make flow` runs the OpenROAD flow on the

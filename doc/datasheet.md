@@ -25,11 +25,11 @@ no over-voltage flag set.
 - 2.0 V nominal output, 1.88 to 2.12 V untrimmed over process, supply,
   temperature and mismatch
 - Wake-up from a discharged output in 0.81 to 2.89 us
-- Ripple at most 40 mV peak to peak at the specified load, 33 mV over
+- Ripple at most 30 mV peak to peak at the specified load, 31 mV over
   mismatch
-- 104 uA supply current in regulation at tt, 73 nA disabled at ff_hot with
+- 99 uA supply current in regulation at tt, 73 nA disabled at ff_hot with
   the clock running
-- Holds the regulation trip up to 15 uA at tt, and VOUT at or above 1.958 V
+- Holds the regulation trip up to 15 uA at tt, and VOUT at or above 1.955 V
   through a 2 to 10 uA step at ss_cold
 - Output discharged below 100 mV within 0.08 us of disable
 - No node or pumping capacitor above 3.3 V, with VREF stepped to VDD as well
@@ -151,12 +151,18 @@ from the last edge at the CLK pin.
 
 The sequencer's flip-flop works down to 0.59 V at ss_cold, so the power-on
 trip clears it by 130 mV or more. The clock monitor never trips on a running
-clock of 50 % duty above 9 MHz, and draws 0.33 uA at tt.
+clock of 50 % duty above 9 MHz, and draws 0.33 uA at tt. With CLK stopped in
+regulation PGOOD fell 82 ns after the last edge at tt and ff_hot with 15 uA
+at VOUT, and 102 ns after it at ss_cold with 10 uA, with VOUT at 1.909 V or
+above, before VOUT left the band (design runs of bench/clock_stop.sp,
+doc/notes.md, section 6.4). The load limits of section 7 are those at which
+the monitor acts first.
 
 An open VREF pin falls faster than VOUT can follow at 15 uA, so the over-voltage
-comparator catches it before the presence threshold does. PGOOD falls 42 to
-83 ns after the pin is released at 2 uA, with VOUT at 1.972 V or above, and
-122 ns after it at 15 uA and tt, with VOUT at 1.905 V. The presence threshold
+comparator catches it before the presence threshold does. In design runs of
+bench/vref_open.sp (doc/notes.md, section 6.3) PGOOD fell 42 to 83 ns after
+the pin was released at 2 uA, with VOUT at 1.972 V or above, and 122 ns after
+it at 15 uA and tt, with VOUT at 1.905 V. The presence threshold
 then resets the sequencer 0.53 to 1.16 us after the release. The pin current
 drops VREF by 1.0 to 1.7 mV across a 1 kohm source, which lowers VOUT by 3.4
 to 5.6 mV.
@@ -175,10 +181,10 @@ decides high therefore leaves VOUT near 2.06 V, in the band, with PGOOD low
 as a flagged fault after one edge, until EN is cycled. A VOUT driven above
 the band from outside reads as not good.
 
-The protections' rows are run on the whole macro in CI and listed below,
-with their figures in the CI run of section 8.
-
-@PROTECTION_ROWS@
+The protections' rows run on the whole macro in CI: regulate_reset and
+regulate_over at every corner and sample, late_vref, vdd_ramp, vref_fault,
+vref_open, overdrive and clock_stop at the corners named in section 8, which
+gives their figures.
 
 ## 7 Operating conditions
 
@@ -214,7 +220,7 @@ limit and the figure at each corner, under the conditions of section 7. The
 view column says what was simulated. Extracted means the whole macro on
 transistors with the drawn pump core extracted and the other blocks as
 schematics with estimated wiring, as the sign-off report marks "schematic".
-Every figure comes from the CI run of commit 8e017d1 on 2026-12-24 (`signoff run
+Every figure comes from the CI run of commit 1eeea52 on 2026-12-25 (`signoff run
 signoff/milbo_core.toml` and `signoff run signoff/milbo.toml` in a fresh
 clone, both SIGNOFF PASS). Mismatch figures are the range over 8 fixed seeds.
 
@@ -222,64 +228,68 @@ clone, both SIGNOFF PASS). Mismatch figures are the range over 8 fixed seeds.
 |---|---|---|---|---|---|---|
 | function_tt, function (1 = done) | at least 1 | 1 | 1 | 1 | 1 | extracted |
 | wake (us) | at most 6 | 1.366 | 2.886 | 0.905 | 0.805 | extracted |
-| vout_mean (V) | 1.88 to 2.12 | 1.9762 | 1.9760 | 1.9836 | 1.9797 | extracted |
-| vout_mean_mismatch, 8 samples (V) | 1.88 to 2.12 | 1.9761 to 2.0032 | 1.9741 to 1.9989 | 1.9795 to 2.0053 | 1.9809 to 2.0073 | extracted |
-| ripple (mV) | at most 80 | 17.8 | 10.2 | 40.1 | 28.6 | extracted |
+| vout_mean (V) | 1.88 to 2.12 | 1.9720 | 1.9724 | 1.9738 | 1.9744 | extracted |
+| vout_mean_mismatch, 8 samples (V) | 1.88 to 2.12 | 1.9777 to 1.9908 | 1.9751 to 1.9923 | 1.9812 to 1.9924 | 1.9845 to 1.9942 | extracted |
+| ripple (mV) | at most 80 | 17.2 | 10.0 | 22.6 | 29.8 | extracted |
 | power_down (us) | at most 1.0 | 0.040 | 0.079 | 0.021 | 0.030 | extracted |
-| idd_regulation (uA) | at most 140 | 103.5 |  |  |  | extracted |
-| idd_power_down (nA) | at most 500 |  |  |  | 73.3 | extracted |
-| oxide_stress (V) | at most 3.3 | 3.011 | 2.987 | 3.087 | 2.920 | extracted, judged at ff_cold |
+| idd_regulation (uA) | at most 140 | 99.3 |  |  |  | extracted |
+| idd_power_down (nA) | at most 500 |  |  |  | 73.4 | extracted |
+| oxide_stress (V) | at most 3.3 | 3.011 | 2.988 | 2.988 | 2.921 | extracted, judged at ff_cold |
 | headroom (V) | at least 2.4 |  | 3.868 |  |  | extracted |
 | core_headroom, drawn core alone (V) | at least 2.4 | 4.947 | 3.655 | 5.611 | 6.459 | extracted core alone |
-| model_wake, 10 pF (%) | at most 15 | 7.28 | 4.82 | 8.79 | 9.87 | model and extracted |
-| model_wake_load, 30 pF (%) | at most 15 |  | 6.67 |  | 10.08 | model and extracted |
+| model_wake, 10 pF (%) | at most 15 | 7.28 | 4.82 | 8.79 | 9.88 | model and extracted |
+| model_wake_load, 30 pF (%) | at most 15 |  | 6.66 |  | 10.09 | model and extracted |
 | model_vopen (V) | at least 2.4 |  | 4.159 |  |  | model fit of the extracted core |
-| well_floor (V) | at least -0.3 | -0.158 | -0.030 | -0.221 | -0.180 | extracted |
-| load_step, lowest VOUT (V) | at least 1.88 |  | 1.9578 |  |  | extracted |
+| well_floor (V) | at least -0.3 | -0.158 | -0.029 | -0.221 | -0.181 | extracted |
+| load_step, lowest VOUT (V) | at least 1.88 |  | 1.9548 |  |  | extracted |
 | load_step_pgood, PGOOD low (ns) | at most 0 |  | 0 |  |  | extracted |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 |  |  |  | model with the sequencer RTL; RTL and kit-cell netlist |
-| flow_violations, flow_setup (ns), flow_hold (ns) | 0, at least 0, at least 0 | 0, 5.886, 0.126 |  |  |  | flow, slow and fast Liberty |
+| flow_violations, flow_setup (ns), flow_hold (ns) | 0, at least 0, at least 0 | 0, 5.481, 0.119 |  |  |  | flow, slow and fast Liberty |
 | wake_fast, stretch (us) | at most 3.0 | 1.366 | 2.886 | 0.905 | 0.805 | extracted, met |
-| efficiency, stretch (%) | at least 8 | 3.18 |  |  |  | extracted, missed |
-| load_efficiency, stretch, 2 / 5 / 10 / 15 uA (%) | at least 8 | 3.59 / 5.31 / 5.89 / 6.00 |  |  |  | extracted, missed |
+| efficiency, stretch (%) | at least 8 | 3.31 |  |  |  | extracted, missed |
+| load_efficiency, stretch, 2 / 5 / 10 / 15 uA (%) | at least 8 | 3.61 / 5.36 / 5.84 / 5.97 |  |  |  | extracted, missed |
 | regulate_pgood, PGOOD low in regulation, 8 samples (ns) | at most 0 | 0 | 0 | 0 | 0 | extracted |
 | regulate_reset, a protection's reset in regulation, 8 samples (ns) | at most 0 | 0 | 0 | 0 | 0 | extracted |
 | regulate_over, over-voltage decision high in regulation, 8 samples (ns) | at most 0 | 0 | 0 | 0 | 0 | extracted |
 | late_vref, PGOOD high out of band (ns) | at most 0 | 0 |  |  |  | extracted |
 | late_vref_wake, from VREF settled (us) | at most 6 | 1.289 |  |  |  | extracted |
-| vdd_ramp_release, VDD at reset release (V) | at least 0.59 |  | 0.928 |  |  | extracted |
+| vdd_ramp_release, VDD at reset release (V) | at least 0.59 |  | 0.927 |  |  | extracted |
 | vdd_ramp_pgood, PGOOD high out of band (ns) | at most 0 |  | 0 |  |  | extracted |
-| vdd_ramp_stress (V) | at most 3.3 |  | 1.351 |  |  | extracted |
-| vref_fault_stress (V) | at most 3.3 |  |  | 2.909 |  | extracted |
+| vdd_ramp_stress (V) | at most 3.3 |  | 1.349 |  |  | extracted |
+| vref_fault_stress (V) | at most 3.3 |  |  | 2.911 |  | extracted |
 | vref_fault_vout (V) | at most 2.3 |  |  | 2.0012 |  | extracted |
 | vref_fault_pgood, PGOOD high out of band (ns) | at most 0 |  |  | 0 |  | extracted |
 | overdrive_pgood, PGOOD high out of band (ns) | at most 0 |  | 0 |  |  | extracted |
-| overdrive_trip, VOUT at PGOOD's fall (V) | at most 2.12 |  | 2.0608 |  |  | extracted |
+| overdrive_trip, VOUT at PGOOD's fall (V) | at most 2.12 |  | 2.0734 |  |  | extracted |
+| vref_open, PGOOD high out of band (ns) | at most 0 |  | 0 |  |  | extracted |
+| vref_open_reset, release to reset (ns) | at most 2000 |  | 1156 |  |  | extracted |
+| clock_stop_detect, last CLK edge to CLOCK_MISSING (ns) | at most 1000 |  | 102.4 |  |  | extracted |
+| clock_stop_pgood, PGOOD high out of band (ns) | at most 0 |  | 0 |  |  | extracted |
 
 In regulation from a preset state (regulate bench), the 8 mismatch seeds at
 each corner give the figures below.
 
 | Figure over 8 samples | tt | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|
-| Mean over the window (V) | 1.9761 to 2.0032 | 1.9741 to 1.9989 | 1.9795 to 2.0053 | 1.9809 to 2.0073 |
-| Mean of the first 100 ns (V) | 1.9745 to 2.0015 | 1.9756 to 1.9981 | 1.9752 to 2.0049 | 1.9751 to 2.0050 |
-| Mean of the last 100 ns (V) | 1.9749 to 2.0045 | 1.9734 to 1.9996 | 1.9810 to 2.0074 | 1.9801 to 2.0089 |
-| Last less first 100 ns (mV) | -3.9 to 3.0 | -2.3 to 2.7 | -5.9 to 5.8 | -12.6 to 5.0 |
-| Ripple, peak to peak (mV) | 14.5 to 18.1 | 7.4 to 10.3 | 19.4 to 24.4 | 25.7 to 33.0 |
-| First high regulation decision (us into the run) | 0.007 to 0.047 | 0.008 to 0.089 | 0.006 to 0.026 | 0.007 to 0.027 |
-| Supply current (uA) | 86.2 to 103.8 | 97.4 to 121.3 | 90.3 to 112.2 | 97.0 to 117.4 |
+| Mean over the window (V) | 1.9777 to 1.9908 | 1.9751 to 1.9923 | 1.9812 to 1.9924 | 1.9845 to 1.9942 |
+| Mean of the first 100 ns (V) | 1.9779 to 1.9906 | 1.9756 to 1.9945 | 1.9798 to 1.9941 | 1.9811 to 1.9988 |
+| Mean of the last 100 ns (V) | 1.9766 to 1.9902 | 1.9752 to 1.9921 | 1.9799 to 1.9954 | 1.9860 to 1.9904 |
+| Last less first 100 ns (mV) | -1.6 to 0.7 | -2.4 to 2.5 | -6.1 to 1.4 | -12.6 to 9.0 |
+| Ripple, peak to peak (mV) | 14.5 to 18.3 | 7.8 to 12.1 | 19.7 to 23.9 | 27.0 to 30.5 |
+| First high regulation decision (us into the run) | 0.007 to 0.027 | 0.008 to 0.088 | 0.006 to 0.026 | 0.007 to 0.027 |
+| Supply current (uA) | 87.7 to 103.9 | 104.5 to 122.0 | 90.8 to 108.0 | 98.4 to 118.1 |
 
 At tt the regulate bench gives the following figures against load.
 
 | Load | Mean VOUT | First 100 ns | Last 100 ns | Ripple | Supply current | Efficiency |
 |---|---|---|---|---|---|---|
-| 2 uA | 1.9886 V | 1.9882 V | 1.9882 V | 14.5 mV | 92.3 uA | 3.59 % |
-| 5 uA | 1.9849 V | 1.9847 V | 1.9858 V | 16.3 mV | 155.9 uA | 5.31 % |
-| 10 uA | 1.9861 V | 1.9881 V | 1.9911 V | 42.0 mV | 281.1 uA | 5.89 % |
-| 15 uA | 1.9729 V | 1.9732 V | 1.9750 V | 40.3 mV | 411.3 uA | 6.00 % |
+| 2 uA | 1.9854 V | 1.9874 V | 1.9858 V | 15.8 mV | 91.6 uA | 3.61 % |
+| 5 uA | 1.9818 V | 1.9828 V | 1.9816 V | 16.1 mV | 153.9 uA | 5.36 % |
+| 10 uA | 1.9793 V | 1.9763 V | 1.9747 V | 39.3 mV | 282.5 uA | 5.84 % |
+| 15 uA | 1.9729 V | 1.9732 V | 1.9750 V | 40.3 mV | 413.0 uA | 5.97 % |
 
 A load step from 2 to 10 uA and back at ss_cold (load_step bench) keeps VOUT
-at or above 1.9578 V and PGOOD high; VOUT averages 1.9737 V at 10 uA.
+at or above 1.9548 V and PGOOD high; VOUT averages 1.9708 V at 10 uA.
 
 The model's parameters follow, fitted by the model bench to the extracted
 core at each corner. Vopen is the asymptote of each branch running free into
@@ -303,10 +313,10 @@ branches charging together.
 | EN rising to the sequencer reset release (ns) | 72.5 | 128.5 | 52.6 | 44.2 |
 | Model wake-up at 10 pF (us) | 1.465 | 3.025 | 0.985 | 0.885 |
 | Transistor wake-up at 10 pF (us) | 1.366 | 2.886 | 0.905 | 0.805 |
-| Model against transistors at 10 pF (%) | 7.28 | 4.82 | 8.79 | 9.87 |
+| Model against transistors at 10 pF (%) | 7.28 | 4.82 | 8.79 | 9.88 |
 | Model wake-up at 30 pF (us) |  | 4.785 |  | 1.305 |
 | Transistor wake-up at 30 pF (us) |  | 4.486 |  | 1.185 |
-| Model against transistors at 30 pF (%) |  | 6.67 |  | 10.08 |
+| Model against transistors at 30 pF (%) |  | 6.66 |  | 10.09 |
 
 The model wakes later than the transistors, by at most 10.1 % at
 10 pF and at 30 pF. It does not model the ripple within a period, the supply
@@ -418,7 +428,27 @@ The model's wake-up testbench (model/milbo_wake_tb.sv) also requires
 seconds. The values that the model bench gave at each corner in the CI run
 of section 8 follow; the model runs from this table alone.
 
-@PLUSARG_TABLE@
+| Plusarg | tt | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|
+| +milbo_vopen_reg | 6.177 | 4.159 | 7.28 | 8.261 |
+| +milbo_rout_reg | 3.515e+05 | 4.387e+05 | 2.931e+05 | 2.911e+05 |
+| +milbo_vopen_boost | 6.355 | 4.498 | 7.422 | 8.371 |
+| +milbo_rout_boost | 1.353e+05 | 2.021e+05 | 9.671e+04 | 1.055e+05 |
+| +milbo_c_pump_reg | 2.412e-12 | 2.1e-12 | 2.576e-12 | 2.33e-12 |
+| +milbo_c_pump_boost | 1.206e-11 | 1.05e-11 | 1.288e-11 | 1.165e-11 |
+| +milbo_c_out | 1.02e-11 | 9.183e-12 | 1.121e-11 | 1.121e-11 |
+| +milbo_r_divider | 3.967e+06 | 5.515e+06 | 3.314e+06 | 2.482e+06 |
+| +milbo_ratio_reg | 0.302083 | 0.302083 | 0.302083 | 0.302083 |
+| +milbo_ratio_pg | 0.3125 | 0.3125 | 0.3125 | 0.3125 |
+| +milbo_ratio_ov | 0.291667 | 0.291667 | 0.291667 | 0.291667 |
+| +milbo_r_discharge | 1504 | 3200 | 749.4 | 991.6 |
+| +milbo_t_reset | 7.251e-08 | 1.285e-07 | 5.264e-08 | 4.419e-08 |
+| +milbo_vref_present | 0.346 | 0.307 | 0.384 | 0.389 |
+| +milbo_vref_high | 0.876 | 0.74 | 0.981 | 1.061 |
+| +milbo_t_clock_missing | 7.86e-08 | 8.84e-08 | 5.71e-08 | 8.76e-08 |
+
+The model, run from this table alone at tt with 10 pF and 2 uA, wakes in
+1.465 us, as in the model bench's own run (README, section 3.3).
 
 The model integrates
 (C_out + C_load + on_reg C_pump_reg + on_boost C_pump_boost) dVOUT/dt = i_reg + i_boost - I_load - VOUT/R_divider - DIS VOUT/R_discharge,

@@ -92,6 +92,7 @@ models, by hand or through `signoff sim`, made while designing.
 | 82 | tests/faults | pgood_three_decisions.patch applied only with fuzz 2 and reference_check_unconnected.patch with fuzz 1 after the PGOOD change | The power-good block and the comment of the PGOOD gate changed under their context | Context refreshed; both apply with no fuzz and the three-decision fault is still caught |
 | 83 | model/model_bench.tcl | In the CI run of 189f9c0 the model bench at ss_cold ran 1499 s as one job against 9112 s of bench CPU in all, so it set the wall time of the sign-off run | Failure 73 joined the 30 pF check to the 10 pF run to save the second fit | The 30 pF check is a job of its own (the row model_wake_load sets c_load = 30p) and fits again; at ff_hot the two jobs took 330 and 398 CPU-s, the fits 136 s of each (`signoff sim model --corner ff_hot`, same figures as the CI run of 8e017d1) |
 | 84 | model/model_bench.tcl | The model took the reference window and the clock time-out of tt at every corner | One set of plusargs was written when the protections were added | The bench holds them for each corner from the design benches and prints them with the fits |
+| 85 | benches | The CI run of 1eeea52 took 240 core-minutes of bench CPU and 41.7 minutes on 8 cores, against 200 and about 30 | The rows added since the CI run of 8e017d1 cost 541 s (vref_open 255 s, clock_stop 208 s, the clock monitor's planted fault 78 s), and the 30 pF jobs at ss_cold and ff_hot fit the core again, about 310 and 210 s; the model's four 10 pF transistor wake-ups (1635 s) repeat the sequence bench's wake-up, since the locked rows read them from two benches; and the jobs start in the order of the rows, so the model jobs start 13 minutes into the run, and the 30 pF job at ss_cold (1380 s) ends last | Not fixed: the longest job is 9.6 % of the bench CPU, within an eighth, but the total stays open in signoff/pending (ci_cpu). The levers left are a wake-up run that serves both benches, and fits that the 30 pF job need not repeat |
 
 ## 2 Runs of the plan's review
 
