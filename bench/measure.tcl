@@ -466,6 +466,12 @@ proc measure::vref_fault {table} {
     if {[lindex $vref 0] > 0.7 || [lindex $vref end] < 0.9 * [lindex [dict get $table vdd] end]} {
         fail "VREF does not step from its level to the supply"
     }
+    return [step_figures $table]
+}
+
+# Highest VOUT and stress over the run, and the time PGOOD is high out of band,
+# of a run with VREF stepped
+proc measure::step_figures {table} {
     return [dict create \
         vout_max_v           [tcl::mathfunc::max {*}[dict get $table vout]] \
         vstress_max_v        [tcl::mathfunc::max {*}[dict get $table stress]] \
@@ -484,13 +490,10 @@ proc measure::vref_window {table} {
     set vref [dict get $table vref]
     set reached [mean $times $vref $from $end]
     if {abs($reached - [lindex $vref 0]) < 0.01} { fail "VREF does not step from its level" }
-    return [dict create \
-        vref_v               $reached \
-        vout_end_v           [mean $times [dict get $table vout] $from $end] \
-        vout_max_v           [tcl::mathfunc::max {*}[dict get $table vout]] \
-        vstress_max_v        [tcl::mathfunc::max {*}[dict get $table stress]] \
-        pgood_end            [expr {[lindex [dict get $table pgood] end] >= $level}] \
-        pgood_out_of_band_ns [expr {1e9 * [out_of_band_time $table]}]]
+    return [dict merge [step_figures $table] [dict create \
+        vref_v     $reached \
+        vout_end_v [mean $times [dict get $table vout] $from $end] \
+        pgood_end  [expr {[lindex [dict get $table pgood] end] >= $level}]]]
 }
 
 # VREF pin released in regulation: the time PGOOD is high out of band, PGOOD's
