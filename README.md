@@ -116,7 +116,7 @@ extracted by Magic. Mismatch figures are the range over 8 fixed seeds.
 | overdrive_trip, VOUT at PGOOD's fall (V) | at most 2.12 |  | 2.0734 |  |  | met |
 | vref_open, PGOOD high out of band (ns) | at most 0 |  | 0 |  |  | met |
 | vref_open_reset, release to reset (ns) | at most 2000 |  | 1156 |  |  | met |
-| clock_stop_detect, last CLK edge to CLOCK_MISSING (ns) | at most 1000 |  | 102.4 |  |  | met |
+| clock_stop_detect, last CLK edge to PGOOD low (ns) | at most 1000 |  | 102.4 |  |  | met |
 | clock_stop_pgood, PGOOD high out of band (ns) | at most 0 |  | 0 |  |  | met |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 |  |  |  | met |
 | flow_violations, flow_setup (ns), flow_hold (ns) | 0, at least 0, at least 0 | 0, 5.481, 0.119 |  |  |  | met |

@@ -263,7 +263,7 @@ clone, both SIGNOFF PASS). Mismatch figures are the range over 8 fixed seeds.
 | overdrive_trip, VOUT at PGOOD's fall (V) | at most 2.12 |  | 2.0734 |  |  | extracted |
 | vref_open, PGOOD high out of band (ns) | at most 0 |  | 0 |  |  | extracted |
 | vref_open_reset, release to reset (ns) | at most 2000 |  | 1156 |  |  | extracted |
-| clock_stop_detect, last CLK edge to CLOCK_MISSING (ns) | at most 1000 |  | 102.4 |  |  | extracted |
+| clock_stop_detect, last CLK edge to PGOOD low (ns) | at most 1000 |  | 102.4 |  |  | extracted |
 | clock_stop_pgood, PGOOD high out of band (ns) | at most 0 |  | 0 |  |  | extracted |
 
 In regulation from a preset state (regulate bench), the 8 mismatch seeds at
