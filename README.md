@@ -290,8 +290,10 @@ the rows, so
 the model's jobs start about 13 minutes into the macro's run and that check
 ends last. The flow, whose inputs did not change, took 66 s against 61 s in
 the CI run of f0581f4, so this host ran at about the speed of that run's
-(218 core-minutes). The limit is not met, and signoff/pending keeps it open
-(ci_cpu). The benches' seconds follow.
+(218 core-minutes). The CI run of 0061336, a change of measure.tcl that left
+every figure as it was, took 222 core-minutes and 38.0 minutes on the same
+host, its longest run the same check at 1272 s. The limit is not met, and
+signoff/pending keeps it open (ci_cpu). The benches' seconds follow.
 
 | Bench | Runs | CPU seconds a run | CPU seconds in all |
 |---|---|---|---|
