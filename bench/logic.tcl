@@ -53,6 +53,11 @@ set common {
     milbo_c_load          10e-12
     milbo_c_pump_reg      0
     milbo_c_pump_boost    0
+    milbo_tau_reg         100e-9
+    milbo_tau_boost       100e-9
+    milbo_v_empty         0
+    milbo_v_disabled      0
+    milbo_start_at_rest   0
     milbo_i_load          2e-6
     milbo_r_divider       4e6
     milbo_ratio_reg       0.3020833

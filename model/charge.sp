@@ -18,12 +18,15 @@ vsupply      vdd      0     {vdd}
 vswitched    vdds     0     {vdd}
 vclock       clk_src  0     pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 rclock       clk_src  gclk  50
+* Phases parked at the start, as a disabled or unpowered macro holds them,
+* so that the preset charge is that of the macro's own state
+vpark        park     0     pwl(0 {vdd} 2n {vdd} 2.1n 0)
 
 * ------------------------------------------------------------------------------
 * Running branches on the clock, an idle generator's input held low
 * ------------------------------------------------------------------------------
-xclk_reg     @CLOCK_REG@    0  ph1_reg    ph2_reg    vdd  vdds  0  milbo_clkgen  drive=1
-xclk_boost   @CLOCK_BOOST@  0  ph1_boost  ph2_boost  vdd  vdds  0  milbo_clkgen  drive=5
+xclk_reg     @CLOCK_REG@    park  ph1_reg    ph2_reg    vdd  vdds  0  milbo_clkgen  drive=1
+xclk_boost   @CLOCK_BOOST@  park  ph1_boost  ph2_boost  vdd  vdds  0  milbo_clkgen  drive=5
 xcore        vdd  vout  ph1_reg  ph2_reg  ph1_boost  ph2_boost  0  0  milbo_pump_core
 
 * ------------------------------------------------------------------------------
@@ -37,16 +40,16 @@ xdivider     vout  tap_pg  tap_reg  tap_ov  0  milbo_divider
 cwire_vout   vout  0  100f
 
 * ------------------------------------------------------------------------------
-* Discharged start: VOUT and every pump node at 0 V
+* Discharged start: VOUT at 0 V, the pump empty or at rest
 * ------------------------------------------------------------------------------
 .ic v(vout)=0
-.ic v(xcore.reg1)=0   v(xcore.reg2)=0   v(xcore.reg3)=0   v(xcore.reg4)=0   v(xcore.reg5)=0
-.ic v(xcore.reg6)=0   v(xcore.reg7)=0   v(xcore.reg8)=0   v(xcore.reg9)=0
-.ic v(xcore.boost1)=0 v(xcore.boost2)=0 v(xcore.boost3)=0 v(xcore.boost4)=0 v(xcore.boost5)=0
-.ic v(xcore.boost6)=0 v(xcore.boost7)=0 v(xcore.boost8)=0 v(xcore.boost9)=0
+@START@
 
 * KLU: the same waveforms as the default solver in less CPU
 .option klu
+* With the phases parked the operating point at ss_cold converges only with
+* a 1 Tohm shunt on every node, 1 pA at 1 V
+.option rshunt=1e12
 
 .control
 save v(vout)

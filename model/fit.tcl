@@ -262,6 +262,311 @@ proc fit::pump_charge {branches capacitance sink divider times samples {worst 0.
 }
 
 # ------------------------------------------------------------------------------
+# Inner level of the branches
+# ------------------------------------------------------------------------------
+# Each branch's pumped nodes hold a charge that a level s_b stands for, in
+# volts of the output at which the running branch would hold that charge: 0
+# at the disabled operating point, below 0 for an empty pump. While it runs
+# the level follows the output, and the branch's pump charge moves with it:
+#   C dV/dt = sum_b [(vopen_b - V) / rout_b - c_pump_b (V - s_b) / tau_b] - sink - V / divider
+#   tau_b ds_b/dt = V - s_b
+# With tau_b at 0 this is the pump charge model above. A level above the
+# output shares its charge with the output at once when the branch starts,
+# as the nodes next to the output do within the first periods after a
+# disable.
+
+# Square matrices as lists of rows
+proc fit::matrix_product {a b} {
+    set size [llength $a]
+    set product {}
+    for {set i 0} {$i < $size} {incr i} {
+        set row {}
+        for {set j 0} {$j < $size} {incr j} {
+            set sum 0.0
+            for {set k 0} {$k < $size} {incr k} {
+                set sum [expr {$sum + [lindex $a $i $k] * [lindex $b $k $j]}]
+            }
+            lappend row $sum
+        }
+        lappend product $row
+    }
+    return $product
+}
+
+# exp(m) by scaling and squaring of its Taylor series
+proc fit::matrix_exponential {m} {
+    set size [llength $m]
+    set norm 0.0
+    foreach row $m {
+        set sum 0.0
+        foreach value $row { set sum [expr {$sum + abs($value)}] }
+        set norm [expr {max($norm, $sum)}]
+    }
+    set squarings [expr {$norm > 0.5 ? int(ceil(log($norm / 0.5) / log(2.0))) : 0}]
+    set scale [expr {2.0 ** -$squarings}]
+    set scaled [lmap row $m { lmap value $row { expr {$value * $scale} } }]
+    set identity {}
+    for {set i 0} {$i < $size} {incr i} {
+        set row {}
+        for {set j 0} {$j < $size} {incr j} { lappend row [expr {$i == $j ? 1.0 : 0.0}] }
+        lappend identity $row
+    }
+    set result $identity
+    set term $identity
+    for {set order 1} {$order <= 14} {incr order} {
+        set term [lmap row [matrix_product $term $scaled] { lmap value $row { expr {$value / $order} } }]
+        set result [lmap result_row $result term_row $term {
+            lmap r $result_row t $term_row { expr {$r + $t} }
+        }]
+    }
+    for {set i 0} {$i < $squarings} {incr i} { set result [matrix_product $result $result] }
+    return $result
+}
+
+# Mean output of branches {vopen rout c_pump tau ...} charging capacitance
+# from 0 V, each from its own inner level in starts, at each time. A start
+# above 0 V first shares its charge with the output, branch by branch. The
+# state then steps exactly between times through the exponential of the
+# augmented system [A b; 0 0].
+proc fit::inner_curve {sources capacitance sink divider times starts} {
+    if {[llength $starts] * 4 != [llength $sources]} { fail "one start level is needed for each branch" }
+    set conductance [expr {1.0 / $divider}]
+    set current [expr {-$sink}]
+    set couplings {}
+    set rows {}
+    set index 1
+    foreach {vopen rout c_pump tau} $sources {
+        if {$rout <= 0 || $tau <= 0 || $c_pump < 0} { fail "rout and tau must be positive, c_pump not negative" }
+        set conductance [expr {$conductance + 1.0 / $rout + $c_pump / $tau}]
+        set current [expr {$current + $vopen / $rout}]
+        lappend couplings [expr {$c_pump / $tau / $capacitance}]
+    }
+    set size [expr {[llength $starts] + 2}]
+    set first [list [expr {-$conductance / $capacitance}] {*}$couplings [expr {$current / $capacitance}]]
+    set system [list $first]
+    set branch 0
+    foreach {vopen rout c_pump tau} $sources {
+        incr branch
+        set row [lrepeat $size 0.0]
+        lset row 0 [expr {1.0 / $tau}]
+        lset row $branch [expr {-1.0 / $tau}]
+        lappend system $row
+    }
+    lappend system [lrepeat $size 0.0]
+
+    set voltage 0.0
+    set levels {}
+    foreach {vopen rout c_pump tau} $sources level $starts {
+        if {$level > $voltage} {
+            set voltage [expr {($capacitance * $voltage + $c_pump * $level) / ($capacitance + $c_pump)}]
+            set level $voltage
+        }
+        lappend levels $level
+    }
+    set state [list $voltage {*}$levels 1.0]
+    set curve {}
+    set previous 0.0
+    set steps [dict create]
+    foreach time $times {
+        set span [expr {$time - $previous}]
+        if {$span < 0} { fail "times must not run backwards" }
+        set key [format %.6e $span]
+        if {![dict exists $steps $key]} {
+            dict set steps $key [matrix_exponential [lmap row $system { lmap value $row { expr {$value * $span} } }]]
+        }
+        set step [dict get $steps $key]
+        set state [lmap row $step {
+            set sum 0.0
+            foreach value $row element $state { set sum [expr {$sum + $value * $element}] }
+            set sum
+        }]
+        lappend curve [lindex $state 0]
+        set previous $time
+    }
+    return $curve
+}
+
+# Minimum of a cost of several variables by the Nelder-Mead simplex, from
+# start with the given first steps. Returns {x value}.
+proc fit::simplex {cost start steps {iterations 800} {tolerance 1e-14}} {
+    set points [list $start]
+    set index 0
+    foreach step $steps {
+        set point $start
+        lset point $index [expr {[lindex $start $index] + $step}]
+        lappend points $point
+        incr index
+    }
+    set values [lmap point $points { {*}$cost $point }]
+    for {set iteration 0} {$iteration < $iterations} {incr iteration} {
+        set order [lsort -real -indices $values]
+        set points [lmap i $order { lindex $points $i }]
+        set values [lmap i $order { lindex $values $i }]
+        if {[lindex $values end] - [lindex $values 0] <= $tolerance * (abs([lindex $values 0]) + 1e-30)} break
+        set count [llength $start]
+        set centre [lrepeat $count 0.0]
+        foreach point [lrange $points 0 end-1] {
+            set centre [lmap c $centre p $point { expr {$c + $p / $count} }]
+        }
+        set worst [lindex $points end]
+        set reflected [lmap c $centre w $worst { expr {2.0 * $c - $w} }]
+        set value [{*}$cost $reflected]
+        if {$value < [lindex $values 0]} {
+            set expanded [lmap c $centre w $worst { expr {3.0 * $c - 2.0 * $w} }]
+            set expanded_value [{*}$cost $expanded]
+            if {$expanded_value < $value} {
+                lset points end $expanded
+                lset values end $expanded_value
+            } else {
+                lset points end $reflected
+                lset values end $value
+            }
+        } elseif {$value < [lindex $values end-1]} {
+            lset points end $reflected
+            lset values end $value
+        } else {
+            set contracted [lmap c $centre w $worst { expr {0.5 * ($c + $w)} }]
+            set contracted_value [{*}$cost $contracted]
+            if {$contracted_value < [lindex $values end]} {
+                lset points end $contracted
+                lset values end $contracted_value
+            } else {
+                set best [lindex $points 0]
+                for {set i 1} {$i <= $count} {incr i} {
+                    set point [lmap b $best p [lindex $points $i] { expr {0.5 * ($b + $p)} }]
+                    lset points $i $point
+                    lset values $i [{*}$cost $point]
+                }
+            }
+        }
+    }
+    set best [lsearch -exact -real $values [tcl::mathfunc::min {*}$values]]
+    return [list [lindex $points $best] [lindex $values $best]]
+}
+
+# Sources {vopen rout c_pump tau ...} of the named branches for a parameter
+# vector {log rout_1 ... log rout_n, log gamma, log k, v_empty}: vopen from
+# each branch's free-running output, c_pump = gamma C_b and tau = k rout C_b
+proc fit::inner_sources {branches parameters divider names} {
+    set gamma [expr {exp([lindex $parameters end-2])}]
+    set factor [expr {exp([lindex $parameters end-1])}]
+    set sources {}
+    set index 0
+    dict for {name branch} $branches {
+        set rout [expr {exp([lindex $parameters $index])}]
+        incr index
+        if {$name ni $names} continue
+        set pumping [dict get $branch pumping]
+        lappend sources [expr {[dict get $branch final] * (1.0 + $rout / $divider)}] $rout \
+                        [expr {$gamma * $pumping}] [expr {$factor * $rout * $pumping}]
+    }
+    return $sources
+}
+
+proc fit::inner_errors {branches capacitance sink divider curves parameters} {
+    set v_empty [lindex $parameters end]
+    set errors {}
+    foreach curve $curves {
+        set names [dict get $curve names]
+        set sources [inner_sources $branches $parameters $divider $names]
+        set level [expr {[dict get $curve start] eq "rest" ? 0.0 : $v_empty}]
+        set model [inner_curve $sources $capacitance $sink $divider [dict get $curve times] \
+                       [lrepeat [llength $names] $level]]
+        lappend errors [rms_error $model [dict get $curve samples]]
+    }
+    return $errors
+}
+
+# Rout of each branch, gamma, the time-constant factor k and the level of an
+# empty pump, from charging curves that start from an empty pump or from the
+# disabled operating point (rest). branches maps each name to a dict of final
+# (free-running output) and pumping (C_b); each curve is a dict of names (the
+# branches that run), start (empty or rest), times and samples; seed holds
+# the pump charge fit (gamma and each branch's rout) to start from. A curve
+# missed by more than worst times its span, or a parameter outside its
+# physical range, fails.
+proc fit::pump_inner {branches capacitance sink divider curves seed {worst 0.05}} {
+    if {[llength $curves] < 2} { fail "the inner level needs at least two charging curves" }
+    set starts {}
+    foreach curve $curves {
+        set times [dict get $curve times]
+        set samples [dict get $curve samples]
+        if {[llength $times] != [llength $samples]} { fail "times and samples of a curve differ in length" }
+        if {[llength $samples] < 4} { fail "[llength $samples] samples of a curve are too few" }
+        if {[dict get $curve start] ni {empty rest}} { fail "a curve starts [dict get $curve start], not empty or rest" }
+        foreach name [dict get $curve names] {
+            if {![dict exists $branches $name]} { fail "a curve runs $name, which is no branch" }
+        }
+        lappend starts [dict get $curve start]
+    }
+    if {"empty" ni $starts || "rest" ni $starts} { fail "the inner level needs curves from an empty pump and from rest" }
+    dict for {name branch} $branches {
+        set pumping [dict get $branch pumping]
+        if {![string is double -strict $pumping] || $pumping <= 0} { fail "pumping capacitance of $name, $pumping, is not positive" }
+    }
+
+    set start {}
+    dict for {name branch} $branches { lappend start [expr {log([dict get $seed fits $name rout])}] }
+    lappend start [expr {log([dict get $seed gamma])}] [expr {log(0.05)}] -0.3
+    set steps [lrepeat [dict size $branches] 0.1]
+    lappend steps 0.2 0.5 0.2
+    set cost [lambda {parameters} {
+        set sum 0.0
+        foreach error [fit::inner_errors $branches $capacitance $sink $divider $curves $parameters] {
+            set sum [expr {$sum + $error * $error}]
+        }
+        return $sum
+    } branches $branches capacitance $capacitance sink $sink divider $divider curves $curves]
+    lassign [simplex $cost $start $steps] parameters
+    lassign [simplex $cost $parameters [lmap step $steps { expr {0.5 * $step} }]] parameters
+
+    set errors [inner_errors $branches $capacitance $sink $divider $curves $parameters]
+    foreach curve $curves error $errors {
+        set samples [dict get $curve samples]
+        set span [expr {[tcl::mathfunc::max {*}$samples] - [tcl::mathfunc::min {*}$samples]}]
+        if {$error > $worst * $span} {
+            fail [format "the inner level misses the curve of %s from %s by %.3g V rms over a %.3g V span" \
+                      [join [dict get $curve names] " and "] [dict get $curve start] $error $span]
+        }
+    }
+    set gamma [expr {exp([lindex $parameters end-2])}]
+    set factor [expr {exp([lindex $parameters end-1])}]
+    set v_empty [lindex $parameters end]
+    if {$gamma < 0.02 || $gamma > 4.0} { fail [format "gamma %.4g lies outside 0.02 to 4" $gamma] }
+    if {$factor < 1e-3 || $factor > 10.0} { fail [format "the time-constant factor %.4g lies outside 0.001 to 10" $factor] }
+    if {$v_empty > 0.0 || $v_empty < -5.0} { fail [format "the empty pump's level, %.4g V, lies outside -5 to 0 V" $v_empty] }
+    set fits [dict create]
+    dict for {name branch} $branches {
+        lassign [inner_sources $branches $parameters $divider [list $name]] vopen rout c_pump tau
+        dict set fits $name [dict create vopen $vopen rout $rout c_pump $c_pump tau $tau]
+    }
+    return [dict create gamma $gamma factor $factor v_empty $v_empty fits $fits errors $errors]
+}
+
+# Inner level that a disable leaves, from a charging curve after a disable:
+# every branch in sources {vopen rout c_pump tau ...} starts from the same
+# level, searched from low to high. A level at the edge of that search or a
+# curve missed by more than worst times its span fails.
+proc fit::disabled_level {sources capacitance sink divider times samples low high {worst 0.05}} {
+    variable grid_points
+    variable golden_steps
+    if {[llength $times] != [llength $samples]} { fail "times and samples of the curve differ in length" }
+    if {[llength $samples] < 4} { fail "[llength $samples] samples of the curve are too few" }
+    set count [expr {[llength $sources] / 4}]
+    set cost [lambda {level} {
+        fit::rms_error [fit::inner_curve $sources $capacitance $sink $divider $times [lrepeat $count $level]] $samples
+    } sources $sources capacitance $capacitance sink $sink divider $divider times $times samples $samples count $count]
+    lassign [minimise $cost $low $high $grid_points $golden_steps] level edge
+    if {$edge} { fail [format "no level fits the curve after the disable (%.4g V at the edge of %g to %g V)" $level $low $high] }
+    set rms [{*}$cost $level]
+    set span [expr {[tcl::mathfunc::max {*}$samples] - [tcl::mathfunc::min {*}$samples]}]
+    if {$rms > $worst * $span} {
+        fail [format "the best level, %.4g V, misses the curve after the disable by %.3g V rms over a %.3g V span" $level $rms $span]
+    }
+    return [dict create level $level rms $rms]
+}
+
+# ------------------------------------------------------------------------------
 # Pumping capacitors from the netlist
 # ------------------------------------------------------------------------------
 

@@ -21,6 +21,11 @@ module milbo_model (
     real rout_boost;
     real c_pump_reg;
     real c_pump_boost;
+    real tau_reg;
+    real tau_boost;
+    real v_empty;
+    real v_disabled;
+    real start_at_rest;
     real c_out;
     real c_load;
     real i_load;
@@ -58,6 +63,8 @@ module milbo_model (
     logic discharge_on = 1'b0;
     logic reg_pumping = 1'b0;
     logic boost_pumping = 1'b0;
+    real  inner_reg;
+    real  inner_boost;
 
     initial VOUT = 0.0;
 
@@ -85,6 +92,11 @@ module milbo_model (
         rout_boost  = setting("milbo_rout_boost");
         c_pump_reg   = setting("milbo_c_pump_reg");
         c_pump_boost = setting("milbo_c_pump_boost");
+        tau_reg     = setting("milbo_tau_reg");
+        tau_boost   = setting("milbo_tau_boost");
+        v_empty     = setting("milbo_v_empty");
+        v_disabled  = setting("milbo_v_disabled");
+        start_at_rest = setting("milbo_start_at_rest");
         c_out       = setting("milbo_c_out");
         c_load      = setting("milbo_c_load");
         i_load      = setting("milbo_i_load");
@@ -104,6 +116,16 @@ module milbo_model (
             $fatal(1, "milbo_model: c_out must be positive, c_load, i_load and t_reset not negative");
         if (!(c_pump_reg >= 0 && c_pump_boost >= 0))
             $fatal(1, "milbo_model: pump charge capacitances must not be negative");
+        if (!(tau_reg > 0 && tau_boost > 0))
+            $fatal(1, "milbo_model: inner time constants must be positive");
+        if (!(v_empty <= 0 && v_disabled >= v_empty))
+            $fatal(1, "milbo_model: v_empty must not be positive, v_disabled not below it");
+        if (!(start_at_rest == 0 || start_at_rest == 1))
+            $fatal(1, "milbo_model: +milbo_start_at_rest must be 0 (empty pump) or 1 (at rest)");
+
+        // Empty pump as VDD rises, or the disabled operating point
+        inner_reg   = (start_at_rest == 1) ? 0.0 : v_empty;
+        inner_boost = inner_reg;
         if (!(vref_present > 0 && vref_high > vref_present && t_clock_missing > 0))
             $fatal(1, "milbo_model: the reference window must be ordered and positive, the clock time-out positive");
         if (!(ratio_reg > 0 && ratio_reg < 1 && ratio_pg > 0 && ratio_pg < 1 && ratio_ov > 0 && ratio_ov < 1))
@@ -193,28 +215,39 @@ module milbo_model (
     // ------------------------------------------------------------------------------
     // Each branch is a Thevenin source that conducts only while its gated clock
     // is high, for half of a passed period, so it carries twice its mean current.
-    // Throughout a period in which its gated clock passes (on_b), the branch's
-    // own nodes also take c_pump_b of charge per volt of VOUT:
+    // Its pumped nodes hold a charge that the inner level s_b stands for, in
+    // volts of VOUT at which the running branch would hold it: 0 at the
+    // disabled operating point, v_empty for an empty pump. Throughout a period
+    // in which its gated clock passes (on_b), the level follows VOUT and the
+    // branch's pump charge c_pump_b moves with it:
     //   i_b = 2 max(0, Vopen_b - VOUT) / Rout_b
-    //   (c_out + c_load + on_reg c_pump_reg + on_boost c_pump_boost) dVOUT/dt
-    //       = i_reg + i_boost - i_load - VOUT/r_divider - DIS VOUT/r_discharge
-    // The equation is linear between events, so each step takes its exact
-    // exponential solution.
+    //   tau_b ds_b/dt = on_b (VOUT - s_b)
+    //   (c_out + c_load) dVOUT/dt = i_reg + i_boost - sum_b on_b c_pump_b (VOUT - s_b) / tau_b
+    //       - i_load - VOUT/r_divider - DIS VOUT/r_discharge
+    // A level above VOUT shares its charge with VOUT at once when its branch
+    // runs, as the nodes next to the output do within the first periods after
+    // a disable. While DIS is high the transfer cells drain every level above
+    // v_disabled into VOUT. Each step takes the exact exponential solution for
+    // VOUT with the levels held, then moves the levels towards the step's
+    // mean VOUT.
     //
     // on_b spans the whole period, not only the high half, so that over a
-    // period the node follows the fitted (C + c_pump) dV/dt = (Vopen - V)/Rout
-    // - load. With the pump charge in the high half alone, the load would
-    // drain the bare output in the low half and weigh more than in the fit.
+    // period the node follows the fitted equations. With the pump charge in
+    // the high half alone, the load would drain the bare output in the low
+    // half and weigh more than in the fit.
 
     task automatic advance();
         real  span_ns;
         real  g_reg;
         real  g_boost;
         real  g_dis;
-        real  capacitance;
+        real  g_inner_reg;
+        real  g_inner_boost;
         real  source;
         real  conductance;
         real  settle;
+        real  vout_start;
+        real  vout_mean;
         while (last_ns < $realtime) begin
             span_ns = $realtime - last_ns;
             if (span_ns > STEP_NS) span_ns = STEP_NS;
@@ -226,20 +259,44 @@ module milbo_model (
                 continue;
             end
 
-            // Branch sources
+            // Charge of a level above VOUT
+            if (reg_pumping && inner_reg > VOUT) begin
+                VOUT = ((c_out + c_load) * VOUT + c_pump_reg * inner_reg) / (c_out + c_load + c_pump_reg);
+                inner_reg = VOUT;
+            end
+            if (boost_pumping && inner_boost > VOUT) begin
+                VOUT = ((c_out + c_load) * VOUT + c_pump_boost * inner_boost) / (c_out + c_load + c_pump_boost);
+                inner_boost = VOUT;
+            end
+
+            // Branch sources and pump charge
             g_reg   = (reg_on   && VOUT < vopen_reg)   ? 2.0 / rout_reg   : 0.0;
             g_boost = (boost_on && VOUT < vopen_boost) ? 2.0 / rout_boost : 0.0;
             g_dis   = discharge_on ? 1.0 / r_discharge : 0.0;
+            g_inner_reg   = reg_pumping   ? c_pump_reg / tau_reg     : 0.0;
+            g_inner_boost = boost_pumping ? c_pump_boost / tau_boost : 0.0;
 
             // Node equation: C dV/dt = source - conductance V
-            capacitance = c_out + c_load + (reg_pumping ? c_pump_reg : 0.0) + (boost_pumping ? c_pump_boost : 0.0);
-            source      = g_reg * vopen_reg + g_boost * vopen_boost - i_load;
-            conductance = g_reg + g_boost + 1.0 / r_divider + g_dis;
+            source      = g_reg * vopen_reg + g_boost * vopen_boost - i_load
+                        + g_inner_reg * inner_reg + g_inner_boost * inner_boost;
+            conductance = g_reg + g_boost + 1.0 / r_divider + g_dis + g_inner_reg + g_inner_boost;
             settle      = source / conductance;
-            VOUT = settle + (VOUT - settle) * $exp(-conductance * 1e-9 * span_ns / capacitance);
+            vout_start  = VOUT;
+            VOUT = settle + (VOUT - settle) * $exp(-conductance * 1e-9 * span_ns / (c_out + c_load));
 
             // Load sink stops at ground
             if (VOUT < 0.0) VOUT = 0.0;
+
+            // Inner levels
+            vout_mean = 0.5 * (vout_start + VOUT);
+            if (reg_pumping)
+                inner_reg = vout_mean + (inner_reg - vout_mean) * $exp(-1e-9 * span_ns / tau_reg);
+            if (boost_pumping)
+                inner_boost = vout_mean + (inner_boost - vout_mean) * $exp(-1e-9 * span_ns / tau_boost);
+            if (discharge_on) begin
+                if (inner_reg > v_disabled) inner_reg = v_disabled;
+                if (inner_boost > v_disabled) inner_boost = v_disabled;
+            end
         end
     endtask
 

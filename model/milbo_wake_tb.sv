@@ -7,6 +7,8 @@
 module milbo_wake_tb;
 
     localparam real EN_RISE_NS = 200.0;
+    // A re-enable follows a disable this long after PGOOD first rises
+    localparam real REGULATE_NS = 500.0;
     localparam real BAND_LOW   = 1.88;
     localparam real BAND_HIGH  = 2.12;
 
@@ -17,6 +19,8 @@ module milbo_wake_tb;
     logic PGOOD;
 
     real  stop_ns;
+    real  off_ns;
+    real  enable_ns = EN_RISE_NS;
     real  pg_rise_ns = -1.0;
     real  entry_ns = EN_RISE_NS;
     real  peak_v = 0.0;
@@ -60,16 +64,36 @@ module milbo_wake_tb;
         previous_v  = VOUT;
     end
 
-    always @(posedge PGOOD) if (pg_rise_ns < 0.0 && $realtime > EN_RISE_NS) pg_rise_ns = $realtime;
+    always @(posedge PGOOD) if (pg_rise_ns < 0.0 && $realtime > enable_ns) pg_rise_ns = $realtime;
 
-    // Enable, run and figures
+    // Enable, run and figures. With +milbo_off_for above 0, EN falls once
+    // the macro has regulated for a while and rises again after that time,
+    // and the wake-up is taken from the second rise.
     initial begin
         VREF    = setting("milbo_vref");
         stop_ns = 1e9 * setting("milbo_stop");
+        off_ns  = 1e9 * setting("milbo_off_for");
         if (stop_ns <= EN_RISE_NS) $fatal(1, "milbo_wake_tb: +milbo_stop must lie after EN rises at 200 ns");
+        if (off_ns < 0.0) $fatal(1, "milbo_wake_tb: +milbo_off_for must not be negative");
 
         #(EN_RISE_NS) EN = 1'b1;
-        #(stop_ns - EN_RISE_NS);
+        if (off_ns > 0.0) begin
+            fork : first_wake
+                wait (pg_rise_ns > 0.0);
+                #(stop_ns - $realtime);
+            join_any
+            disable first_wake;
+            if (pg_rise_ns < 0.0)
+                $fatal(1, "milbo_wake_tb: PGOOD never rose before the disable (VOUT %.4f V at the end, peak %.4f V)", VOUT, peak_v);
+            #(REGULATE_NS) EN = 1'b0;
+            #(off_ns);
+            enable_ns  = $realtime;
+            entry_ns   = enable_ns;
+            pg_rise_ns = -1.0;
+            EN = 1'b1;
+        end
+        if (stop_ns <= $realtime) $fatal(1, "milbo_wake_tb: +milbo_stop lies before the last rise of EN");
+        #(stop_ns - $realtime);
 
         if (pg_rise_ns < 0.0)
             $fatal(1, "milbo_wake_tb: PGOOD never rose (VOUT %.4f V at the end, peak %.4f V)", VOUT, peak_v);
@@ -77,7 +101,7 @@ module milbo_wake_tb;
             $fatal(1, "milbo_wake_tb: VOUT %.4f V lies outside %.2f to %.2f V at the end", VOUT, BAND_LOW, BAND_HIGH);
 
         wake_ns = (pg_rise_ns > entry_ns) ? pg_rise_ns : entry_ns;
-        $display("model_wake_us = %.4f", 1e-3 * (wake_ns - EN_RISE_NS));
+        $display("model_wake_us = %.4f", 1e-3 * (wake_ns - enable_ns));
         $display("model_vout_end_v = %.4f", VOUT);
         $display("model_vout_peak_v = %.4f", peak_v);
         $finish;

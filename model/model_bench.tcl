@@ -39,6 +39,18 @@ namespace eval bench {
     variable free_skip     10
     variable enable        0.1e-6
     variable wake_length   6.2e-6
+    # Re-enable: EN falls from the regulation preset and rises again 1 us
+    # later. The core's own run starts its clock 85 ns after the enable,
+    # about where the macro releases the sequencer's reset.
+    variable disable       20e-9
+    variable enable_again  1.02e-6
+    variable clock_again   1.105e-6
+    # The switched rail falls through its clamp and rises through the
+    # header's soft start over about 100 ns (milbo_top)
+    variable rail_ramp     100e-9
+    # The transistor run of a re-enable costs about 9 CPU-minutes at tt, so it
+    # runs at the corner of its row alone
+    variable again_corners {tt}
     variable after_pgood   0.05e-6
     variable model_stop    10e-6
     variable open_stop     5e-6
@@ -83,15 +95,21 @@ proc bench::number {value} {
     return [format %.9g $value]
 }
 
-# Load of the wake-up run: the fitting load, or the row's own (c_load, in
-# farads with an optional SPICE suffix), whose figures take the suffix _load
-proc bench::wake_loads {} {
+# Wake-up runs {name load start}: at the fitting load from an empty pump
+# (wake), from rest (wake_rest) and, at the corners of its row, on a
+# re-enable 1 us after a disable from regulation (wake_again); or at the row's
+# own load (c_load, in farads with an optional SPICE suffix) from an empty
+# pump (wake_check), whose figures take the suffix _load
+proc bench::wake_runs {} {
     variable fit_load
-    if {![info exists ::env(SIGNOFF_C_LOAD)] || $::env(SIGNOFF_C_LOAD) eq ""} { return [list wake $fit_load] }
+    variable again_corners
+    set fitting [list [list wake $fit_load empty] [list wake_rest $fit_load rest]]
+    if {[setting SIGNOFF_CORNER] in $again_corners} { lappend fitting [list wake_again $fit_load again] }
+    if {![info exists ::env(SIGNOFF_C_LOAD)] || $::env(SIGNOFF_C_LOAD) eq ""} { return $fitting }
     if {[catch {fit::spice_number $::env(SIGNOFF_C_LOAD)} load]} { fail "c_load: $load" }
     if {$load <= 0} { fail "c_load = $::env(SIGNOFF_C_LOAD) is not a capacitance" }
-    if {abs($load - $fit_load) < 1e-3 * $fit_load} { return [list wake $fit_load] }
-    return [list wake_check $load]
+    if {abs($load - $fit_load) < 1e-3 * $fit_load} { return $fitting }
+    return [list [list wake_check $load empty]]
 }
 
 # ------------------------------------------------------------------------------
@@ -127,17 +145,53 @@ proc bench::preset_lines {branch} {
         set corner tt
     }
     set state [dict get $presets $corner $branch]
-    set lines [list ".ic v(vout)=[lindex $state 0]"]
     # The idle branch takes the same state, so that the operating point holds
     # every floating pump node.
+    return ".ic v(vout)=[lindex $state 0]\n[pump_lines xcore [lrange $state 1 end]]"
+}
+
+# .ic lines that set node k of each branch, under the core instance's path
+# prefix, to the k-th of values
+proc bench::pump_lines {prefix values} {
+    variable branches
+    set lines {}
     foreach name $branches {
         set assignments {}
-        for {set node 1} {$node <= 9} {incr node} {
-            lappend assignments "v(xcore.$name$node)=[lindex $state $node]"
-        }
+        set node 0
+        foreach value $values { lappend assignments "v($prefix.$name[incr node])=$value" }
         lappend lines ".ic [join [lrange $assignments 0 4]]" ".ic [join [lrange $assignments 5 end]]"
     }
     return [join $lines "\n"]
+}
+
+# The pump at rest, the disabled operating point: each branch's node k at
+# VDD (1 - k/10), where the chain of transfer cells from VDD to the held
+# output settles (the operating points at tt and ff_hot give it to the
+# millivolt)
+proc bench::rest_lines {prefix} {
+    return [pump_lines $prefix [lmap node {1 2 3 4 5 6 7 8 9} { format "\{vdd*%.1f\}" [expr {1.0 - $node / 10.0}] }]]
+}
+
+# The regulation preset's lines of VOUT and the pump core, for a core that is
+# not inside the macro, and the preset VOUT
+proc bench::regulation_preset {} {
+    global root
+    set channel [open [file join $root bench preset_regulation.spice] r]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    set level ""
+    foreach line [split $text "\n"] {
+        if {[regexp {^\.ic\s+v\(vout\)\s*=\s*(\S+)\s*$} $line -> level]} {
+            lappend lines ".ic v(vout) = $level"
+        } elseif {[regexp {^\.ic\s+v\(xdut\.(xcore\.[a-z]+[0-9])\)\s*=\s*(\S+)\s*$} $line -> node value]} {
+            lappend lines ".ic v($node) = $value"
+        }
+    }
+    if {![string is double -strict $level] || [llength $lines] != 19} {
+        fail "bench/preset_regulation.spice holds no VOUT and eighteen pump nodes"
+    }
+    return [list [join $lines "\n"] $level]
 }
 
 proc bench::clock_fields {branch} {
@@ -178,20 +232,43 @@ proc bench::write_decks {} {
     variable wake_length
     variable after_pgood
     variable enable
+    variable disable
+    variable enable_again
+    variable clock_again
+    variable rail_ramp
     variable fit_load
+    global root
     set common [common_fields]
     set cells [file join [setting PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 
-    # Macro wake-up at each load, with the step cap of the macro benches
+    # Macro wake-up of each run, with the step cap of the macro benches
     # (bench/step_cap.spice). The run stops once PGOOD has settled high: a
     # run stopped halfway through a transition and resumed diverged
-    # (doc/notes.md, failure 61).
+    # (doc/notes.md, failure 61). An empty pump starts with every node at
+    # 0 V (uic). A pump at rest starts from the operating point of the
+    # disabled macro with its pump nodes preset: at ss_cold that operating
+    # point converges only with a 1 Tohm shunt on every node, 1 pA at 1 V
+    # against the microamperes of a wake-up. A re-enable starts from the
+    # operating point of the regulation preset, CLK high.
+    set rising [join [list 0 0 [number $enable] 0 [number [expr {$enable + 0.1e-9}]] \{vdd\}]]
+    set starts [dict create \
+        empty [list @START_NAME@ "every node at 0 V, as just after VDD rises" @START@ "" @UIC@ uic \
+                   @CLOCK@ "0 \{vdd\}" @EN@ $rising @ENABLE@ [number $enable]] \
+        rest  [list @START_NAME@ "the disabled operating point, the pump at rest" \
+                   @START@ [join [list ".option rshunt=1e12" [rest_lines xdut.xcore]] "\n"] @UIC@ "" \
+                   @CLOCK@ "0 \{vdd\}" @EN@ $rising @ENABLE@ [number $enable]] \
+        again [list @START_NAME@ "in regulation (bench/preset_regulation.spice), CLK high" \
+                   @START@ ".include [file join $root bench preset_regulation.spice]" @UIC@ "" \
+                   @CLOCK@ "\{vdd\} 0" @ENABLE@ [number $enable_again] \
+                   @EN@ [join [list 0 \{vdd\} [number $disable] \{vdd\} [number [expr {$disable + 0.1e-9}]] 0 \
+                             [number $enable_again] 0 [number [expr {$enable_again + 0.1e-9}]] \{vdd\}]]]]
     set jobs {}
-    foreach {name load} [wake_loads] {
-        lappend jobs $name [write_deck wake.sp $name [concat $common [list \
-            @CELLS@ $cells @LENGTH@ [number $wake_length] @AFTER@ [number $after_pgood] \
+    foreach run [wake_runs] {
+        lassign $run name load start
+        set length [expr {$wake_length + ($start eq "again" ? $enable_again : 0.0)}]
+        lappend jobs $name [write_deck wake.sp $name [concat $common [dict get $starts $start] [list \
+            @CELLS@ $cells @LENGTH@ [number $length] @AFTER@ [number $after_pgood] \
             @LOAD@ [number $load] @SETTLED@ [number [expr {0.9 * [setting SIGNOFF_VDD]}]] \
-            @ENABLE@ [number $enable] @ENABLE_END@ [number [expr {$enable + 0.1e-9}]] \
             @TABLE@ [file join $folder $name.dat]]]]
     }
 
@@ -202,12 +279,25 @@ proc bench::write_decks {} {
             @PRESET@ [preset_lines $branch] @LENGTH@ [number $free_length] @TABLE@ [file join $folder free_$branch.dat]]]]
     }
 
-    # Charging runs at the fitting load, each branch alone and both together
-    foreach run [concat [lreverse $branches] both] {
-        lappend jobs charge_$run [write_deck charge.sp charge_$run [concat $common [clock_fields $run] [list \
+    # Charging runs at the fitting load from an empty pump, each branch alone
+    # and both together, and both together from rest
+    foreach run [concat [lreverse $branches] both rest] {
+        set start [expr {$run eq "rest" ? [rest_lines xcore] : [pump_lines xcore [lrepeat 9 0]]}]
+        lappend jobs charge_$run [write_deck charge.sp charge_$run [concat $common \
+            [clock_fields [expr {$run eq "rest" ? "both" : $run}]] [list @START@ $start \
             @LOAD@ [number $fit_load] @LEVEL@ [number [expr {$span_top + 0.05}]] @LENGTH@ [number $charge_length] \
             @TABLE@ [file join $folder charge_$run.dat]]]]
     }
+
+    # Both branches charging again after a disable from the regulation preset
+    lappend jobs charge_again [write_deck again.sp charge_again [concat $common [list \
+        @PRESET@ [lindex [regulation_preset] 0] \
+        @DISABLE@ [number $disable] @DISABLE_END@ [number [expr {$disable + 0.1e-9}]] \
+        @RAIL_LOW@ [number [expr {$disable + $rail_ramp}]] \
+        @ENABLE@ [number $enable_again] @ENABLE_END@ [number [expr {$enable_again + 0.1e-9}]] \
+        @RAIL_UP@ [number [expr {$enable_again + $rail_ramp}]] @CLOCK_START@ [number $clock_again] \
+        @LOAD@ [number $fit_load] @LEVEL@ [number [expr {$span_top + 0.05}]] \
+        @LENGTH@ [number [expr {$clock_again + $charge_length}]] @TABLE@ [file join $folder charge_again.dat]]]]
     return $jobs
 }
 
@@ -338,13 +428,15 @@ proc bench::free_final {branch} {
     return [dict get $result final]
 }
 
-# Per-period means of a charging run up to the top of the wake-up span
-proc bench::charge_samples {run} {
+# Per-period means of a charging run up to the top of the wake-up span, from
+# its first clock edge
+proc bench::charge_samples {run {start ""}} {
     variable folder
     variable period
     variable clock_start
     variable span_top
-    lassign [fit::charging_samples [file join $folder charge_$run.dat] $period $clock_start $span_top] times samples
+    if {$start eq ""} { set start $clock_start }
+    lassign [fit::charging_samples [file join $folder charge_$run.dat] $period $start $span_top] times samples
     log [format "charge_%s: %d periods up to %.4f V" $run [llength $samples] [lindex $samples end]]
     return [list $times $samples]
 }
@@ -440,13 +532,14 @@ proc bench::main {} {
     variable vref
     variable protections
     variable span_top
+    variable clock_again
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD} { setting $name }
     if {![dict exists $protections [setting SIGNOFF_CORNER]]} { fail "no protection thresholds at [setting SIGNOFF_CORNER]" }
     set guards [dict get $protections [setting SIGNOFF_CORNER]]
     file delete [file join $folder model_bench.log]
-    set loads [wake_loads]
-    log [format "corner %s, wake-up load %s pF" [setting SIGNOFF_CORNER] \
-             [join [lmap {name load} $loads {format %.4g [expr {1e12 * $load}]}]]]
+    set runs [wake_runs]
+    log [format "corner %s, wake-up runs %s" [setting SIGNOFF_CORNER] \
+             [join [lmap run $runs {lassign $run name load start; format "%s (%.4g pF, %s)" $name [expr {1e12 * $load}] $start}] ", "]]
 
     # Output network and free runs first, then the charging runs
     set first {}
@@ -484,21 +577,41 @@ proc bench::main {} {
     set wake_jobs [dict filter $second key wake*]
     run_decks [dict remove $second {*}[dict keys $wake_jobs]]
 
-    # Branch fits with the pump charge of each branch
+    # Branch fits with the pump charge of each branch, first with the
+    # pumped nodes following the output at once, then with their inner
+    # level, from an empty pump and from rest
     set curves [dict create]
+    set branch_data [dict create]
+    set inner_curves {}
     foreach branch $branches {
         lassign [charge_samples $branch] times samples
         set pumping [log_figure network c_pumping_${branch}_f]
         log [format "%s: pumping capacitance %.4g pF" $branch [expr {1e12 * $pumping}]]
         dict set curves $branch [dict create final [dict get $finals $branch] pumping $pumping times $times samples $samples]
+        dict set branch_data $branch [dict create final [dict get $finals $branch] pumping $pumping]
+        lappend inner_curves [dict create names [list $branch] start empty times $times samples $samples]
     }
     lassign [charge_samples both] times samples
-    if {[catch {fit::pump_charge $curves $capacitance $i_load $r_divider $times $samples} joint options]} {
-        if {[dict get $options -errorcode] ne "FIT"} { return -options $options $joint }
-        free_figures $finals [regsub {^fit: } $joint {}]
+    lappend inner_curves [dict create names $branches start empty times $times samples $samples]
+    if {[catch {
+        # The pump charge fit only seeds the search, so its curve may miss
+        set seed [fit::pump_charge $curves $capacitance $i_load $r_divider $times $samples 1.0]
+        log [format "quasi-static: gamma %.4f, joint curve rms %.4g V" [dict get $seed gamma] [dict get $seed rms]]
+        lassign [charge_samples rest] times samples
+        lappend inner_curves [dict create names $branches start rest times $times samples $samples]
+        set joint [fit::pump_inner $branch_data $capacitance $i_load $r_divider $inner_curves $seed]
+        set fits [dict get $joint fits]
+        set sources [concat {*}[lmap branch $branches { dict values [dict get $fits $branch] }]]
+        lassign [charge_samples again $clock_again] times samples
+        set disabled [fit::disabled_level $sources $capacitance $i_load $r_divider $times $samples \
+                          [dict get $joint v_empty] [lindex [regulation_preset] 1]]
+    } message options]} {
+        if {[dict get $options -errorcode] ne "FIT"} { return -options $options $message }
+        free_figures $finals [regsub {^fit: } $message {}]
     }
-    set fits [dict get $joint fits]
-    log [format "gamma %.4f, joint curve rms %.4g V" [dict get $joint gamma] [dict get $joint rms]]
+    log [format "gamma %.4f, time-constant factor %.4g, empty level %.4f V, curve rms %s V" [dict get $joint gamma] \
+             [dict get $joint factor] [dict get $joint v_empty] [join [lmap error [dict get $joint errors] {format %.4g $error}] " / "]]
+    log [format "level after a disable %.4f V, rms %.4g V" [dict get $disabled level] [dict get $disabled rms]]
     foreach branch $branches { log "$branch: [dict get $fits $branch]" }
 
     # Both fitted sources against the load settle at the output below. A pump
@@ -527,7 +640,11 @@ proc bench::main {} {
         vopen_boost_v      [dict get $fits boost vopen] \
         rout_boost_kohm    [expr {1e-3 * [dict get $fits boost rout]}] \
         c_pump_boost_pf    [expr {1e12 * [dict get $fits boost c_pump]}] \
+        tau_reg_ns         [expr {1e9 * [dict get $fits reg tau]}] \
+        tau_boost_ns       [expr {1e9 * [dict get $fits boost tau]}] \
         gamma              [dict get $joint gamma] \
+        v_empty_v          [dict get $joint v_empty] \
+        v_disabled_v       [dict get $disabled level] \
         vopen_min_v        [expr {min([dict get $fits reg vopen], [dict get $fits boost vopen])}] \
         c_out_pf           [expr {1e12 * $c_out}] \
         c_load_pf          [expr {1e12 * $fit_load}] \
@@ -548,6 +665,8 @@ proc bench::main {} {
         +milbo_vopen_reg=[number [dict get $fits reg vopen]]     +milbo_rout_reg=[number [dict get $fits reg rout]] \
         +milbo_vopen_boost=[number [dict get $fits boost vopen]] +milbo_rout_boost=[number [dict get $fits boost rout]] \
         +milbo_c_pump_reg=[number [dict get $fits reg c_pump]]   +milbo_c_pump_boost=[number [dict get $fits boost c_pump]] \
+        +milbo_tau_reg=[number [dict get $fits reg tau]]         +milbo_tau_boost=[number [dict get $fits boost tau]] \
+        +milbo_v_empty=[number [dict get $joint v_empty]]        +milbo_v_disabled=[number [dict get $disabled level]] \
         +milbo_c_out=[number $c_out] +milbo_i_load=[number $i_load] \
         +milbo_r_divider=[number $r_divider] +milbo_ratio_reg=[number $ratio_reg] +milbo_ratio_pg=[number $ratio_pg] \
         +milbo_ratio_ov=[number $ratio_ov] \
@@ -555,23 +674,29 @@ proc bench::main {} {
         +milbo_vref_present=[dict get $guards vref_present] +milbo_vref_high=[dict get $guards vref_top] \
         +milbo_t_clock_missing=[number [dict get $guards clock_timeout]]]
     set image [compile_model]
-    foreach {name load} $loads {
-        model_wake $image $name $load $fit_args
+    set t_reset ""
+    foreach run $runs {
+        lassign $run name load start
+        set t_reset [model_wake $image $name $load $start $fit_args $t_reset]
     }
     log [format "bench CPU %.1f s" [cpu_seconds all]]
 }
 
-# Transistor and model wake-up of one wake run, its figures printed: those of
-# the fitting load's run (wake) as wake_error_pct and the like, those of the
-# check load's run as wake_load_error_pct and the like. After the fitting
-# load's run, a model run with VREF at 1.2 V follows.
-proc bench::model_wake {image name load fit_args} {
+# Transistor and model wake-up of one wake run, its figures printed with the
+# run's suffix: none for the empty pump at the fitting load (wake_error_pct
+# and the like), _rest, _again, and _load for the check load's run. The
+# model takes the reset delay t_reset, when given, or the run's own. Returns
+# the delay it took. After the fitting load's run from an empty pump, a model
+# run with VREF at 1.2 V follows.
+proc bench::model_wake {image name load start fit_args t_reset} {
     variable vref
     variable vref_high
     variable model_stop
     variable open_stop
+    variable disable
+    variable enable_again
     set fitting [expr {$name eq "wake"}]
-    set suffix [expr {$fitting ? "" : "_load"}]
+    set suffix [dict get {wake "" wake_rest _rest wake_again _again wake_check _load} $name]
     # A macro that never wakes leaves the wake-up figures unprinted, so the
     # model_wake row reads as not measured; the fits above still stand.
     if {[catch {transistor_wake $name} measured] && [regexp "$name: (PGOOD never rises|VOUT is outside)" $measured]} {
@@ -580,11 +705,15 @@ proc bench::model_wake {image name load fit_args} {
         fail $measured
     }
     set transistor_wake [dict get $measured wake]
+    if {$t_reset eq ""} { set t_reset [dict get $measured reset] }
 
-    # Model wake-up, closed loop
-    set plusargs [concat $fit_args [list +milbo_c_load=[number $load] +milbo_t_reset=[number [dict get $measured reset]]]]
-    log "model, $name: $plusargs"
-    lassign [run_model $image [concat $plusargs +milbo_vref=$vref +milbo_stop=[number $model_stop]]] status output
+    # Model wake-up, closed loop, from the run's state
+    set off_for [expr {$start eq "again" ? $enable_again - $disable : 0.0}]
+    set plusargs [concat $fit_args [list +milbo_c_load=[number $load] +milbo_t_reset=[number $t_reset] \
+                                         +milbo_start_at_rest=[expr {$start eq "rest" ? 1 : 0}]]]
+    log "model, $name: $plusargs +milbo_off_for=[number $off_for]"
+    lassign [run_model $image [concat $plusargs +milbo_vref=$vref +milbo_stop=[number [expr {$model_stop + $off_for}]] \
+                                   +milbo_off_for=[number $off_for]]] status output
     log $output
     if {$status} { fail "the model run of $name failed: [lindex [split $output \n] end]" }
     set model_wake [expr {1e-6 * [model_figure $output model_wake_us]}]
@@ -594,12 +723,13 @@ proc bench::model_wake {image name load fit_args} {
         model_wake${suffix}_us      [expr {1e6 * $model_wake}] \
         transistor_wake${suffix}_us [expr {1e6 * $transistor_wake}] \
         t_reset${suffix}_ns         [expr {1e9 * [dict get $measured reset]}]]
-    if {!$fitting} { lappend figures c_load_check_pf [expr {1e12 * $load}] }
+    if {$name eq "wake_check"} { lappend figures c_load_check_pf [expr {1e12 * $load}] }
 
     # With VREF at 1.2 V, above the reference window, the sequencer stays in
     # reset, PGOOD stays low and the bench stops with VOUT in its message
     if {$fitting} {
-        lassign [run_model $image [concat $plusargs +milbo_vref=$vref_high +milbo_stop=[number $open_stop]]] status output
+        lassign [run_model $image [concat $plusargs +milbo_vref=$vref_high +milbo_stop=[number $open_stop] \
+                                       +milbo_off_for=0]] status output
         log $output
         if {$status == 0} {
             set vout_high [model_figure $output model_vout_end_v]
@@ -613,6 +743,7 @@ proc bench::model_wake {image name load fit_args} {
     foreach {figure value} $figures {
         puts [format "%s = %.6g" $figure $value]
     }
+    return $t_reset
 }
 
 if {[catch {bench::main} message]} {

@@ -16,14 +16,13 @@
 .include @ROOT@/build/rtl/milbo_sequencer.spice
 
 * ------------------------------------------------------------------------------
-* Stimulus as bench/sequence.sp: EN at 0.1 us (the bench's enable time), held
-* high
+* Stimulus as bench/sequence.sp: EN rising last at @ENABLE@ s, held high
 * ------------------------------------------------------------------------------
 vvdd   vdd      0  {vdd}
 vbuf   vbuf     0  {vdd}
-vclk   clk_src  0  pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+vclk   clk_src  0  pulse(@CLOCK@ 5n 100p 100p 9.9n 20n)
 xclk   clk clk_src vbuf 0  sg13g2_buf_4
-ven    en_src   0  pwl(0 0 @ENABLE@ 0 @ENABLE_END@ {vdd})
+ven    en_src   0  pwl(@EN@)
 xen    en  en_src  vbuf 0  sg13g2_buf_2
 vref   ref_src  0  0.6
 rref   ref_src  vref 1k
@@ -37,6 +36,11 @@ cload  vout  0  @LOAD@
 iload  vout  0  2u
 cpgood pgood 0  5f
 
+* ------------------------------------------------------------------------------
+* Start: @START_NAME@
+* ------------------------------------------------------------------------------
+@START@
+
 * KLU: the same waveforms as the default solver in less CPU
 .option klu
 
@@ -49,7 +53,7 @@ save v(vout) v(pgood) v(en) v(xdut.rst_n)
 * The run stops a fixed interval after PGOOD has risen, or at its length
 * when PGOOD never rises. The step cap is that of the macro benches.
 stop when v(pgood) > @SETTLED@ when time > @ENABLE@
-tran 1n @LENGTH@ 0 $&step_cap uic
+tran 1n @LENGTH@ 0 $&step_cap @UIC@
 let pgood_time = time[length(time) - 1]
 if pgood_time < @LENGTH@
   delete all

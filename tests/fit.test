@@ -280,6 +280,213 @@ test pump-charge-no-pumping {a branch without pumping capacitance is refused} -b
 } -returnCodes error -match glob -result {*pumping capacitance of reg*}
 
 # ------------------------------------------------------------------------------
+# Inner level
+# ------------------------------------------------------------------------------
+
+test matrix-exponential-known {exp of a diagonal and of a rotation generator} -body {
+    set diagonal [fit::matrix_exponential {{-1.0 0.0} {0.0 2.0}}]
+    set rotation [fit::matrix_exponential {{0.0 -1.5} {1.5 0.0}}]
+    list [lmap value [concat {*}$diagonal] { format %.6f $value }] \
+         [lmap value [concat {*}$rotation] { format %.6f $value }]
+} -result {{0.367879 0.000000 0.000000 7.389056} {0.070737 -0.997495 0.997495 0.070737}}
+
+test simplex-known {the minimum of a tilted bowl in three variables, from two starts} -body {
+    set cost {apply {{x} {
+        lassign $x a b c
+        expr {($a - 1.0) ** 2 + 2.0 * ($b + 2.0) ** 2 + 0.5 * ($c - 0.5) ** 2 + 0.3 * ($a - 1.0) * ($b + 2.0)}
+    }}}
+    set first [lindex [fit::simplex $cost {0 0 0} {0.5 0.5 0.5}] 0]
+    set second [lindex [fit::simplex $cost {3 -5 4} {-0.5 0.5 -0.5}] 0]
+    lmap value [concat $first $second] { format %.3f $value }
+} -result {1.000 -2.000 0.500 1.000 -2.000 0.500}
+
+# Output of branches {vopen rout c_pump tau ...} that all pump every period,
+# each conducting twice its mean current while the clock is high (or its mean
+# current throughout, with pulsed 0), with the inner levels of the model
+# stepped at 0.2 ns from their starts. A level above the output shares its
+# charge with the output at once.
+proc inner_run {sources starts periods {pulsed 1}} {
+    global period start capacitance sink divider
+    set step 0.2e-9
+    set voltage 0.0
+    set levels $starts
+    set times {0.0}
+    set values {0.0}
+    set count [expr {int(round(($start + $periods * $period) / $step))}]
+    for {set i 0} {$i < $count} {incr i} {
+        set time [expr {$i * $step}]
+        set running [expr {$time >= $start}]
+        set high [expr {$running && fmod($time - $start + 0.5 * $step, $period) < 0.5 * $period}]
+        set share [expr {$pulsed ? ($high ? 2.0 : 0.0) : ($running ? 1.0 : 0.0)}]
+        set shared {}
+        foreach {vopen rout c_pump tau} $sources level $levels {
+            if {$running && $level > $voltage} {
+                set voltage [expr {($capacitance * $voltage + $c_pump * $level) / ($capacitance + $c_pump)}]
+                set level $voltage
+            }
+            lappend shared $level
+        }
+        set levels $shared
+        set current [expr {-$sink - $voltage / $divider}]
+        set next {}
+        foreach {vopen rout c_pump tau} $sources level $levels {
+            set current [expr {$current + $share * ($vopen - $voltage) / $rout}]
+            if {$running} {
+                set current [expr {$current - $c_pump * ($voltage - $level) / $tau}]
+                set level [expr {$level + ($voltage - $level) * $step / $tau}]
+            }
+            lappend next $level
+        }
+        set levels $next
+        set voltage [expr {max(0.0, $voltage + $current * $step / $capacitance)}]
+        lappend times [expr {$time + $step}]
+        lappend values $voltage
+    }
+    return [list $times $values]
+}
+
+# Per-period samples up to 2 V of the named branches, each branch of
+# settings {name {vopen rout} ...} with c_pump = gamma C_b and tau = k rout C_b
+proc inner_samples {names gamma factor level {settings {}}} {
+    global period start pumping branches
+    set sources {}
+    foreach name $names {
+        lassign [dict get [dict merge $branches $settings] $name] vopen rout
+        set c_b [dict get $pumping $name]
+        lappend sources $vopen $rout [expr {$gamma * $c_b}] [expr {$factor * $rout * $c_b}]
+    }
+    lassign [inner_run $sources [lrepeat [llength $names] $level] 100] times values
+    set times_out {}
+    set samples {}
+    foreach mean [fit::period_means $times $values $start $period] {
+        if {$mean > 2.0} break
+        lappend times_out [expr {([llength $times_out] + 0.5) * $period}]
+        lappend samples $mean
+    }
+    return [list $times_out $samples]
+}
+
+# The bench's four curves: each branch and both from an empty pump at level
+# v_empty, both from rest at 0 V
+proc inner_curves {gamma factor v_empty {settings {}}} {
+    set curves {}
+    foreach names {reg boost {reg boost}} {
+        lassign [inner_samples $names $gamma $factor $v_empty $settings] times samples
+        lappend curves [dict create names $names start empty times $times samples $samples]
+    }
+    lassign [inner_samples {reg boost} $gamma $factor 0.0 $settings] times samples
+    lappend curves [dict create names {reg boost} start rest times $times samples $samples]
+    return $curves
+}
+
+proc inner_branches {{settings {}}} {
+    global pumping branches divider
+    set result [dict create]
+    foreach name {reg boost} {
+        lassign [dict get [dict merge $branches $settings] $name] vopen rout
+        dict set result $name [dict create final [expr {$vopen * $divider / ($divider + $rout)}] pumping [dict get $pumping $name]]
+    }
+    return $result
+}
+
+# A seed as the pump charge fit gives it, off the answer
+set inner_seed {gamma 0.3 fits {reg {rout 400e3} boost {rout 250e3}}}
+
+test inner-curve-quasi-static {with a short time constant the curve is the pump charge model's} -body {
+    set times {}
+    for {set k 0} {$k < 50} {incr k} { lappend times [expr {($k + 0.5) * $period}] }
+    set inner [fit::inner_curve {4.6 300e3 17e-12 1e-12} $capacitance $sink $divider $times 0.0]
+    set lumped [fit::charge_curve 4.6 300e3 [expr {$capacitance + 17e-12}] $sink $divider $times]
+    expr {[fit::rms_error $inner $lumped] < 1e-3}
+} -result 1
+
+test inner-curve-known {a branch's curve follows a stepped integration within 0.5 %} -body {
+    set sources {4.6 300e3 8e-12 400e-9}
+    lassign [inner_run $sources -0.4 60 0] times values
+    set means [fit::period_means $times $values $start $period]
+    set sample_times {}
+    for {set k 0} {$k < [llength $means]} {incr k} { lappend sample_times [expr {($k + 0.5) * $period}] }
+    set curve [fit::inner_curve $sources $capacitance $sink $divider $sample_times -0.4]
+    expr {[fit::rms_error $curve $means] < 0.005 * [lindex $means end]}
+} -result 1
+
+test inner-curve-start {a pump that starts above the output charges it sooner, one below later} -body {
+    set times {2e-7 4e-7}
+    set rest [fit::inner_curve {4.6 300e3 17e-12 200e-9} $capacitance $sink $divider $times 0.0]
+    set above [fit::inner_curve {4.6 300e3 17e-12 200e-9} $capacitance $sink $divider $times 1.0]
+    set below [fit::inner_curve {4.6 300e3 17e-12 200e-9} $capacitance $sink $divider $times -1.0]
+    list [expr {[lindex $above 0] > [lindex $rest 0]}] [expr {[lindex $below 0] < [lindex $rest 0]}]
+} -result {1 1}
+
+test inner-curve-starts {one start level is needed for each branch} -body {
+    fit::inner_curve {4.6 300e3 17e-12 200e-9} $capacitance $sink $divider {1e-8} {0.0 0.0}
+} -returnCodes error -match glob -result {*one start level*}
+
+test pump-inner-known {Rout and the empty level are found within 3 %, gamma and the factor within 10 %} -body {
+    set result [fit::pump_inner [inner_branches] $capacitance $sink $divider [inner_curves 0.4 0.12 -0.4] $inner_seed]
+    list [within [dict get $result gamma] 0.4 0.1] [within [dict get $result factor] 0.12 0.1] \
+         [within [dict get $result v_empty] -0.4 0.03] \
+         [within [dict get $result fits reg rout] 480e3 0.03] [within [dict get $result fits boost rout] 300e3 0.03] \
+         [within [dict get $result fits boost tau] [expr {0.12 * 300e3 * 34e-12}] 0.1]
+} -result {1 1 1 1 1 1}
+
+test pump-inner-empty-twice {curves from an empty level twice as low give it, not the original} -body {
+    set result [fit::pump_inner [inner_branches] $capacitance $sink $divider [inner_curves 0.4 0.12 -0.8] $inner_seed]
+    list [within [dict get $result v_empty] -0.4 0.03] [within [dict get $result v_empty] -0.8 0.03]
+} -result {0 1}
+
+test pump-inner-no-rest {curves from an empty pump alone are refused} -body {
+    fit::pump_inner [inner_branches] $capacitance $sink $divider [lrange [inner_curves 0.4 0.12 -0.4] 0 2] $inner_seed
+} -returnCodes error -match glob -result {*from an empty pump and from rest*}
+
+test pump-inner-short {a curve of too few periods is refused} -body {
+    set curves [inner_curves 0.4 0.12 -0.4]
+    lset curves 3 [dict create names {reg boost} start rest times {1e-8 3e-8} samples {0.1 0.2}]
+    fit::pump_inner [inner_branches] $capacitance $sink $divider $curves $inner_seed
+} -returnCodes error -match glob -result {*too few*}
+
+test pump-inner-misfit {a rest curve of another shape is refused} -body {
+    set curves [inner_curves 0.4 0.12 -0.4]
+    set rest [lindex $curves 3]
+    set index 0
+    dict set rest samples [lmap value [dict get $rest samples] { expr {[incr index] % 2 ? 0.2 : 1.8} }]
+    lset curves 3 $rest
+    fit::pump_inner [inner_branches] $capacitance $sink $divider $curves $inner_seed
+} -returnCodes error -match glob -result {*misses the curve of*}
+
+set inner_sources [list 4.2 480e3 [expr {0.4 * 6.8e-12}] [expr {0.12 * 480e3 * 6.8e-12}] \
+                        4.6 300e3 [expr {0.4 * 34e-12}] [expr {0.12 * 300e3 * 34e-12}]]
+
+test disabled-level-known {the level of a curve after a disable, in both orders of size} -body {
+    set found {}
+    foreach level {1.2 0.4} {
+        lassign [inner_run $inner_sources [list $level $level] 100] times values
+        set samples {}
+        set sample_times {}
+        foreach mean [fit::period_means $times $values $start $period] {
+            if {$mean > 2.0} break
+            lappend sample_times [expr {([llength $samples] + 0.5) * $period}]
+            lappend samples $mean
+        }
+        lappend found [format %.1f [dict get [fit::disabled_level $inner_sources $capacitance $sink $divider \
+                                                  $sample_times $samples -0.5 1.98] level]]
+    }
+    set found
+} -result {1.2 0.4}
+
+test disabled-level-edge {a curve faster than the highest level allows puts the level at its edge} -body {
+    lassign [inner_run $inner_sources {1.9 1.9} 100] times values
+    set samples {}
+    set sample_times {}
+    foreach mean [fit::period_means $times $values $start $period] {
+        if {$mean > 2.0} break
+        lappend sample_times [expr {([llength $samples] + 0.5) * $period}]
+        lappend samples $mean
+    }
+    fit::disabled_level $inner_sources $capacitance $sink $divider $sample_times $samples -0.5 1.0
+} -returnCodes error -match glob -result {*at the edge*}
+
+# ------------------------------------------------------------------------------
 # Charging waveforms
 # ------------------------------------------------------------------------------
 

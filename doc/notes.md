@@ -93,6 +93,11 @@ models, by hand or through `signoff sim`, made while designing.
 | 83 | model/model_bench.tcl | In the CI run of 189f9c0 the model bench at ss_cold ran 1499 s as one job against 9112 s of bench CPU in all, so it set the wall time of the sign-off run | Failure 73 joined the 30 pF check to the 10 pF run to save the second fit | The 30 pF check is a job of its own (the row model_wake_load sets c_load = 30p) and fits again; at ff_hot the two jobs took 330 and 398 CPU-s, the fits 136 s of each (`signoff sim model --corner ff_hot`, same figures as the CI run of 8e017d1) |
 | 84 | model/model_bench.tcl | The model took the reference window and the clock time-out of tt at every corner | One set of plusargs was written when the protections were added | The bench holds them for each corner from the design benches and prints them with the fits |
 | 85 | benches | The CI run of 1eeea52 took 240 core-minutes of bench CPU and 41.7 minutes on 8 cores, against 200 and about 30 | The rows added since the CI run of 8e017d1 cost 541 s (vref_open 255 s, clock_stop 208 s, the clock monitor's planted fault 78 s), and the 30 pF jobs at ss_cold and ff_hot fit the core again, about 310 and 210 s; the model's four 10 pF transistor wake-ups (1635 s) repeat the sequence bench's wake-up, since the locked rows read them from two benches; and the jobs start in the order of the rows, so the model jobs start 13 minutes into the run, and the 30 pF job at ss_cold (1380 s) ends last | Not fixed: the longest job is 9.6 % of the bench CPU, within an eighth, but the total stays open in signoff/pending (ci_cpu). The levers left are a wake-up run that serves both benches, and fits that the 30 pF job need not repeat |
+| 86 | model/milbo_model.sv | After a sleep with VDD up the model woke 19 to 25 % later than the transistors, and 32 % later on a re-enable 1 us after a disable from regulation at tt | The model had no state for the pump's pumped nodes, and its Rout was fitted to charging from an empty pump, so it gave the empty pump's wake-up whatever came before; the model bench compared only wake-ups from an empty pump | Each branch holds an inner level that follows VOUT with the time constant tau_b = k Rout_b C_b while it runs, 0 V at the disabled operating point and v_empty for an empty pump; a disable leaves at most v_disabled. The model bench fits them from charging runs from an empty pump, from rest and after a disable, and checks the wake-up from rest at every corner and the re-enable at tt (rows model_wake_rest and model_wake_again) |
+| 87 | model/charge.sp | The drawn core charged the output to 1.92 V in 1288 ns from an empty pump and 1169 ns from rest at tt, where the macro took 1223 and 1115 ns from its reset release, which still leaves the rail and the phases to start (design runs) | The charging runs started with the phases running, PH2 high at the operating point, so the preset left each even node's capacitor about VDD of charge short of the macro's state, whose phases are parked while it is disabled or unpowered | The charging runs start with the phases parked and release them at 2 ns: 1167 and 1042 ns at tt. The model's wake-up from an empty pump moved from 7.3 % late to 0.1 % at tt (`signoff sim model`, this host) |
+| 88 | model/model_bench.tcl | A wake-up from the pump nodes preset at rest and every other node at 0 V (uic) took as long as from an empty pump: 1.366 us at tt and 2.866 us at ss_cold, against 1.226 and 2.646 us from the operating point | With uic the header's gate and the park control start at 0 V, so the phases run for a few nanoseconds before EN's inverter parks them and disturb the preset charge | The wake-up from rest starts from the operating point of the disabled macro with the pump nodes preset |
+| 89 | benches | The operating point of the disabled macro, and of the core with its phases parked, was not found at ss_cold (gmin and source stepping failed, NaN on every node) | At -20 C the pump's wells and nodes have no path to a supply but femtoampere junctions while the phases are parked | A 1 Tohm shunt on every node (`.option rshunt=1e12`, 1 pA at 1 V) in the model's charging runs and its wake-up from rest; with it the wake-up from rest at tt took the same 1.226 us as without |
+| 90 | model/fit.tcl | With one time constant for the inner level, no level fitted the charging run after a disable at tt: the best, 0.59 V, missed it by 93 mV rms | After a disable the surplus charge sits in the nodes next to the output, which give it up within the first periods, much faster than the chain fills from VDD | A level above VOUT shares its charge with VOUT at once when its branch runs; the fit then misses by 27 mV rms at tt with a level of 0.49 V |
 
 ## 2 Runs of the plan's review
 
