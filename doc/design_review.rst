@@ -12,7 +12,8 @@ the longest run. A second review of the plan added the cases S1 to S3, and the
 review of the first circuit the cases C1 to C7, the review of the
 signed-off macro the cases E1 to E9, and the review of the protections the
 cases F1 to F8. That review's cases F9 to F13 bear on the efficiency part of
-the design, which takes them up; none of them is closed here. Each finding
+the design, which takes them up; none of them is closed here. W1 was found
+later, in the model's wake-up after a sleep. Each finding
 below gives the
 failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. The figures of those runs are in
@@ -429,3 +430,9 @@ The table lists every finding that held for the plan.
        5.481 ns, hold slack 0.119 ns); the model run in Icarus from the
        datasheet's table alone at tt woke in 1.465 us, as the model bench's
        own run (README, section 3.3).
+   * - W1
+     - After a sleep with VDD up the model woke 19 to 25 % late.
+     - medium
+     - Each branch holds an inner level, fitted from empty, at rest and after
+       a disable.
+     - Rows model_wake_rest and model_wake_again.

@@ -66,15 +66,15 @@ the top level are hand-written subcircuits of kit devices with estimated
 wiring, and the sequencer is the kit's standard cells. Every binding transistor
 row of the specification is met at its corners, and so are the model, logic,
 flow and project rows. Both configurations end SIGNOFF PASS in the CI run of
-commit 1eeea52 on 2026-12-25. The efficiency stretch rows are missed and gate
+commit 8b6ea44 on 2026-12-25. The efficiency stretch rows are missed and gate
 nothing; signoff/pending lists them with the other open items, among them
-the CI's bench CPU, 240 core-minutes against 200 (section 3.5).
+the CI's bench CPU, 405 core-minutes against 200 on a slow host (section 3.5).
 doc/datasheet.md is the macro's datasheet.
 
 ### 3.1 Rows
 
 The figures below come from one CI run, `HOME=$(mktemp -d) CI=true bash
-.ci/run` in a fresh clone of commit 1eeea52 on 2026-12-25, which ran `make
+.ci/run` in a fresh clone of commit 8b6ea44 on 2026-12-25, which ran `make
 test`: `signoff run signoff/milbo_core.toml` and `signoff run
 signoff/milbo.toml` both ended SIGNOFF PASS. They are read from the reports
 (build/signoff/NAME/spec/table.md and values.csv) and the run folders. The
@@ -95,9 +95,11 @@ extracted by Magic. Mismatch figures are the range over 8 fixed seeds.
 | oxide_stress (V) | at most 3.3 | 3.011 | 2.988 | 2.988 | 2.921 | met at ff_cold, where it is judged |
 | headroom (V) | at least 2.4 |  | 3.868 |  |  | met |
 | core_headroom, drawn core alone (V) | at least 2.4 | 4.947 | 3.655 | 5.611 | 6.459 | met (milbo_core) |
-| model_wake, 10 pF (%) | at most 15 | 7.28 | 4.82 | 8.79 | 9.88 | met |
-| model_wake_load, 30 pF (%) | at most 15 |  | 6.66 |  | 10.09 | met |
-| model_vopen (V) | at least 2.4 |  | 4.159 |  |  | met |
+| model_wake, empty pump, 10 pF (%) | at most 15 | 0.05 | 1.42 | 0.05 | 4.91 | met |
+| model_wake_load, empty pump, 30 pF (%) | at most 15 |  | 4.48 |  | 3.34 | met |
+| model_wake_rest, from rest, 10 pF (%) | at most 15 | 1.68 | 3.06 | 2.53 | 5.61 | met |
+| model_wake_again, re-enable 1 us after a disable, 10 pF (%) | at most 15 | 0.40 |  |  |  | met |
+| model_vopen (V) | at least 2.4 |  | 4.102 |  |  | met |
 | well_floor (V) | at least -0.3 | -0.158 | -0.029 | -0.221 | -0.181 | met |
 | load_step, lowest VOUT (V) | at least 1.88 |  | 1.9548 |  |  | met |
 | load_step_pgood, PGOOD low (ns) | at most 0 |  | 0 |  |  | met |
@@ -215,42 +217,29 @@ and the divider falls to zero, on the line through the two points.
 ### 3.3 Model
 
 The model bench fits each branch of the extracted core at each corner: Vopen
-from 0.5 us of running free into the divider from a preset state, Rout from
-2 us of charging the discharged output at 10 pF, and gamma, the share of each
-branch's pumping capacitance that its own nodes take from VOUT while it runs,
-from a run with both branches charging. It then runs the model's wake-up
-with the real sequencer, and the transistors' wake-up in its own run of the
-macro, at 10 pF at every corner and, in a job of its own that fits the core
-again, at 30 pF at ss_cold and ff_hot.
-
-| Figure | tt | ss_cold | ff_cold | ff_hot |
-|---|---|---|---|---|
-| Regulation branch Vopen (V) | 6.177 | 4.159 | 7.280 | 8.261 |
-| Regulation branch Rout (kohm) | 351.5 | 438.7 | 293.1 | 291.1 |
-| Regulation branch pump charge C_pump_reg (pF) | 2.41 | 2.10 | 2.58 | 2.33 |
-| Boost branch Vopen (V) | 6.355 | 4.498 | 7.422 | 8.371 |
-| Boost branch Rout (kohm) | 135.3 | 202.1 | 96.7 | 105.5 |
-| Boost branch pump charge C_pump_boost (pF) | 12.06 | 10.50 | 12.88 | 11.65 |
-| gamma | 0.355 | 0.343 | 0.345 | 0.312 |
-| Output capacitance without the load (pF) | 10.20 | 9.18 | 11.21 | 11.21 |
-| Divider resistance (Mohm) | 3.967 | 5.515 | 3.314 | 2.482 |
-| Discharge switch on resistance (ohm) | 1504 | 3200 | 749 | 992 |
-| EN rising to the sequencer reset release (ns) | 72.5 | 128.5 | 52.6 | 44.2 |
-| Model wake-up at 10 pF (us) | 1.465 | 3.025 | 0.985 | 0.885 |
-| Transistor wake-up at 10 pF (us) | 1.366 | 2.886 | 0.905 | 0.805 |
-| Model against transistors at 10 pF (%) | 7.28 | 4.82 | 8.79 | 9.88 |
-| Model wake-up at 30 pF (us) |  | 4.785 |  | 1.305 |
-| Transistor wake-up at 30 pF (us) |  | 4.486 |  | 1.185 |
-| Model against transistors at 30 pF (%) |  | 6.66 |  | 10.09 |
+from 0.5 us of running free into the divider from a preset state, and Rout,
+gamma, the time-constant factor k and the empty pump's inner level together
+from 2 us of charging the discharged output at 10 pF, each branch alone and
+both together from an empty pump and both together from rest, every run
+starting with the phases parked. A run of both branches enabled again 1 us
+after a disable from the regulation preset gives the highest inner level
+that a disable leaves. It then runs the model's wake-up with the real
+sequencer, and the transistors' wake-up in runs of the macro of their own:
+at 10 pF from an empty pump (uic) and from rest (the disabled operating
+point with the pump nodes preset) at every corner, on a re-enable 1 us after
+a disable from the regulation preset at tt, and, in a job of its own that
+fits the core again, at 30 pF from an empty pump at ss_cold and ff_hot. The
+fitted figures and the wake-up times of the CI run are in section 8 of the
+datasheet, and the plusargs that they give in its section 11.
 
 With VREF at 1.2 V, above the reference window, the model holds the
 sequencer in reset, and its output after 5 us is 0.00 / 0.00 / 0.00 / 0.00 V at tt /
 ss_cold / ff_cold / ff_hot (vout_vref_high_v).
 
-The datasheet's plusarg table (section 11) holds the values of this run to
-four digits. The model run from that table alone, compiled with iverilog
-and run with vvp at tt outside the sign-off, with 10 pF and 2 uA, woke in
-1.465 us, as in the model bench's own run.
+The model run from the datasheet's plusarg table alone, compiled with
+iverilog and run with vvp at tt outside the sign-off, with 10 pF and 2 uA,
+woke in 1.365 us from an empty pump, 1.205 us from rest and 1.100 us on a
+re-enable, as in the model bench's own runs.
 
 ### 3.4 Layout and planted faults
 
@@ -278,42 +267,41 @@ that signoff applies to a copy.
 
 ### 3.5 CPU
 
-That CI run took 41.7 minutes on 8 cores; `signoff run` took 118 s for the
-core and 2278 s for the macro, of which the rows took 2167 s and the planted
-faults 110 s. Each ngspice run is one thread, so a bench run's wall time is
+That CI run took 72.1 minutes on 8 cores; `signoff run` took 171 s for the
+core and 3944 s for the macro, of which the rows took 3717 s and the planted
+faults 225 s. Each ngspice run is one thread, so a bench run's wall time is
 also its CPU time. scripts/signoff_run.sh prints each run folder's seconds,
-the total and the longest run: 240 core-minutes of bench CPU, past the 200
+the total and the longest run: 405 core-minutes of bench CPU, past the 200
 that a two-core machine's 120-minute limit allows with the tests and builds,
-and the longest run, the model's 30 pF check at ss_cold, 1380 s, 9.6 % of
-the total, within an eighth. In that run the jobs started in the order of
-the rows, so
-the model's jobs start about 13 minutes into the macro's run and that check
-ends last. The flow, whose inputs did not change, took 66 s against 61 s in
-the CI run of f0581f4, so this host ran at about the speed of that run's
-(218 core-minutes). The CI run of 0061336, a change of measure.tcl that left
-every figure as it was, took 222 core-minutes and 38.0 minutes on the same
-host, its longest run the same check at 1272 s. The limit is not met, and
+and the longest run, the model's job at ss_cold, 2519 s, 10 % of the total,
+within an eighth. The host was slow: the benches whose inputs did not change
+since the CI run of 1eeea52 (sequence, regulate and core_headroom) took 1.53
+to 1.54 times their seconds in that run, and the flow 124 s against 66 s. At
+the speed of that run the total comes to about 270 core-minutes against its
+240; the model's jobs, which now also fit the core from rest and after a
+disable and run the transistors' wake-up from rest at every corner and the
+re-enable at tt, account for the rise. The limit is not met, and
 signoff/pending keeps it open (ci_cpu). The benches' seconds follow.
 
 | Bench | Runs | CPU seconds a run | CPU seconds in all |
 |---|---|---|---|
-| sequence | 4 | ff_cold 602, ff_hot 560, ss_cold 1058, tt 635 | 2855 |
-| regulate | 36 | tt samples 97 to 118, ss_cold samples 111 to 136, ff_cold samples 93 to 121, ff_hot samples 92 to 114, tt loads 89 to 106 | 3902 |
-| model | 6 | ff_cold 537, ff_hot 435, ss_cold 1028, tt 654; 30 pF: ff_hot 583, ss_cold 1380 | 4617 |
-| load_step | 1 | ss_cold 370 | 370 |
-| pump_load | 1 | ss_cold 120 | 120 |
-| powerdown | 1 | ff_hot 62 | 62 |
-| late_vref | 1 | tt 551 | 551 |
-| vdd_ramp | 1 | ss_cold 369 | 369 |
-| vref_fault | 1 | ff_cold 148 | 148 |
-| vref_open | 1 | ss_cold 255 | 255 |
-| overdrive | 1 | ss_cold 69 | 69 |
-| clock_stop | 1 | ss_cold 208 | 208 |
-| core_headroom | 4 | ff_cold 101, ff_hot 103, ss_cold 99, tt 107 | 410 |
-| flow | 1 | tt 66 | 66 |
-| logic | 1 | tt 5 | 5 |
-| planted faults | 8 | cell_well_on_input_headroom 103, clock_monitor_cap_tenfold 78, header_gate_on_enable 52, over_voltage_first_decision 3, over_voltage_tap_low 56, pgood_three_decisions 2, pump_units_5um_model_vopen 32, reference_check_unconnected 105 | 431 |
-| all | 69 | | 14438 |
+| sequence | 4 | ff_cold 950, ff_hot 851, ss_cold 1630, tt 959 | 4390 |
+| regulate | 36 | tt samples 138 to 167, ss_cold samples 158 to 198, ff_cold samples 177 to 207, ff_hot samples 163 to 180, tt loads 115 to 137 | 5973 |
+| model | 6 | ff_cold 1172, ff_hot 1024, ss_cold 2519, tt 1904; 30 pF: ff_hot 845, ss_cold 2106 | 9570 |
+| load_step | 1 | ss_cold 575 | 575 |
+| pump_load | 1 | ss_cold 193 | 193 |
+| powerdown | 1 | ff_hot 111 | 111 |
+| late_vref | 1 | tt 713 | 713 |
+| vdd_ramp | 1 | ss_cold 408 | 408 |
+| vref_fault | 1 | ff_cold 122 | 122 |
+| vref_open | 1 | ss_cold 294 | 294 |
+| overdrive | 1 | ss_cold 86 | 86 |
+| clock_stop | 1 | ss_cold 272 | 272 |
+| core_headroom | 4 | ff_cold 160, ff_hot 158, ss_cold 157, tt 158 | 633 |
+| flow | 1 | tt 124 | 124 |
+| logic | 1 | tt 6 | 6 |
+| planted faults | 8 | cell_well_on_input_headroom 198, clock_monitor_cap_tenfold 161, header_gate_on_enable 110, over_voltage_first_decision 6, over_voltage_tap_low 119, pgood_three_decisions 6, pump_units_5um_model_vopen 59, reference_check_unconnected 219 | 878 |
+| all | 69 | | 24348 |
 
 doc/notes.md, failures 54 to 67, 73, 83 and 85, records the levers taken and those
 measured and not adopted.
@@ -352,7 +340,9 @@ bench/flop_supply.sp gives the sequencer flip-flop's lowest working supply,
 bench vref_window runs the vref_fault deck with VREF stepped to levels inside
 the reference window, at ff_cold (doc/notes.md, section 6.6), and regulate
 was run over 32 mismatch samples at ff_cold and ff_hot for the over-voltage
-margin (doc/notes.md, section 6.5).
+margin (doc/notes.md, section 6.5). The design bench pump_fill holds the
+drawn core disabled from an empty pump and gives how far it has filled to
+rest after 1 ms and 1 s (doc/notes.md, section 3.3).
 
 doc/transfer_tt.png, drawn by scripts/plot_transfer.gp (`make plots`) from
 the transfer table of the CI run's sequence at tt, shows a regulation-branch
@@ -370,7 +360,7 @@ Icarus, Magic, netgen, KLayout and the sign-off command installed):
 | Command | What it does |
 |---|---|
 | `make sequence` | builds the sequencer netlist and the core's layout and runs the sequence bench at typical, printing its figures (about 11 minutes of one core) |
-| `make test` | runs the project's own tests, builds everything and runs `signoff run` on signoff/milbo_core.toml and signoff/milbo.toml whole (about 42 minutes on 8 cores in the CI run of 1eeea52) |
+| `make test` | runs the project's own tests, builds everything and runs `signoff run` on signoff/milbo_core.toml and signoff/milbo.toml whole (72 minutes on 8 cores of a slow host in the CI run of 8b6ea44) |
 
 `make bench BENCH=powerdown CORNER=ff_hot` runs any bench at one corner
 (model and logic among them), `make flow` runs the OpenROAD flow on the

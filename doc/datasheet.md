@@ -41,7 +41,8 @@ no over-voltage flag set.
   the second high decision
 - Synthesised sequencer on the kit's standard cells
 - Real-number SystemVerilog model fitted per corner to the drawn pump core,
-  checked against the transistors from 10 to 30 pF
+  checked against the transistors from an empty pump, from rest and on a
+  re-enable, from 10 to 30 pF
 
 ## 3 Pins
 
@@ -220,7 +221,7 @@ limit and the figure at each corner, under the conditions of section 7. The
 view column says what was simulated. Extracted means the whole macro on
 transistors with the drawn pump core extracted and the other blocks as
 schematics with estimated wiring, as the sign-off report marks "schematic".
-Every figure comes from the CI run of commit 1eeea52 on 2026-12-25 (`signoff run
+Every figure comes from the CI run of commit 8b6ea44 on 2026-12-25 (`signoff run
 signoff/milbo_core.toml` and `signoff run signoff/milbo.toml` in a fresh
 clone, both SIGNOFF PASS). Mismatch figures are the range over 8 fixed seeds.
 
@@ -237,9 +238,11 @@ clone, both SIGNOFF PASS). Mismatch figures are the range over 8 fixed seeds.
 | oxide_stress (V) | at most 3.3 | 3.011 | 2.988 | 2.988 | 2.921 | extracted, judged at ff_cold |
 | headroom (V) | at least 2.4 |  | 3.868 |  |  | extracted |
 | core_headroom, drawn core alone (V) | at least 2.4 | 4.947 | 3.655 | 5.611 | 6.459 | extracted core alone |
-| model_wake, 10 pF (%) | at most 15 | 7.28 | 4.82 | 8.79 | 9.88 | model and extracted |
-| model_wake_load, 30 pF (%) | at most 15 |  | 6.66 |  | 10.09 | model and extracted |
-| model_vopen (V) | at least 2.4 |  | 4.159 |  |  | model fit of the extracted core |
+| model_wake, empty pump, 10 pF (%) | at most 15 | 0.05 | 1.42 | 0.05 | 4.91 | model and extracted |
+| model_wake_load, empty pump, 30 pF (%) | at most 15 |  | 4.48 |  | 3.34 | model and extracted |
+| model_wake_rest, from rest, 10 pF (%) | at most 15 | 1.68 | 3.06 | 2.53 | 5.61 | model and extracted |
+| model_wake_again, re-enable 1 us after a disable, 10 pF (%) | at most 15 | 0.40 |  |  |  | model and extracted |
+| model_vopen (V) | at least 2.4 |  | 4.102 |  |  | model fit of the extracted core |
 | well_floor (V) | at least -0.3 | -0.158 | -0.029 | -0.221 | -0.181 | extracted |
 | load_step, lowest VOUT (V) | at least 1.88 |  | 1.9548 |  |  | extracted |
 | load_step_pgood, PGOOD low (ns) | at most 0 |  | 0 |  |  | extracted |
@@ -293,34 +296,53 @@ at or above 1.9548 V and PGOOD high; VOUT averages 1.9708 V at 10 uA.
 
 The model's parameters follow, fitted by the model bench to the extracted
 core at each corner. Vopen is the asymptote of each branch running free into
-the divider, Rout is fitted to each branch charging the discharged output at
-10 pF, and each branch's pump charge C_pump is gamma times its pumping
-capacitance in the extracted netlist, with gamma fitted to a run of both
-branches charging together.
+the divider. Rout, gamma, the time-constant factor k and the empty pump's
+inner level V_empty are fitted together to four runs charging the discharged
+output at 10 pF: each branch alone and both together from an empty pump, and
+both together from rest. Each run starts with the phases parked, as the
+macro holds them. Each branch's pump charge C_pump is gamma times its
+pumping capacitance C_b in the extracted netlist, and its time constant tau
+is k Rout C_b. V_disabled is fitted to a run of both branches enabled again
+1 us after a disable from the regulation preset.
 
 | Figure | tt | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|
-| Regulation branch Vopen (V) | 6.177 | 4.159 | 7.280 | 8.261 |
-| Regulation branch Rout (kohm) | 351.5 | 438.7 | 293.1 | 291.1 |
-| Regulation branch pump charge C_pump_reg (pF) | 2.41 | 2.10 | 2.58 | 2.33 |
-| Boost branch Vopen (V) | 6.355 | 4.498 | 7.422 | 8.371 |
-| Boost branch Rout (kohm) | 135.3 | 202.1 | 96.7 | 105.5 |
-| Boost branch pump charge C_pump_boost (pF) | 12.06 | 10.50 | 12.88 | 11.65 |
-| gamma | 0.355 | 0.343 | 0.345 | 0.312 |
+| Regulation branch Vopen (V) | 6.103 | 4.102 | 7.189 | 8.130 |
+| Regulation branch Rout (kohm) | 299.7 | 357.3 | 248.1 | 247.4 |
+| Regulation branch pump charge C_pump_reg (pF) | 3.73 | 3.10 | 4.64 | 4.52 |
+| Regulation branch time constant tau_reg (ns) | 383 | 429 | 370 | 348 |
+| Boost branch Vopen (V) | 6.315 | 4.462 | 7.375 | 8.298 |
+| Boost branch Rout (kohm) | 109.7 | 156.2 | 75.2 | 82.8 |
+| Boost branch pump charge C_pump_boost (pF) | 18.66 | 15.51 | 23.20 | 22.58 |
+| Boost branch time constant tau_boost (ns) | 701 | 938 | 561 | 582 |
+| gamma | 0.549 | 0.507 | 0.621 | 0.604 |
+| Inner level of an empty pump V_empty (V) | -0.474 | -0.467 | -0.498 | -0.495 |
+| Highest inner level after a disable V_disabled (V) | 0.486 | 0.583 | 0.416 | 0.358 |
 | Output capacitance without the load (pF) | 10.20 | 9.18 | 11.21 | 11.21 |
 | Divider resistance (Mohm) | 3.967 | 5.515 | 3.314 | 2.482 |
 | Discharge switch on resistance (ohm) | 1504 | 3200 | 749 | 992 |
 | EN rising to the sequencer reset release (ns) | 72.5 | 128.5 | 52.6 | 44.2 |
-| Model wake-up at 10 pF (us) | 1.465 | 3.025 | 0.985 | 0.885 |
-| Transistor wake-up at 10 pF (us) | 1.366 | 2.886 | 0.905 | 0.805 |
-| Model against transistors at 10 pF (%) | 7.28 | 4.82 | 8.79 | 9.88 |
-| Model wake-up at 30 pF (us) |  | 4.785 |  | 1.305 |
-| Transistor wake-up at 30 pF (us) |  | 4.486 |  | 1.185 |
-| Model against transistors at 30 pF (%) |  | 6.66 |  | 10.09 |
+| Model wake-up from an empty pump at 10 pF (us) | 1.365 | 2.845 | 0.905 | 0.845 |
+| Transistor wake-up from an empty pump at 10 pF (us) | 1.366 | 2.886 | 0.905 | 0.805 |
+| Model against transistors from an empty pump at 10 pF (%) | 0.05 | 1.42 | 0.05 | 4.91 |
+| Model wake-up from rest at 10 pF (us) | 1.205 | 2.565 | 0.785 | 0.745 |
+| Transistor wake-up from rest at 10 pF (us) | 1.226 | 2.646 | 0.805 | 0.705 |
+| Model against transistors from rest at 10 pF (%) | 1.68 | 3.06 | 2.53 | 5.61 |
+| Model wake-up on a re-enable at 10 pF (us) | 1.100 |  |  |  |
+| Transistor wake-up on a re-enable at 10 pF (us) | 1.096 |  |  |  |
+| Model against transistors on a re-enable at 10 pF (%) | 0.40 |  |  |  |
+| Model wake-up from an empty pump at 30 pF (us) |  | 4.285 |  | 1.225 |
+| Transistor wake-up from an empty pump at 30 pF (us) |  | 4.486 |  | 1.185 |
+| Model against transistors from an empty pump at 30 pF (%) |  | 4.48 |  | 3.34 |
 
-The model wakes later than the transistors, by at most 10.1 % at
-10 pF and at 30 pF. It does not model the ripple within a period, the supply
-current or the pump's internal nodes (section 11).
+The model is checked against the transistors from three states of the
+pump. An empty pump has every node at 0 V, as just after VDD rises, and is
+checked at 10 pF at every corner and at 30 pF at ss_cold and ff_hot. Rest is
+the disabled operating point that a sleep with VDD up leaves, each pump node
+k at VDD (1 - k/10), checked at 10 pF at every corner. A re-enable raises EN
+1 us after a disable from regulation, checked at 10 pF at tt. The model is
+within 5.7 % of the transistors in every case. It does not model the ripple
+within a period or the supply current (section 11).
 
 ## 9 Typical curves
 
@@ -414,7 +436,11 @@ chip's own.
 |---|---|---|
 | +milbo_vopen_reg, +milbo_rout_reg | regulation branch Thevenin source | model bench fit |
 | +milbo_vopen_boost, +milbo_rout_boost | boost branch Thevenin source | model bench fit |
-| +milbo_c_pump_reg, +milbo_c_pump_boost | each branch's own pump charge, per volt of VOUT, while it runs | model bench fit |
+| +milbo_c_pump_reg, +milbo_c_pump_boost | each branch's own pump charge, per volt of its inner level | model bench fit |
+| +milbo_tau_reg, +milbo_tau_boost | time constant with which each branch's inner level follows VOUT while the branch runs | model bench fit |
+| +milbo_v_empty | inner level of an empty pump | model bench fit |
+| +milbo_v_disabled | highest inner level that a disable leaves | model bench fit |
+| +milbo_start_at_rest | 1 to start at rest, 0 to start with an empty pump | the chip, by the rule below |
 | +milbo_c_out | reservoir and output wiring | model bench, measured |
 | +milbo_r_divider, +milbo_ratio_reg, +milbo_ratio_pg, +milbo_ratio_ov | divider | model bench, measured |
 | +milbo_r_discharge | discharge switch on resistance | model bench, measured |
@@ -423,19 +449,26 @@ chip's own.
 | +milbo_t_clock_missing | clock monitor's detect time, the slower of CLK stopped high and low | model bench, from the clock monitor's design bench |
 | +milbo_c_load, +milbo_i_load | load at VOUT | the chip |
 
-The model's wake-up testbench (model/milbo_wake_tb.sv) also requires
-+milbo_vref, the reference in volts, and +milbo_stop, the end of the run in
-seconds. The values that the model bench gave at each corner in the CI run
+The model's wake-up testbench (model/milbo_wake_tb.sv) raises EN at 0.2 us
+and also requires +milbo_vref, the reference in volts, +milbo_stop, the end
+of the run in seconds, and +milbo_off_for. With +milbo_off_for at 0 it
+measures that wake-up. Otherwise EN falls 0.5 us after PGOOD first rises and
+rises again after +milbo_off_for seconds, and the wake-up is measured from
+that rise. The values that the model bench gave at each corner in the CI run
 of section 8 follow; the model runs from this table alone.
 
 | Plusarg | tt | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|
-| +milbo_vopen_reg | 6.177 | 4.159 | 7.28 | 8.261 |
-| +milbo_rout_reg | 3.515e+05 | 4.387e+05 | 2.931e+05 | 2.911e+05 |
-| +milbo_vopen_boost | 6.355 | 4.498 | 7.422 | 8.371 |
-| +milbo_rout_boost | 1.353e+05 | 2.021e+05 | 9.671e+04 | 1.055e+05 |
-| +milbo_c_pump_reg | 2.412e-12 | 2.1e-12 | 2.576e-12 | 2.33e-12 |
-| +milbo_c_pump_boost | 1.206e-11 | 1.05e-11 | 1.288e-11 | 1.165e-11 |
+| +milbo_vopen_reg | 6.103 | 4.102 | 7.189 | 8.13 |
+| +milbo_rout_reg | 2.997e+05 | 3.573e+05 | 2.481e+05 | 2.474e+05 |
+| +milbo_vopen_boost | 6.315 | 4.462 | 7.375 | 8.298 |
+| +milbo_rout_boost | 1.097e+05 | 1.562e+05 | 7.52e+04 | 8.279e+04 |
+| +milbo_c_pump_reg | 3.732e-12 | 3.102e-12 | 4.641e-12 | 4.516e-12 |
+| +milbo_c_pump_boost | 1.866e-11 | 1.551e-11 | 2.32e-11 | 2.258e-11 |
+| +milbo_tau_reg | 3.831e-07 | 4.292e-07 | 3.698e-07 | 3.481e-07 |
+| +milbo_tau_boost | 7.01e-07 | 9.379e-07 | 5.606e-07 | 5.824e-07 |
+| +milbo_v_empty | -0.4741 | -0.4673 | -0.498 | -0.4945 |
+| +milbo_v_disabled | 0.4864 | 0.5831 | 0.4156 | 0.3582 |
 | +milbo_c_out | 1.02e-11 | 9.183e-12 | 1.121e-11 | 1.121e-11 |
 | +milbo_r_divider | 3.967e+06 | 5.515e+06 | 3.314e+06 | 2.482e+06 |
 | +milbo_ratio_reg | 0.302083 | 0.302083 | 0.302083 | 0.302083 |
@@ -448,18 +481,38 @@ of section 8 follow; the model runs from this table alone.
 | +milbo_t_clock_missing | 7.86e-08 | 8.84e-08 | 5.71e-08 | 8.76e-08 |
 
 The model, run from this table alone at tt with 10 pF and 2 uA, wakes in
-1.465 us, as in the model bench's own run (README, section 3.3).
+1.365 us from an empty pump, 1.205 us from rest and 1.100 us on a re-enable
+1 us after a disable, as in the model bench's own runs (README, section 3.3).
 
 The model integrates
-(C_out + C_load + on_reg C_pump_reg + on_boost C_pump_boost) dVOUT/dt = i_reg + i_boost - I_load - VOUT/R_divider - DIS VOUT/R_discharge,
+
+(C_out + C_load) dVOUT/dt = i_reg + i_boost - on_reg C_pump_reg (VOUT - s_reg)/tau_reg - on_boost C_pump_boost (VOUT - s_boost)/tau_boost - I_load - VOUT/R_divider - DIS VOUT/R_discharge
+
+tau_b ds_b/dt = on_b (VOUT - s_b)
+
 where each branch delivers 2 (Vopen - VOUT)/Rout while its gated clock is
 high, and on_b is 1 through each clock period in which branch b's gated
-clock passes. C_pump_b is gamma times the pumping capacitance of branch b in
-the extracted core, with gamma fitted to a run with both branches charging
-the output. The model is checked against the transistors at 10 pF at the
-four corners and at 30 pF at ss_cold and ff_hot (section 8), so C_load from
-10 to 30 pF is its range. It does not model ripple within a period, supply
-current or the pump's internal nodes.
+clock passes. s_b is the inner level of branch b, the VOUT at which the
+running branch would hold the charge of its pumped nodes: 0 V at rest and
+V_empty for an empty pump. A level above VOUT shares its charge with VOUT at
+once when its branch runs, and while DIS is high each level is held at or
+below V_disabled. C_pump_b is gamma times the pumping capacitance of branch b
+in the extracted core and tau_b is k Rout_b times it (section 8). The model
+is checked against the transistors at 10 pF at the four corners and at
+30 pF at ss_cold and ff_hot (section 8), so C_load from 10 to 30 pF is its
+range. It does not model ripple within a period or supply current.
+
+The model starts with an empty pump, as just after VDD rises, or at rest
+with +milbo_start_at_rest=1, and holds its inner levels while EN is low. The
+transistors' pump fills from empty to rest while the macro is disabled,
+within 1 s at tt and mostly within 1 ms at ff_hot, and at -20 C it is still
+empty after 1 s (doc/notes.md, section 3.3). Set +milbo_start_at_rest=1 for
+a simulation in which VDD has been up for longer than that before the first
+enable, and 0 otherwise. After a disable the level stays at V_disabled, above
+rest, while the transistors' pump drifts towards rest over the same times,
+so after a long sleep that follows a disable the model can wake up to about
+10 % sooner than the transistors (1.100 us on a re-enable against 1.226 us
+from rest at tt).
 
 The sequencer goes through the kit's stock OpenROAD flow with
 `tclsh flow/run_flow.tcl` (flow/config.mk and flow/constraint.sdc), at 50 MHz

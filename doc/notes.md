@@ -175,6 +175,28 @@ well_diode). By the stand-in's capacitance terms (70 aF/um2 of area and
 471 aF/um of edge at zero bias) it is about 18 fF a well, against 0.68 pF of
 pumping capacitance on a regulation node and 3.4 pF on a boost node.
 
+### 3.3 An empty pump filling to rest while disabled
+
+After VDD rises the pump's nodes start empty, and with the macro disabled the
+chain of transfer cells fills them from VDD by leakage towards the rest
+staircase, node k at VDD (1 - k/10). The design bench bench/pump_fill.sp
+holds the drawn core disabled from an empty pump and gives the last node of
+each branch as a share of its rest voltage (`signoff sim
+bench/milbo_design.toml pump_fill --corner tt,ff_hot`, run on 2026-12-25 on
+the netlists of commit 8b6ea44).
+
+| Corner | Regulation branch at 1 ms | at 1 s | Boost branch at 1 ms | at 1 s |
+|---|---|---|---|---|
+| tt | 0 % | 99.8 % | 0 % | 101.6 % |
+| ff_hot | 99.8 % | 99.8 % | 83.9 % | 100.0 % |
+
+At ss_cold and ff_cold the cells leak femtoamperes, below the picoampere that
+ngspice's gmin adds across each junction, so the run gave shares from 76 to
+116 % at 100 s depending on the step limit at ss_cold and stopped with
+"timestep too small" at 33 ms at ff_cold. Both branches were still empty at
+1 s at ss_cold (0 %) in both runs. The model holds its inner level while disabled, and the
+datasheet (section 11) gives the rule for its start state.
+
 ## 4 Stage count
 
 The stage count was chosen again before the core was drawn, with the wake-up
