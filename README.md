@@ -85,7 +85,7 @@ extracted by Magic. Mismatch figures are the range over 8 fixed seeds.
 | Row | Limit | tt | ss_cold | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | function_tt, function (1 = done) | at least 1 | 1 | 1 | 1 | 1 | met |
-| wake (us) | at most 6 | 1.366 | 2.886 | 0.905 | 0.805 | met |
+| wake, empty pump (us) | at most 6 | 1.366 | 2.886 | 0.905 | 0.805 | met |
 | vout_mean (V) | 1.88 to 2.12 | 1.9720 | 1.9724 | 1.9738 | 1.9744 | met |
 | vout_mean_mismatch, 8 samples (V) | 1.88 to 2.12 | 1.9777 to 1.9908 | 1.9751 to 1.9923 | 1.9812 to 1.9924 | 1.9845 to 1.9942 | met |
 | ripple (mV) | at most 80 | 17.2 | 10.0 | 22.6 | 29.8 | met |
@@ -100,7 +100,7 @@ extracted by Magic. Mismatch figures are the range over 8 fixed seeds.
 | model_wake_rest, from rest, 10 pF (%) | at most 15 | 1.68 | 3.06 | 2.53 | 5.61 | met |
 | model_wake_again, re-enable 1 us after a disable, 10 pF (%) | at most 15 | 0.40 |  |  |  | met |
 | model_vopen (V) | at least 2.4 |  | 4.102 |  |  | met |
-| well_floor (V) | at least -0.3 | -0.158 | -0.029 | -0.221 | -0.181 | met |
+| well_floor, empty pump (V) | at least -0.3 | -0.158 | -0.029 | -0.221 | -0.181 | met |
 | load_step, lowest VOUT (V) | at least 1.88 |  | 1.9548 |  |  | met |
 | load_step_pgood, PGOOD low (ns) | at most 0 |  | 0 |  |  | met |
 | regulate_pgood, PGOOD low in regulation, 8 samples (ns) | at most 0 | 0 | 0 | 0 | 0 | met |
@@ -122,13 +122,14 @@ extracted by Magic. Mismatch figures are the range over 8 fixed seeds.
 | clock_stop_pgood, PGOOD high out of band (ns) | at most 0 |  | 0 |  |  | met |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 |  |  |  | met |
 | flow_violations, flow_setup (ns), flow_hold (ns) | 0, at least 0, at least 0 | 0, 5.481, 0.119 |  |  |  | met |
-| wake_fast, stretch (us) | at most 3.0 | 1.366 | 2.886 | 0.905 | 0.805 | met |
+| wake_fast, stretch, empty pump (us) | at most 3.0 | 1.366 | 2.886 | 0.905 | 0.805 | met |
 | efficiency, stretch (%) | at least 8 | 3.31 |  |  |  | missed |
 | load_efficiency, stretch, 2 / 5 / 10 / 15 uA (%) | at least 8 | 3.61 / 5.36 / 5.84 / 5.97 |  |  |  | missed |
 
 ### 3.2 Benches
 
-The sequence bench enables at 0.1 us from a discharged macro, stops at the
+The sequence bench enables at 0.1 us from a discharged macro with an empty
+pump (every node at 0 V, as just after VDD rises), stops at the
 first high regulation decision with PGOOD high, lets EN fall 1.01 us later,
 and ends 0.2 us after that. It averages VOUT, the ripple and the supply
 current over the microsecond before EN falls. The VOUT peak within 1 us of

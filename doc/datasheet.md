@@ -24,7 +24,9 @@ no over-voltage flag set.
 
 - 2.0 V nominal output, 1.88 to 2.12 V untrimmed over process, supply,
   temperature and mismatch
-- Wake-up from a discharged output in 0.81 to 2.89 us
+- Wake-up from a discharged output and an empty pump (every node at 0 V, as
+  after VDD rises) in 0.81 to 2.89 us, and in 0.71 to 2.65 us from rest after
+  a sleep with VDD up
 - Ripple at most 30 mV peak to peak at the specified load, 31 mV over
   mismatch
 - 99 uA supply current in regulation at tt, 73 nA disabled at ff_hot with
@@ -54,7 +56,7 @@ The macro has the following pins.
 | VSS | ground | 0 V | ground and substrate |
 | CLK | input | VDD | 50 MHz clock, may run while disabled |
 | EN | input | VDD | enable, asynchronous, active high |
-| VREF | input | 0.6 V | reference; draws 1.0 to 1.7 uA while enabled and at most 4 nA while disabled; an open pin is pulled to VSS and reads as missing |
+| VREF | input | 0.6 V | reference; draws 1.0 to 1.7 uA while enabled; an open pin is pulled to VSS and reads as missing |
 | VOUT | output | 0 to 2.12 V | gate rail |
 | PGOOD | output | VDD | power good, active high; low while CLK is stopped, and after two over-voltage decisions (VOUT above 2.057 V) |
 
@@ -210,8 +212,7 @@ loads up to which regulation holds and PGOOD stays true when CLK stops or the
 VREF pin opens: the load_step and clock_stop rows run 10 uA at ss_cold, and
 design runs at tt ran 15 uA (doc/notes.md, sections 6.3 and 6.4). The lowest
 CLK frequency keeps the clock monitor quiet at every corner. At 30 pF the
-transistors wake within
-4.49 us at ss_cold, the slowest corner, in the model bench of the CI run
+transistors wake from an empty pump within 4.49 us at ss_cold, the slowest corner, in the model bench of the CI run
 of section 8; the model is checked from 10 to 30 pF.
 
 ## 8 Electrical characteristics
@@ -224,11 +225,15 @@ schematics with estimated wiring, as the sign-off report marks "schematic".
 Every figure comes from the CI run of commit 8b6ea44 on 2026-12-25 (`signoff run
 signoff/milbo_core.toml` and `signoff run signoff/milbo.toml` in a fresh
 clone, both SIGNOFF PASS). Mismatch figures are the range over 8 fixed seeds.
+The wake-up rows and well_floor start from a discharged output and an empty
+pump, every node at 0 V as just after VDD rises, unless the row names another
+state. After a sleep with VDD up the pump rests at its disabled operating
+point and the macro wakes sooner (model_wake_rest and the model table below).
 
 | Row | Limit | tt | ss_cold | ff_cold | ff_hot | View |
 |---|---|---|---|---|---|---|
 | function_tt, function (1 = done) | at least 1 | 1 | 1 | 1 | 1 | extracted |
-| wake (us) | at most 6 | 1.366 | 2.886 | 0.905 | 0.805 | extracted |
+| wake, empty pump (us) | at most 6 | 1.366 | 2.886 | 0.905 | 0.805 | extracted |
 | vout_mean (V) | 1.88 to 2.12 | 1.9720 | 1.9724 | 1.9738 | 1.9744 | extracted |
 | vout_mean_mismatch, 8 samples (V) | 1.88 to 2.12 | 1.9777 to 1.9908 | 1.9751 to 1.9923 | 1.9812 to 1.9924 | 1.9845 to 1.9942 | extracted |
 | ripple (mV) | at most 80 | 17.2 | 10.0 | 22.6 | 29.8 | extracted |
@@ -243,12 +248,12 @@ clone, both SIGNOFF PASS). Mismatch figures are the range over 8 fixed seeds.
 | model_wake_rest, from rest, 10 pF (%) | at most 15 | 1.68 | 3.06 | 2.53 | 5.61 | model and extracted |
 | model_wake_again, re-enable 1 us after a disable, 10 pF (%) | at most 15 | 0.40 |  |  |  | model and extracted |
 | model_vopen (V) | at least 2.4 |  | 4.102 |  |  | model fit of the extracted core |
-| well_floor (V) | at least -0.3 | -0.158 | -0.029 | -0.221 | -0.181 | extracted |
+| well_floor, empty pump (V) | at least -0.3 | -0.158 | -0.029 | -0.221 | -0.181 | extracted |
 | load_step, lowest VOUT (V) | at least 1.88 |  | 1.9548 |  |  | extracted |
 | load_step_pgood, PGOOD low (ns) | at most 0 |  | 0 |  |  | extracted |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 |  |  |  | model with the sequencer RTL; RTL and kit-cell netlist |
 | flow_violations, flow_setup (ns), flow_hold (ns) | 0, at least 0, at least 0 | 0, 5.481, 0.119 |  |  |  | flow, slow and fast Liberty |
-| wake_fast, stretch (us) | at most 3.0 | 1.366 | 2.886 | 0.905 | 0.805 | extracted, met |
+| wake_fast, stretch, empty pump (us) | at most 3.0 | 1.366 | 2.886 | 0.905 | 0.805 | extracted, met |
 | efficiency, stretch (%) | at least 8 | 3.31 |  |  |  | extracted, missed |
 | load_efficiency, stretch, 2 / 5 / 10 / 15 uA (%) | at least 8 | 3.61 / 5.36 / 5.84 / 5.97 |  |  |  | extracted, missed |
 | regulate_pgood, PGOOD low in regulation, 8 samples (ns) | at most 0 | 0 | 0 | 0 | 0 | extracted |
@@ -349,7 +354,7 @@ within a period or the supply current (section 11).
 The curves below are drawn by committed scripts from the run folders of a
 sign-off run (`make plots RUN=...`).
 
-Wake-up at the four corners, from EN rising at 0.1 us (scripts/plot_wake.gp,
+Wake-up at the four corners from an empty pump, from EN rising at 0.1 us (scripts/plot_wake.gp,
 CI run of 8e017d1):
 
 ![Wake-up](wake.png)

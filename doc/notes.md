@@ -353,7 +353,7 @@ with the three comparator inputs (about 3.4 pF in all) and releases the
 source through a thick-oxide NMOS. The figures below are from those runs,
 one at each corner.
 
-| Corner | Pin current at 0.6 V | Fall rate | Release to reset | Pin current, disabled | Current from VDDS |
+| Corner | Pin current at 0.6 V | Fall rate | Release to reset | Pin current of the check alone, disabled | Current from VDDS |
 |---|---|---|---|---|---|
 | tt | 1.31 uA | 0.384 V/us | 702 ns | 70 pA | 21.8 nA |
 | ss_cold | 1.04 uA | 0.334 V/us | 1051 ns | 7 pA | 0.9 nA |
