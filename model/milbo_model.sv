@@ -122,14 +122,14 @@ module milbo_model (
             $fatal(1, "milbo_model: v_empty must not be positive, v_disabled not below it");
         if (!(start_at_rest == 0 || start_at_rest == 1))
             $fatal(1, "milbo_model: +milbo_start_at_rest must be 0 (empty pump) or 1 (at rest)");
-
-        // Empty pump as VDD rises, or the disabled operating point
-        inner_reg   = (start_at_rest == 1) ? 0.0 : v_empty;
-        inner_boost = inner_reg;
         if (!(vref_present > 0 && vref_high > vref_present && t_clock_missing > 0))
             $fatal(1, "milbo_model: the reference window must be ordered and positive, the clock time-out positive");
         if (!(ratio_reg > 0 && ratio_reg < 1 && ratio_pg > 0 && ratio_pg < 1 && ratio_ov > 0 && ratio_ov < 1))
             $fatal(1, "milbo_model: divider ratios must lie between 0 and 1");
+
+        // Empty pump as VDD rises, or the disabled operating point
+        inner_reg   = (start_at_rest == 1) ? 0.0 : v_empty;
+        inner_boost = inner_reg;
     end
 
     // ------------------------------------------------------------------------------
