@@ -333,8 +333,6 @@ proc fit::inner_curve {sources capacitance sink divider times starts} {
     set conductance [expr {1.0 / $divider}]
     set current [expr {-$sink}]
     set couplings {}
-    set rows {}
-    set index 1
     foreach {vopen rout c_pump tau} $sources {
         if {$rout <= 0 || $tau <= 0 || $c_pump < 0} { fail "rout and tau must be positive, c_pump not negative" }
         set conductance [expr {$conductance + 1.0 / $rout + $c_pump / $tau}]
