@@ -57,6 +57,8 @@ set common {
     milbo_tau_boost       100e-9
     milbo_v_empty         0
     milbo_v_disabled      0
+    milbo_t_disabled      1e-6
+    milbo_t_rest          1e-3
     milbo_start_at_rest   0
     milbo_i_load          2e-6
     milbo_r_divider       4e6

@@ -12,8 +12,8 @@ the longest run. A second review of the plan added the cases S1 to S3, and the
 review of the first circuit the cases C1 to C7, the review of the
 signed-off macro the cases E1 to E9, and the review of the protections the
 cases F1 to F8. That review's cases F9 to F13 bear on the efficiency part of
-the design, which takes them up; none of them is closed here. W1 was found
-later, in the model's wake-up after a sleep. Each finding
+the design, which takes them up; none of them is closed here. W1 and W2 were
+found later, in the model's wake-up after a sleep. Each finding
 below gives the
 failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. The figures of those runs are in
@@ -436,3 +436,10 @@ The table lists every finding that held for the plan.
      - Each branch holds an inner level, fitted from empty, at rest and after
        a disable.
      - Rows model_wake_rest and model_wake_again.
+   * - W2
+     - After a disable and a long sleep the model woke 15.3 % sooner than the
+       transistors from rest at ss_cold.
+     - low
+     - The disabled level falls to rest with the logarithm of the time, timed
+       by the drained core.
+     - Row model_wake_sleep; fault model_level_held.

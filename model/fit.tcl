@@ -564,6 +564,27 @@ proc fit::disabled_level {sources capacitance sink divider times samples low hig
     return [dict create level $level rms $rms]
 }
 
+# Length of a disable after which the inner level is at rest, from the
+# pump's drain after a disable: shares are the pumped nodes' summed distance
+# from rest at times after the disable, each as a share of that at early.
+# The level falls as a chain of diodes in weak inversion drains, linearly in
+# the logarithm of the time t since the disable:
+#   share(t) = ln(t_rest / t) / ln(t_rest / early)
+# and t_rest is the longest for which that law lies at or below every share,
+# so that the model's level never stays above the transistors' pump.
+proc fit::rest_time {early times shares} {
+    if {!($early > 0.0)} { fail "the first time after the disable must be positive" }
+    if {[llength $times] != [llength $shares]} { fail "times and shares of the drain differ in length" }
+    set rest ""
+    foreach time $times share $shares {
+        if {!($time > $early) || $share >= 1.0} continue
+        set bound [expr {$early * pow($time / $early, 1.0 / (1.0 - max(0.0, $share)))}]
+        if {$rest eq "" || $bound < $rest} { set rest $bound }
+    }
+    if {$rest eq ""} { fail "the pump does not drain towards rest after the disable" }
+    return $rest
+}
+
 # ------------------------------------------------------------------------------
 # Pumping capacitors from the netlist
 # ------------------------------------------------------------------------------

@@ -9,14 +9,26 @@ module milbo_clock (
     output logic CLK
 );
 
-    // First rising edge at 5 ns; a stopped clock stays low
+    localparam real PERIOD_NS = 20.0;
+    localparam real FIRST_NS  = 5.0;
+
+    real phase_ns;
+
+    // First rising edge at 5 ns, then one every period. A stopped clock stays
+    // low with no events, however long it stops, and starts again on the
+    // same grid of edges.
     initial begin
         CLK = 1'b0;
-        #5;
+        #(FIRST_NS);
         forever begin
-            if (run) CLK = 1'b1;
-            #10 CLK = 1'b0;
-            #10;
+            while (!run) begin
+                wait (run);
+                phase_ns = $realtime - FIRST_NS - PERIOD_NS * $floor(($realtime - FIRST_NS) / PERIOD_NS);
+                if (phase_ns > 0.0) #(PERIOD_NS - phase_ns);
+            end
+            CLK = 1'b1;
+            #(PERIOD_NS / 2.0) CLK = 1'b0;
+            #(PERIOD_NS / 2.0);
         end
     end
 

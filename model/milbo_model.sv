@@ -25,6 +25,8 @@ module milbo_model (
     real tau_boost;
     real v_empty;
     real v_disabled;
+    real t_disabled;
+    real t_rest;
     real start_at_rest;
     real c_out;
     real c_load;
@@ -65,6 +67,7 @@ module milbo_model (
     logic boost_pumping = 1'b0;
     real  inner_reg;
     real  inner_boost;
+    real  disabled_ns = 0.0;
 
     initial VOUT = 0.0;
 
@@ -96,6 +99,8 @@ module milbo_model (
         tau_boost   = setting("milbo_tau_boost");
         v_empty     = setting("milbo_v_empty");
         v_disabled  = setting("milbo_v_disabled");
+        t_disabled  = setting("milbo_t_disabled");
+        t_rest      = setting("milbo_t_rest");
         start_at_rest = setting("milbo_start_at_rest");
         c_out       = setting("milbo_c_out");
         c_load      = setting("milbo_c_load");
@@ -120,6 +125,8 @@ module milbo_model (
             $fatal(1, "milbo_model: inner time constants must be positive");
         if (!(v_empty <= 0 && v_disabled >= v_empty))
             $fatal(1, "milbo_model: v_empty must not be positive, v_disabled not below it");
+        if (!(t_disabled > 0 && t_rest > t_disabled))
+            $fatal(1, "milbo_model: t_disabled must be positive and t_rest after it");
         if (!(start_at_rest == 0 || start_at_rest == 1))
             $fatal(1, "milbo_model: +milbo_start_at_rest must be 0 (empty pump) or 1 (at rest)");
         if (!(vref_present > 0 && vref_high > vref_present && t_clock_missing > 0))
@@ -165,9 +172,12 @@ module milbo_model (
     // sequencer in reset and PGOOD low. An unknown VREF reads as outside.
     always @(CLK) clock_edge_ns = $realtime;
 
-    always #(STEP_NS) begin
+    // Both wait while EN is low, when the reset holds the sequencer anyway
+    always begin : monitors
         reference_ok  = VREF > vref_present && VREF < vref_high;
         clock_missing = EN && ($realtime - clock_edge_ns > 1e9 * t_clock_missing);
+        if (EN) #(STEP_NS);
+        else @(posedge EN);
     end
 
     // ------------------------------------------------------------------------------
@@ -226,18 +236,35 @@ module milbo_model (
     //       - i_load - VOUT/r_divider - DIS VOUT/r_discharge
     // A level above VOUT shares its charge with VOUT at once when its branch
     // runs, as the nodes next to the output do within the first periods after
-    // a disable. While DIS is high the transfer cells drain every level above
-    // v_disabled into VOUT. Each step takes the exact exponential solution for
-    // VOUT with the levels held, then moves the levels towards the step's
-    // mean VOUT.
+    // a disable. While DIS is high the transfer cells drain the pumped nodes
+    // into VOUT at 0 V, first at once and then as a chain of diodes in weak
+    // inversion, whose current falls tenfold for each fixed drop, so that the
+    // drop grows with the logarithm of the time t since EN fell. Each level
+    // is held at or below
+    //   s_max(t) = v_disabled                                          t <= t_disabled
+    //   s_max(t) = v_disabled ln(t_rest / t) / ln(t_rest / t_disabled)  t_disabled < t < t_rest
+    //   s_max(t) = 0, rest                                             t >= t_rest
+    // An empty pump stays empty. Each step takes the exact exponential
+    // solution for VOUT with the levels held, then moves the levels towards
+    // the step's mean VOUT. While neither branch runs the solution is exact
+    // over any span, so a disabled macro takes long steps.
     //
     // on_b spans the whole period, not only the high half, so that over a
     // period the node follows the fitted equations. With the pump charge in
     // the high half alone, the load would drain the bare output in the low
     // half and weigh more than in the fit.
 
+    function automatic real disabled_level(input real off_ns);
+        real off;
+        off = 1e-9 * off_ns;
+        if (off <= t_disabled) return v_disabled;
+        if (off >= t_rest) return 0.0;
+        return v_disabled * $ln(t_rest / off) / $ln(t_rest / t_disabled);
+    endfunction
+
     task automatic advance();
         real  span_ns;
+        real  ceiling;
         real  g_reg;
         real  g_boost;
         real  g_dis;
@@ -250,7 +277,7 @@ module milbo_model (
         real  vout_mean;
         while (last_ns < $realtime) begin
             span_ns = $realtime - last_ns;
-            if (span_ns > STEP_NS) span_ns = STEP_NS;
+            if (span_ns > STEP_NS && (reg_on || boost_on || reg_pumping || boost_pumping)) span_ns = STEP_NS;
             last_ns = last_ns + span_ns;
 
             // Unknown switch states leave the node unknown
@@ -294,8 +321,9 @@ module milbo_model (
             if (boost_pumping)
                 inner_boost = vout_mean + (inner_boost - vout_mean) * $exp(-1e-9 * span_ns / tau_boost);
             if (discharge_on) begin
-                if (inner_reg > v_disabled) inner_reg = v_disabled;
-                if (inner_boost > v_disabled) inner_boost = v_disabled;
+                ceiling = disabled_level(last_ns - disabled_ns);
+                if (inner_reg > ceiling) inner_reg = ceiling;
+                if (inner_boost > ceiling) inner_boost = ceiling;
             end
         end
     endtask
@@ -327,8 +355,19 @@ module milbo_model (
         boost_pumping <= 1'b1;
     end
 
-    // Fixed step between edges
-    always #(STEP_NS) begin
+    always @(posedge dis) disabled_ns = $realtime;
+
+    // Fixed step between edges; while EN is low, a fiftieth of the time since
+    // the disable, up to the rise of EN
+    always begin : fixed_step
+        if (EN) #(STEP_NS);
+        else begin
+            fork : disabled_wait
+                #(($realtime - disabled_ns > 50.0 * STEP_NS) ? ($realtime - disabled_ns) / 50.0 : STEP_NS);
+                @(posedge EN);
+            join_any
+            disable disabled_wait;
+        end
         advance();
         reg_on       = gclk_reg;
         boost_on     = gclk_boost;

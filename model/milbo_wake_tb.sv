@@ -9,11 +9,16 @@ module milbo_wake_tb;
     localparam real EN_RISE_NS = 200.0;
     // A re-enable follows a disable this long after PGOOD first rises
     localparam real REGULATE_NS = 500.0;
+    // A sleep of over 0.2 us stops CLK from 0.1 us after EN falls to 0.1 us
+    // before it rises, as a sleeping tile may; the model reads CLK only
+    // while EN is high, and a long sleep then costs a few thousand events
+    localparam real CLOCK_IDLE_NS = 100.0;
     localparam real BAND_LOW   = 1.88;
     localparam real BAND_HIGH  = 2.12;
 
     logic CLK;
     logic EN = 1'b0;
+    logic clock_run = 1'b1;
     real  VREF = 0.0;
     real  VOUT;
     logic PGOOD;
@@ -29,7 +34,7 @@ module milbo_wake_tb;
     real  wake_ns;
 
     milbo_model dut (.*);
-    milbo_clock clock (.run(1'b1), .CLK(CLK));
+    milbo_clock clock (.run(clock_run), .CLK(CLK));
 
     function automatic real setting(input string name);
         string text;
@@ -86,7 +91,13 @@ module milbo_wake_tb;
             if (pg_rise_ns < 0.0)
                 $fatal(1, "milbo_wake_tb: PGOOD never rose before the disable (VOUT %.4f V at the end, peak %.4f V)", VOUT, peak_v);
             #(REGULATE_NS) EN = 1'b0;
-            #(off_ns);
+            if (off_ns > 2.0 * CLOCK_IDLE_NS) begin
+                #(CLOCK_IDLE_NS) clock_run = 1'b0;
+                #(off_ns - 2.0 * CLOCK_IDLE_NS) clock_run = 1'b1;
+                #(CLOCK_IDLE_NS);
+            end else begin
+                #(off_ns);
+            end
             enable_ns  = $realtime;
             entry_ns   = enable_ns;
             pg_rise_ns = -1.0;

@@ -45,6 +45,14 @@ namespace eval bench {
     variable disable       20e-9
     variable enable_again  1.02e-6
     variable clock_again   1.105e-6
+    # The disabled core drains from the regulation preset for 1 s, three
+    # samples a decade from 1 us after the disable, which gives the time
+    # after which the disabled level reaches rest (doc/notes.md, section 3.4)
+    variable drain_length  1.0
+    variable drain_samples 3
+    # The model's wake-up after a disable and a sleep this long is held to
+    # the transistors' from rest
+    variable long_sleep    1000.0
     # The switched rail falls through its clamp and rises through the
     # header's soft start over about 100 ns (milbo_top)
     variable rail_ramp     100e-9
@@ -96,15 +104,17 @@ proc bench::number {value} {
 }
 
 # Wake-up runs {name load start}: at the fitting load from an empty pump
-# (wake), from rest (wake_rest) and, at the corners of its row, on a
-# re-enable 1 us after a disable from regulation (wake_again); or at the row's
-# own load (c_load, in farads with an optional SPICE suffix) from an empty
-# pump (wake_check), whose figures take the suffix _load
+# (wake), from rest (wake_rest) and, at the corners of its row or with
+# again = 1 (`--at again=1`, outside CI), on a re-enable 1 us after a disable
+# from regulation (wake_again); or at the row's own load (c_load, in farads
+# with an optional SPICE suffix) from an empty pump (wake_check), whose
+# figures take the suffix _load
 proc bench::wake_runs {} {
     variable fit_load
     variable again_corners
     set fitting [list [list wake $fit_load empty] [list wake_rest $fit_load rest]]
-    if {[setting SIGNOFF_CORNER] in $again_corners} { lappend fitting [list wake_again $fit_load again] }
+    set asked [expr {[info exists ::env(SIGNOFF_AGAIN)] && [string is double -strict $::env(SIGNOFF_AGAIN)] && $::env(SIGNOFF_AGAIN) == 1}]
+    if {$asked || [setting SIGNOFF_CORNER] in $again_corners} { lappend fitting [list wake_again $fit_load again] }
     if {![info exists ::env(SIGNOFF_C_LOAD)] || $::env(SIGNOFF_C_LOAD) eq ""} { return $fitting }
     if {[catch {fit::spice_number $::env(SIGNOFF_C_LOAD)} load]} { fail "c_load: $load" }
     if {$load <= 0} { fail "c_load = $::env(SIGNOFF_C_LOAD) is not a capacitance" }
@@ -172,6 +182,19 @@ proc bench::rest_lines {prefix} {
     return [pump_lines $prefix [lmap node {1 2 3 4 5 6 7 8 9} { format "\{vdd*%.1f\}" [expr {1.0 - $node / 10.0}] }]]
 }
 
+# Pumped nodes of both branches, reg1 to boost9, and the voltage of each at
+# rest
+proc bench::pump_nodes {} {
+    variable branches
+    return [concat {*}[lmap branch $branches { lmap node {1 2 3 4 5 6 7 8 9} { format %s%d $branch $node } }]]
+}
+
+proc bench::rest_voltages {} {
+    variable branches
+    set vdd [setting SIGNOFF_VDD]
+    return [concat {*}[lmap branch $branches { lmap node {1 2 3 4 5 6 7 8 9} { expr {$vdd * (1.0 - $node / 10.0)} } }]]
+}
+
 # The regulation preset's lines of VOUT and the pump core, for a core that is
 # not inside the macro, and the preset VOUT
 proc bench::regulation_preset {} {
@@ -235,6 +258,7 @@ proc bench::write_decks {} {
     variable disable
     variable enable_again
     variable clock_again
+    variable drain_length
     variable rail_ramp
     variable fit_load
     global root
@@ -290,14 +314,23 @@ proc bench::write_decks {} {
     }
 
     # Both branches charging again after a disable from the regulation preset
-    lappend jobs charge_again [write_deck again.sp charge_again [concat $common [list \
-        @PRESET@ [lindex [regulation_preset] 0] \
+    set preset [lindex [regulation_preset] 0]
+    set disabling [list @PRESET@ $preset \
         @DISABLE@ [number $disable] @DISABLE_END@ [number [expr {$disable + 0.1e-9}]] \
-        @RAIL_LOW@ [number [expr {$disable + $rail_ramp}]] \
+        @RAIL_LOW@ [number [expr {$disable + $rail_ramp}]] @LOAD@ [number $fit_load]]
+    lappend jobs charge_again [write_deck again.sp charge_again [concat $common $disabling [list \
         @ENABLE@ [number $enable_again] @ENABLE_END@ [number [expr {$enable_again + 0.1e-9}]] \
         @RAIL_UP@ [number [expr {$enable_again + $rail_ramp}]] @CLOCK_START@ [number $clock_again] \
-        @LOAD@ [number $fit_load] @LEVEL@ [number [expr {$span_top + 0.05}]] \
+        @LEVEL@ [number [expr {$span_top + 0.05}]] \
         @LENGTH@ [number [expr {$clock_again + $charge_length}]] @TABLE@ [file join $folder charge_again.dat]]]]
+
+    # The same disable held, each pumped node saved
+    set nodes [pump_nodes]
+    lappend jobs drain [write_deck drain.sp drain [concat $common $disabling [list \
+        @SAVED@ [join [lmap node $nodes { format "v(xcore.%s)" $node }]] \
+        @NAMED@ [join [lmap node $nodes { format "let %s = v(xcore.%s)" $node $node }] "\n"] \
+        @NAMES@ [join $nodes] @LENGTH@ [number [expr {$disable + $drain_length}]] \
+        @TABLE@ [file join $folder drain.dat]]]]
     return $jobs
 }
 
@@ -441,6 +474,39 @@ proc bench::charge_samples {run {start ""}} {
     return [list $times $samples]
 }
 
+# The pumped nodes' summed distance from rest in the drain run, drain_samples
+# times a decade from early after the disable to the end of the run, each as
+# a share of that at early. Returns {times shares}, the times counted from
+# the disable.
+proc bench::drain_shares {early} {
+    variable folder
+    variable disable
+    variable drain_length
+    variable drain_samples
+    set nodes [pump_nodes]
+    set table [measure::read_table [file join $folder drain.dat] $nodes]
+    set times [dict get $table time]
+    if {[lindex $times end] < $disable + $drain_length * (1.0 - 1e-6)} {
+        fail [format "drain: the run ends at %.4g s, before its length" [lindex $times end]]
+    }
+    set samples {}
+    set shares {}
+    set first ""
+    for {set step 0} {$early * pow(10.0, double($step) / $drain_samples) <= $drain_length * (1.0 + 1e-9)} {incr step} {
+        set time [expr {$early * pow(10.0, double($step) / $drain_samples)}]
+        set distance 0.0
+        foreach node $nodes rest [rest_voltages] {
+            set distance [expr {$distance + abs([measure::at $times [dict get $table $node] [expr {$disable + $time}]] - $rest)}]
+        }
+        if {$first eq ""} { set first $distance }
+        if {!($first > 0.0)} { fail "drain: the pump sits at rest already at the first sample" }
+        lappend samples $time
+        lappend shares [expr {$distance / $first}]
+    }
+    log "drain: [join [lmap time $samples share $shares { format "%.3g s %.3f" $time $share }] ", "]"
+    return [list $samples $shares]
+}
+
 # ------------------------------------------------------------------------------
 # Transistor wake-up
 # ------------------------------------------------------------------------------
@@ -533,6 +599,8 @@ proc bench::main {} {
     variable protections
     variable span_top
     variable clock_again
+    variable disable
+    variable enable_again
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD} { setting $name }
     if {![dict exists $protections [setting SIGNOFF_CORNER]]} { fail "no protection thresholds at [setting SIGNOFF_CORNER]" }
     set guards [dict get $protections [setting SIGNOFF_CORNER]]
@@ -605,13 +673,17 @@ proc bench::main {} {
         lassign [charge_samples again $clock_again] times samples
         set disabled [fit::disabled_level $sources $capacitance $i_load $r_divider $times $samples \
                           [dict get $joint v_empty] [lindex [regulation_preset] 1]]
+        set t_disabled [expr {$enable_again - $disable}]
+        lassign [drain_shares $t_disabled] drain_times shares
+        set t_rest [fit::rest_time $t_disabled $drain_times $shares]
     } message options]} {
         if {[dict get $options -errorcode] ne "FIT"} { return -options $options $message }
         free_figures $finals [regsub {^fit: } $message {}]
     }
     log [format "gamma %.4f, time-constant factor %.4g, empty level %.4f V, curve rms %s V" [dict get $joint gamma] \
              [dict get $joint factor] [dict get $joint v_empty] [join [lmap error [dict get $joint errors] {format %.4g $error}] " / "]]
-    log [format "level after a disable %.4f V, rms %.4g V" [dict get $disabled level] [dict get $disabled rms]]
+    log [format "level after a disable %.4f V, rms %.4g V; at rest after %.4g s" \
+             [dict get $disabled level] [dict get $disabled rms] $t_rest]
     foreach branch $branches { log "$branch: [dict get $fits $branch]" }
 
     # Both fitted sources against the load settle at the output below. A pump
@@ -645,6 +717,7 @@ proc bench::main {} {
         gamma              [dict get $joint gamma] \
         v_empty_v          [dict get $joint v_empty] \
         v_disabled_v       [dict get $disabled level] \
+        t_rest_s           $t_rest \
         vopen_min_v        [expr {min([dict get $fits reg vopen], [dict get $fits boost vopen])}] \
         c_out_pf           [expr {1e12 * $c_out}] \
         c_load_pf          [expr {1e12 * $fit_load}] \
@@ -667,6 +740,7 @@ proc bench::main {} {
         +milbo_c_pump_reg=[number [dict get $fits reg c_pump]]   +milbo_c_pump_boost=[number [dict get $fits boost c_pump]] \
         +milbo_tau_reg=[number [dict get $fits reg tau]]         +milbo_tau_boost=[number [dict get $fits boost tau]] \
         +milbo_v_empty=[number [dict get $joint v_empty]]        +milbo_v_disabled=[number [dict get $disabled level]] \
+        +milbo_t_disabled=[number $t_disabled]                   +milbo_t_rest=[number $t_rest] \
         +milbo_c_out=[number $c_out] +milbo_i_load=[number $i_load] \
         +milbo_r_divider=[number $r_divider] +milbo_ratio_reg=[number $ratio_reg] +milbo_ratio_pg=[number $ratio_pg] \
         +milbo_ratio_ov=[number $ratio_ov] \
@@ -682,19 +756,32 @@ proc bench::main {} {
     log [format "bench CPU %.1f s" [cpu_seconds all]]
 }
 
+# Model wake-up in seconds, closed loop, EN raised again off_for seconds
+# after a disable when off_for is above 0
+proc bench::model_run {image name plusargs off_for} {
+    variable vref
+    variable model_stop
+    log "model, $name: $plusargs +milbo_off_for=[number $off_for]"
+    lassign [run_model $image [concat $plusargs +milbo_vref=$vref +milbo_stop=[format %.12g [expr {$model_stop + $off_for}]] \
+                                   +milbo_off_for=[number $off_for]]] status output
+    log $output
+    if {$status} { fail "the model run of $name failed: [lindex [split $output \n] end]" }
+    return [expr {1e-6 * [model_figure $output model_wake_us]}]
+}
+
 # Transistor and model wake-up of one wake run, its figures printed with the
 # run's suffix: none for the empty pump at the fitting load (wake_error_pct
 # and the like), _rest, _again, and _load for the check load's run. The
 # model takes the reset delay t_reset, when given, or the run's own. Returns
 # the delay it took. After the fitting load's run from an empty pump, a model
-# run with VREF at 1.2 V follows.
+# run with VREF at 1.2 V follows. The run from rest is also held against the
+# model's wake-up after a disable and a long sleep (suffix _sleep).
 proc bench::model_wake {image name load start fit_args t_reset} {
-    variable vref
     variable vref_high
-    variable model_stop
     variable open_stop
     variable disable
     variable enable_again
+    variable long_sleep
     set fitting [expr {$name eq "wake"}]
     set suffix [dict get {wake "" wake_rest _rest wake_again _again wake_check _load} $name]
     # A macro that never wakes leaves the wake-up figures unprinted, so the
@@ -707,16 +794,11 @@ proc bench::model_wake {image name load start fit_args t_reset} {
     set transistor_wake [dict get $measured wake]
     if {$t_reset eq ""} { set t_reset [dict get $measured reset] }
 
-    # Model wake-up, closed loop, from the run's state
+    # Model wake-up from the run's state
     set off_for [expr {$start eq "again" ? $enable_again - $disable : 0.0}]
     set plusargs [concat $fit_args [list +milbo_c_load=[number $load] +milbo_t_reset=[number $t_reset] \
                                          +milbo_start_at_rest=[expr {$start eq "rest" ? 1 : 0}]]]
-    log "model, $name: $plusargs +milbo_off_for=[number $off_for]"
-    lassign [run_model $image [concat $plusargs +milbo_vref=$vref +milbo_stop=[number [expr {$model_stop + $off_for}]] \
-                                   +milbo_off_for=[number $off_for]]] status output
-    log $output
-    if {$status} { fail "the model run of $name failed: [lindex [split $output \n] end]" }
-    set model_wake [expr {1e-6 * [model_figure $output model_wake_us]}]
+    set model_wake [model_run $image $name $plusargs $off_for]
 
     set figures [list \
         wake${suffix}_error_pct     [expr {100.0 * abs($model_wake - $transistor_wake) / $transistor_wake}] \
@@ -724,6 +806,11 @@ proc bench::model_wake {image name load start fit_args t_reset} {
         transistor_wake${suffix}_us [expr {1e6 * $transistor_wake}] \
         t_reset${suffix}_ns         [expr {1e9 * [dict get $measured reset]}]]
     if {$name eq "wake_check"} { lappend figures c_load_check_pf [expr {1e12 * $load}] }
+    if {$start eq "rest"} {
+        set model_sleep [model_run $image wake_sleep $plusargs $long_sleep]
+        lappend figures wake_sleep_error_pct [expr {100.0 * abs($model_sleep - $transistor_wake) / $transistor_wake}] \
+                        model_wake_sleep_us  [expr {1e6 * $model_sleep}]
+    }
 
     # With VREF at 1.2 V, above the reference window, the sequencer stays in
     # reset, PGOOD stays low and the bench stops with VOUT in its message

@@ -486,6 +486,21 @@ test disabled-level-edge {a curve faster than the highest level allows puts the 
     fit::disabled_level $inner_sources $capacitance $sink $divider $sample_times $samples -0.5 1.0
 } -returnCodes error -match glob -result {*at the edge*}
 
+test rest-time-known {shares on the logarithmic law give back its rest time} -body {
+    set rest 2.5e-2
+    set times {1e-5 1e-4 1e-3 1e-2 1e-1}
+    set shares [lmap time $times { expr {max(0.0, log($rest / $time) / log($rest / 1e-6))} }]
+    format %.4g [fit::rest_time 1e-6 $times $shares]
+} -result 0.025
+
+test rest-time-envelope {the share furthest below the law for its time sets the rest time} -body {
+    format %.4g [fit::rest_time 1e-6 {1e-4 1e-2} {0.5 0.9}]
+} -result 0.01
+
+test rest-time-held {a pump that never drains fails} -body {
+    fit::rest_time 1e-6 {1e-4 1e-2} {1.0 1.02}
+} -returnCodes error -match glob -result {*does not drain*}
+
 # ------------------------------------------------------------------------------
 # Charging waveforms
 # ------------------------------------------------------------------------------
