@@ -10,7 +10,7 @@ module milbo_wake_tb;
     // A re-enable follows a disable this long after PGOOD first rises
     localparam real REGULATE_NS = 500.0;
     // A sleep of over 0.2 us stops CLK from 0.1 us after EN falls to 0.1 us
-    // before it rises, as a sleeping tile may; the model reads CLK only
+    // before it rises, as a sleeping tile may; the model acts on CLK only
     // while EN is high, and a long sleep then costs a few thousand events
     localparam real CLOCK_IDLE_NS = 100.0;
     localparam real BAND_LOW   = 1.88;
