@@ -66,15 +66,15 @@ the top level are hand-written subcircuits of kit devices with estimated
 wiring, and the sequencer is the kit's standard cells. Every binding transistor
 row of the specification is met at its corners, and so are the model, logic,
 flow and project rows. Both configurations end SIGNOFF PASS in the CI run of
-commit 8b6ea44 on 2026-12-25. The efficiency stretch rows are missed and gate
+commit 31508f8 on 2026-12-25. The efficiency stretch rows are missed and gate
 nothing; signoff/pending lists them with the other open items, among them
-the CI's bench CPU, 405 core-minutes against 200 on a slow host (section 3.5).
+the CI's bench CPU, 301 core-minutes against 200 (section 3.5).
 doc/datasheet.md is the macro's datasheet.
 
 ### 3.1 Rows
 
 The figures below come from one CI run, `HOME=$(mktemp -d) CI=true bash
-.ci/run` in a fresh clone of commit 8b6ea44 on 2026-12-25, which ran `make
+.ci/run` in a fresh clone of commit 31508f8 on 2026-12-25, which ran `make
 test`: `signoff run signoff/milbo_core.toml` and `signoff run
 signoff/milbo.toml` both ended SIGNOFF PASS. They are read from the reports
 (build/signoff/NAME/spec/table.md and values.csv) and the run folders. The
@@ -99,6 +99,7 @@ extracted by Magic. Mismatch figures are the range over 8 fixed seeds.
 | model_wake_load, empty pump, 30 pF (%) | at most 15 |  | 4.48 |  | 3.34 | met |
 | model_wake_rest, from rest, 10 pF (%) | at most 15 | 1.68 | 3.06 | 2.53 | 5.61 | met |
 | model_wake_again, re-enable 1 us after a disable, 10 pF (%) | at most 15 | 0.40 |  |  |  | met |
+| model_wake_sleep, a disable and a 1000 s sleep against the transistors from rest, 10 pF (%) | at most 15 | 0.46 | 3.25 | 0.67 | 4.90 | met |
 | model_vopen (V) | at least 2.4 |  | 4.102 |  |  | met |
 | well_floor, empty pump (V) | at least -0.3 | -0.158 | -0.029 | -0.221 | -0.181 | met |
 | load_step, lowest VOUT (V) | at least 1.88 |  | 1.9548 |  |  | met |
@@ -224,14 +225,18 @@ from 2 us of charging the discharged output at 10 pF, each branch alone and
 both together from an empty pump and both together from rest, every run
 starting with the phases parked. A run of both branches enabled again 1 us
 after a disable from the regulation preset gives the highest inner level
-that a disable leaves. It then runs the model's wake-up with the real
+that a disable leaves, and a run of the core held disabled for 1 s after the
+same disable the time t_rest at which that level reaches rest
+(doc/notes.md, section 3.4). It then runs the model's wake-up with the real
 sequencer, and the transistors' wake-up in runs of the macro of their own:
 at 10 pF from an empty pump (uic) and from rest (the disabled operating
 point with the pump nodes preset) at every corner, on a re-enable 1 us after
 a disable from the regulation preset at tt, and, in a job of its own that
 fits the core again, at 30 pF from an empty pump at ss_cold and ff_hot. The
-fitted figures and the wake-up times of the CI run are in section 8 of the
-datasheet, and the plusargs that they give in its section 11.
+transistors' wake-up from rest is also held against the model's after a
+disable and a 1000 s sleep. The fitted figures and the wake-up times of the
+CI run are in section 8 of the datasheet, and the plusargs that they give in
+its section 11.
 
 With VREF at 1.2 V, above the reference window, the model holds the
 sequencer in reset, and its output after 5 us is 0.00 / 0.00 / 0.00 / 0.00 V at tt /
@@ -239,8 +244,17 @@ ss_cold / ff_cold / ff_hot (vout_vref_high_v).
 
 The model run from the datasheet's plusarg table alone, compiled with
 iverilog and run with vvp at tt outside the sign-off, with 10 pF and 2 uA,
-woke in 1.365 us from an empty pump, 1.205 us from rest and 1.100 us on a
-re-enable, as in the model bench's own runs.
+woke in 1.365 us from an empty pump, 1.205 us from rest, 1.100 us on a
+re-enable and 1.220 us after a disable and a 1000 s sleep, as in the model
+bench's own runs.
+
+The re-enable at ss_cold runs outside CI, where its transistor run would
+lengthen the longest job by about 12 minutes: `signoff sim signoff/milbo.toml
+model --corner ss_cold --at again=1`, run on 2026-12-25 on this host with
+the code of commit 31508f8, gave 2.336 us for the transistors on a re-enable
+1 us after a disable from the regulation preset and 2.240 us for the model,
+4.11 % (model_wake_again's limit is 15 %). The transistor run took 718
+CPU-s and the job 2489 CPU-s; its other figures equal those of the CI run.
 
 ### 3.4 Layout and planted faults
 
@@ -265,44 +279,49 @@ that signoff applies to a copy.
 | over_voltage_first_decision.patch | PGOOD falls on the first high over-voltage decision, without the flag | logic_bench (9 failures) |
 | clock_monitor_cap_tenfold.patch | the clock monitor's ramp_high capacitor about ten times too large | clock_stop_pgood (PGOOD high with VOUT out of band for 121.1 ns) |
 | pump_units_5um.patch | the active pumping units drawn 5 um a side instead of 15 um | model_vopen (the regulation branch's free-run asymptote is -0.75 V; the bench prints its free-run figures and ends) |
+| model_level_held.patch | the model holds its level after a disable at v_disabled however long the sleep | tests/model.test (model-sleep-rest fails: after a 1000 s sleep the model wakes as 1 us after a disable) |
 
 ### 3.5 CPU
 
-That CI run took 72.1 minutes on 8 cores; `signoff run` took 171 s for the
-core and 3944 s for the macro, of which the rows took 3717 s and the planted
-faults 225 s. Each ngspice run is one thread, so a bench run's wall time is
+That CI run took 55.0 minutes on 8 cores; `signoff run` took 94 s for the
+core and 3093 s for the macro, of which the rows took 2916 s and the planted
+faults 177 s. Each ngspice run is one thread, so a bench run's wall time is
 also its CPU time. scripts/signoff_run.sh prints each run folder's seconds,
-the total and the longest run: 405 core-minutes of bench CPU, past the 200
+the total and the longest run: 301 core-minutes of bench CPU, past the 200
 that a two-core machine's 120-minute limit allows with the tests and builds,
-and the longest run, the model's job at ss_cold, 2519 s, 10 % of the total,
-within an eighth. The host was slow: the benches whose inputs did not change
-since the CI run of 1eeea52 (sequence, regulate and core_headroom) took 1.53
-to 1.54 times their seconds in that run, and the flow 124 s against 66 s. At
-the speed of that run the total comes to about 270 core-minutes against its
-240; the model's jobs, which now also fit the core from rest and after a
-disable and run the transistors' wake-up from rest at every corner and the
-re-enable at tt, account for the rise. The limit is not met, and
-signoff/pending keeps it open (ci_cpu). The benches' seconds follow.
+and the longest run, the model's job at ss_cold, 2108 s, 11 % of the total,
+within an eighth. The host ran faster than in the CI run of 8b6ea44, which
+took 405 core-minutes: the benches whose inputs did not change took 0.52 to
+0.91 times their seconds there (sequence 0.68 to 0.70, regulate 0.61 to
+0.91, core_headroom 0.52 to 0.53, the flow 0.60), and for its first
+20 minutes a model bench run outside CI (section 3.3) shared the 8 cores, so
+the totals of the two runs do not compare. This commit's drain run and the
+model's run after a 1000 s sleep add about 3 CPU-s to each model job. The
+limit is not met, and signoff/pending keeps it open (ci_cpu). The benches'
+seconds follow.
 
 | Bench | Runs | CPU seconds a run | CPU seconds in all |
 |---|---|---|---|
-| sequence | 4 | ff_cold 950, ff_hot 851, ss_cold 1630, tt 959 | 4390 |
-| regulate | 36 | tt samples 138 to 167, ss_cold samples 158 to 198, ff_cold samples 177 to 207, ff_hot samples 163 to 180, tt loads 115 to 137 | 5973 |
-| model | 6 | ff_cold 1172, ff_hot 1024, ss_cold 2519, tt 1904; 30 pF: ff_hot 845, ss_cold 2106 | 9570 |
-| load_step | 1 | ss_cold 575 | 575 |
-| pump_load | 1 | ss_cold 193 | 193 |
-| powerdown | 1 | ff_hot 111 | 111 |
-| late_vref | 1 | tt 713 | 713 |
-| vdd_ramp | 1 | ss_cold 408 | 408 |
-| vref_fault | 1 | ff_cold 122 | 122 |
-| vref_open | 1 | ss_cold 294 | 294 |
-| overdrive | 1 | ss_cold 86 | 86 |
-| clock_stop | 1 | ss_cold 272 | 272 |
-| core_headroom | 4 | ff_cold 160, ff_hot 158, ss_cold 157, tt 158 | 633 |
-| flow | 1 | tt 124 | 124 |
-| logic | 1 | tt 6 | 6 |
-| planted faults | 8 | cell_well_on_input_headroom 198, clock_monitor_cap_tenfold 161, header_gate_on_enable 110, over_voltage_first_decision 6, over_voltage_tap_low 119, pgood_three_decisions 6, pump_units_5um_model_vopen 59, reference_check_unconnected 219 | 878 |
-| all | 69 | | 24348 |
+| sequence | 4 | ff_cold 641, ff_hot 575, ss_cold 1126, tt 667 | 3009 |
+| regulate | 36 | tt samples 94 to 103, ss_cold samples 118 to 147, ff_cold samples 109 to 126, ff_hot samples 108 to 122, tt loads 96 to 124 | 4135 |
+| model | 6 | ff_cold 879, ff_hot 775, ss_cold 2108, tt 1546; 30 pF: ff_hot 640, ss_cold 1687 | 7635 |
+| load_step | 1 | ss_cold 416 | 416 |
+| pump_load | 1 | ss_cold 124 | 124 |
+| powerdown | 1 | ff_hot 72 | 72 |
+| late_vref | 1 | tt 566 | 566 |
+| vdd_ramp | 1 | ss_cold 352 | 352 |
+| vref_fault | 1 | ff_cold 120 | 120 |
+| vref_open | 1 | ss_cold 234 | 234 |
+| overdrive | 1 | ss_cold 68 | 68 |
+| clock_stop | 1 | ss_cold 231 | 231 |
+| core_headroom | 4 | ff_cold 87, ff_hot 86, ss_cold 83, tt 82 | 338 |
+| flow | 1 | tt 74 | 74 |
+| logic | 1 | tt 5 | 5 |
+| planted faults | 8 | cell_well_on_input_headroom 157, clock_monitor_cap_tenfold 125, header_gate_on_enable 85, over_voltage_first_decision 4, over_voltage_tap_low 86, pgood_three_decisions 6, pump_units_5um_model_vopen 70, reference_check_unconnected 173 | 706 |
+| all | 69 | | 18085 |
+
+The planted fault model_level_held runs tests/model.test in Icarus and has
+no bench run folder; signoff's faults check took 177 s for all nine.
 
 doc/notes.md, failures 54 to 67, 73, 83 and 85, records the levers taken and those
 measured and not adopted.

@@ -222,7 +222,7 @@ limit and the figure at each corner, under the conditions of section 7. The
 view column says what was simulated. Extracted means the whole macro on
 transistors with the drawn pump core extracted and the other blocks as
 schematics with estimated wiring, as the sign-off report marks "schematic".
-Every figure comes from the CI run of commit 8b6ea44 on 2026-12-25 (`signoff run
+Every figure comes from the CI run of commit 31508f8 on 2026-12-25 (`signoff run
 signoff/milbo_core.toml` and `signoff run signoff/milbo.toml` in a fresh
 clone, both SIGNOFF PASS). Mismatch figures are the range over 8 fixed seeds.
 The wake-up rows and well_floor start from a discharged output and an empty
@@ -247,6 +247,7 @@ point and the macro wakes sooner (model_wake_rest and the model table below).
 | model_wake_load, empty pump, 30 pF (%) | at most 15 |  | 4.48 |  | 3.34 | model and extracted |
 | model_wake_rest, from rest, 10 pF (%) | at most 15 | 1.68 | 3.06 | 2.53 | 5.61 | model and extracted |
 | model_wake_again, re-enable 1 us after a disable, 10 pF (%) | at most 15 | 0.40 |  |  |  | model and extracted |
+| model_wake_sleep, a disable and a 1000 s sleep against the transistors from rest, 10 pF (%) | at most 15 | 0.46 | 3.25 | 0.67 | 4.90 | model and extracted |
 | model_vopen (V) | at least 2.4 |  | 4.102 |  |  | model fit of the extracted core |
 | well_floor, empty pump (V) | at least -0.3 | -0.158 | -0.029 | -0.221 | -0.181 | extracted |
 | load_step, lowest VOUT (V) | at least 1.88 |  | 1.9548 |  |  | extracted |
@@ -308,7 +309,9 @@ both together from rest. Each run starts with the phases parked, as the
 macro holds them. Each branch's pump charge C_pump is gamma times its
 pumping capacitance C_b in the extracted netlist, and its time constant tau
 is k Rout C_b. V_disabled is fitted to a run of both branches enabled again
-1 us after a disable from the regulation preset.
+1 us after a disable from the regulation preset, and t_rest to a run of the
+core held disabled for 1 s after the same disable (doc/notes.md, section
+3.4).
 
 | Figure | tt | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|
@@ -323,6 +326,7 @@ is k Rout C_b. V_disabled is fitted to a run of both branches enabled again
 | gamma | 0.549 | 0.507 | 0.621 | 0.604 |
 | Inner level of an empty pump V_empty (V) | -0.474 | -0.467 | -0.498 | -0.495 |
 | Highest inner level after a disable V_disabled (V) | 0.486 | 0.583 | 0.416 | 0.358 |
+| Disable after which the inner level is at rest t_rest (s) | 0.109 | 1198 | 0.599 | 2.60e-4 |
 | Output capacitance without the load (pF) | 10.20 | 9.18 | 11.21 | 11.21 |
 | Divider resistance (Mohm) | 3.967 | 5.515 | 3.314 | 2.482 |
 | Discharge switch on resistance (ohm) | 1504 | 3200 | 749 | 992 |
@@ -336,6 +340,8 @@ is k Rout C_b. V_disabled is fitted to a run of both branches enabled again
 | Model wake-up on a re-enable at 10 pF (us) | 1.100 |  |  |  |
 | Transistor wake-up on a re-enable at 10 pF (us) | 1.096 |  |  |  |
 | Model against transistors on a re-enable at 10 pF (%) | 0.40 |  |  |  |
+| Model wake-up after a disable and a 1000 s sleep at 10 pF (us) | 1.220 | 2.560 | 0.800 | 0.740 |
+| Model after a 1000 s sleep against transistors from rest at 10 pF (%) | 0.46 | 3.25 | 0.67 | 4.90 |
 | Model wake-up from an empty pump at 30 pF (us) |  | 4.285 |  | 1.225 |
 | Transistor wake-up from an empty pump at 30 pF (us) |  | 4.486 |  | 1.185 |
 | Model against transistors from an empty pump at 30 pF (%) |  | 4.48 |  | 3.34 |
@@ -344,9 +350,11 @@ The model is checked against the transistors from three states of the
 pump. An empty pump has every node at 0 V, as just after VDD rises, and is
 checked at 10 pF at every corner and at 30 pF at ss_cold and ff_hot. Rest is
 the disabled operating point that a sleep with VDD up leaves, each pump node
-k at VDD (1 - k/10), checked at 10 pF at every corner. A re-enable raises EN
-1 us after a disable from regulation, checked at 10 pF at tt. The model is
-within 5.7 % of the transistors in every case. It does not model the ripple
+k at VDD (1 - k/10), checked at 10 pF at every corner, and also against the
+model's wake-up after a disable and a 1000 s sleep, by which its level is at
+rest at every corner. A re-enable raises EN 1 us after a disable from
+regulation, checked at 10 pF at tt. The model is within 5.7 % of the
+transistors in every case. It does not model the ripple
 within a period or the supply current (section 11).
 
 ## 9 Typical curves
@@ -444,7 +452,9 @@ chip's own.
 | +milbo_c_pump_reg, +milbo_c_pump_boost | each branch's own pump charge, per volt of its inner level | model bench fit |
 | +milbo_tau_reg, +milbo_tau_boost | time constant with which each branch's inner level follows VOUT while the branch runs | model bench fit |
 | +milbo_v_empty | inner level of an empty pump | model bench fit |
-| +milbo_v_disabled | highest inner level that a disable leaves | model bench fit |
+| +milbo_v_disabled | highest inner level that a disable leaves, up to t_disabled after it | model bench fit |
+| +milbo_t_disabled | time after a disable at which V_disabled was fitted | model bench, the disable of its fit |
+| +milbo_t_rest | time after a disable at which the inner level reaches rest | model bench fit |
 | +milbo_start_at_rest | 1 to start at rest, 0 to start with an empty pump | the chip, by the rule below |
 | +milbo_c_out | reservoir and output wiring | model bench, measured |
 | +milbo_r_divider, +milbo_ratio_reg, +milbo_ratio_pg, +milbo_ratio_ov | divider | model bench, measured |
@@ -459,7 +469,8 @@ and also requires +milbo_vref, the reference in volts, +milbo_stop, the end
 of the run in seconds, and +milbo_off_for. With +milbo_off_for at 0 it
 measures that wake-up. Otherwise EN falls 0.5 us after PGOOD first rises and
 rises again after +milbo_off_for seconds, and the wake-up is measured from
-that rise. The values that the model bench gave at each corner in the CI run
+that rise; for an off time over 0.2 us CLK stops from 0.1 us after the fall
+to 0.1 us before the rise. The values that the model bench gave at each corner in the CI run
 of section 8 follow; the model runs from this table alone.
 
 | Plusarg | tt | ss_cold | ff_cold | ff_hot |
@@ -474,6 +485,8 @@ of section 8 follow; the model runs from this table alone.
 | +milbo_tau_boost | 7.01e-07 | 9.379e-07 | 5.606e-07 | 5.824e-07 |
 | +milbo_v_empty | -0.4741 | -0.4673 | -0.498 | -0.4945 |
 | +milbo_v_disabled | 0.4864 | 0.5831 | 0.4156 | 0.3582 |
+| +milbo_t_disabled | 1e-06 | 1e-06 | 1e-06 | 1e-06 |
+| +milbo_t_rest | 0.1088 | 1198 | 0.5992 | 0.0002602 |
 | +milbo_c_out | 1.02e-11 | 9.183e-12 | 1.121e-11 | 1.121e-11 |
 | +milbo_r_divider | 3.967e+06 | 5.515e+06 | 3.314e+06 | 2.482e+06 |
 | +milbo_ratio_reg | 0.302083 | 0.302083 | 0.302083 | 0.302083 |
@@ -486,8 +499,9 @@ of section 8 follow; the model runs from this table alone.
 | +milbo_t_clock_missing | 7.86e-08 | 8.84e-08 | 5.71e-08 | 8.76e-08 |
 
 The model, run from this table alone at tt with 10 pF and 2 uA, wakes in
-1.365 us from an empty pump, 1.205 us from rest and 1.100 us on a re-enable
-1 us after a disable, as in the model bench's own runs (README, section 3.3).
+1.365 us from an empty pump, 1.205 us from rest, 1.100 us on a re-enable
+1 us after a disable and 1.220 us after a disable and a 1000 s sleep, as in
+the model bench's own runs (README, section 3.3).
 
 The model integrates
 
@@ -500,24 +514,37 @@ high, and on_b is 1 through each clock period in which branch b's gated
 clock passes. s_b is the inner level of branch b, the VOUT at which the
 running branch would hold the charge of its pumped nodes: 0 V at rest and
 V_empty for an empty pump. A level above VOUT shares its charge with VOUT at
-once when its branch runs, and while DIS is high each level is held at or
-below V_disabled. C_pump_b is gamma times the pumping capacitance of branch b
+once when its branch runs. While DIS is high each level is held at or below
+
+s_max(t) = V_disabled ln(t_rest / t) / ln(t_rest / t_disabled)
+
+for a time t since the disable between t_disabled and t_rest, V_disabled
+before and 0 after, the drop of the pump's transfer cells draining as diodes
+in weak inversion. C_pump_b is gamma times the pumping capacitance of branch b
 in the extracted core and tau_b is k Rout_b times it (section 8). The model
 is checked against the transistors at 10 pF at the four corners and at
 30 pF at ss_cold and ff_hot (section 8), so C_load from 10 to 30 pF is its
 range. It does not model ripple within a period or supply current.
 
 The model starts with an empty pump, as just after VDD rises, or at rest
-with +milbo_start_at_rest=1, and holds its inner levels while EN is low. The
-transistors' pump fills from empty to rest while the macro is disabled,
-within 1 s at tt and mostly within 1 ms at ff_hot, and at -20 C it is still
-empty after 1 s (doc/notes.md, section 3.3). Set +milbo_start_at_rest=1 for
-a simulation in which VDD has been up for longer than that before the first
-enable, and 0 otherwise. After a disable the level stays at V_disabled, above
-rest, while the transistors' pump drifts towards rest over the same times,
-so after a long sleep that follows a disable the model can wake up to about
-10 % sooner than the transistors (1.100 us on a re-enable against 1.226 us
-from rest at tt).
+with +milbo_start_at_rest=1, and holds an empty pump's level while EN is
+low. The transistors' pump fills from empty to rest while the macro is
+disabled, within 1 s at tt and mostly within 1 ms at ff_hot, and at -20 C it
+is still empty after 1 s (doc/notes.md, section 3.3). Set
++milbo_start_at_rest=1 for a simulation in which VDD has been up for longer
+than that before the first enable, and 0 otherwise. After a disable the
+level falls from V_disabled to rest by t_rest, which is fitted so that it
+falls at least as fast as the pump's distance from rest over a 1 s drain
+(doc/notes.md, section 3.4). After a disable and a sleep long enough for the
+pump to reach rest the model wakes within 4.90 % of the transistors from
+rest, worst at ff_hot (model_wake_sleep, a 1000 s sleep, past t_rest at tt,
+ff_cold and ff_hot and leaving under 1 % of V_disabled at ss_cold; section
+8); 1 us after a disable it is within 0.40 % of the transistors at tt and
+4.11 % at ss_cold (README, section 3.3). For a sleep in between, its wake-up lies between
+its own figures for those two cases; the transistors' is not simulated
+there. While EN is low the model steps by a fiftieth of the time since the
+disable, so a long sleep costs a simulation few events when CLK stops during
+it; a running CLK costs its edges.
 
 The sequencer goes through the kit's stock OpenROAD flow with
 `tclsh flow/run_flow.tcl` (flow/config.mk and flow/constraint.sdc), at 50 MHz

@@ -98,6 +98,8 @@ models, by hand or through `signoff sim`, made while designing.
 | 88 | model/model_bench.tcl | A wake-up from the pump nodes preset at rest and every other node at 0 V (uic) took as long as from an empty pump: 1.366 us at tt and 2.866 us at ss_cold, against 1.226 and 2.646 us from the operating point | With uic the header's gate and the park control start at 0 V, so the phases run for a few nanoseconds before EN's inverter parks them and disturb the preset charge | The wake-up from rest starts from the operating point of the disabled macro with the pump nodes preset |
 | 89 | benches | The operating point of the disabled macro, and of the core with its phases parked, was not found at ss_cold (gmin and source stepping failed, NaN on every node) | At -20 C the pump's wells and nodes have no path to a supply but femtoampere junctions while the phases are parked | A 1 Tohm shunt on every node (`.option rshunt=1e12`, 1 pA at 1 V) in the model's charging runs and its wake-up from rest; with it the wake-up from rest at tt took the same 1.226 us as without |
 | 90 | model/fit.tcl | With one time constant for the inner level, no level fitted the charging run after a disable at tt: the best, 0.59 V, missed it by 93 mV rms | After a disable the surplus charge sits in the nodes next to the output, which give it up within the first periods, much faster than the chain fills from VDD | A level above VOUT shares its charge with VOUT at once when its branch runs; the fit then misses by 27 mV rms at tt with a level of 0.49 V |
+| 91 | model/milbo_model.sv | After a disable and a sleep long enough for the pump to reach rest the model woke in 2.240 us at ss_cold, 15.3 % sooner than the transistors from rest (2.646 us), while on a re-enable 1 us after a disable from regulation it was 4.1 % from them (2.336 us, README section 3.3) | The model held each inner level at v_disabled, fitted 1 us after a disable, for as long as EN stayed low, while the transistors' pump drains towards rest (section 3.4); no row compared the two | While DIS is high each level is held at or below v_disabled ln(t_rest/t)/ln(t_rest/t_disabled), with t_rest fitted to a drain run of the core (section 3.4); row model_wake_sleep holds the wake-up after a 1000 s sleep to the transistors' from rest at every corner. With the level held (fault model_level_held) the model bench gave 15.34 % at ss_cold and 10.25 % at tt on its own ngspice runs; with the fall, 3.25 and 0.46 % |
+| 92 | model/model_bench.tcl | Not adopted: the law drawn through the levels fitted 1 us and 100 us after a disable put the pump at rest after 43 s at tt and 1.3e7 s at ss_cold, and the 100 us sleep cost about 115 CPU-s a job | The fitted level falls slowly over the first decades and faster near rest, so two early points extrapolate far past the drain's end; the charging run keeps its 1 ns step through the sleep | t_rest comes from the whole drain of the pumped nodes over 1 s, a run of about 2 CPU-s that takes steps of up to 50 ms (section 3.4) |
 
 ## 2 Runs of the plan's review
 
@@ -194,8 +196,40 @@ At ss_cold and ff_cold the cells leak femtoamperes, below the picoampere that
 ngspice's gmin adds across each junction, so the run gave shares from 76 to
 116 % at 100 s depending on the step limit at ss_cold and stopped with
 "timestep too small" at 33 ms at ff_cold. Both branches were still empty at
-1 s at ss_cold (0 %) in both runs. The model holds its inner level while disabled, and the
+1 s at ss_cold (0 %) in both runs. The model holds an empty pump's level while disabled, and the
 datasheet (section 11) gives the rule for its start state.
+
+### 3.4 A disabled pump draining to rest
+
+After a disable the discharge switch holds VOUT at 0 V and the transfer cells
+drain the pumped nodes towards it, first at once and then as a chain of
+diodes in weak inversion, whose current falls tenfold for each fixed drop, so
+that the drop grows with the logarithm of the time. Nodes next to VDD fill
+from it meanwhile, and the pump ends at rest, node k at VDD (1 - k/10). The
+model bench's drain run (model/drain.sp) holds the core disabled for 1 s from
+the regulation preset with CLK low and gives the pumped nodes' summed
+distance from rest as a share of that 1 us after the disable. Its figures in
+the CI run of 31508f8 follow, with the time t_rest at which the model's level
+reaches rest: the longest for which v_disabled ln(t_rest/t)/ln(t_rest/1 us)
+stays at or below the share at every sample, three a decade from 1 us.
+
+| Corner | 10 us | 100 us | 1 ms | 10 ms | 0.1 s | 1 s | t_rest |
+|---|---|---|---|---|---|---|---|
+| tt | 86.7 % | 69.6 % | 49.6 % | 24.2 % | 2.3 % | 0.0 % | 0.109 s |
+| ss_cold | 96.3 % | 90.5 % | 81.1 % | 67.1 % | 49.9 % | 33.9 % | 1198 s |
+| ff_cold | 89.6 % | 75.9 % | 59.8 % | 41.9 % | 13.8 % | 0.6 % | 0.599 s |
+| ff_hot | 63.4 % | 17.8 % | 0.3 % | 0.0 % | 0.0 % | 0.0 % | 260 us |
+
+Over the run the model's level thus falls at least as fast as the pump's
+distance from rest, the side on which the model wakes no sooner than the
+pump's state allows. At ss_cold the law reaches rest at 1198 s by
+extrapolation; the bench does not run the drain past 1 s, where the cells'
+currents near rest fall towards the picoampere of gmin (section 3.3). In the
+first attempt of failure 92 a level fitted to a charging run 100 us after
+the disable fell from v_disabled by 26 % at tt and 15 % at ss_cold, where the
+share fell by 30 and 10 %, so there the share stands for the level within
+5 points. The transistors' wake-up after a sleep between 1 us and t_rest is
+not simulated.
 
 ## 4 Stage count
 
