@@ -489,20 +489,21 @@ proc bench::drain_shares {early} {
     if {[lindex $times end] < $disable + $drain_length * (1.0 - 1e-6)} {
         fail [format "drain: the run ends at %.4g s, before its length" [lindex $times end]]
     }
+    set rests [rest_voltages]
     set samples {}
-    set shares {}
-    set first ""
+    set distances {}
     for {set step 0} {$early * pow(10.0, double($step) / $drain_samples) <= $drain_length * (1.0 + 1e-9)} {incr step} {
         set time [expr {$early * pow(10.0, double($step) / $drain_samples)}]
         set distance 0.0
-        foreach node $nodes rest [rest_voltages] {
+        foreach node $nodes rest $rests {
             set distance [expr {$distance + abs([measure::at $times [dict get $table $node] [expr {$disable + $time}]] - $rest)}]
         }
-        if {$first eq ""} { set first $distance }
-        if {!($first > 0.0)} { fail "drain: the pump sits at rest already at the first sample" }
         lappend samples $time
-        lappend shares [expr {$distance / $first}]
+        lappend distances $distance
     }
+    set first [lindex $distances 0]
+    if {!($first > 0.0)} { fail "drain: the pump sits at rest already at the first sample" }
+    set shares [lmap distance $distances { expr {$distance / $first} }]
     log "drain: [join [lmap time $samples share $shares { format "%.3g s %.3f" $time $share }] ", "]"
     return [list $samples $shares]
 }
