@@ -352,8 +352,9 @@ checked at 10 pF at every corner and at 30 pF at ss_cold and ff_hot. Rest is
 the disabled operating point that a sleep with VDD up leaves, each pump node
 k at VDD (1 - k/10), checked at 10 pF at every corner, and also against the
 model's wake-up after a disable and a 1000 s sleep, by which its level is at
-rest at every corner. A re-enable raises EN 1 us after a disable from
-regulation, checked at 10 pF at tt. The model is within 5.7 % of the
+rest at tt, ff_cold and ff_hot and under 1 % of V_disabled above it at
+ss_cold. A re-enable raises EN 1 us after a disable from regulation, checked
+at 10 pF at tt. The model is within 5.7 % of the
 transistors in every case. It does not model the ripple
 within a period or the supply current (section 11).
 
@@ -470,8 +471,9 @@ of the run in seconds, and +milbo_off_for. With +milbo_off_for at 0 it
 measures that wake-up. Otherwise EN falls 0.5 us after PGOOD first rises and
 rises again after +milbo_off_for seconds, and the wake-up is measured from
 that rise; for an off time over 0.2 us CLK stops from 0.1 us after the fall
-to 0.1 us before the rise. The values that the model bench gave at each corner in the CI run
-of section 8 follow; the model runs from this table alone.
+to 0.1 us before the rise. The values that the model bench gave at each
+corner in the CI run of section 8 follow; the model runs from this table
+alone.
 
 | Plusarg | tt | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|
@@ -540,11 +542,11 @@ pump to reach rest the model wakes within 4.90 % of the transistors from
 rest, worst at ff_hot (model_wake_sleep, a 1000 s sleep, past t_rest at tt,
 ff_cold and ff_hot and leaving under 1 % of V_disabled at ss_cold; section
 8); 1 us after a disable it is within 0.40 % of the transistors at tt and
-4.11 % at ss_cold (README, section 3.3). For a sleep in between, its wake-up lies between
-its own figures for those two cases; the transistors' is not simulated
-there. While EN is low the model steps by a fiftieth of the time since the
-disable, so a long sleep costs a simulation few events when CLK stops during
-it; a running CLK costs its edges.
+4.11 % at ss_cold (README, section 3.3). For a sleep in between, its wake-up
+lies between its own figures for those two cases; the transistors' is not
+simulated there. While EN is low the model steps by a fiftieth of the time
+since the disable, so a long sleep costs a simulation few events when CLK
+stops during it; a running CLK costs its edges.
 
 The sequencer goes through the kit's stock OpenROAD flow with
 `tclsh flow/run_flow.tcl` (flow/config.mk and flow/constraint.sdc), at 50 MHz
