@@ -177,9 +177,13 @@ proc bench::pump_lines {prefix values} {
 # The pump at rest, the disabled operating point: each branch's node k at
 # VDD (1 - k/10), where the chain of transfer cells from VDD to the held
 # output settles (the operating points at tt and ff_hot give it to the
-# millivolt)
+# millivolt). Returns the shares of VDD of nodes 1 to 9.
+proc bench::rest_shares {} {
+    return [lmap node {1 2 3 4 5 6 7 8 9} { expr {1.0 - $node / 10.0} }]
+}
+
 proc bench::rest_lines {prefix} {
-    return [pump_lines $prefix [lmap node {1 2 3 4 5 6 7 8 9} { format "\{vdd*%.1f\}" [expr {1.0 - $node / 10.0}] }]]
+    return [pump_lines $prefix [lmap share [rest_shares] { format "\{vdd*%.1f\}" $share }]]
 }
 
 # Pumped nodes of both branches, reg1 to boost9, and the voltage of each at
@@ -192,7 +196,7 @@ proc bench::pump_nodes {} {
 proc bench::rest_voltages {} {
     variable branches
     set vdd [setting SIGNOFF_VDD]
-    return [concat {*}[lmap branch $branches { lmap node {1 2 3 4 5 6 7 8 9} { expr {$vdd * (1.0 - $node / 10.0)} } }]]
+    return [concat {*}[lmap branch $branches { lmap share [rest_shares] { expr {$vdd * $share} } }]]
 }
 
 # The regulation preset's lines of VOUT and the pump core, for a core that is
